@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------
+# measure.py : figures from bench results
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+CODES = 256
+UNITS_FULL_SCALE = 255
+UNIT_CURRENT = 2e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = rows[0]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def read_printed(path, pattern):
+    """{name: value} of the 'name = number' lines of a log whose name matches pattern."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", pathlib.Path(path).read_text()):
+        if re.fullmatch(pattern, name, re.I):
+            try:
+                found[name.lower()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} = {value} is no number") from None
+    return found
+
+
+def _finite(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: missing or non-finite values")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Static linearity
+# ------------------------------------------------------------------------------
+
+def inl_dnl(levels):
+    """INL and DNL in LSB of a transfer over every code, against its endpoint line."""
+    levels = _finite(levels, "transfer")
+    if levels.size != CODES:
+        raise MeasureError(f"transfer has {levels.size} codes, not {CODES}")
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasureError("transfer does not rise from code 0 to full scale")
+    inl = (levels - levels[0]) / lsb - np.arange(CODES)
+    dnl = np.diff(levels) / lsb - 1
+    return inl, dnl
+
+
+# ------------------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------------------
+
+def level_error_lsb(codes, outp, outn):
+    """Worst settled level of each output against its own line through zero.
+
+    OUTP carries k units at code k and is judged against k V(OUTP, 255) / 255.
+    OUTN carries 256 - k units, the spare included, against (256 - k) V(OUTN, 0) / 256.
+    """
+    codes = [int(code) for code in codes]
+    outp = dict(zip(codes, _finite(outp, "OUTP levels")))
+    outn = dict(zip(codes, _finite(outn, "OUTN levels")))
+    if len(outp) != len(codes) or not {0, CODES - 1} <= set(codes):
+        raise MeasureError("levels need codes 0 and 255, each once")
+    lsb_p = outp[CODES - 1] / UNITS_FULL_SCALE
+    lsb_n = outn[0] / CODES
+    if not (lsb_p > 0 and lsb_n > 0):
+        return math.inf
+    worst = 0.0
+    for code in codes:
+        worst = max(worst, abs(outp[code] / lsb_p - code), abs(outn[code] / lsb_n - (CODES - code)))
+    return worst
+
+
+def full_scale_error_pct(v_full_scale, v_ruler, i_ruler):
+    """Full-scale current read against a load driven with a known current, as an error from 510 uA."""
+    if not (v_ruler > 0 and i_ruler > 0) or not math.isfinite(v_full_scale):
+        raise MeasureError("the ruler reads no voltage")
+    current = i_ruler * v_full_scale / v_ruler
+    return abs(current / (UNITS_FULL_SCALE * UNIT_CURRENT) - 1) * 100
+
+
+def settle_time(time, value, start, final, tolerance):
+    """Time from start until value stays within tolerance of final."""
+    time = _finite(time, "time")
+    value = _finite(value, "waveform")
+    if time.size != value.size or not time[0] <= start < time[-1]:
+        raise MeasureError("the window does not hold the start")
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        return math.inf
+    # crossing back inside, by linear interpolation
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(value[last] - final) - tolerance, abs(value[last + 1] - final) - tolerance
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return crossing - start
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+def sigma_pct(currents):
+    """Relative standard deviation of unit currents, in percent."""
+    currents = _finite(currents, "unit currents")
+    if currents.size < 2 or not np.mean(currents) > 0:
+        raise MeasureError("need two or more positive unit currents")
+    return float(np.std(currents, ddof=1) / np.mean(currents) * 100)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _static(arguments):
+    worst_inl = worst_dnl = 0.0
+    for path in arguments.files:
+        columns = read_wrdata(path)
+        if "v(outp)" not in columns or "v(outn)" not in columns:
+            raise MeasureError(f"{path}: needs v(outp) and v(outn)")
+        inl, dnl = inl_dnl(columns["v(outp)"] - columns["v(outn)"])
+        worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
+        worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl))))
+    print(f"inl_max_lsb = {worst_inl:.6g}")
+    print(f"dnl_max_lsb = {worst_dnl:.6g}")
+
+
+def _levels(arguments):
+    printed = read_printed(arguments.log, r"(outp|outn)_c\d+|ruler_v")
+    codes = sorted({int(name.split("_c")[1]) for name in printed if name.startswith("out")})
+    missing = [f"{side}_c{code}" for code in codes for side in ("outp", "outn") if f"{side}_c{code}" not in printed]
+    if missing or "ruler_v" not in printed:
+        raise MeasureError(f"{arguments.log}: missing {', '.join(missing) or 'ruler_v'}")
+    outp = [printed[f"outp_c{code}"] for code in codes]
+    outn = [printed[f"outn_c{code}"] for code in codes]
+    print(f"level_error_lsb = {level_error_lsb(codes, outp, outn):.6g}")
+    print(f"fs_error_pct = {full_scale_error_pct(printed['outp_c255'], printed['ruler_v'], arguments.ruler_current):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures from bench results.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    static = commands.add_parser("static", help="INL and DNL from wrdata files of a code sweep")
+    static.add_argument("files", nargs="+", type=pathlib.Path)
+    levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
+    levels.add_argument("log", type=pathlib.Path)
+    levels.add_argument("--ruler-current", type=float, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        {"static": _static, "levels": _levels}[arguments.command](arguments)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
