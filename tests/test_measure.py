@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------
+# test_measure.py : bench figures on signals with known answers
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CODES = np.arange(256)
+
+
+# ------------------------------------------------------------------------------
+# INL and DNL
+# ------------------------------------------------------------------------------
+
+def test_ideal_transfer_has_no_error():
+    inl, dnl = measure.inl_dnl(0.1 + 2e-3 * CODES)
+    assert np.max(np.abs(inl)) < 1e-9
+    assert np.max(np.abs(dnl)) < 1e-9
+
+
+def test_bow_gives_known_inl():
+    # a parabola through both ends, 0.4 LSB high at mid-scale
+    bow = 0.4 * 4 * CODES * (255 - CODES) / 255**2
+    inl, _ = measure.inl_dnl(CODES + bow)
+    assert np.max(inl) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_missing_code_step_gives_known_dnl():
+    levels = CODES.astype(float)
+    levels[128:] += 0.5
+    _, dnl = measure.inl_dnl(levels)
+    assert dnl[127] == pytest.approx(0.5 - 0.5 / 255, abs=1e-3)
+
+
+def test_falling_transfer_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.inl_dnl(-1.0 * CODES)
+
+
+@pytest.mark.parametrize("levels", [np.arange(255.0), np.r_[np.arange(255.0), np.nan]])
+def test_short_or_garbled_transfer_fails(levels):
+    with pytest.raises(measure.MeasureError):
+        measure.inl_dnl(levels)
+
+
+# ------------------------------------------------------------------------------
+# Level error against lines through zero
+# ------------------------------------------------------------------------------
+
+SAMPLED = [0, 63, 64, 65, 127, 128, 129, 191, 192, 193, 255]
+UNIT = 2e-6 * 1e3
+
+
+def levels(codes, outp_units=lambda k: k, outn_units=lambda k: 256 - k):
+    return [outp_units(k) * UNIT for k in codes], [outn_units(k) * UNIT for k in codes]
+
+
+def test_ideal_levels_have_no_error():
+    outp, outn = levels(SAMPLED)
+    assert measure.level_error_lsb(SAMPLED, outp, outn) == pytest.approx(0, abs=1e-9)
+
+
+def test_one_unit_missing_above_mid_scale_is_one_lsb():
+    outp, outn = levels(SAMPLED, outp_units=lambda k: k - (k == 128))
+    assert measure.level_error_lsb(SAMPLED, outp, outn) == pytest.approx(1, abs=1e-9)
+
+
+def test_half_scale_transfer_fails():
+    outp, outn = levels(SAMPLED, outp_units=lambda k: min(k, 128))
+    assert measure.level_error_lsb(SAMPLED, outp, outn) > 100
+
+
+def test_inverted_transfer_fails():
+    outp, outn = levels(SAMPLED, outp_units=lambda k: 256 - k, outn_units=lambda k: k)
+    assert measure.level_error_lsb(SAMPLED, outp, outn) > 100
+
+
+def test_unit_left_on_outp_at_code_zero_is_one_lsb():
+    outp, outn = levels(SAMPLED, outp_units=lambda k: k + (k == 0), outn_units=lambda k: 256 - k - (k == 0))
+    assert measure.level_error_lsb(SAMPLED, outp, outn) == pytest.approx(1, abs=1e-2)
+
+
+def test_dead_side_fails():
+    outp, outn = levels(SAMPLED, outn_units=lambda k: 0)
+    assert measure.level_error_lsb(SAMPLED, outp, outn) == math.inf
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_code_is_found_in_either_order(order):
+    codes = SAMPLED[::order]
+    outp, outn = levels(codes, outp_units=lambda k: k + 0.3 * (k == 64) - 0.7 * (k == 192))
+    assert measure.level_error_lsb(codes, outp, outn) == pytest.approx(0.7, abs=1e-2)
+
+
+def test_levels_without_full_scale_fail():
+    outp, outn = levels(SAMPLED[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.level_error_lsb(SAMPLED[:-1], outp, outn)
+
+
+def test_full_scale_error_against_ruler():
+    # 2 % high full scale on a 1 kOhm ruler carrying 500 uA
+    assert measure.full_scale_error_pct(0.51 * 1.02, 0.5, 500e-6) == pytest.approx(2, abs=1e-6)
+    assert measure.full_scale_error_pct(0.51 * 0.98, 0.5, 500e-6) == pytest.approx(2, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.full_scale_error_pct(0.51, 0.0, 500e-6)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_exponential_settles_at_known_time():
+    time = np.linspace(0, 50e-9, 50001)
+    tau, start = 2e-9, 10e-9
+    value = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
+    # to 1 % of the step takes ln(100) tau
+    assert measure.settle_time(time, value, start, 1.0, 0.01) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_never_settling_is_infinite():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.settle_time(time, np.zeros_like(time), 1e-9, 1.0, 0.01) == math.inf
+
+
+def test_settling_window_outside_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.ones_like(time), 20e-9, 1.0, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+def test_sigma_of_known_spread():
+    currents = 2e-6 * (1 + 0.03 * np.array([1, -1] * 128))
+    assert measure.sigma_pct(currents) == pytest.approx(3 * math.sqrt(256 / 255), rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [[], [2e-6], [2e-6, math.nan], [-2e-6, -2e-6]])
+def test_sigma_needs_positive_currents(currents):
+    with pytest.raises(measure.MeasureError):
+        measure.sigma_pct(currents)
+
+
+# ------------------------------------------------------------------------------
+# Readers and command line
+# ------------------------------------------------------------------------------
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
+
+
+def test_static_command_reads_wrdata(tmp_path, capsys):
+    bow = 0.2 * 4 * CODES * (255 - CODES) / 255**2
+    path = tmp_path / "static_p0.txt"
+    rows = [" code v(outp) v(outn)"] + [f" {k} {(k + bow[k]) * 1e-3:.9e} {(256 - k - bow[k]) * 1e-3:.9e}" for k in CODES]
+    path.write_text("\n".join(rows) + "\n")
+    assert measure.main(["static", str(path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["inl_max_lsb"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_static_command_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "static_p0.txt"
+    path.write_text(" code v(outp) v(outn)\n 0 1e-3 oops\n")
+    assert measure.main(["static", str(path)]) == 1
+    assert measure.main(["static", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_levels_command(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    outp, outn = levels(SAMPLED)
+    lines = [f"outp_c{k} = {p:.9e}\noutn_c{k} = {n:.9e}" for k, p, n in zip(SAMPLED, outp, outn)]
+    log.write_text("\n".join(lines) + f"\nruler_v = {0.5 / 1.02:.9e}\n")
+    assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["level_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-4)
+
+
+def test_levels_command_fails_without_ruler(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("outp_c0 = 0\noutn_c0 = 0.512\noutp_c255 = 0.51\noutn_c255 = 0.002\n")
+    assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
