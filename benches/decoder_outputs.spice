@@ -1,0 +1,553 @@
+* ------------------------------------------------------------------------------
+* decoder_outputs.spice : output cells of the synthesised decoder
+* ------------------------------------------------------------------------------
+
+* The decoder's d_cosim model ends in bridges, so its real output cells stand
+* here. Each drives one latch input over about 100 um of met1, at about
+* 0.15 fF/um.
+
+.subckt decoder_outputs DVDD DVSS
++ d000 d001 d002 d003 d004 d005 d006 d007 d010 d011 d012 d013 d014 d015 d016 d017 d020 d021 d022
++ d023 d024 d025 d026 d027 d030 d031 d032 d033 d034 d035 d036 d037 d040 d041 d042 d043 d044 d045
++ d046 d047 d050 d051 d052 d053 d054 d055 d056 d057 d060 d061 d062 d063 d064 d065 d066 d067 d070
++ d071 d072 d073 d074 d075 d076 d077 d100 d101 d102 d103 d104 d105 d106 d107 d110 d111 d112 d113
++ d114 d115 d116 d117 d120 d121 d122 d123 d124 d125 d126 d127 d130 d131 d132 d133 d134 d135 d136
++ d137 d140 d141 d142 d143 d144 d145 d146 d147 d150 d151 d152 d153 d154 d155 d156 d157 d160 d161
++ d162 d163 d164 d165 d166 d167 d170 d171 d172 d173 d174 d175 d176 d177 d200 d201 d202 d203 d204
++ d205 d206 d207 d210 d211 d212 d213 d214 d215 d216 d217 d220 d221 d222 d223 d224 d225 d226 d227
++ d230 d231 d232 d233 d234 d235 d236 d237 d240 d241 d242 d243 d244 d245 d246 d247 d250 d251 d252
++ d253 d254 d255 d256 d257 d260 d261 d262 d263 d264 d265 d266 d267 d270 d271 d272 d273 d274 d275
++ d276 d277 d300 d301 d302 d303 d304 d305 d306 d307 d310 d311 d312 d313 d314 d315 d316 d317 d320
++ d321 d322 d323 d324 d325 d326 d327 d330 d331 d332 d333 d334 d335 d336 d337 d340 d341 d342 d343
++ d344 d345 d346 d347 d350 d351 d352 d353 d354 d355 d356 d357 d360 d361 d362 d363 d364 d365 d366
++ d367 d370 d371 d372 d373 d374 d375 d376 d377
++ t000 t001 t002 t003 t004 t005 t006 t007 t010 t011 t012 t013 t014 t015 t016 t017 t020 t021 t022
++ t023 t024 t025 t026 t027 t030 t031 t032 t033 t034 t035 t036 t037 t040 t041 t042 t043 t044 t045
++ t046 t047 t050 t051 t052 t053 t054 t055 t056 t057 t060 t061 t062 t063 t064 t065 t066 t067 t070
++ t071 t072 t073 t074 t075 t076 t077 t100 t101 t102 t103 t104 t105 t106 t107 t110 t111 t112 t113
++ t114 t115 t116 t117 t120 t121 t122 t123 t124 t125 t126 t127 t130 t131 t132 t133 t134 t135 t136
++ t137 t140 t141 t142 t143 t144 t145 t146 t147 t150 t151 t152 t153 t154 t155 t156 t157 t160 t161
++ t162 t163 t164 t165 t166 t167 t170 t171 t172 t173 t174 t175 t176 t177 t200 t201 t202 t203 t204
++ t205 t206 t207 t210 t211 t212 t213 t214 t215 t216 t217 t220 t221 t222 t223 t224 t225 t226 t227
++ t230 t231 t232 t233 t234 t235 t236 t237 t240 t241 t242 t243 t244 t245 t246 t247 t250 t251 t252
++ t253 t254 t255 t256 t257 t260 t261 t262 t263 t264 t265 t266 t267 t270 t271 t272 t273 t274 t275
++ t276 t277 t300 t301 t302 t303 t304 t305 t306 t307 t310 t311 t312 t313 t314 t315 t316 t317 t320
++ t321 t322 t323 t324 t325 t326 t327 t330 t331 t332 t333 t334 t335 t336 t337 t340 t341 t342 t343
++ t344 t345 t346 t347 t350 t351 t352 t353 t354 t355 t356 t357 t360 t361 t362 t363 t364 t365 t366
++ t367 t370 t371 t372 t373 t374 t375 t376 t377
+
+Xt000 d000 DVSS DVSS DVDD DVDD t000 sky130_fd_sc_hd__buf_1
+Xt001 d001 DVSS DVSS DVDD DVDD t001 sky130_fd_sc_hd__buf_1
+Xt002 d002 DVSS DVSS DVDD DVDD t002 sky130_fd_sc_hd__buf_1
+Xt003 d003 DVSS DVSS DVDD DVDD t003 sky130_fd_sc_hd__buf_1
+Xt004 d004 DVSS DVSS DVDD DVDD t004 sky130_fd_sc_hd__buf_1
+Xt005 d005 DVSS DVSS DVDD DVDD t005 sky130_fd_sc_hd__buf_1
+Xt006 d006 DVSS DVSS DVDD DVDD t006 sky130_fd_sc_hd__buf_1
+Xt007 d007 DVSS DVSS DVDD DVDD t007 sky130_fd_sc_hd__buf_1
+Xt010 d010 DVSS DVSS DVDD DVDD t010 sky130_fd_sc_hd__buf_1
+Xt011 d011 DVSS DVSS DVDD DVDD t011 sky130_fd_sc_hd__buf_1
+Xt012 d012 DVSS DVSS DVDD DVDD t012 sky130_fd_sc_hd__buf_1
+Xt013 d013 DVSS DVSS DVDD DVDD t013 sky130_fd_sc_hd__buf_1
+Xt014 d014 DVSS DVSS DVDD DVDD t014 sky130_fd_sc_hd__buf_1
+Xt015 d015 DVSS DVSS DVDD DVDD t015 sky130_fd_sc_hd__buf_1
+Xt016 d016 DVSS DVSS DVDD DVDD t016 sky130_fd_sc_hd__buf_1
+Xt017 d017 DVSS DVSS DVDD DVDD t017 sky130_fd_sc_hd__buf_1
+Xt020 d020 DVSS DVSS DVDD DVDD t020 sky130_fd_sc_hd__buf_1
+Xt021 d021 DVSS DVSS DVDD DVDD t021 sky130_fd_sc_hd__buf_1
+Xt022 d022 DVSS DVSS DVDD DVDD t022 sky130_fd_sc_hd__buf_1
+Xt023 d023 DVSS DVSS DVDD DVDD t023 sky130_fd_sc_hd__buf_1
+Xt024 d024 DVSS DVSS DVDD DVDD t024 sky130_fd_sc_hd__buf_1
+Xt025 d025 DVSS DVSS DVDD DVDD t025 sky130_fd_sc_hd__buf_1
+Xt026 d026 DVSS DVSS DVDD DVDD t026 sky130_fd_sc_hd__buf_1
+Xt027 d027 DVSS DVSS DVDD DVDD t027 sky130_fd_sc_hd__buf_1
+Xt030 d030 DVSS DVSS DVDD DVDD t030 sky130_fd_sc_hd__buf_1
+Xt031 d031 DVSS DVSS DVDD DVDD t031 sky130_fd_sc_hd__buf_1
+Xt032 d032 DVSS DVSS DVDD DVDD t032 sky130_fd_sc_hd__buf_1
+Xt033 d033 DVSS DVSS DVDD DVDD t033 sky130_fd_sc_hd__buf_1
+Xt034 d034 DVSS DVSS DVDD DVDD t034 sky130_fd_sc_hd__buf_1
+Xt035 d035 DVSS DVSS DVDD DVDD t035 sky130_fd_sc_hd__buf_1
+Xt036 d036 DVSS DVSS DVDD DVDD t036 sky130_fd_sc_hd__buf_1
+Xt037 d037 DVSS DVSS DVDD DVDD t037 sky130_fd_sc_hd__buf_1
+Xt040 d040 DVSS DVSS DVDD DVDD t040 sky130_fd_sc_hd__buf_1
+Xt041 d041 DVSS DVSS DVDD DVDD t041 sky130_fd_sc_hd__buf_1
+Xt042 d042 DVSS DVSS DVDD DVDD t042 sky130_fd_sc_hd__buf_1
+Xt043 d043 DVSS DVSS DVDD DVDD t043 sky130_fd_sc_hd__buf_1
+Xt044 d044 DVSS DVSS DVDD DVDD t044 sky130_fd_sc_hd__buf_1
+Xt045 d045 DVSS DVSS DVDD DVDD t045 sky130_fd_sc_hd__buf_1
+Xt046 d046 DVSS DVSS DVDD DVDD t046 sky130_fd_sc_hd__buf_1
+Xt047 d047 DVSS DVSS DVDD DVDD t047 sky130_fd_sc_hd__buf_1
+Xt050 d050 DVSS DVSS DVDD DVDD t050 sky130_fd_sc_hd__buf_1
+Xt051 d051 DVSS DVSS DVDD DVDD t051 sky130_fd_sc_hd__buf_1
+Xt052 d052 DVSS DVSS DVDD DVDD t052 sky130_fd_sc_hd__buf_1
+Xt053 d053 DVSS DVSS DVDD DVDD t053 sky130_fd_sc_hd__buf_1
+Xt054 d054 DVSS DVSS DVDD DVDD t054 sky130_fd_sc_hd__buf_1
+Xt055 d055 DVSS DVSS DVDD DVDD t055 sky130_fd_sc_hd__buf_1
+Xt056 d056 DVSS DVSS DVDD DVDD t056 sky130_fd_sc_hd__buf_1
+Xt057 d057 DVSS DVSS DVDD DVDD t057 sky130_fd_sc_hd__buf_1
+Xt060 d060 DVSS DVSS DVDD DVDD t060 sky130_fd_sc_hd__buf_1
+Xt061 d061 DVSS DVSS DVDD DVDD t061 sky130_fd_sc_hd__buf_1
+Xt062 d062 DVSS DVSS DVDD DVDD t062 sky130_fd_sc_hd__buf_1
+Xt063 d063 DVSS DVSS DVDD DVDD t063 sky130_fd_sc_hd__buf_1
+Xt064 d064 DVSS DVSS DVDD DVDD t064 sky130_fd_sc_hd__buf_1
+Xt065 d065 DVSS DVSS DVDD DVDD t065 sky130_fd_sc_hd__buf_1
+Xt066 d066 DVSS DVSS DVDD DVDD t066 sky130_fd_sc_hd__buf_1
+Xt067 d067 DVSS DVSS DVDD DVDD t067 sky130_fd_sc_hd__buf_1
+Xt070 d070 DVSS DVSS DVDD DVDD t070 sky130_fd_sc_hd__buf_1
+Xt071 d071 DVSS DVSS DVDD DVDD t071 sky130_fd_sc_hd__buf_1
+Xt072 d072 DVSS DVSS DVDD DVDD t072 sky130_fd_sc_hd__buf_1
+Xt073 d073 DVSS DVSS DVDD DVDD t073 sky130_fd_sc_hd__buf_1
+Xt074 d074 DVSS DVSS DVDD DVDD t074 sky130_fd_sc_hd__buf_1
+Xt075 d075 DVSS DVSS DVDD DVDD t075 sky130_fd_sc_hd__buf_1
+Xt076 d076 DVSS DVSS DVDD DVDD t076 sky130_fd_sc_hd__buf_1
+Xt077 d077 DVSS DVSS DVDD DVDD t077 sky130_fd_sc_hd__buf_1
+Xt100 d100 DVSS DVSS DVDD DVDD t100 sky130_fd_sc_hd__buf_1
+Xt101 d101 DVSS DVSS DVDD DVDD t101 sky130_fd_sc_hd__buf_1
+Xt102 d102 DVSS DVSS DVDD DVDD t102 sky130_fd_sc_hd__buf_1
+Xt103 d103 DVSS DVSS DVDD DVDD t103 sky130_fd_sc_hd__buf_1
+Xt104 d104 DVSS DVSS DVDD DVDD t104 sky130_fd_sc_hd__buf_1
+Xt105 d105 DVSS DVSS DVDD DVDD t105 sky130_fd_sc_hd__buf_1
+Xt106 d106 DVSS DVSS DVDD DVDD t106 sky130_fd_sc_hd__buf_1
+Xt107 d107 DVSS DVSS DVDD DVDD t107 sky130_fd_sc_hd__buf_1
+Xt110 d110 DVSS DVSS DVDD DVDD t110 sky130_fd_sc_hd__buf_1
+Xt111 d111 DVSS DVSS DVDD DVDD t111 sky130_fd_sc_hd__buf_1
+Xt112 d112 DVSS DVSS DVDD DVDD t112 sky130_fd_sc_hd__buf_1
+Xt113 d113 DVSS DVSS DVDD DVDD t113 sky130_fd_sc_hd__buf_1
+Xt114 d114 DVSS DVSS DVDD DVDD t114 sky130_fd_sc_hd__buf_1
+Xt115 d115 DVSS DVSS DVDD DVDD t115 sky130_fd_sc_hd__buf_1
+Xt116 d116 DVSS DVSS DVDD DVDD t116 sky130_fd_sc_hd__buf_1
+Xt117 d117 DVSS DVSS DVDD DVDD t117 sky130_fd_sc_hd__buf_1
+Xt120 d120 DVSS DVSS DVDD DVDD t120 sky130_fd_sc_hd__buf_1
+Xt121 d121 DVSS DVSS DVDD DVDD t121 sky130_fd_sc_hd__buf_1
+Xt122 d122 DVSS DVSS DVDD DVDD t122 sky130_fd_sc_hd__buf_1
+Xt123 d123 DVSS DVSS DVDD DVDD t123 sky130_fd_sc_hd__buf_1
+Xt124 d124 DVSS DVSS DVDD DVDD t124 sky130_fd_sc_hd__buf_1
+Xt125 d125 DVSS DVSS DVDD DVDD t125 sky130_fd_sc_hd__buf_1
+Xt126 d126 DVSS DVSS DVDD DVDD t126 sky130_fd_sc_hd__buf_1
+Xt127 d127 DVSS DVSS DVDD DVDD t127 sky130_fd_sc_hd__buf_1
+Xt130 d130 DVSS DVSS DVDD DVDD t130 sky130_fd_sc_hd__buf_1
+Xt131 d131 DVSS DVSS DVDD DVDD t131 sky130_fd_sc_hd__buf_1
+Xt132 d132 DVSS DVSS DVDD DVDD t132 sky130_fd_sc_hd__buf_1
+Xt133 d133 DVSS DVSS DVDD DVDD t133 sky130_fd_sc_hd__buf_1
+Xt134 d134 DVSS DVSS DVDD DVDD t134 sky130_fd_sc_hd__buf_1
+Xt135 d135 DVSS DVSS DVDD DVDD t135 sky130_fd_sc_hd__buf_1
+Xt136 d136 DVSS DVSS DVDD DVDD t136 sky130_fd_sc_hd__buf_1
+Xt137 d137 DVSS DVSS DVDD DVDD t137 sky130_fd_sc_hd__buf_1
+Xt140 d140 DVSS DVSS DVDD DVDD t140 sky130_fd_sc_hd__buf_1
+Xt141 d141 DVSS DVSS DVDD DVDD t141 sky130_fd_sc_hd__buf_1
+Xt142 d142 DVSS DVSS DVDD DVDD t142 sky130_fd_sc_hd__buf_1
+Xt143 d143 DVSS DVSS DVDD DVDD t143 sky130_fd_sc_hd__buf_1
+Xt144 d144 DVSS DVSS DVDD DVDD t144 sky130_fd_sc_hd__buf_1
+Xt145 d145 DVSS DVSS DVDD DVDD t145 sky130_fd_sc_hd__buf_1
+Xt146 d146 DVSS DVSS DVDD DVDD t146 sky130_fd_sc_hd__buf_1
+Xt147 d147 DVSS DVSS DVDD DVDD t147 sky130_fd_sc_hd__buf_1
+Xt150 d150 DVSS DVSS DVDD DVDD t150 sky130_fd_sc_hd__buf_1
+Xt151 d151 DVSS DVSS DVDD DVDD t151 sky130_fd_sc_hd__buf_1
+Xt152 d152 DVSS DVSS DVDD DVDD t152 sky130_fd_sc_hd__buf_1
+Xt153 d153 DVSS DVSS DVDD DVDD t153 sky130_fd_sc_hd__buf_1
+Xt154 d154 DVSS DVSS DVDD DVDD t154 sky130_fd_sc_hd__buf_1
+Xt155 d155 DVSS DVSS DVDD DVDD t155 sky130_fd_sc_hd__buf_1
+Xt156 d156 DVSS DVSS DVDD DVDD t156 sky130_fd_sc_hd__buf_1
+Xt157 d157 DVSS DVSS DVDD DVDD t157 sky130_fd_sc_hd__buf_1
+Xt160 d160 DVSS DVSS DVDD DVDD t160 sky130_fd_sc_hd__buf_1
+Xt161 d161 DVSS DVSS DVDD DVDD t161 sky130_fd_sc_hd__buf_1
+Xt162 d162 DVSS DVSS DVDD DVDD t162 sky130_fd_sc_hd__buf_1
+Xt163 d163 DVSS DVSS DVDD DVDD t163 sky130_fd_sc_hd__buf_1
+Xt164 d164 DVSS DVSS DVDD DVDD t164 sky130_fd_sc_hd__buf_1
+Xt165 d165 DVSS DVSS DVDD DVDD t165 sky130_fd_sc_hd__buf_1
+Xt166 d166 DVSS DVSS DVDD DVDD t166 sky130_fd_sc_hd__buf_1
+Xt167 d167 DVSS DVSS DVDD DVDD t167 sky130_fd_sc_hd__buf_1
+Xt170 d170 DVSS DVSS DVDD DVDD t170 sky130_fd_sc_hd__buf_1
+Xt171 d171 DVSS DVSS DVDD DVDD t171 sky130_fd_sc_hd__buf_1
+Xt172 d172 DVSS DVSS DVDD DVDD t172 sky130_fd_sc_hd__buf_1
+Xt173 d173 DVSS DVSS DVDD DVDD t173 sky130_fd_sc_hd__buf_1
+Xt174 d174 DVSS DVSS DVDD DVDD t174 sky130_fd_sc_hd__buf_1
+Xt175 d175 DVSS DVSS DVDD DVDD t175 sky130_fd_sc_hd__buf_1
+Xt176 d176 DVSS DVSS DVDD DVDD t176 sky130_fd_sc_hd__buf_1
+Xt177 d177 DVSS DVSS DVDD DVDD t177 sky130_fd_sc_hd__buf_1
+Xt200 d200 DVSS DVSS DVDD DVDD t200 sky130_fd_sc_hd__buf_1
+Xt201 d201 DVSS DVSS DVDD DVDD t201 sky130_fd_sc_hd__buf_1
+Xt202 d202 DVSS DVSS DVDD DVDD t202 sky130_fd_sc_hd__buf_1
+Xt203 d203 DVSS DVSS DVDD DVDD t203 sky130_fd_sc_hd__buf_1
+Xt204 d204 DVSS DVSS DVDD DVDD t204 sky130_fd_sc_hd__buf_1
+Xt205 d205 DVSS DVSS DVDD DVDD t205 sky130_fd_sc_hd__buf_1
+Xt206 d206 DVSS DVSS DVDD DVDD t206 sky130_fd_sc_hd__buf_1
+Xt207 d207 DVSS DVSS DVDD DVDD t207 sky130_fd_sc_hd__buf_1
+Xt210 d210 DVSS DVSS DVDD DVDD t210 sky130_fd_sc_hd__buf_1
+Xt211 d211 DVSS DVSS DVDD DVDD t211 sky130_fd_sc_hd__buf_1
+Xt212 d212 DVSS DVSS DVDD DVDD t212 sky130_fd_sc_hd__buf_1
+Xt213 d213 DVSS DVSS DVDD DVDD t213 sky130_fd_sc_hd__buf_1
+Xt214 d214 DVSS DVSS DVDD DVDD t214 sky130_fd_sc_hd__buf_1
+Xt215 d215 DVSS DVSS DVDD DVDD t215 sky130_fd_sc_hd__buf_1
+Xt216 d216 DVSS DVSS DVDD DVDD t216 sky130_fd_sc_hd__buf_1
+Xt217 d217 DVSS DVSS DVDD DVDD t217 sky130_fd_sc_hd__buf_1
+Xt220 d220 DVSS DVSS DVDD DVDD t220 sky130_fd_sc_hd__buf_1
+Xt221 d221 DVSS DVSS DVDD DVDD t221 sky130_fd_sc_hd__buf_1
+Xt222 d222 DVSS DVSS DVDD DVDD t222 sky130_fd_sc_hd__buf_1
+Xt223 d223 DVSS DVSS DVDD DVDD t223 sky130_fd_sc_hd__buf_1
+Xt224 d224 DVSS DVSS DVDD DVDD t224 sky130_fd_sc_hd__buf_1
+Xt225 d225 DVSS DVSS DVDD DVDD t225 sky130_fd_sc_hd__buf_1
+Xt226 d226 DVSS DVSS DVDD DVDD t226 sky130_fd_sc_hd__buf_1
+Xt227 d227 DVSS DVSS DVDD DVDD t227 sky130_fd_sc_hd__buf_1
+Xt230 d230 DVSS DVSS DVDD DVDD t230 sky130_fd_sc_hd__buf_1
+Xt231 d231 DVSS DVSS DVDD DVDD t231 sky130_fd_sc_hd__buf_1
+Xt232 d232 DVSS DVSS DVDD DVDD t232 sky130_fd_sc_hd__buf_1
+Xt233 d233 DVSS DVSS DVDD DVDD t233 sky130_fd_sc_hd__buf_1
+Xt234 d234 DVSS DVSS DVDD DVDD t234 sky130_fd_sc_hd__buf_1
+Xt235 d235 DVSS DVSS DVDD DVDD t235 sky130_fd_sc_hd__buf_1
+Xt236 d236 DVSS DVSS DVDD DVDD t236 sky130_fd_sc_hd__buf_1
+Xt237 d237 DVSS DVSS DVDD DVDD t237 sky130_fd_sc_hd__buf_1
+Xt240 d240 DVSS DVSS DVDD DVDD t240 sky130_fd_sc_hd__buf_1
+Xt241 d241 DVSS DVSS DVDD DVDD t241 sky130_fd_sc_hd__buf_1
+Xt242 d242 DVSS DVSS DVDD DVDD t242 sky130_fd_sc_hd__buf_1
+Xt243 d243 DVSS DVSS DVDD DVDD t243 sky130_fd_sc_hd__buf_1
+Xt244 d244 DVSS DVSS DVDD DVDD t244 sky130_fd_sc_hd__buf_1
+Xt245 d245 DVSS DVSS DVDD DVDD t245 sky130_fd_sc_hd__buf_1
+Xt246 d246 DVSS DVSS DVDD DVDD t246 sky130_fd_sc_hd__buf_1
+Xt247 d247 DVSS DVSS DVDD DVDD t247 sky130_fd_sc_hd__buf_1
+Xt250 d250 DVSS DVSS DVDD DVDD t250 sky130_fd_sc_hd__buf_1
+Xt251 d251 DVSS DVSS DVDD DVDD t251 sky130_fd_sc_hd__buf_1
+Xt252 d252 DVSS DVSS DVDD DVDD t252 sky130_fd_sc_hd__buf_1
+Xt253 d253 DVSS DVSS DVDD DVDD t253 sky130_fd_sc_hd__buf_1
+Xt254 d254 DVSS DVSS DVDD DVDD t254 sky130_fd_sc_hd__buf_1
+Xt255 d255 DVSS DVSS DVDD DVDD t255 sky130_fd_sc_hd__buf_1
+Xt256 d256 DVSS DVSS DVDD DVDD t256 sky130_fd_sc_hd__buf_1
+Xt257 d257 DVSS DVSS DVDD DVDD t257 sky130_fd_sc_hd__buf_1
+Xt260 d260 DVSS DVSS DVDD DVDD t260 sky130_fd_sc_hd__buf_1
+Xt261 d261 DVSS DVSS DVDD DVDD t261 sky130_fd_sc_hd__buf_1
+Xt262 d262 DVSS DVSS DVDD DVDD t262 sky130_fd_sc_hd__buf_1
+Xt263 d263 DVSS DVSS DVDD DVDD t263 sky130_fd_sc_hd__buf_1
+Xt264 d264 DVSS DVSS DVDD DVDD t264 sky130_fd_sc_hd__buf_1
+Xt265 d265 DVSS DVSS DVDD DVDD t265 sky130_fd_sc_hd__buf_1
+Xt266 d266 DVSS DVSS DVDD DVDD t266 sky130_fd_sc_hd__buf_1
+Xt267 d267 DVSS DVSS DVDD DVDD t267 sky130_fd_sc_hd__buf_1
+Xt270 d270 DVSS DVSS DVDD DVDD t270 sky130_fd_sc_hd__buf_1
+Xt271 d271 DVSS DVSS DVDD DVDD t271 sky130_fd_sc_hd__buf_1
+Xt272 d272 DVSS DVSS DVDD DVDD t272 sky130_fd_sc_hd__buf_1
+Xt273 d273 DVSS DVSS DVDD DVDD t273 sky130_fd_sc_hd__buf_1
+Xt274 d274 DVSS DVSS DVDD DVDD t274 sky130_fd_sc_hd__buf_1
+Xt275 d275 DVSS DVSS DVDD DVDD t275 sky130_fd_sc_hd__buf_1
+Xt276 d276 DVSS DVSS DVDD DVDD t276 sky130_fd_sc_hd__buf_1
+Xt277 d277 DVSS DVSS DVDD DVDD t277 sky130_fd_sc_hd__buf_1
+Xt300 d300 DVSS DVSS DVDD DVDD t300 sky130_fd_sc_hd__buf_1
+Xt301 d301 DVSS DVSS DVDD DVDD t301 sky130_fd_sc_hd__buf_1
+Xt302 d302 DVSS DVSS DVDD DVDD t302 sky130_fd_sc_hd__buf_1
+Xt303 d303 DVSS DVSS DVDD DVDD t303 sky130_fd_sc_hd__buf_1
+Xt304 d304 DVSS DVSS DVDD DVDD t304 sky130_fd_sc_hd__buf_1
+Xt305 d305 DVSS DVSS DVDD DVDD t305 sky130_fd_sc_hd__buf_1
+Xt306 d306 DVSS DVSS DVDD DVDD t306 sky130_fd_sc_hd__buf_1
+Xt307 d307 DVSS DVSS DVDD DVDD t307 sky130_fd_sc_hd__buf_1
+Xt310 d310 DVSS DVSS DVDD DVDD t310 sky130_fd_sc_hd__buf_1
+Xt311 d311 DVSS DVSS DVDD DVDD t311 sky130_fd_sc_hd__buf_1
+Xt312 d312 DVSS DVSS DVDD DVDD t312 sky130_fd_sc_hd__buf_1
+Xt313 d313 DVSS DVSS DVDD DVDD t313 sky130_fd_sc_hd__buf_1
+Xt314 d314 DVSS DVSS DVDD DVDD t314 sky130_fd_sc_hd__buf_1
+Xt315 d315 DVSS DVSS DVDD DVDD t315 sky130_fd_sc_hd__buf_1
+Xt316 d316 DVSS DVSS DVDD DVDD t316 sky130_fd_sc_hd__buf_1
+Xt317 d317 DVSS DVSS DVDD DVDD t317 sky130_fd_sc_hd__buf_1
+Xt320 d320 DVSS DVSS DVDD DVDD t320 sky130_fd_sc_hd__buf_1
+Xt321 d321 DVSS DVSS DVDD DVDD t321 sky130_fd_sc_hd__buf_1
+Xt322 d322 DVSS DVSS DVDD DVDD t322 sky130_fd_sc_hd__buf_1
+Xt323 d323 DVSS DVSS DVDD DVDD t323 sky130_fd_sc_hd__buf_1
+Xt324 d324 DVSS DVSS DVDD DVDD t324 sky130_fd_sc_hd__buf_1
+Xt325 d325 DVSS DVSS DVDD DVDD t325 sky130_fd_sc_hd__buf_1
+Xt326 d326 DVSS DVSS DVDD DVDD t326 sky130_fd_sc_hd__buf_1
+Xt327 d327 DVSS DVSS DVDD DVDD t327 sky130_fd_sc_hd__buf_1
+Xt330 d330 DVSS DVSS DVDD DVDD t330 sky130_fd_sc_hd__buf_1
+Xt331 d331 DVSS DVSS DVDD DVDD t331 sky130_fd_sc_hd__buf_1
+Xt332 d332 DVSS DVSS DVDD DVDD t332 sky130_fd_sc_hd__buf_1
+Xt333 d333 DVSS DVSS DVDD DVDD t333 sky130_fd_sc_hd__buf_1
+Xt334 d334 DVSS DVSS DVDD DVDD t334 sky130_fd_sc_hd__buf_1
+Xt335 d335 DVSS DVSS DVDD DVDD t335 sky130_fd_sc_hd__buf_1
+Xt336 d336 DVSS DVSS DVDD DVDD t336 sky130_fd_sc_hd__buf_1
+Xt337 d337 DVSS DVSS DVDD DVDD t337 sky130_fd_sc_hd__buf_1
+Xt340 d340 DVSS DVSS DVDD DVDD t340 sky130_fd_sc_hd__buf_1
+Xt341 d341 DVSS DVSS DVDD DVDD t341 sky130_fd_sc_hd__buf_1
+Xt342 d342 DVSS DVSS DVDD DVDD t342 sky130_fd_sc_hd__buf_1
+Xt343 d343 DVSS DVSS DVDD DVDD t343 sky130_fd_sc_hd__buf_1
+Xt344 d344 DVSS DVSS DVDD DVDD t344 sky130_fd_sc_hd__buf_1
+Xt345 d345 DVSS DVSS DVDD DVDD t345 sky130_fd_sc_hd__buf_1
+Xt346 d346 DVSS DVSS DVDD DVDD t346 sky130_fd_sc_hd__buf_1
+Xt347 d347 DVSS DVSS DVDD DVDD t347 sky130_fd_sc_hd__buf_1
+Xt350 d350 DVSS DVSS DVDD DVDD t350 sky130_fd_sc_hd__buf_1
+Xt351 d351 DVSS DVSS DVDD DVDD t351 sky130_fd_sc_hd__buf_1
+Xt352 d352 DVSS DVSS DVDD DVDD t352 sky130_fd_sc_hd__buf_1
+Xt353 d353 DVSS DVSS DVDD DVDD t353 sky130_fd_sc_hd__buf_1
+Xt354 d354 DVSS DVSS DVDD DVDD t354 sky130_fd_sc_hd__buf_1
+Xt355 d355 DVSS DVSS DVDD DVDD t355 sky130_fd_sc_hd__buf_1
+Xt356 d356 DVSS DVSS DVDD DVDD t356 sky130_fd_sc_hd__buf_1
+Xt357 d357 DVSS DVSS DVDD DVDD t357 sky130_fd_sc_hd__buf_1
+Xt360 d360 DVSS DVSS DVDD DVDD t360 sky130_fd_sc_hd__buf_1
+Xt361 d361 DVSS DVSS DVDD DVDD t361 sky130_fd_sc_hd__buf_1
+Xt362 d362 DVSS DVSS DVDD DVDD t362 sky130_fd_sc_hd__buf_1
+Xt363 d363 DVSS DVSS DVDD DVDD t363 sky130_fd_sc_hd__buf_1
+Xt364 d364 DVSS DVSS DVDD DVDD t364 sky130_fd_sc_hd__buf_1
+Xt365 d365 DVSS DVSS DVDD DVDD t365 sky130_fd_sc_hd__buf_1
+Xt366 d366 DVSS DVSS DVDD DVDD t366 sky130_fd_sc_hd__buf_1
+Xt367 d367 DVSS DVSS DVDD DVDD t367 sky130_fd_sc_hd__buf_1
+Xt370 d370 DVSS DVSS DVDD DVDD t370 sky130_fd_sc_hd__buf_1
+Xt371 d371 DVSS DVSS DVDD DVDD t371 sky130_fd_sc_hd__buf_1
+Xt372 d372 DVSS DVSS DVDD DVDD t372 sky130_fd_sc_hd__buf_1
+Xt373 d373 DVSS DVSS DVDD DVDD t373 sky130_fd_sc_hd__buf_1
+Xt374 d374 DVSS DVSS DVDD DVDD t374 sky130_fd_sc_hd__buf_1
+Xt375 d375 DVSS DVSS DVDD DVDD t375 sky130_fd_sc_hd__buf_1
+Xt376 d376 DVSS DVSS DVDD DVDD t376 sky130_fd_sc_hd__buf_1
+Xt377 d377 DVSS DVSS DVDD DVDD t377 sky130_fd_sc_hd__buf_1
+
+Cw_t000 t000 DVSS 15f
+Cw_t001 t001 DVSS 15f
+Cw_t002 t002 DVSS 15f
+Cw_t003 t003 DVSS 15f
+Cw_t004 t004 DVSS 15f
+Cw_t005 t005 DVSS 15f
+Cw_t006 t006 DVSS 15f
+Cw_t007 t007 DVSS 15f
+Cw_t010 t010 DVSS 15f
+Cw_t011 t011 DVSS 15f
+Cw_t012 t012 DVSS 15f
+Cw_t013 t013 DVSS 15f
+Cw_t014 t014 DVSS 15f
+Cw_t015 t015 DVSS 15f
+Cw_t016 t016 DVSS 15f
+Cw_t017 t017 DVSS 15f
+Cw_t020 t020 DVSS 15f
+Cw_t021 t021 DVSS 15f
+Cw_t022 t022 DVSS 15f
+Cw_t023 t023 DVSS 15f
+Cw_t024 t024 DVSS 15f
+Cw_t025 t025 DVSS 15f
+Cw_t026 t026 DVSS 15f
+Cw_t027 t027 DVSS 15f
+Cw_t030 t030 DVSS 15f
+Cw_t031 t031 DVSS 15f
+Cw_t032 t032 DVSS 15f
+Cw_t033 t033 DVSS 15f
+Cw_t034 t034 DVSS 15f
+Cw_t035 t035 DVSS 15f
+Cw_t036 t036 DVSS 15f
+Cw_t037 t037 DVSS 15f
+Cw_t040 t040 DVSS 15f
+Cw_t041 t041 DVSS 15f
+Cw_t042 t042 DVSS 15f
+Cw_t043 t043 DVSS 15f
+Cw_t044 t044 DVSS 15f
+Cw_t045 t045 DVSS 15f
+Cw_t046 t046 DVSS 15f
+Cw_t047 t047 DVSS 15f
+Cw_t050 t050 DVSS 15f
+Cw_t051 t051 DVSS 15f
+Cw_t052 t052 DVSS 15f
+Cw_t053 t053 DVSS 15f
+Cw_t054 t054 DVSS 15f
+Cw_t055 t055 DVSS 15f
+Cw_t056 t056 DVSS 15f
+Cw_t057 t057 DVSS 15f
+Cw_t060 t060 DVSS 15f
+Cw_t061 t061 DVSS 15f
+Cw_t062 t062 DVSS 15f
+Cw_t063 t063 DVSS 15f
+Cw_t064 t064 DVSS 15f
+Cw_t065 t065 DVSS 15f
+Cw_t066 t066 DVSS 15f
+Cw_t067 t067 DVSS 15f
+Cw_t070 t070 DVSS 15f
+Cw_t071 t071 DVSS 15f
+Cw_t072 t072 DVSS 15f
+Cw_t073 t073 DVSS 15f
+Cw_t074 t074 DVSS 15f
+Cw_t075 t075 DVSS 15f
+Cw_t076 t076 DVSS 15f
+Cw_t077 t077 DVSS 15f
+Cw_t100 t100 DVSS 15f
+Cw_t101 t101 DVSS 15f
+Cw_t102 t102 DVSS 15f
+Cw_t103 t103 DVSS 15f
+Cw_t104 t104 DVSS 15f
+Cw_t105 t105 DVSS 15f
+Cw_t106 t106 DVSS 15f
+Cw_t107 t107 DVSS 15f
+Cw_t110 t110 DVSS 15f
+Cw_t111 t111 DVSS 15f
+Cw_t112 t112 DVSS 15f
+Cw_t113 t113 DVSS 15f
+Cw_t114 t114 DVSS 15f
+Cw_t115 t115 DVSS 15f
+Cw_t116 t116 DVSS 15f
+Cw_t117 t117 DVSS 15f
+Cw_t120 t120 DVSS 15f
+Cw_t121 t121 DVSS 15f
+Cw_t122 t122 DVSS 15f
+Cw_t123 t123 DVSS 15f
+Cw_t124 t124 DVSS 15f
+Cw_t125 t125 DVSS 15f
+Cw_t126 t126 DVSS 15f
+Cw_t127 t127 DVSS 15f
+Cw_t130 t130 DVSS 15f
+Cw_t131 t131 DVSS 15f
+Cw_t132 t132 DVSS 15f
+Cw_t133 t133 DVSS 15f
+Cw_t134 t134 DVSS 15f
+Cw_t135 t135 DVSS 15f
+Cw_t136 t136 DVSS 15f
+Cw_t137 t137 DVSS 15f
+Cw_t140 t140 DVSS 15f
+Cw_t141 t141 DVSS 15f
+Cw_t142 t142 DVSS 15f
+Cw_t143 t143 DVSS 15f
+Cw_t144 t144 DVSS 15f
+Cw_t145 t145 DVSS 15f
+Cw_t146 t146 DVSS 15f
+Cw_t147 t147 DVSS 15f
+Cw_t150 t150 DVSS 15f
+Cw_t151 t151 DVSS 15f
+Cw_t152 t152 DVSS 15f
+Cw_t153 t153 DVSS 15f
+Cw_t154 t154 DVSS 15f
+Cw_t155 t155 DVSS 15f
+Cw_t156 t156 DVSS 15f
+Cw_t157 t157 DVSS 15f
+Cw_t160 t160 DVSS 15f
+Cw_t161 t161 DVSS 15f
+Cw_t162 t162 DVSS 15f
+Cw_t163 t163 DVSS 15f
+Cw_t164 t164 DVSS 15f
+Cw_t165 t165 DVSS 15f
+Cw_t166 t166 DVSS 15f
+Cw_t167 t167 DVSS 15f
+Cw_t170 t170 DVSS 15f
+Cw_t171 t171 DVSS 15f
+Cw_t172 t172 DVSS 15f
+Cw_t173 t173 DVSS 15f
+Cw_t174 t174 DVSS 15f
+Cw_t175 t175 DVSS 15f
+Cw_t176 t176 DVSS 15f
+Cw_t177 t177 DVSS 15f
+Cw_t200 t200 DVSS 15f
+Cw_t201 t201 DVSS 15f
+Cw_t202 t202 DVSS 15f
+Cw_t203 t203 DVSS 15f
+Cw_t204 t204 DVSS 15f
+Cw_t205 t205 DVSS 15f
+Cw_t206 t206 DVSS 15f
+Cw_t207 t207 DVSS 15f
+Cw_t210 t210 DVSS 15f
+Cw_t211 t211 DVSS 15f
+Cw_t212 t212 DVSS 15f
+Cw_t213 t213 DVSS 15f
+Cw_t214 t214 DVSS 15f
+Cw_t215 t215 DVSS 15f
+Cw_t216 t216 DVSS 15f
+Cw_t217 t217 DVSS 15f
+Cw_t220 t220 DVSS 15f
+Cw_t221 t221 DVSS 15f
+Cw_t222 t222 DVSS 15f
+Cw_t223 t223 DVSS 15f
+Cw_t224 t224 DVSS 15f
+Cw_t225 t225 DVSS 15f
+Cw_t226 t226 DVSS 15f
+Cw_t227 t227 DVSS 15f
+Cw_t230 t230 DVSS 15f
+Cw_t231 t231 DVSS 15f
+Cw_t232 t232 DVSS 15f
+Cw_t233 t233 DVSS 15f
+Cw_t234 t234 DVSS 15f
+Cw_t235 t235 DVSS 15f
+Cw_t236 t236 DVSS 15f
+Cw_t237 t237 DVSS 15f
+Cw_t240 t240 DVSS 15f
+Cw_t241 t241 DVSS 15f
+Cw_t242 t242 DVSS 15f
+Cw_t243 t243 DVSS 15f
+Cw_t244 t244 DVSS 15f
+Cw_t245 t245 DVSS 15f
+Cw_t246 t246 DVSS 15f
+Cw_t247 t247 DVSS 15f
+Cw_t250 t250 DVSS 15f
+Cw_t251 t251 DVSS 15f
+Cw_t252 t252 DVSS 15f
+Cw_t253 t253 DVSS 15f
+Cw_t254 t254 DVSS 15f
+Cw_t255 t255 DVSS 15f
+Cw_t256 t256 DVSS 15f
+Cw_t257 t257 DVSS 15f
+Cw_t260 t260 DVSS 15f
+Cw_t261 t261 DVSS 15f
+Cw_t262 t262 DVSS 15f
+Cw_t263 t263 DVSS 15f
+Cw_t264 t264 DVSS 15f
+Cw_t265 t265 DVSS 15f
+Cw_t266 t266 DVSS 15f
+Cw_t267 t267 DVSS 15f
+Cw_t270 t270 DVSS 15f
+Cw_t271 t271 DVSS 15f
+Cw_t272 t272 DVSS 15f
+Cw_t273 t273 DVSS 15f
+Cw_t274 t274 DVSS 15f
+Cw_t275 t275 DVSS 15f
+Cw_t276 t276 DVSS 15f
+Cw_t277 t277 DVSS 15f
+Cw_t300 t300 DVSS 15f
+Cw_t301 t301 DVSS 15f
+Cw_t302 t302 DVSS 15f
+Cw_t303 t303 DVSS 15f
+Cw_t304 t304 DVSS 15f
+Cw_t305 t305 DVSS 15f
+Cw_t306 t306 DVSS 15f
+Cw_t307 t307 DVSS 15f
+Cw_t310 t310 DVSS 15f
+Cw_t311 t311 DVSS 15f
+Cw_t312 t312 DVSS 15f
+Cw_t313 t313 DVSS 15f
+Cw_t314 t314 DVSS 15f
+Cw_t315 t315 DVSS 15f
+Cw_t316 t316 DVSS 15f
+Cw_t317 t317 DVSS 15f
+Cw_t320 t320 DVSS 15f
+Cw_t321 t321 DVSS 15f
+Cw_t322 t322 DVSS 15f
+Cw_t323 t323 DVSS 15f
+Cw_t324 t324 DVSS 15f
+Cw_t325 t325 DVSS 15f
+Cw_t326 t326 DVSS 15f
+Cw_t327 t327 DVSS 15f
+Cw_t330 t330 DVSS 15f
+Cw_t331 t331 DVSS 15f
+Cw_t332 t332 DVSS 15f
+Cw_t333 t333 DVSS 15f
+Cw_t334 t334 DVSS 15f
+Cw_t335 t335 DVSS 15f
+Cw_t336 t336 DVSS 15f
+Cw_t337 t337 DVSS 15f
+Cw_t340 t340 DVSS 15f
+Cw_t341 t341 DVSS 15f
+Cw_t342 t342 DVSS 15f
+Cw_t343 t343 DVSS 15f
+Cw_t344 t344 DVSS 15f
+Cw_t345 t345 DVSS 15f
+Cw_t346 t346 DVSS 15f
+Cw_t347 t347 DVSS 15f
+Cw_t350 t350 DVSS 15f
+Cw_t351 t351 DVSS 15f
+Cw_t352 t352 DVSS 15f
+Cw_t353 t353 DVSS 15f
+Cw_t354 t354 DVSS 15f
+Cw_t355 t355 DVSS 15f
+Cw_t356 t356 DVSS 15f
+Cw_t357 t357 DVSS 15f
+Cw_t360 t360 DVSS 15f
+Cw_t361 t361 DVSS 15f
+Cw_t362 t362 DVSS 15f
+Cw_t363 t363 DVSS 15f
+Cw_t364 t364 DVSS 15f
+Cw_t365 t365 DVSS 15f
+Cw_t366 t366 DVSS 15f
+Cw_t367 t367 DVSS 15f
+Cw_t370 t370 DVSS 15f
+Cw_t371 t371 DVSS 15f
+Cw_t372 t372 DVSS 15f
+Cw_t373 t373 DVSS 15f
+Cw_t374 t374 DVSS 15f
+Cw_t375 t375 DVSS 15f
+Cw_t376 t376 DVSS 15f
+Cw_t377 t377 DVSS 15f
+
+.ends decoder_outputs
