@@ -108,18 +108,18 @@ def full_scale_error_pct(v_full_scale, v_ruler, i_ruler):
     return abs(current / (UNITS_FULL_SCALE * UNIT_CURRENT) - 1) * 100
 
 
-def settle_time(time, value, start, final, tolerance):
-    """Time from start until value stays within tolerance of final."""
+def settle_time(time, value, start, final, tolerance, end=math.inf):
+    """Time from start until value stays within tolerance of final, up to end."""
     time = _finite(time, "time")
     value = _finite(value, "waveform")
-    if time.size != value.size or not time[0] <= start < time[-1]:
+    if time.size != value.size or not time[0] <= start < min(time[-1], end):
         raise MeasureError("the window does not hold the start")
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(value - final) > tolerance))[0]
+    window = (time >= start) & (time < end)
+    outside = np.nonzero(window & (np.abs(value - final) > tolerance))[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last + 1 >= time.size:
+    if last + 1 >= time.size or not window[last + 1]:
         return math.inf
     # crossing back inside, by linear interpolation
     t0, t1 = time[last], time[last + 1]
@@ -169,6 +169,25 @@ def _levels(arguments):
     print(f"fs_error_pct = {full_scale_error_pct(printed['outp_c255'], printed['ruler_v'], arguments.ruler_current):.6g}")
 
 
+def _settling(arguments):
+    printed = read_printed(arguments.log, r"edge_up|edge_down|held_255|held_0")
+    missing = sorted({"edge_up", "edge_down", "held_255", "held_0"} - set(printed))
+    if missing:
+        raise MeasureError(f"{arguments.log}: missing {', '.join(missing)}")
+    columns = read_wrdata(arguments.waveform)
+    if not {"time", "v(outp)", "v(outn)"} <= set(columns):
+        raise MeasureError(f"{arguments.waveform}: needs time, v(outp) and v(outn)")
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    tolerance = 0.5 * (printed["held_255"] - printed["held_0"]) / UNITS_FULL_SCALE
+    if not tolerance > 0:
+        raise MeasureError("held levels do not rise with the code")
+    up = settle_time(columns["time"], differential, printed["edge_up"], printed["held_255"], tolerance, printed["edge_down"])
+    down = settle_time(columns["time"], differential, printed["edge_down"], printed["held_0"], tolerance)
+    print(f"settle_up_ns = {up * 1e9:.6g}")
+    print(f"settle_down_ns = {down * 1e9:.6g}")
+    print(f"settle_ns = {max(up, down) * 1e9:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from bench results.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -177,9 +196,12 @@ def main(argv=None):
     levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
     levels.add_argument("log", type=pathlib.Path)
     levels.add_argument("--ruler-current", type=float, required=True)
+    settling = commands.add_parser("settling", help="settling of both full-scale steps to 0.5 LSB of their held levels")
+    settling.add_argument("log", type=pathlib.Path)
+    settling.add_argument("waveform", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
-        {"static": _static, "levels": _levels}[arguments.command](arguments)
+        {"static": _static, "levels": _levels, "settling": _settling}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -188,3 +188,48 @@ def test_levels_command_fails_without_ruler(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("outp_c0 = 0\noutn_c0 = 0.512\noutp_c255 = 0.51\noutn_c255 = 0.002\n")
     assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
+
+
+def write_step_run(folder, tau_up, tau_down, held_offset=0.0):
+    """A differential output stepping at 60 ns and 1620 ns with single-pole settling."""
+    time = np.linspace(0, 3.18e-6, 318001)
+    low, high = -0.512, 0.508
+    value = np.full_like(time, low)
+    up = (time >= 60e-9) & (time < 1620e-9)
+    value[up] = high + (low - high) * np.exp(-(time[up] - 60e-9) / tau_up)
+    down = time >= 1620e-9
+    start = value[np.argmax(down) - 1]
+    value[down] = low + (start - low) * np.exp(-(time[down] - 1620e-9) / tau_down)
+    rows = ["time v(outp) v(outn)"] + [f"{t:.9e} {v / 2:.9e} {-v / 2:.9e}" for t, v in zip(time[::10], value[::10])]
+    (folder / "settling.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(
+        f"edge_up = 6.0e-08\nedge_down = 1.62e-06\nheld_255 = {high + held_offset:.9e}\nheld_0 = {low:.9e}\n")
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(1.6e-9, 1e-9), (1e-9, 1.6e-9)])
+def test_settling_command_takes_slower_step(tmp_path, capsys, tau_up, tau_down):
+    write_step_run(tmp_path, tau_up, tau_down)
+    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    # to 0.5 LSB of a 255 LSB step takes ln(510) tau
+    assert printed["settle_ns"] == pytest.approx(1.6 * math.log(510), rel=2e-3)
+
+
+def test_settling_against_held_level_sees_slow_tail(tmp_path, capsys):
+    # the held level lies 1 LSB above where the fast edge lands
+    write_step_run(tmp_path, 1e-9, 1e-9, held_offset=4e-3)
+    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 0
+    assert printed_figures(capsys.readouterr().out)["settle_ns"] > 1000
+
+
+def test_settling_command_fails_without_edges(tmp_path):
+    write_step_run(tmp_path, 1e-9, 1e-9)
+    (tmp_path / "run.log").write_text("held_255 = 0.5\nheld_0 = -0.5\n")
+    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 1
+
+
+def test_settling_window_ends_before_next_step():
+    time = np.linspace(0, 40e-9, 4001)
+    value = np.where(time < 20e-9, 1.0, 0.0)
+    assert measure.settle_time(time, value, 1e-9, 1.0, 0.01, end=20e-9) == 0.0
+    assert measure.settle_time(time, value, 1e-9, 1.0, 0.01) == math.inf
