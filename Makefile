@@ -2,12 +2,17 @@
 # Makefile : build, demo and test targets
 # ------------------------------------------------------------------------------
 
-PYTHON ?= python3
-BUILD  := build
+PYTHON    ?= python3
+VERILATOR ?= verilator
+NGSPICE   ?= ngspice
+BUILD     := build
 
-.PHONY: all order test demo clean
+DECODER_RTL := rtl/hohen_steer_decoder.sv
+COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-all: order
+.PHONY: all order cosim decoder-bench test demo clean
+
+all: order cosim
 
 # ------------------------------------------------------------------------------
 # Unit order
@@ -17,6 +22,44 @@ order: $(BUILD)/order/order.hex
 
 $(BUILD)/order/order.hex: model/order.py
 	$(PYTHON) -m model.order $(BUILD)/order
+
+# ------------------------------------------------------------------------------
+# Decoder
+# ------------------------------------------------------------------------------
+
+COSIM_LIBRARY := $(BUILD)/cosim/hohen_steer_cosim.so
+COSIM_PORTS   := pins unit_on_7 unit_on_6 unit_on_5 unit_on_4 unit_on_3 unit_on_2 unit_on_1 unit_on_0
+
+cosim: $(COSIM_LIBRARY)
+
+# vlnggen names its library after a .v source only, so this build comes out as
+# .so in _obj_dir and is renamed. The port list is checked because the decks
+# wire d_cosim by position.
+$(COSIM_LIBRARY): $(COSIM_RTL)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && $(NGSPICE) -b vlnggen -- --top-module hohen_steer_cosim \
+		$(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	ports="$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' \
+		$(BUILD)/cosim/_obj_dir/inputs.h $(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')"; \
+	test "$$ports" = "$(COSIM_PORTS) " || { echo "d_cosim ports out of order: $$ports"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+DECODER_BENCH := $(BUILD)/decoder/obj/decoder_bench
+
+decoder-bench: $(DECODER_BENCH) $(BUILD)/order/order.hex
+	$(DECODER_BENCH) +table=$(BUILD)/order/order.hex
+
+$(DECODER_BENCH): $(DECODER_RTL) tests/decoder_bench.sv
+	mkdir -p $(BUILD)/decoder
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps -Wall --top-module decoder_bench \
+		-Mdir $(BUILD)/decoder/obj -o decoder_bench $^ > $(BUILD)/decoder/build.log 2>&1 \
+		|| { cat $(BUILD)/decoder/build.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Housekeeping
+# ------------------------------------------------------------------------------
 
 clean:
 	rm -rf $(BUILD)
