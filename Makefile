@@ -72,7 +72,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build pytest signoff pending
 
-build: order
+build: order cosim
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

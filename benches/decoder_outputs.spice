@@ -7,20 +7,20 @@
 * 0.15 fF/um.
 
 .subckt decoder_outputs DVDD DVSS
-+ d000 d001 d002 d003 d004 d005 d006 d007 d010 d011 d012 d013 d014 d015 d016 d017 d020 d021 d022
-+ d023 d024 d025 d026 d027 d030 d031 d032 d033 d034 d035 d036 d037 d040 d041 d042 d043 d044 d045
-+ d046 d047 d050 d051 d052 d053 d054 d055 d056 d057 d060 d061 d062 d063 d064 d065 d066 d067 d070
-+ d071 d072 d073 d074 d075 d076 d077 d100 d101 d102 d103 d104 d105 d106 d107 d110 d111 d112 d113
-+ d114 d115 d116 d117 d120 d121 d122 d123 d124 d125 d126 d127 d130 d131 d132 d133 d134 d135 d136
-+ d137 d140 d141 d142 d143 d144 d145 d146 d147 d150 d151 d152 d153 d154 d155 d156 d157 d160 d161
-+ d162 d163 d164 d165 d166 d167 d170 d171 d172 d173 d174 d175 d176 d177 d200 d201 d202 d203 d204
-+ d205 d206 d207 d210 d211 d212 d213 d214 d215 d216 d217 d220 d221 d222 d223 d224 d225 d226 d227
-+ d230 d231 d232 d233 d234 d235 d236 d237 d240 d241 d242 d243 d244 d245 d246 d247 d250 d251 d252
-+ d253 d254 d255 d256 d257 d260 d261 d262 d263 d264 d265 d266 d267 d270 d271 d272 d273 d274 d275
-+ d276 d277 d300 d301 d302 d303 d304 d305 d306 d307 d310 d311 d312 d313 d314 d315 d316 d317 d320
-+ d321 d322 d323 d324 d325 d326 d327 d330 d331 d332 d333 d334 d335 d336 d337 d340 d341 d342 d343
-+ d344 d345 d346 d347 d350 d351 d352 d353 d354 d355 d356 d357 d360 d361 d362 d363 d364 d365 d366
-+ d367 d370 d371 d372 d373 d374 d375 d376 d377
++ on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017 on020 on021 on022
++ on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037 on040 on041 on042 on043 on044 on045
++ on046 on047 on050 on051 on052 on053 on054 on055 on056 on057 on060 on061 on062 on063 on064 on065 on066 on067 on070
++ on071 on072 on073 on074 on075 on076 on077 on100 on101 on102 on103 on104 on105 on106 on107 on110 on111 on112 on113
++ on114 on115 on116 on117 on120 on121 on122 on123 on124 on125 on126 on127 on130 on131 on132 on133 on134 on135 on136
++ on137 on140 on141 on142 on143 on144 on145 on146 on147 on150 on151 on152 on153 on154 on155 on156 on157 on160 on161
++ on162 on163 on164 on165 on166 on167 on170 on171 on172 on173 on174 on175 on176 on177 on200 on201 on202 on203 on204
++ on205 on206 on207 on210 on211 on212 on213 on214 on215 on216 on217 on220 on221 on222 on223 on224 on225 on226 on227
++ on230 on231 on232 on233 on234 on235 on236 on237 on240 on241 on242 on243 on244 on245 on246 on247 on250 on251 on252
++ on253 on254 on255 on256 on257 on260 on261 on262 on263 on264 on265 on266 on267 on270 on271 on272 on273 on274 on275
++ on276 on277 on300 on301 on302 on303 on304 on305 on306 on307 on310 on311 on312 on313 on314 on315 on316 on317 on320
++ on321 on322 on323 on324 on325 on326 on327 on330 on331 on332 on333 on334 on335 on336 on337 on340 on341 on342 on343
++ on344 on345 on346 on347 on350 on351 on352 on353 on354 on355 on356 on357 on360 on361 on362 on363 on364 on365 on366
++ on367 on370 on371 on372 on373 on374 on375 on376 on377
 + t000 t001 t002 t003 t004 t005 t006 t007 t010 t011 t012 t013 t014 t015 t016 t017 t020 t021 t022
 + t023 t024 t025 t026 t027 t030 t031 t032 t033 t034 t035 t036 t037 t040 t041 t042 t043 t044 t045
 + t046 t047 t050 t051 t052 t053 t054 t055 t056 t057 t060 t061 t062 t063 t064 t065 t066 t067 t070
@@ -36,262 +36,262 @@
 + t344 t345 t346 t347 t350 t351 t352 t353 t354 t355 t356 t357 t360 t361 t362 t363 t364 t365 t366
 + t367 t370 t371 t372 t373 t374 t375 t376 t377
 
-Xt000 d000 DVSS DVSS DVDD DVDD t000 sky130_fd_sc_hd__buf_1
-Xt001 d001 DVSS DVSS DVDD DVDD t001 sky130_fd_sc_hd__buf_1
-Xt002 d002 DVSS DVSS DVDD DVDD t002 sky130_fd_sc_hd__buf_1
-Xt003 d003 DVSS DVSS DVDD DVDD t003 sky130_fd_sc_hd__buf_1
-Xt004 d004 DVSS DVSS DVDD DVDD t004 sky130_fd_sc_hd__buf_1
-Xt005 d005 DVSS DVSS DVDD DVDD t005 sky130_fd_sc_hd__buf_1
-Xt006 d006 DVSS DVSS DVDD DVDD t006 sky130_fd_sc_hd__buf_1
-Xt007 d007 DVSS DVSS DVDD DVDD t007 sky130_fd_sc_hd__buf_1
-Xt010 d010 DVSS DVSS DVDD DVDD t010 sky130_fd_sc_hd__buf_1
-Xt011 d011 DVSS DVSS DVDD DVDD t011 sky130_fd_sc_hd__buf_1
-Xt012 d012 DVSS DVSS DVDD DVDD t012 sky130_fd_sc_hd__buf_1
-Xt013 d013 DVSS DVSS DVDD DVDD t013 sky130_fd_sc_hd__buf_1
-Xt014 d014 DVSS DVSS DVDD DVDD t014 sky130_fd_sc_hd__buf_1
-Xt015 d015 DVSS DVSS DVDD DVDD t015 sky130_fd_sc_hd__buf_1
-Xt016 d016 DVSS DVSS DVDD DVDD t016 sky130_fd_sc_hd__buf_1
-Xt017 d017 DVSS DVSS DVDD DVDD t017 sky130_fd_sc_hd__buf_1
-Xt020 d020 DVSS DVSS DVDD DVDD t020 sky130_fd_sc_hd__buf_1
-Xt021 d021 DVSS DVSS DVDD DVDD t021 sky130_fd_sc_hd__buf_1
-Xt022 d022 DVSS DVSS DVDD DVDD t022 sky130_fd_sc_hd__buf_1
-Xt023 d023 DVSS DVSS DVDD DVDD t023 sky130_fd_sc_hd__buf_1
-Xt024 d024 DVSS DVSS DVDD DVDD t024 sky130_fd_sc_hd__buf_1
-Xt025 d025 DVSS DVSS DVDD DVDD t025 sky130_fd_sc_hd__buf_1
-Xt026 d026 DVSS DVSS DVDD DVDD t026 sky130_fd_sc_hd__buf_1
-Xt027 d027 DVSS DVSS DVDD DVDD t027 sky130_fd_sc_hd__buf_1
-Xt030 d030 DVSS DVSS DVDD DVDD t030 sky130_fd_sc_hd__buf_1
-Xt031 d031 DVSS DVSS DVDD DVDD t031 sky130_fd_sc_hd__buf_1
-Xt032 d032 DVSS DVSS DVDD DVDD t032 sky130_fd_sc_hd__buf_1
-Xt033 d033 DVSS DVSS DVDD DVDD t033 sky130_fd_sc_hd__buf_1
-Xt034 d034 DVSS DVSS DVDD DVDD t034 sky130_fd_sc_hd__buf_1
-Xt035 d035 DVSS DVSS DVDD DVDD t035 sky130_fd_sc_hd__buf_1
-Xt036 d036 DVSS DVSS DVDD DVDD t036 sky130_fd_sc_hd__buf_1
-Xt037 d037 DVSS DVSS DVDD DVDD t037 sky130_fd_sc_hd__buf_1
-Xt040 d040 DVSS DVSS DVDD DVDD t040 sky130_fd_sc_hd__buf_1
-Xt041 d041 DVSS DVSS DVDD DVDD t041 sky130_fd_sc_hd__buf_1
-Xt042 d042 DVSS DVSS DVDD DVDD t042 sky130_fd_sc_hd__buf_1
-Xt043 d043 DVSS DVSS DVDD DVDD t043 sky130_fd_sc_hd__buf_1
-Xt044 d044 DVSS DVSS DVDD DVDD t044 sky130_fd_sc_hd__buf_1
-Xt045 d045 DVSS DVSS DVDD DVDD t045 sky130_fd_sc_hd__buf_1
-Xt046 d046 DVSS DVSS DVDD DVDD t046 sky130_fd_sc_hd__buf_1
-Xt047 d047 DVSS DVSS DVDD DVDD t047 sky130_fd_sc_hd__buf_1
-Xt050 d050 DVSS DVSS DVDD DVDD t050 sky130_fd_sc_hd__buf_1
-Xt051 d051 DVSS DVSS DVDD DVDD t051 sky130_fd_sc_hd__buf_1
-Xt052 d052 DVSS DVSS DVDD DVDD t052 sky130_fd_sc_hd__buf_1
-Xt053 d053 DVSS DVSS DVDD DVDD t053 sky130_fd_sc_hd__buf_1
-Xt054 d054 DVSS DVSS DVDD DVDD t054 sky130_fd_sc_hd__buf_1
-Xt055 d055 DVSS DVSS DVDD DVDD t055 sky130_fd_sc_hd__buf_1
-Xt056 d056 DVSS DVSS DVDD DVDD t056 sky130_fd_sc_hd__buf_1
-Xt057 d057 DVSS DVSS DVDD DVDD t057 sky130_fd_sc_hd__buf_1
-Xt060 d060 DVSS DVSS DVDD DVDD t060 sky130_fd_sc_hd__buf_1
-Xt061 d061 DVSS DVSS DVDD DVDD t061 sky130_fd_sc_hd__buf_1
-Xt062 d062 DVSS DVSS DVDD DVDD t062 sky130_fd_sc_hd__buf_1
-Xt063 d063 DVSS DVSS DVDD DVDD t063 sky130_fd_sc_hd__buf_1
-Xt064 d064 DVSS DVSS DVDD DVDD t064 sky130_fd_sc_hd__buf_1
-Xt065 d065 DVSS DVSS DVDD DVDD t065 sky130_fd_sc_hd__buf_1
-Xt066 d066 DVSS DVSS DVDD DVDD t066 sky130_fd_sc_hd__buf_1
-Xt067 d067 DVSS DVSS DVDD DVDD t067 sky130_fd_sc_hd__buf_1
-Xt070 d070 DVSS DVSS DVDD DVDD t070 sky130_fd_sc_hd__buf_1
-Xt071 d071 DVSS DVSS DVDD DVDD t071 sky130_fd_sc_hd__buf_1
-Xt072 d072 DVSS DVSS DVDD DVDD t072 sky130_fd_sc_hd__buf_1
-Xt073 d073 DVSS DVSS DVDD DVDD t073 sky130_fd_sc_hd__buf_1
-Xt074 d074 DVSS DVSS DVDD DVDD t074 sky130_fd_sc_hd__buf_1
-Xt075 d075 DVSS DVSS DVDD DVDD t075 sky130_fd_sc_hd__buf_1
-Xt076 d076 DVSS DVSS DVDD DVDD t076 sky130_fd_sc_hd__buf_1
-Xt077 d077 DVSS DVSS DVDD DVDD t077 sky130_fd_sc_hd__buf_1
-Xt100 d100 DVSS DVSS DVDD DVDD t100 sky130_fd_sc_hd__buf_1
-Xt101 d101 DVSS DVSS DVDD DVDD t101 sky130_fd_sc_hd__buf_1
-Xt102 d102 DVSS DVSS DVDD DVDD t102 sky130_fd_sc_hd__buf_1
-Xt103 d103 DVSS DVSS DVDD DVDD t103 sky130_fd_sc_hd__buf_1
-Xt104 d104 DVSS DVSS DVDD DVDD t104 sky130_fd_sc_hd__buf_1
-Xt105 d105 DVSS DVSS DVDD DVDD t105 sky130_fd_sc_hd__buf_1
-Xt106 d106 DVSS DVSS DVDD DVDD t106 sky130_fd_sc_hd__buf_1
-Xt107 d107 DVSS DVSS DVDD DVDD t107 sky130_fd_sc_hd__buf_1
-Xt110 d110 DVSS DVSS DVDD DVDD t110 sky130_fd_sc_hd__buf_1
-Xt111 d111 DVSS DVSS DVDD DVDD t111 sky130_fd_sc_hd__buf_1
-Xt112 d112 DVSS DVSS DVDD DVDD t112 sky130_fd_sc_hd__buf_1
-Xt113 d113 DVSS DVSS DVDD DVDD t113 sky130_fd_sc_hd__buf_1
-Xt114 d114 DVSS DVSS DVDD DVDD t114 sky130_fd_sc_hd__buf_1
-Xt115 d115 DVSS DVSS DVDD DVDD t115 sky130_fd_sc_hd__buf_1
-Xt116 d116 DVSS DVSS DVDD DVDD t116 sky130_fd_sc_hd__buf_1
-Xt117 d117 DVSS DVSS DVDD DVDD t117 sky130_fd_sc_hd__buf_1
-Xt120 d120 DVSS DVSS DVDD DVDD t120 sky130_fd_sc_hd__buf_1
-Xt121 d121 DVSS DVSS DVDD DVDD t121 sky130_fd_sc_hd__buf_1
-Xt122 d122 DVSS DVSS DVDD DVDD t122 sky130_fd_sc_hd__buf_1
-Xt123 d123 DVSS DVSS DVDD DVDD t123 sky130_fd_sc_hd__buf_1
-Xt124 d124 DVSS DVSS DVDD DVDD t124 sky130_fd_sc_hd__buf_1
-Xt125 d125 DVSS DVSS DVDD DVDD t125 sky130_fd_sc_hd__buf_1
-Xt126 d126 DVSS DVSS DVDD DVDD t126 sky130_fd_sc_hd__buf_1
-Xt127 d127 DVSS DVSS DVDD DVDD t127 sky130_fd_sc_hd__buf_1
-Xt130 d130 DVSS DVSS DVDD DVDD t130 sky130_fd_sc_hd__buf_1
-Xt131 d131 DVSS DVSS DVDD DVDD t131 sky130_fd_sc_hd__buf_1
-Xt132 d132 DVSS DVSS DVDD DVDD t132 sky130_fd_sc_hd__buf_1
-Xt133 d133 DVSS DVSS DVDD DVDD t133 sky130_fd_sc_hd__buf_1
-Xt134 d134 DVSS DVSS DVDD DVDD t134 sky130_fd_sc_hd__buf_1
-Xt135 d135 DVSS DVSS DVDD DVDD t135 sky130_fd_sc_hd__buf_1
-Xt136 d136 DVSS DVSS DVDD DVDD t136 sky130_fd_sc_hd__buf_1
-Xt137 d137 DVSS DVSS DVDD DVDD t137 sky130_fd_sc_hd__buf_1
-Xt140 d140 DVSS DVSS DVDD DVDD t140 sky130_fd_sc_hd__buf_1
-Xt141 d141 DVSS DVSS DVDD DVDD t141 sky130_fd_sc_hd__buf_1
-Xt142 d142 DVSS DVSS DVDD DVDD t142 sky130_fd_sc_hd__buf_1
-Xt143 d143 DVSS DVSS DVDD DVDD t143 sky130_fd_sc_hd__buf_1
-Xt144 d144 DVSS DVSS DVDD DVDD t144 sky130_fd_sc_hd__buf_1
-Xt145 d145 DVSS DVSS DVDD DVDD t145 sky130_fd_sc_hd__buf_1
-Xt146 d146 DVSS DVSS DVDD DVDD t146 sky130_fd_sc_hd__buf_1
-Xt147 d147 DVSS DVSS DVDD DVDD t147 sky130_fd_sc_hd__buf_1
-Xt150 d150 DVSS DVSS DVDD DVDD t150 sky130_fd_sc_hd__buf_1
-Xt151 d151 DVSS DVSS DVDD DVDD t151 sky130_fd_sc_hd__buf_1
-Xt152 d152 DVSS DVSS DVDD DVDD t152 sky130_fd_sc_hd__buf_1
-Xt153 d153 DVSS DVSS DVDD DVDD t153 sky130_fd_sc_hd__buf_1
-Xt154 d154 DVSS DVSS DVDD DVDD t154 sky130_fd_sc_hd__buf_1
-Xt155 d155 DVSS DVSS DVDD DVDD t155 sky130_fd_sc_hd__buf_1
-Xt156 d156 DVSS DVSS DVDD DVDD t156 sky130_fd_sc_hd__buf_1
-Xt157 d157 DVSS DVSS DVDD DVDD t157 sky130_fd_sc_hd__buf_1
-Xt160 d160 DVSS DVSS DVDD DVDD t160 sky130_fd_sc_hd__buf_1
-Xt161 d161 DVSS DVSS DVDD DVDD t161 sky130_fd_sc_hd__buf_1
-Xt162 d162 DVSS DVSS DVDD DVDD t162 sky130_fd_sc_hd__buf_1
-Xt163 d163 DVSS DVSS DVDD DVDD t163 sky130_fd_sc_hd__buf_1
-Xt164 d164 DVSS DVSS DVDD DVDD t164 sky130_fd_sc_hd__buf_1
-Xt165 d165 DVSS DVSS DVDD DVDD t165 sky130_fd_sc_hd__buf_1
-Xt166 d166 DVSS DVSS DVDD DVDD t166 sky130_fd_sc_hd__buf_1
-Xt167 d167 DVSS DVSS DVDD DVDD t167 sky130_fd_sc_hd__buf_1
-Xt170 d170 DVSS DVSS DVDD DVDD t170 sky130_fd_sc_hd__buf_1
-Xt171 d171 DVSS DVSS DVDD DVDD t171 sky130_fd_sc_hd__buf_1
-Xt172 d172 DVSS DVSS DVDD DVDD t172 sky130_fd_sc_hd__buf_1
-Xt173 d173 DVSS DVSS DVDD DVDD t173 sky130_fd_sc_hd__buf_1
-Xt174 d174 DVSS DVSS DVDD DVDD t174 sky130_fd_sc_hd__buf_1
-Xt175 d175 DVSS DVSS DVDD DVDD t175 sky130_fd_sc_hd__buf_1
-Xt176 d176 DVSS DVSS DVDD DVDD t176 sky130_fd_sc_hd__buf_1
-Xt177 d177 DVSS DVSS DVDD DVDD t177 sky130_fd_sc_hd__buf_1
-Xt200 d200 DVSS DVSS DVDD DVDD t200 sky130_fd_sc_hd__buf_1
-Xt201 d201 DVSS DVSS DVDD DVDD t201 sky130_fd_sc_hd__buf_1
-Xt202 d202 DVSS DVSS DVDD DVDD t202 sky130_fd_sc_hd__buf_1
-Xt203 d203 DVSS DVSS DVDD DVDD t203 sky130_fd_sc_hd__buf_1
-Xt204 d204 DVSS DVSS DVDD DVDD t204 sky130_fd_sc_hd__buf_1
-Xt205 d205 DVSS DVSS DVDD DVDD t205 sky130_fd_sc_hd__buf_1
-Xt206 d206 DVSS DVSS DVDD DVDD t206 sky130_fd_sc_hd__buf_1
-Xt207 d207 DVSS DVSS DVDD DVDD t207 sky130_fd_sc_hd__buf_1
-Xt210 d210 DVSS DVSS DVDD DVDD t210 sky130_fd_sc_hd__buf_1
-Xt211 d211 DVSS DVSS DVDD DVDD t211 sky130_fd_sc_hd__buf_1
-Xt212 d212 DVSS DVSS DVDD DVDD t212 sky130_fd_sc_hd__buf_1
-Xt213 d213 DVSS DVSS DVDD DVDD t213 sky130_fd_sc_hd__buf_1
-Xt214 d214 DVSS DVSS DVDD DVDD t214 sky130_fd_sc_hd__buf_1
-Xt215 d215 DVSS DVSS DVDD DVDD t215 sky130_fd_sc_hd__buf_1
-Xt216 d216 DVSS DVSS DVDD DVDD t216 sky130_fd_sc_hd__buf_1
-Xt217 d217 DVSS DVSS DVDD DVDD t217 sky130_fd_sc_hd__buf_1
-Xt220 d220 DVSS DVSS DVDD DVDD t220 sky130_fd_sc_hd__buf_1
-Xt221 d221 DVSS DVSS DVDD DVDD t221 sky130_fd_sc_hd__buf_1
-Xt222 d222 DVSS DVSS DVDD DVDD t222 sky130_fd_sc_hd__buf_1
-Xt223 d223 DVSS DVSS DVDD DVDD t223 sky130_fd_sc_hd__buf_1
-Xt224 d224 DVSS DVSS DVDD DVDD t224 sky130_fd_sc_hd__buf_1
-Xt225 d225 DVSS DVSS DVDD DVDD t225 sky130_fd_sc_hd__buf_1
-Xt226 d226 DVSS DVSS DVDD DVDD t226 sky130_fd_sc_hd__buf_1
-Xt227 d227 DVSS DVSS DVDD DVDD t227 sky130_fd_sc_hd__buf_1
-Xt230 d230 DVSS DVSS DVDD DVDD t230 sky130_fd_sc_hd__buf_1
-Xt231 d231 DVSS DVSS DVDD DVDD t231 sky130_fd_sc_hd__buf_1
-Xt232 d232 DVSS DVSS DVDD DVDD t232 sky130_fd_sc_hd__buf_1
-Xt233 d233 DVSS DVSS DVDD DVDD t233 sky130_fd_sc_hd__buf_1
-Xt234 d234 DVSS DVSS DVDD DVDD t234 sky130_fd_sc_hd__buf_1
-Xt235 d235 DVSS DVSS DVDD DVDD t235 sky130_fd_sc_hd__buf_1
-Xt236 d236 DVSS DVSS DVDD DVDD t236 sky130_fd_sc_hd__buf_1
-Xt237 d237 DVSS DVSS DVDD DVDD t237 sky130_fd_sc_hd__buf_1
-Xt240 d240 DVSS DVSS DVDD DVDD t240 sky130_fd_sc_hd__buf_1
-Xt241 d241 DVSS DVSS DVDD DVDD t241 sky130_fd_sc_hd__buf_1
-Xt242 d242 DVSS DVSS DVDD DVDD t242 sky130_fd_sc_hd__buf_1
-Xt243 d243 DVSS DVSS DVDD DVDD t243 sky130_fd_sc_hd__buf_1
-Xt244 d244 DVSS DVSS DVDD DVDD t244 sky130_fd_sc_hd__buf_1
-Xt245 d245 DVSS DVSS DVDD DVDD t245 sky130_fd_sc_hd__buf_1
-Xt246 d246 DVSS DVSS DVDD DVDD t246 sky130_fd_sc_hd__buf_1
-Xt247 d247 DVSS DVSS DVDD DVDD t247 sky130_fd_sc_hd__buf_1
-Xt250 d250 DVSS DVSS DVDD DVDD t250 sky130_fd_sc_hd__buf_1
-Xt251 d251 DVSS DVSS DVDD DVDD t251 sky130_fd_sc_hd__buf_1
-Xt252 d252 DVSS DVSS DVDD DVDD t252 sky130_fd_sc_hd__buf_1
-Xt253 d253 DVSS DVSS DVDD DVDD t253 sky130_fd_sc_hd__buf_1
-Xt254 d254 DVSS DVSS DVDD DVDD t254 sky130_fd_sc_hd__buf_1
-Xt255 d255 DVSS DVSS DVDD DVDD t255 sky130_fd_sc_hd__buf_1
-Xt256 d256 DVSS DVSS DVDD DVDD t256 sky130_fd_sc_hd__buf_1
-Xt257 d257 DVSS DVSS DVDD DVDD t257 sky130_fd_sc_hd__buf_1
-Xt260 d260 DVSS DVSS DVDD DVDD t260 sky130_fd_sc_hd__buf_1
-Xt261 d261 DVSS DVSS DVDD DVDD t261 sky130_fd_sc_hd__buf_1
-Xt262 d262 DVSS DVSS DVDD DVDD t262 sky130_fd_sc_hd__buf_1
-Xt263 d263 DVSS DVSS DVDD DVDD t263 sky130_fd_sc_hd__buf_1
-Xt264 d264 DVSS DVSS DVDD DVDD t264 sky130_fd_sc_hd__buf_1
-Xt265 d265 DVSS DVSS DVDD DVDD t265 sky130_fd_sc_hd__buf_1
-Xt266 d266 DVSS DVSS DVDD DVDD t266 sky130_fd_sc_hd__buf_1
-Xt267 d267 DVSS DVSS DVDD DVDD t267 sky130_fd_sc_hd__buf_1
-Xt270 d270 DVSS DVSS DVDD DVDD t270 sky130_fd_sc_hd__buf_1
-Xt271 d271 DVSS DVSS DVDD DVDD t271 sky130_fd_sc_hd__buf_1
-Xt272 d272 DVSS DVSS DVDD DVDD t272 sky130_fd_sc_hd__buf_1
-Xt273 d273 DVSS DVSS DVDD DVDD t273 sky130_fd_sc_hd__buf_1
-Xt274 d274 DVSS DVSS DVDD DVDD t274 sky130_fd_sc_hd__buf_1
-Xt275 d275 DVSS DVSS DVDD DVDD t275 sky130_fd_sc_hd__buf_1
-Xt276 d276 DVSS DVSS DVDD DVDD t276 sky130_fd_sc_hd__buf_1
-Xt277 d277 DVSS DVSS DVDD DVDD t277 sky130_fd_sc_hd__buf_1
-Xt300 d300 DVSS DVSS DVDD DVDD t300 sky130_fd_sc_hd__buf_1
-Xt301 d301 DVSS DVSS DVDD DVDD t301 sky130_fd_sc_hd__buf_1
-Xt302 d302 DVSS DVSS DVDD DVDD t302 sky130_fd_sc_hd__buf_1
-Xt303 d303 DVSS DVSS DVDD DVDD t303 sky130_fd_sc_hd__buf_1
-Xt304 d304 DVSS DVSS DVDD DVDD t304 sky130_fd_sc_hd__buf_1
-Xt305 d305 DVSS DVSS DVDD DVDD t305 sky130_fd_sc_hd__buf_1
-Xt306 d306 DVSS DVSS DVDD DVDD t306 sky130_fd_sc_hd__buf_1
-Xt307 d307 DVSS DVSS DVDD DVDD t307 sky130_fd_sc_hd__buf_1
-Xt310 d310 DVSS DVSS DVDD DVDD t310 sky130_fd_sc_hd__buf_1
-Xt311 d311 DVSS DVSS DVDD DVDD t311 sky130_fd_sc_hd__buf_1
-Xt312 d312 DVSS DVSS DVDD DVDD t312 sky130_fd_sc_hd__buf_1
-Xt313 d313 DVSS DVSS DVDD DVDD t313 sky130_fd_sc_hd__buf_1
-Xt314 d314 DVSS DVSS DVDD DVDD t314 sky130_fd_sc_hd__buf_1
-Xt315 d315 DVSS DVSS DVDD DVDD t315 sky130_fd_sc_hd__buf_1
-Xt316 d316 DVSS DVSS DVDD DVDD t316 sky130_fd_sc_hd__buf_1
-Xt317 d317 DVSS DVSS DVDD DVDD t317 sky130_fd_sc_hd__buf_1
-Xt320 d320 DVSS DVSS DVDD DVDD t320 sky130_fd_sc_hd__buf_1
-Xt321 d321 DVSS DVSS DVDD DVDD t321 sky130_fd_sc_hd__buf_1
-Xt322 d322 DVSS DVSS DVDD DVDD t322 sky130_fd_sc_hd__buf_1
-Xt323 d323 DVSS DVSS DVDD DVDD t323 sky130_fd_sc_hd__buf_1
-Xt324 d324 DVSS DVSS DVDD DVDD t324 sky130_fd_sc_hd__buf_1
-Xt325 d325 DVSS DVSS DVDD DVDD t325 sky130_fd_sc_hd__buf_1
-Xt326 d326 DVSS DVSS DVDD DVDD t326 sky130_fd_sc_hd__buf_1
-Xt327 d327 DVSS DVSS DVDD DVDD t327 sky130_fd_sc_hd__buf_1
-Xt330 d330 DVSS DVSS DVDD DVDD t330 sky130_fd_sc_hd__buf_1
-Xt331 d331 DVSS DVSS DVDD DVDD t331 sky130_fd_sc_hd__buf_1
-Xt332 d332 DVSS DVSS DVDD DVDD t332 sky130_fd_sc_hd__buf_1
-Xt333 d333 DVSS DVSS DVDD DVDD t333 sky130_fd_sc_hd__buf_1
-Xt334 d334 DVSS DVSS DVDD DVDD t334 sky130_fd_sc_hd__buf_1
-Xt335 d335 DVSS DVSS DVDD DVDD t335 sky130_fd_sc_hd__buf_1
-Xt336 d336 DVSS DVSS DVDD DVDD t336 sky130_fd_sc_hd__buf_1
-Xt337 d337 DVSS DVSS DVDD DVDD t337 sky130_fd_sc_hd__buf_1
-Xt340 d340 DVSS DVSS DVDD DVDD t340 sky130_fd_sc_hd__buf_1
-Xt341 d341 DVSS DVSS DVDD DVDD t341 sky130_fd_sc_hd__buf_1
-Xt342 d342 DVSS DVSS DVDD DVDD t342 sky130_fd_sc_hd__buf_1
-Xt343 d343 DVSS DVSS DVDD DVDD t343 sky130_fd_sc_hd__buf_1
-Xt344 d344 DVSS DVSS DVDD DVDD t344 sky130_fd_sc_hd__buf_1
-Xt345 d345 DVSS DVSS DVDD DVDD t345 sky130_fd_sc_hd__buf_1
-Xt346 d346 DVSS DVSS DVDD DVDD t346 sky130_fd_sc_hd__buf_1
-Xt347 d347 DVSS DVSS DVDD DVDD t347 sky130_fd_sc_hd__buf_1
-Xt350 d350 DVSS DVSS DVDD DVDD t350 sky130_fd_sc_hd__buf_1
-Xt351 d351 DVSS DVSS DVDD DVDD t351 sky130_fd_sc_hd__buf_1
-Xt352 d352 DVSS DVSS DVDD DVDD t352 sky130_fd_sc_hd__buf_1
-Xt353 d353 DVSS DVSS DVDD DVDD t353 sky130_fd_sc_hd__buf_1
-Xt354 d354 DVSS DVSS DVDD DVDD t354 sky130_fd_sc_hd__buf_1
-Xt355 d355 DVSS DVSS DVDD DVDD t355 sky130_fd_sc_hd__buf_1
-Xt356 d356 DVSS DVSS DVDD DVDD t356 sky130_fd_sc_hd__buf_1
-Xt357 d357 DVSS DVSS DVDD DVDD t357 sky130_fd_sc_hd__buf_1
-Xt360 d360 DVSS DVSS DVDD DVDD t360 sky130_fd_sc_hd__buf_1
-Xt361 d361 DVSS DVSS DVDD DVDD t361 sky130_fd_sc_hd__buf_1
-Xt362 d362 DVSS DVSS DVDD DVDD t362 sky130_fd_sc_hd__buf_1
-Xt363 d363 DVSS DVSS DVDD DVDD t363 sky130_fd_sc_hd__buf_1
-Xt364 d364 DVSS DVSS DVDD DVDD t364 sky130_fd_sc_hd__buf_1
-Xt365 d365 DVSS DVSS DVDD DVDD t365 sky130_fd_sc_hd__buf_1
-Xt366 d366 DVSS DVSS DVDD DVDD t366 sky130_fd_sc_hd__buf_1
-Xt367 d367 DVSS DVSS DVDD DVDD t367 sky130_fd_sc_hd__buf_1
-Xt370 d370 DVSS DVSS DVDD DVDD t370 sky130_fd_sc_hd__buf_1
-Xt371 d371 DVSS DVSS DVDD DVDD t371 sky130_fd_sc_hd__buf_1
-Xt372 d372 DVSS DVSS DVDD DVDD t372 sky130_fd_sc_hd__buf_1
-Xt373 d373 DVSS DVSS DVDD DVDD t373 sky130_fd_sc_hd__buf_1
-Xt374 d374 DVSS DVSS DVDD DVDD t374 sky130_fd_sc_hd__buf_1
-Xt375 d375 DVSS DVSS DVDD DVDD t375 sky130_fd_sc_hd__buf_1
-Xt376 d376 DVSS DVSS DVDD DVDD t376 sky130_fd_sc_hd__buf_1
-Xt377 d377 DVSS DVSS DVDD DVDD t377 sky130_fd_sc_hd__buf_1
+Xt000 on000 DVSS DVSS DVDD DVDD t000 sky130_fd_sc_hd__buf_1
+Xt001 on001 DVSS DVSS DVDD DVDD t001 sky130_fd_sc_hd__buf_1
+Xt002 on002 DVSS DVSS DVDD DVDD t002 sky130_fd_sc_hd__buf_1
+Xt003 on003 DVSS DVSS DVDD DVDD t003 sky130_fd_sc_hd__buf_1
+Xt004 on004 DVSS DVSS DVDD DVDD t004 sky130_fd_sc_hd__buf_1
+Xt005 on005 DVSS DVSS DVDD DVDD t005 sky130_fd_sc_hd__buf_1
+Xt006 on006 DVSS DVSS DVDD DVDD t006 sky130_fd_sc_hd__buf_1
+Xt007 on007 DVSS DVSS DVDD DVDD t007 sky130_fd_sc_hd__buf_1
+Xt010 on010 DVSS DVSS DVDD DVDD t010 sky130_fd_sc_hd__buf_1
+Xt011 on011 DVSS DVSS DVDD DVDD t011 sky130_fd_sc_hd__buf_1
+Xt012 on012 DVSS DVSS DVDD DVDD t012 sky130_fd_sc_hd__buf_1
+Xt013 on013 DVSS DVSS DVDD DVDD t013 sky130_fd_sc_hd__buf_1
+Xt014 on014 DVSS DVSS DVDD DVDD t014 sky130_fd_sc_hd__buf_1
+Xt015 on015 DVSS DVSS DVDD DVDD t015 sky130_fd_sc_hd__buf_1
+Xt016 on016 DVSS DVSS DVDD DVDD t016 sky130_fd_sc_hd__buf_1
+Xt017 on017 DVSS DVSS DVDD DVDD t017 sky130_fd_sc_hd__buf_1
+Xt020 on020 DVSS DVSS DVDD DVDD t020 sky130_fd_sc_hd__buf_1
+Xt021 on021 DVSS DVSS DVDD DVDD t021 sky130_fd_sc_hd__buf_1
+Xt022 on022 DVSS DVSS DVDD DVDD t022 sky130_fd_sc_hd__buf_1
+Xt023 on023 DVSS DVSS DVDD DVDD t023 sky130_fd_sc_hd__buf_1
+Xt024 on024 DVSS DVSS DVDD DVDD t024 sky130_fd_sc_hd__buf_1
+Xt025 on025 DVSS DVSS DVDD DVDD t025 sky130_fd_sc_hd__buf_1
+Xt026 on026 DVSS DVSS DVDD DVDD t026 sky130_fd_sc_hd__buf_1
+Xt027 on027 DVSS DVSS DVDD DVDD t027 sky130_fd_sc_hd__buf_1
+Xt030 on030 DVSS DVSS DVDD DVDD t030 sky130_fd_sc_hd__buf_1
+Xt031 on031 DVSS DVSS DVDD DVDD t031 sky130_fd_sc_hd__buf_1
+Xt032 on032 DVSS DVSS DVDD DVDD t032 sky130_fd_sc_hd__buf_1
+Xt033 on033 DVSS DVSS DVDD DVDD t033 sky130_fd_sc_hd__buf_1
+Xt034 on034 DVSS DVSS DVDD DVDD t034 sky130_fd_sc_hd__buf_1
+Xt035 on035 DVSS DVSS DVDD DVDD t035 sky130_fd_sc_hd__buf_1
+Xt036 on036 DVSS DVSS DVDD DVDD t036 sky130_fd_sc_hd__buf_1
+Xt037 on037 DVSS DVSS DVDD DVDD t037 sky130_fd_sc_hd__buf_1
+Xt040 on040 DVSS DVSS DVDD DVDD t040 sky130_fd_sc_hd__buf_1
+Xt041 on041 DVSS DVSS DVDD DVDD t041 sky130_fd_sc_hd__buf_1
+Xt042 on042 DVSS DVSS DVDD DVDD t042 sky130_fd_sc_hd__buf_1
+Xt043 on043 DVSS DVSS DVDD DVDD t043 sky130_fd_sc_hd__buf_1
+Xt044 on044 DVSS DVSS DVDD DVDD t044 sky130_fd_sc_hd__buf_1
+Xt045 on045 DVSS DVSS DVDD DVDD t045 sky130_fd_sc_hd__buf_1
+Xt046 on046 DVSS DVSS DVDD DVDD t046 sky130_fd_sc_hd__buf_1
+Xt047 on047 DVSS DVSS DVDD DVDD t047 sky130_fd_sc_hd__buf_1
+Xt050 on050 DVSS DVSS DVDD DVDD t050 sky130_fd_sc_hd__buf_1
+Xt051 on051 DVSS DVSS DVDD DVDD t051 sky130_fd_sc_hd__buf_1
+Xt052 on052 DVSS DVSS DVDD DVDD t052 sky130_fd_sc_hd__buf_1
+Xt053 on053 DVSS DVSS DVDD DVDD t053 sky130_fd_sc_hd__buf_1
+Xt054 on054 DVSS DVSS DVDD DVDD t054 sky130_fd_sc_hd__buf_1
+Xt055 on055 DVSS DVSS DVDD DVDD t055 sky130_fd_sc_hd__buf_1
+Xt056 on056 DVSS DVSS DVDD DVDD t056 sky130_fd_sc_hd__buf_1
+Xt057 on057 DVSS DVSS DVDD DVDD t057 sky130_fd_sc_hd__buf_1
+Xt060 on060 DVSS DVSS DVDD DVDD t060 sky130_fd_sc_hd__buf_1
+Xt061 on061 DVSS DVSS DVDD DVDD t061 sky130_fd_sc_hd__buf_1
+Xt062 on062 DVSS DVSS DVDD DVDD t062 sky130_fd_sc_hd__buf_1
+Xt063 on063 DVSS DVSS DVDD DVDD t063 sky130_fd_sc_hd__buf_1
+Xt064 on064 DVSS DVSS DVDD DVDD t064 sky130_fd_sc_hd__buf_1
+Xt065 on065 DVSS DVSS DVDD DVDD t065 sky130_fd_sc_hd__buf_1
+Xt066 on066 DVSS DVSS DVDD DVDD t066 sky130_fd_sc_hd__buf_1
+Xt067 on067 DVSS DVSS DVDD DVDD t067 sky130_fd_sc_hd__buf_1
+Xt070 on070 DVSS DVSS DVDD DVDD t070 sky130_fd_sc_hd__buf_1
+Xt071 on071 DVSS DVSS DVDD DVDD t071 sky130_fd_sc_hd__buf_1
+Xt072 on072 DVSS DVSS DVDD DVDD t072 sky130_fd_sc_hd__buf_1
+Xt073 on073 DVSS DVSS DVDD DVDD t073 sky130_fd_sc_hd__buf_1
+Xt074 on074 DVSS DVSS DVDD DVDD t074 sky130_fd_sc_hd__buf_1
+Xt075 on075 DVSS DVSS DVDD DVDD t075 sky130_fd_sc_hd__buf_1
+Xt076 on076 DVSS DVSS DVDD DVDD t076 sky130_fd_sc_hd__buf_1
+Xt077 on077 DVSS DVSS DVDD DVDD t077 sky130_fd_sc_hd__buf_1
+Xt100 on100 DVSS DVSS DVDD DVDD t100 sky130_fd_sc_hd__buf_1
+Xt101 on101 DVSS DVSS DVDD DVDD t101 sky130_fd_sc_hd__buf_1
+Xt102 on102 DVSS DVSS DVDD DVDD t102 sky130_fd_sc_hd__buf_1
+Xt103 on103 DVSS DVSS DVDD DVDD t103 sky130_fd_sc_hd__buf_1
+Xt104 on104 DVSS DVSS DVDD DVDD t104 sky130_fd_sc_hd__buf_1
+Xt105 on105 DVSS DVSS DVDD DVDD t105 sky130_fd_sc_hd__buf_1
+Xt106 on106 DVSS DVSS DVDD DVDD t106 sky130_fd_sc_hd__buf_1
+Xt107 on107 DVSS DVSS DVDD DVDD t107 sky130_fd_sc_hd__buf_1
+Xt110 on110 DVSS DVSS DVDD DVDD t110 sky130_fd_sc_hd__buf_1
+Xt111 on111 DVSS DVSS DVDD DVDD t111 sky130_fd_sc_hd__buf_1
+Xt112 on112 DVSS DVSS DVDD DVDD t112 sky130_fd_sc_hd__buf_1
+Xt113 on113 DVSS DVSS DVDD DVDD t113 sky130_fd_sc_hd__buf_1
+Xt114 on114 DVSS DVSS DVDD DVDD t114 sky130_fd_sc_hd__buf_1
+Xt115 on115 DVSS DVSS DVDD DVDD t115 sky130_fd_sc_hd__buf_1
+Xt116 on116 DVSS DVSS DVDD DVDD t116 sky130_fd_sc_hd__buf_1
+Xt117 on117 DVSS DVSS DVDD DVDD t117 sky130_fd_sc_hd__buf_1
+Xt120 on120 DVSS DVSS DVDD DVDD t120 sky130_fd_sc_hd__buf_1
+Xt121 on121 DVSS DVSS DVDD DVDD t121 sky130_fd_sc_hd__buf_1
+Xt122 on122 DVSS DVSS DVDD DVDD t122 sky130_fd_sc_hd__buf_1
+Xt123 on123 DVSS DVSS DVDD DVDD t123 sky130_fd_sc_hd__buf_1
+Xt124 on124 DVSS DVSS DVDD DVDD t124 sky130_fd_sc_hd__buf_1
+Xt125 on125 DVSS DVSS DVDD DVDD t125 sky130_fd_sc_hd__buf_1
+Xt126 on126 DVSS DVSS DVDD DVDD t126 sky130_fd_sc_hd__buf_1
+Xt127 on127 DVSS DVSS DVDD DVDD t127 sky130_fd_sc_hd__buf_1
+Xt130 on130 DVSS DVSS DVDD DVDD t130 sky130_fd_sc_hd__buf_1
+Xt131 on131 DVSS DVSS DVDD DVDD t131 sky130_fd_sc_hd__buf_1
+Xt132 on132 DVSS DVSS DVDD DVDD t132 sky130_fd_sc_hd__buf_1
+Xt133 on133 DVSS DVSS DVDD DVDD t133 sky130_fd_sc_hd__buf_1
+Xt134 on134 DVSS DVSS DVDD DVDD t134 sky130_fd_sc_hd__buf_1
+Xt135 on135 DVSS DVSS DVDD DVDD t135 sky130_fd_sc_hd__buf_1
+Xt136 on136 DVSS DVSS DVDD DVDD t136 sky130_fd_sc_hd__buf_1
+Xt137 on137 DVSS DVSS DVDD DVDD t137 sky130_fd_sc_hd__buf_1
+Xt140 on140 DVSS DVSS DVDD DVDD t140 sky130_fd_sc_hd__buf_1
+Xt141 on141 DVSS DVSS DVDD DVDD t141 sky130_fd_sc_hd__buf_1
+Xt142 on142 DVSS DVSS DVDD DVDD t142 sky130_fd_sc_hd__buf_1
+Xt143 on143 DVSS DVSS DVDD DVDD t143 sky130_fd_sc_hd__buf_1
+Xt144 on144 DVSS DVSS DVDD DVDD t144 sky130_fd_sc_hd__buf_1
+Xt145 on145 DVSS DVSS DVDD DVDD t145 sky130_fd_sc_hd__buf_1
+Xt146 on146 DVSS DVSS DVDD DVDD t146 sky130_fd_sc_hd__buf_1
+Xt147 on147 DVSS DVSS DVDD DVDD t147 sky130_fd_sc_hd__buf_1
+Xt150 on150 DVSS DVSS DVDD DVDD t150 sky130_fd_sc_hd__buf_1
+Xt151 on151 DVSS DVSS DVDD DVDD t151 sky130_fd_sc_hd__buf_1
+Xt152 on152 DVSS DVSS DVDD DVDD t152 sky130_fd_sc_hd__buf_1
+Xt153 on153 DVSS DVSS DVDD DVDD t153 sky130_fd_sc_hd__buf_1
+Xt154 on154 DVSS DVSS DVDD DVDD t154 sky130_fd_sc_hd__buf_1
+Xt155 on155 DVSS DVSS DVDD DVDD t155 sky130_fd_sc_hd__buf_1
+Xt156 on156 DVSS DVSS DVDD DVDD t156 sky130_fd_sc_hd__buf_1
+Xt157 on157 DVSS DVSS DVDD DVDD t157 sky130_fd_sc_hd__buf_1
+Xt160 on160 DVSS DVSS DVDD DVDD t160 sky130_fd_sc_hd__buf_1
+Xt161 on161 DVSS DVSS DVDD DVDD t161 sky130_fd_sc_hd__buf_1
+Xt162 on162 DVSS DVSS DVDD DVDD t162 sky130_fd_sc_hd__buf_1
+Xt163 on163 DVSS DVSS DVDD DVDD t163 sky130_fd_sc_hd__buf_1
+Xt164 on164 DVSS DVSS DVDD DVDD t164 sky130_fd_sc_hd__buf_1
+Xt165 on165 DVSS DVSS DVDD DVDD t165 sky130_fd_sc_hd__buf_1
+Xt166 on166 DVSS DVSS DVDD DVDD t166 sky130_fd_sc_hd__buf_1
+Xt167 on167 DVSS DVSS DVDD DVDD t167 sky130_fd_sc_hd__buf_1
+Xt170 on170 DVSS DVSS DVDD DVDD t170 sky130_fd_sc_hd__buf_1
+Xt171 on171 DVSS DVSS DVDD DVDD t171 sky130_fd_sc_hd__buf_1
+Xt172 on172 DVSS DVSS DVDD DVDD t172 sky130_fd_sc_hd__buf_1
+Xt173 on173 DVSS DVSS DVDD DVDD t173 sky130_fd_sc_hd__buf_1
+Xt174 on174 DVSS DVSS DVDD DVDD t174 sky130_fd_sc_hd__buf_1
+Xt175 on175 DVSS DVSS DVDD DVDD t175 sky130_fd_sc_hd__buf_1
+Xt176 on176 DVSS DVSS DVDD DVDD t176 sky130_fd_sc_hd__buf_1
+Xt177 on177 DVSS DVSS DVDD DVDD t177 sky130_fd_sc_hd__buf_1
+Xt200 on200 DVSS DVSS DVDD DVDD t200 sky130_fd_sc_hd__buf_1
+Xt201 on201 DVSS DVSS DVDD DVDD t201 sky130_fd_sc_hd__buf_1
+Xt202 on202 DVSS DVSS DVDD DVDD t202 sky130_fd_sc_hd__buf_1
+Xt203 on203 DVSS DVSS DVDD DVDD t203 sky130_fd_sc_hd__buf_1
+Xt204 on204 DVSS DVSS DVDD DVDD t204 sky130_fd_sc_hd__buf_1
+Xt205 on205 DVSS DVSS DVDD DVDD t205 sky130_fd_sc_hd__buf_1
+Xt206 on206 DVSS DVSS DVDD DVDD t206 sky130_fd_sc_hd__buf_1
+Xt207 on207 DVSS DVSS DVDD DVDD t207 sky130_fd_sc_hd__buf_1
+Xt210 on210 DVSS DVSS DVDD DVDD t210 sky130_fd_sc_hd__buf_1
+Xt211 on211 DVSS DVSS DVDD DVDD t211 sky130_fd_sc_hd__buf_1
+Xt212 on212 DVSS DVSS DVDD DVDD t212 sky130_fd_sc_hd__buf_1
+Xt213 on213 DVSS DVSS DVDD DVDD t213 sky130_fd_sc_hd__buf_1
+Xt214 on214 DVSS DVSS DVDD DVDD t214 sky130_fd_sc_hd__buf_1
+Xt215 on215 DVSS DVSS DVDD DVDD t215 sky130_fd_sc_hd__buf_1
+Xt216 on216 DVSS DVSS DVDD DVDD t216 sky130_fd_sc_hd__buf_1
+Xt217 on217 DVSS DVSS DVDD DVDD t217 sky130_fd_sc_hd__buf_1
+Xt220 on220 DVSS DVSS DVDD DVDD t220 sky130_fd_sc_hd__buf_1
+Xt221 on221 DVSS DVSS DVDD DVDD t221 sky130_fd_sc_hd__buf_1
+Xt222 on222 DVSS DVSS DVDD DVDD t222 sky130_fd_sc_hd__buf_1
+Xt223 on223 DVSS DVSS DVDD DVDD t223 sky130_fd_sc_hd__buf_1
+Xt224 on224 DVSS DVSS DVDD DVDD t224 sky130_fd_sc_hd__buf_1
+Xt225 on225 DVSS DVSS DVDD DVDD t225 sky130_fd_sc_hd__buf_1
+Xt226 on226 DVSS DVSS DVDD DVDD t226 sky130_fd_sc_hd__buf_1
+Xt227 on227 DVSS DVSS DVDD DVDD t227 sky130_fd_sc_hd__buf_1
+Xt230 on230 DVSS DVSS DVDD DVDD t230 sky130_fd_sc_hd__buf_1
+Xt231 on231 DVSS DVSS DVDD DVDD t231 sky130_fd_sc_hd__buf_1
+Xt232 on232 DVSS DVSS DVDD DVDD t232 sky130_fd_sc_hd__buf_1
+Xt233 on233 DVSS DVSS DVDD DVDD t233 sky130_fd_sc_hd__buf_1
+Xt234 on234 DVSS DVSS DVDD DVDD t234 sky130_fd_sc_hd__buf_1
+Xt235 on235 DVSS DVSS DVDD DVDD t235 sky130_fd_sc_hd__buf_1
+Xt236 on236 DVSS DVSS DVDD DVDD t236 sky130_fd_sc_hd__buf_1
+Xt237 on237 DVSS DVSS DVDD DVDD t237 sky130_fd_sc_hd__buf_1
+Xt240 on240 DVSS DVSS DVDD DVDD t240 sky130_fd_sc_hd__buf_1
+Xt241 on241 DVSS DVSS DVDD DVDD t241 sky130_fd_sc_hd__buf_1
+Xt242 on242 DVSS DVSS DVDD DVDD t242 sky130_fd_sc_hd__buf_1
+Xt243 on243 DVSS DVSS DVDD DVDD t243 sky130_fd_sc_hd__buf_1
+Xt244 on244 DVSS DVSS DVDD DVDD t244 sky130_fd_sc_hd__buf_1
+Xt245 on245 DVSS DVSS DVDD DVDD t245 sky130_fd_sc_hd__buf_1
+Xt246 on246 DVSS DVSS DVDD DVDD t246 sky130_fd_sc_hd__buf_1
+Xt247 on247 DVSS DVSS DVDD DVDD t247 sky130_fd_sc_hd__buf_1
+Xt250 on250 DVSS DVSS DVDD DVDD t250 sky130_fd_sc_hd__buf_1
+Xt251 on251 DVSS DVSS DVDD DVDD t251 sky130_fd_sc_hd__buf_1
+Xt252 on252 DVSS DVSS DVDD DVDD t252 sky130_fd_sc_hd__buf_1
+Xt253 on253 DVSS DVSS DVDD DVDD t253 sky130_fd_sc_hd__buf_1
+Xt254 on254 DVSS DVSS DVDD DVDD t254 sky130_fd_sc_hd__buf_1
+Xt255 on255 DVSS DVSS DVDD DVDD t255 sky130_fd_sc_hd__buf_1
+Xt256 on256 DVSS DVSS DVDD DVDD t256 sky130_fd_sc_hd__buf_1
+Xt257 on257 DVSS DVSS DVDD DVDD t257 sky130_fd_sc_hd__buf_1
+Xt260 on260 DVSS DVSS DVDD DVDD t260 sky130_fd_sc_hd__buf_1
+Xt261 on261 DVSS DVSS DVDD DVDD t261 sky130_fd_sc_hd__buf_1
+Xt262 on262 DVSS DVSS DVDD DVDD t262 sky130_fd_sc_hd__buf_1
+Xt263 on263 DVSS DVSS DVDD DVDD t263 sky130_fd_sc_hd__buf_1
+Xt264 on264 DVSS DVSS DVDD DVDD t264 sky130_fd_sc_hd__buf_1
+Xt265 on265 DVSS DVSS DVDD DVDD t265 sky130_fd_sc_hd__buf_1
+Xt266 on266 DVSS DVSS DVDD DVDD t266 sky130_fd_sc_hd__buf_1
+Xt267 on267 DVSS DVSS DVDD DVDD t267 sky130_fd_sc_hd__buf_1
+Xt270 on270 DVSS DVSS DVDD DVDD t270 sky130_fd_sc_hd__buf_1
+Xt271 on271 DVSS DVSS DVDD DVDD t271 sky130_fd_sc_hd__buf_1
+Xt272 on272 DVSS DVSS DVDD DVDD t272 sky130_fd_sc_hd__buf_1
+Xt273 on273 DVSS DVSS DVDD DVDD t273 sky130_fd_sc_hd__buf_1
+Xt274 on274 DVSS DVSS DVDD DVDD t274 sky130_fd_sc_hd__buf_1
+Xt275 on275 DVSS DVSS DVDD DVDD t275 sky130_fd_sc_hd__buf_1
+Xt276 on276 DVSS DVSS DVDD DVDD t276 sky130_fd_sc_hd__buf_1
+Xt277 on277 DVSS DVSS DVDD DVDD t277 sky130_fd_sc_hd__buf_1
+Xt300 on300 DVSS DVSS DVDD DVDD t300 sky130_fd_sc_hd__buf_1
+Xt301 on301 DVSS DVSS DVDD DVDD t301 sky130_fd_sc_hd__buf_1
+Xt302 on302 DVSS DVSS DVDD DVDD t302 sky130_fd_sc_hd__buf_1
+Xt303 on303 DVSS DVSS DVDD DVDD t303 sky130_fd_sc_hd__buf_1
+Xt304 on304 DVSS DVSS DVDD DVDD t304 sky130_fd_sc_hd__buf_1
+Xt305 on305 DVSS DVSS DVDD DVDD t305 sky130_fd_sc_hd__buf_1
+Xt306 on306 DVSS DVSS DVDD DVDD t306 sky130_fd_sc_hd__buf_1
+Xt307 on307 DVSS DVSS DVDD DVDD t307 sky130_fd_sc_hd__buf_1
+Xt310 on310 DVSS DVSS DVDD DVDD t310 sky130_fd_sc_hd__buf_1
+Xt311 on311 DVSS DVSS DVDD DVDD t311 sky130_fd_sc_hd__buf_1
+Xt312 on312 DVSS DVSS DVDD DVDD t312 sky130_fd_sc_hd__buf_1
+Xt313 on313 DVSS DVSS DVDD DVDD t313 sky130_fd_sc_hd__buf_1
+Xt314 on314 DVSS DVSS DVDD DVDD t314 sky130_fd_sc_hd__buf_1
+Xt315 on315 DVSS DVSS DVDD DVDD t315 sky130_fd_sc_hd__buf_1
+Xt316 on316 DVSS DVSS DVDD DVDD t316 sky130_fd_sc_hd__buf_1
+Xt317 on317 DVSS DVSS DVDD DVDD t317 sky130_fd_sc_hd__buf_1
+Xt320 on320 DVSS DVSS DVDD DVDD t320 sky130_fd_sc_hd__buf_1
+Xt321 on321 DVSS DVSS DVDD DVDD t321 sky130_fd_sc_hd__buf_1
+Xt322 on322 DVSS DVSS DVDD DVDD t322 sky130_fd_sc_hd__buf_1
+Xt323 on323 DVSS DVSS DVDD DVDD t323 sky130_fd_sc_hd__buf_1
+Xt324 on324 DVSS DVSS DVDD DVDD t324 sky130_fd_sc_hd__buf_1
+Xt325 on325 DVSS DVSS DVDD DVDD t325 sky130_fd_sc_hd__buf_1
+Xt326 on326 DVSS DVSS DVDD DVDD t326 sky130_fd_sc_hd__buf_1
+Xt327 on327 DVSS DVSS DVDD DVDD t327 sky130_fd_sc_hd__buf_1
+Xt330 on330 DVSS DVSS DVDD DVDD t330 sky130_fd_sc_hd__buf_1
+Xt331 on331 DVSS DVSS DVDD DVDD t331 sky130_fd_sc_hd__buf_1
+Xt332 on332 DVSS DVSS DVDD DVDD t332 sky130_fd_sc_hd__buf_1
+Xt333 on333 DVSS DVSS DVDD DVDD t333 sky130_fd_sc_hd__buf_1
+Xt334 on334 DVSS DVSS DVDD DVDD t334 sky130_fd_sc_hd__buf_1
+Xt335 on335 DVSS DVSS DVDD DVDD t335 sky130_fd_sc_hd__buf_1
+Xt336 on336 DVSS DVSS DVDD DVDD t336 sky130_fd_sc_hd__buf_1
+Xt337 on337 DVSS DVSS DVDD DVDD t337 sky130_fd_sc_hd__buf_1
+Xt340 on340 DVSS DVSS DVDD DVDD t340 sky130_fd_sc_hd__buf_1
+Xt341 on341 DVSS DVSS DVDD DVDD t341 sky130_fd_sc_hd__buf_1
+Xt342 on342 DVSS DVSS DVDD DVDD t342 sky130_fd_sc_hd__buf_1
+Xt343 on343 DVSS DVSS DVDD DVDD t343 sky130_fd_sc_hd__buf_1
+Xt344 on344 DVSS DVSS DVDD DVDD t344 sky130_fd_sc_hd__buf_1
+Xt345 on345 DVSS DVSS DVDD DVDD t345 sky130_fd_sc_hd__buf_1
+Xt346 on346 DVSS DVSS DVDD DVDD t346 sky130_fd_sc_hd__buf_1
+Xt347 on347 DVSS DVSS DVDD DVDD t347 sky130_fd_sc_hd__buf_1
+Xt350 on350 DVSS DVSS DVDD DVDD t350 sky130_fd_sc_hd__buf_1
+Xt351 on351 DVSS DVSS DVDD DVDD t351 sky130_fd_sc_hd__buf_1
+Xt352 on352 DVSS DVSS DVDD DVDD t352 sky130_fd_sc_hd__buf_1
+Xt353 on353 DVSS DVSS DVDD DVDD t353 sky130_fd_sc_hd__buf_1
+Xt354 on354 DVSS DVSS DVDD DVDD t354 sky130_fd_sc_hd__buf_1
+Xt355 on355 DVSS DVSS DVDD DVDD t355 sky130_fd_sc_hd__buf_1
+Xt356 on356 DVSS DVSS DVDD DVDD t356 sky130_fd_sc_hd__buf_1
+Xt357 on357 DVSS DVSS DVDD DVDD t357 sky130_fd_sc_hd__buf_1
+Xt360 on360 DVSS DVSS DVDD DVDD t360 sky130_fd_sc_hd__buf_1
+Xt361 on361 DVSS DVSS DVDD DVDD t361 sky130_fd_sc_hd__buf_1
+Xt362 on362 DVSS DVSS DVDD DVDD t362 sky130_fd_sc_hd__buf_1
+Xt363 on363 DVSS DVSS DVDD DVDD t363 sky130_fd_sc_hd__buf_1
+Xt364 on364 DVSS DVSS DVDD DVDD t364 sky130_fd_sc_hd__buf_1
+Xt365 on365 DVSS DVSS DVDD DVDD t365 sky130_fd_sc_hd__buf_1
+Xt366 on366 DVSS DVSS DVDD DVDD t366 sky130_fd_sc_hd__buf_1
+Xt367 on367 DVSS DVSS DVDD DVDD t367 sky130_fd_sc_hd__buf_1
+Xt370 on370 DVSS DVSS DVDD DVDD t370 sky130_fd_sc_hd__buf_1
+Xt371 on371 DVSS DVSS DVDD DVDD t371 sky130_fd_sc_hd__buf_1
+Xt372 on372 DVSS DVSS DVDD DVDD t372 sky130_fd_sc_hd__buf_1
+Xt373 on373 DVSS DVSS DVDD DVDD t373 sky130_fd_sc_hd__buf_1
+Xt374 on374 DVSS DVSS DVDD DVDD t374 sky130_fd_sc_hd__buf_1
+Xt375 on375 DVSS DVSS DVDD DVDD t375 sky130_fd_sc_hd__buf_1
+Xt376 on376 DVSS DVSS DVDD DVDD t376 sky130_fd_sc_hd__buf_1
+Xt377 on377 DVSS DVSS DVDD DVDD t377 sky130_fd_sc_hd__buf_1
 
 Cw_t000 t000 DVSS 15f
 Cw_t001 t001 DVSS 15f
