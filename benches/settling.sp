@@ -31,7 +31,7 @@ Vd7 d7_src 0 PWL(0 0 40n 0 40.1n {dvdd} 1600n {dvdd} 1600.1n 0)
 * ------------------------------------------------------------------------------
 
 .save outp outn clk
-.tran 10p 3180n
+.tran 0.1n 3180n
 
 .meas tran edge_up   when v(clk)={dvdd/2} fall=3
 .meas tran edge_down when v(clk)={dvdd/2} fall=4
