@@ -95,9 +95,9 @@ XCLN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * Analysis
 * ------------------------------------------------------------------------------
 .control
-save v(clk) v(u0) v(xrow.gp0) v(xrow.gn0) i(vmp) i(vmn) i(vdvdd) v(dvdd)
+save v(clk) v(u0) v(xrow.gp0) v(xrow.gn0) i(vmp) i(vmn) i(vdvdd) v(dvdd) v(outp) v(outn)
 save v(xrow.gp1) v(xrow.gn1) v(xrow.gp2) v(xrow.gn2) v(xrow.gp3) v(xrow.gn3) v(xrow.gp4) v(xrow.gn4) v(xrow.gp5) v(xrow.gn5) v(xrow.gp6) v(xrow.gn6) v(xrow.gp7) v(xrow.gn7)
-tran 5p 200n 0 20p
+tran 5p 200n 0 50p
 
 * clock to gate crossing, slice 0 both ways
 meas tran dvdd_v find v(dvdd) at=20n
@@ -145,12 +145,17 @@ meas tran iset4 find isum at=119.5n
 let u_move_mv = 1e3 * max(max(umax2 - uset2, uset2 - umin2), max(umax3 - uset3, uset3 - umin3))
 let u_move_all_mv = 1e3 * max(umax4 - uset4, uset4 - umin4)
 let isum_dip_pct = 100 * max(iset2 - imin2, iset3 - imin3) / 2u
-let isum_dip_all_pct = 100 * (iset4 - imin4) / 16u
 let idev2 = isum - iset2
 meas tran qdev2 integ idev2 from=80.0n to=84.0n
 let idev3 = isum - iset3
 meas tran qdev3 integ idev3 from=100.0n to=104.0n
 let isum_charge_fc = 1e15 * max(abs(qdev2), abs(qdev3))
+let vsum = v(outp) + v(outn)
+meas tran vsmin2 min vsum from=80.0n to=84.0n
+meas tran vsset2 find vsum at=79.5n
+meas tran vsmin3 min vsum from=100.0n to=104.0n
+meas tran vsset3 find vsum at=99.5n
+let vsum_dip_uv = 1e6 * max(vsset2 - vsmin2, vsset3 - vsmin3)
 
 * power-up and capture
 let pu_split = 10
@@ -330,8 +335,8 @@ print off_vgs_v
 print u_move_mv
 print u_move_all_mv
 print isum_dip_pct
-print isum_dip_all_pct
 print isum_charge_fc
+print vsum_dip_uv
 print powerup_split_v
 print capture_errors
 print energy_row_fj
