@@ -64,4 +64,11 @@ Xruler ruler_p ruler_n 0 out_load
 .meas tran outn_c193 avg v(outn) from=258n to=259.8n
 .meas tran ruler_v avg v(ruler_p) from=250n to=259.8n
 
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata whole.txt v(outp) v(outn)
+.endc
+
 .end
