@@ -157,6 +157,24 @@ def _static(arguments):
     print(f"dnl_max_lsb = {worst_dnl:.6g}")
 
 
+def unit_currents(path):
+    """The 256 unit currents i(vu<qrc>) of a wrdata file written at one operating point."""
+    columns = read_wrdata(path)
+    names = [f"i(vu{quadrant}{row}{column})" for quadrant in range(4) for row in range(8) for column in range(8)]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing {len(missing)} unit currents, {missing[0]} first")
+    if any(columns[name].size != 1 for name in names):
+        raise MeasureError(f"{path}: expects one operating point")
+    return np.array([columns[name][0] for name in names])
+
+
+def _sigma(arguments):
+    currents = unit_currents(arguments.file)
+    print(f"sigma_pct = {sigma_pct(currents):.6g}")
+    print(f"unit_current_ua = {np.mean(currents) * 1e6:.6g}")
+
+
 def _levels(arguments):
     printed = read_printed(arguments.log, r"(outp|outn)_c\d+|ruler_v")
     codes = sorted({int(name.split("_c")[1]) for name in printed if name.startswith("out")})
@@ -174,12 +192,14 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     static = commands.add_parser("static", help="INL and DNL from wrdata files of a code sweep")
     static.add_argument("files", nargs="+", type=pathlib.Path)
+    sigma = commands.add_parser("sigma", help="relative sigma of the 256 unit currents of one array")
+    sigma.add_argument("file", type=pathlib.Path)
     levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
     levels.add_argument("log", type=pathlib.Path)
     levels.add_argument("--ruler-current", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
-        {"static": _static, "levels": _levels}[arguments.command](arguments)
+        {"static": _static, "sigma": _sigma, "levels": _levels}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
