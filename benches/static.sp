@@ -76,6 +76,9 @@ VCODE  code  0  0
 
 .save v(outp) v(outn)
 
+* KLU takes about a third off the 1024 operating points of this sweep
+.options klu
+
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 
 * exact copy of the unit stack, so the reference source sees the unit's V_SD
 XMREF    ref_mid  IREF  AVDD     AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMREFC   IREF     VBC   ref_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0   l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMREFC   IREF     VBC   ref_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * ------------------------------------------------------------------------------
 * Gate filter

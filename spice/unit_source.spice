@@ -8,8 +8,8 @@
 * gm/Id of 6.1; the long channel keeps the overdrive near 0.3 V
 XMSRC  mid  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* lvt cascode leaves room for U one switch V_SG above DVSS; L of 0.5 gives
-* an output impedance of about 500 MOhm
-XMCAS  U    VBC  mid   AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* lvt cascode leaves room for U one switch V_SG above DVSS. A wide, low
+* overdrive cascode gives the most gm ro in the V_SD it has: 310 MOhm at ss
+XMCAS  U    VBC  mid   AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 .ends unit_source
