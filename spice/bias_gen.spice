@@ -8,7 +8,8 @@
 * Reference stack
 * ------------------------------------------------------------------------------
 
-* exact copy of the unit stack, so the reference source sees the unit's V_SD
+* exact copy of the unit stack, so the reference source sees the unit's V_SD;
+* the diode closes at IREF
 XMREF    ref_mid  IREF  AVDD     AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMREFC   IREF     VBC   ref_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
 
@@ -29,12 +30,12 @@ XRGATE   IREF  VBP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=2000
 * cascode gated by VBC would allow a zero-current state
 XMCOPY   sink_gate  VBP        AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* long NMOS for a low V_DSAT, so the sink works with VBC near 0.4 V
+* long NMOS for a low V_DSAT, so the sink works with VBC at 0.48 V (ss, 0 C)
 XMNREF   sink_gate  sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMNSINK  VBC        sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* Weak lvt diode, W/L about a sixth of the cascode's, whose extra V_SG sets the
-* unit source's V_SD near 0.42 V, about 0.13 V above its V_DSAT at every corner.
+* Weak lvt diode, whose V_SG exceeds the cascode's by the unit source's V_SD.
+* The source then stays 0.13 to 0.18 V above its V_DSAT at the three corners.
 XMDIODE  VBC  VBC  AVDD  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2.5  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
