@@ -2,7 +2,7 @@
 * decoder_cosim.spice : decoder RTL in d_cosim with its bridges
 * ------------------------------------------------------------------------------
 
-.subckt decoder_cosim CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 PSEL0 PSEL1 DVDD DVSS
+.subckt decoder_cosim CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 PSEL0 PSEL1 VDDD DVSS
 + on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017
 + on020 on021 on022 on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037
 + on040 on041 on042 on043 on044 on045 on046 on047 on050 on051 on052 on053 on054 on055 on056 on057

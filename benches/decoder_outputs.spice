@@ -6,7 +6,7 @@
 * here. Each drives one latch input over about 100 um of met1, at about
 * 0.15 fF/um.
 
-.subckt decoder_outputs DVDD DVSS
+.subckt decoder_outputs VDDD DVSS
 + on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017 on020 on021 on022
 + on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037 on040 on041 on042 on043 on044 on045
 + on046 on047 on050 on051 on052 on053 on054 on055 on056 on057 on060 on061 on062 on063 on064 on065 on066 on067 on070
@@ -36,262 +36,262 @@
 + t344 t345 t346 t347 t350 t351 t352 t353 t354 t355 t356 t357 t360 t361 t362 t363 t364 t365 t366
 + t367 t370 t371 t372 t373 t374 t375 t376 t377
 
-Xt000 on000 DVSS DVSS DVDD DVDD t000 sky130_fd_sc_hd__buf_1
-Xt001 on001 DVSS DVSS DVDD DVDD t001 sky130_fd_sc_hd__buf_1
-Xt002 on002 DVSS DVSS DVDD DVDD t002 sky130_fd_sc_hd__buf_1
-Xt003 on003 DVSS DVSS DVDD DVDD t003 sky130_fd_sc_hd__buf_1
-Xt004 on004 DVSS DVSS DVDD DVDD t004 sky130_fd_sc_hd__buf_1
-Xt005 on005 DVSS DVSS DVDD DVDD t005 sky130_fd_sc_hd__buf_1
-Xt006 on006 DVSS DVSS DVDD DVDD t006 sky130_fd_sc_hd__buf_1
-Xt007 on007 DVSS DVSS DVDD DVDD t007 sky130_fd_sc_hd__buf_1
-Xt010 on010 DVSS DVSS DVDD DVDD t010 sky130_fd_sc_hd__buf_1
-Xt011 on011 DVSS DVSS DVDD DVDD t011 sky130_fd_sc_hd__buf_1
-Xt012 on012 DVSS DVSS DVDD DVDD t012 sky130_fd_sc_hd__buf_1
-Xt013 on013 DVSS DVSS DVDD DVDD t013 sky130_fd_sc_hd__buf_1
-Xt014 on014 DVSS DVSS DVDD DVDD t014 sky130_fd_sc_hd__buf_1
-Xt015 on015 DVSS DVSS DVDD DVDD t015 sky130_fd_sc_hd__buf_1
-Xt016 on016 DVSS DVSS DVDD DVDD t016 sky130_fd_sc_hd__buf_1
-Xt017 on017 DVSS DVSS DVDD DVDD t017 sky130_fd_sc_hd__buf_1
-Xt020 on020 DVSS DVSS DVDD DVDD t020 sky130_fd_sc_hd__buf_1
-Xt021 on021 DVSS DVSS DVDD DVDD t021 sky130_fd_sc_hd__buf_1
-Xt022 on022 DVSS DVSS DVDD DVDD t022 sky130_fd_sc_hd__buf_1
-Xt023 on023 DVSS DVSS DVDD DVDD t023 sky130_fd_sc_hd__buf_1
-Xt024 on024 DVSS DVSS DVDD DVDD t024 sky130_fd_sc_hd__buf_1
-Xt025 on025 DVSS DVSS DVDD DVDD t025 sky130_fd_sc_hd__buf_1
-Xt026 on026 DVSS DVSS DVDD DVDD t026 sky130_fd_sc_hd__buf_1
-Xt027 on027 DVSS DVSS DVDD DVDD t027 sky130_fd_sc_hd__buf_1
-Xt030 on030 DVSS DVSS DVDD DVDD t030 sky130_fd_sc_hd__buf_1
-Xt031 on031 DVSS DVSS DVDD DVDD t031 sky130_fd_sc_hd__buf_1
-Xt032 on032 DVSS DVSS DVDD DVDD t032 sky130_fd_sc_hd__buf_1
-Xt033 on033 DVSS DVSS DVDD DVDD t033 sky130_fd_sc_hd__buf_1
-Xt034 on034 DVSS DVSS DVDD DVDD t034 sky130_fd_sc_hd__buf_1
-Xt035 on035 DVSS DVSS DVDD DVDD t035 sky130_fd_sc_hd__buf_1
-Xt036 on036 DVSS DVSS DVDD DVDD t036 sky130_fd_sc_hd__buf_1
-Xt037 on037 DVSS DVSS DVDD DVDD t037 sky130_fd_sc_hd__buf_1
-Xt040 on040 DVSS DVSS DVDD DVDD t040 sky130_fd_sc_hd__buf_1
-Xt041 on041 DVSS DVSS DVDD DVDD t041 sky130_fd_sc_hd__buf_1
-Xt042 on042 DVSS DVSS DVDD DVDD t042 sky130_fd_sc_hd__buf_1
-Xt043 on043 DVSS DVSS DVDD DVDD t043 sky130_fd_sc_hd__buf_1
-Xt044 on044 DVSS DVSS DVDD DVDD t044 sky130_fd_sc_hd__buf_1
-Xt045 on045 DVSS DVSS DVDD DVDD t045 sky130_fd_sc_hd__buf_1
-Xt046 on046 DVSS DVSS DVDD DVDD t046 sky130_fd_sc_hd__buf_1
-Xt047 on047 DVSS DVSS DVDD DVDD t047 sky130_fd_sc_hd__buf_1
-Xt050 on050 DVSS DVSS DVDD DVDD t050 sky130_fd_sc_hd__buf_1
-Xt051 on051 DVSS DVSS DVDD DVDD t051 sky130_fd_sc_hd__buf_1
-Xt052 on052 DVSS DVSS DVDD DVDD t052 sky130_fd_sc_hd__buf_1
-Xt053 on053 DVSS DVSS DVDD DVDD t053 sky130_fd_sc_hd__buf_1
-Xt054 on054 DVSS DVSS DVDD DVDD t054 sky130_fd_sc_hd__buf_1
-Xt055 on055 DVSS DVSS DVDD DVDD t055 sky130_fd_sc_hd__buf_1
-Xt056 on056 DVSS DVSS DVDD DVDD t056 sky130_fd_sc_hd__buf_1
-Xt057 on057 DVSS DVSS DVDD DVDD t057 sky130_fd_sc_hd__buf_1
-Xt060 on060 DVSS DVSS DVDD DVDD t060 sky130_fd_sc_hd__buf_1
-Xt061 on061 DVSS DVSS DVDD DVDD t061 sky130_fd_sc_hd__buf_1
-Xt062 on062 DVSS DVSS DVDD DVDD t062 sky130_fd_sc_hd__buf_1
-Xt063 on063 DVSS DVSS DVDD DVDD t063 sky130_fd_sc_hd__buf_1
-Xt064 on064 DVSS DVSS DVDD DVDD t064 sky130_fd_sc_hd__buf_1
-Xt065 on065 DVSS DVSS DVDD DVDD t065 sky130_fd_sc_hd__buf_1
-Xt066 on066 DVSS DVSS DVDD DVDD t066 sky130_fd_sc_hd__buf_1
-Xt067 on067 DVSS DVSS DVDD DVDD t067 sky130_fd_sc_hd__buf_1
-Xt070 on070 DVSS DVSS DVDD DVDD t070 sky130_fd_sc_hd__buf_1
-Xt071 on071 DVSS DVSS DVDD DVDD t071 sky130_fd_sc_hd__buf_1
-Xt072 on072 DVSS DVSS DVDD DVDD t072 sky130_fd_sc_hd__buf_1
-Xt073 on073 DVSS DVSS DVDD DVDD t073 sky130_fd_sc_hd__buf_1
-Xt074 on074 DVSS DVSS DVDD DVDD t074 sky130_fd_sc_hd__buf_1
-Xt075 on075 DVSS DVSS DVDD DVDD t075 sky130_fd_sc_hd__buf_1
-Xt076 on076 DVSS DVSS DVDD DVDD t076 sky130_fd_sc_hd__buf_1
-Xt077 on077 DVSS DVSS DVDD DVDD t077 sky130_fd_sc_hd__buf_1
-Xt100 on100 DVSS DVSS DVDD DVDD t100 sky130_fd_sc_hd__buf_1
-Xt101 on101 DVSS DVSS DVDD DVDD t101 sky130_fd_sc_hd__buf_1
-Xt102 on102 DVSS DVSS DVDD DVDD t102 sky130_fd_sc_hd__buf_1
-Xt103 on103 DVSS DVSS DVDD DVDD t103 sky130_fd_sc_hd__buf_1
-Xt104 on104 DVSS DVSS DVDD DVDD t104 sky130_fd_sc_hd__buf_1
-Xt105 on105 DVSS DVSS DVDD DVDD t105 sky130_fd_sc_hd__buf_1
-Xt106 on106 DVSS DVSS DVDD DVDD t106 sky130_fd_sc_hd__buf_1
-Xt107 on107 DVSS DVSS DVDD DVDD t107 sky130_fd_sc_hd__buf_1
-Xt110 on110 DVSS DVSS DVDD DVDD t110 sky130_fd_sc_hd__buf_1
-Xt111 on111 DVSS DVSS DVDD DVDD t111 sky130_fd_sc_hd__buf_1
-Xt112 on112 DVSS DVSS DVDD DVDD t112 sky130_fd_sc_hd__buf_1
-Xt113 on113 DVSS DVSS DVDD DVDD t113 sky130_fd_sc_hd__buf_1
-Xt114 on114 DVSS DVSS DVDD DVDD t114 sky130_fd_sc_hd__buf_1
-Xt115 on115 DVSS DVSS DVDD DVDD t115 sky130_fd_sc_hd__buf_1
-Xt116 on116 DVSS DVSS DVDD DVDD t116 sky130_fd_sc_hd__buf_1
-Xt117 on117 DVSS DVSS DVDD DVDD t117 sky130_fd_sc_hd__buf_1
-Xt120 on120 DVSS DVSS DVDD DVDD t120 sky130_fd_sc_hd__buf_1
-Xt121 on121 DVSS DVSS DVDD DVDD t121 sky130_fd_sc_hd__buf_1
-Xt122 on122 DVSS DVSS DVDD DVDD t122 sky130_fd_sc_hd__buf_1
-Xt123 on123 DVSS DVSS DVDD DVDD t123 sky130_fd_sc_hd__buf_1
-Xt124 on124 DVSS DVSS DVDD DVDD t124 sky130_fd_sc_hd__buf_1
-Xt125 on125 DVSS DVSS DVDD DVDD t125 sky130_fd_sc_hd__buf_1
-Xt126 on126 DVSS DVSS DVDD DVDD t126 sky130_fd_sc_hd__buf_1
-Xt127 on127 DVSS DVSS DVDD DVDD t127 sky130_fd_sc_hd__buf_1
-Xt130 on130 DVSS DVSS DVDD DVDD t130 sky130_fd_sc_hd__buf_1
-Xt131 on131 DVSS DVSS DVDD DVDD t131 sky130_fd_sc_hd__buf_1
-Xt132 on132 DVSS DVSS DVDD DVDD t132 sky130_fd_sc_hd__buf_1
-Xt133 on133 DVSS DVSS DVDD DVDD t133 sky130_fd_sc_hd__buf_1
-Xt134 on134 DVSS DVSS DVDD DVDD t134 sky130_fd_sc_hd__buf_1
-Xt135 on135 DVSS DVSS DVDD DVDD t135 sky130_fd_sc_hd__buf_1
-Xt136 on136 DVSS DVSS DVDD DVDD t136 sky130_fd_sc_hd__buf_1
-Xt137 on137 DVSS DVSS DVDD DVDD t137 sky130_fd_sc_hd__buf_1
-Xt140 on140 DVSS DVSS DVDD DVDD t140 sky130_fd_sc_hd__buf_1
-Xt141 on141 DVSS DVSS DVDD DVDD t141 sky130_fd_sc_hd__buf_1
-Xt142 on142 DVSS DVSS DVDD DVDD t142 sky130_fd_sc_hd__buf_1
-Xt143 on143 DVSS DVSS DVDD DVDD t143 sky130_fd_sc_hd__buf_1
-Xt144 on144 DVSS DVSS DVDD DVDD t144 sky130_fd_sc_hd__buf_1
-Xt145 on145 DVSS DVSS DVDD DVDD t145 sky130_fd_sc_hd__buf_1
-Xt146 on146 DVSS DVSS DVDD DVDD t146 sky130_fd_sc_hd__buf_1
-Xt147 on147 DVSS DVSS DVDD DVDD t147 sky130_fd_sc_hd__buf_1
-Xt150 on150 DVSS DVSS DVDD DVDD t150 sky130_fd_sc_hd__buf_1
-Xt151 on151 DVSS DVSS DVDD DVDD t151 sky130_fd_sc_hd__buf_1
-Xt152 on152 DVSS DVSS DVDD DVDD t152 sky130_fd_sc_hd__buf_1
-Xt153 on153 DVSS DVSS DVDD DVDD t153 sky130_fd_sc_hd__buf_1
-Xt154 on154 DVSS DVSS DVDD DVDD t154 sky130_fd_sc_hd__buf_1
-Xt155 on155 DVSS DVSS DVDD DVDD t155 sky130_fd_sc_hd__buf_1
-Xt156 on156 DVSS DVSS DVDD DVDD t156 sky130_fd_sc_hd__buf_1
-Xt157 on157 DVSS DVSS DVDD DVDD t157 sky130_fd_sc_hd__buf_1
-Xt160 on160 DVSS DVSS DVDD DVDD t160 sky130_fd_sc_hd__buf_1
-Xt161 on161 DVSS DVSS DVDD DVDD t161 sky130_fd_sc_hd__buf_1
-Xt162 on162 DVSS DVSS DVDD DVDD t162 sky130_fd_sc_hd__buf_1
-Xt163 on163 DVSS DVSS DVDD DVDD t163 sky130_fd_sc_hd__buf_1
-Xt164 on164 DVSS DVSS DVDD DVDD t164 sky130_fd_sc_hd__buf_1
-Xt165 on165 DVSS DVSS DVDD DVDD t165 sky130_fd_sc_hd__buf_1
-Xt166 on166 DVSS DVSS DVDD DVDD t166 sky130_fd_sc_hd__buf_1
-Xt167 on167 DVSS DVSS DVDD DVDD t167 sky130_fd_sc_hd__buf_1
-Xt170 on170 DVSS DVSS DVDD DVDD t170 sky130_fd_sc_hd__buf_1
-Xt171 on171 DVSS DVSS DVDD DVDD t171 sky130_fd_sc_hd__buf_1
-Xt172 on172 DVSS DVSS DVDD DVDD t172 sky130_fd_sc_hd__buf_1
-Xt173 on173 DVSS DVSS DVDD DVDD t173 sky130_fd_sc_hd__buf_1
-Xt174 on174 DVSS DVSS DVDD DVDD t174 sky130_fd_sc_hd__buf_1
-Xt175 on175 DVSS DVSS DVDD DVDD t175 sky130_fd_sc_hd__buf_1
-Xt176 on176 DVSS DVSS DVDD DVDD t176 sky130_fd_sc_hd__buf_1
-Xt177 on177 DVSS DVSS DVDD DVDD t177 sky130_fd_sc_hd__buf_1
-Xt200 on200 DVSS DVSS DVDD DVDD t200 sky130_fd_sc_hd__buf_1
-Xt201 on201 DVSS DVSS DVDD DVDD t201 sky130_fd_sc_hd__buf_1
-Xt202 on202 DVSS DVSS DVDD DVDD t202 sky130_fd_sc_hd__buf_1
-Xt203 on203 DVSS DVSS DVDD DVDD t203 sky130_fd_sc_hd__buf_1
-Xt204 on204 DVSS DVSS DVDD DVDD t204 sky130_fd_sc_hd__buf_1
-Xt205 on205 DVSS DVSS DVDD DVDD t205 sky130_fd_sc_hd__buf_1
-Xt206 on206 DVSS DVSS DVDD DVDD t206 sky130_fd_sc_hd__buf_1
-Xt207 on207 DVSS DVSS DVDD DVDD t207 sky130_fd_sc_hd__buf_1
-Xt210 on210 DVSS DVSS DVDD DVDD t210 sky130_fd_sc_hd__buf_1
-Xt211 on211 DVSS DVSS DVDD DVDD t211 sky130_fd_sc_hd__buf_1
-Xt212 on212 DVSS DVSS DVDD DVDD t212 sky130_fd_sc_hd__buf_1
-Xt213 on213 DVSS DVSS DVDD DVDD t213 sky130_fd_sc_hd__buf_1
-Xt214 on214 DVSS DVSS DVDD DVDD t214 sky130_fd_sc_hd__buf_1
-Xt215 on215 DVSS DVSS DVDD DVDD t215 sky130_fd_sc_hd__buf_1
-Xt216 on216 DVSS DVSS DVDD DVDD t216 sky130_fd_sc_hd__buf_1
-Xt217 on217 DVSS DVSS DVDD DVDD t217 sky130_fd_sc_hd__buf_1
-Xt220 on220 DVSS DVSS DVDD DVDD t220 sky130_fd_sc_hd__buf_1
-Xt221 on221 DVSS DVSS DVDD DVDD t221 sky130_fd_sc_hd__buf_1
-Xt222 on222 DVSS DVSS DVDD DVDD t222 sky130_fd_sc_hd__buf_1
-Xt223 on223 DVSS DVSS DVDD DVDD t223 sky130_fd_sc_hd__buf_1
-Xt224 on224 DVSS DVSS DVDD DVDD t224 sky130_fd_sc_hd__buf_1
-Xt225 on225 DVSS DVSS DVDD DVDD t225 sky130_fd_sc_hd__buf_1
-Xt226 on226 DVSS DVSS DVDD DVDD t226 sky130_fd_sc_hd__buf_1
-Xt227 on227 DVSS DVSS DVDD DVDD t227 sky130_fd_sc_hd__buf_1
-Xt230 on230 DVSS DVSS DVDD DVDD t230 sky130_fd_sc_hd__buf_1
-Xt231 on231 DVSS DVSS DVDD DVDD t231 sky130_fd_sc_hd__buf_1
-Xt232 on232 DVSS DVSS DVDD DVDD t232 sky130_fd_sc_hd__buf_1
-Xt233 on233 DVSS DVSS DVDD DVDD t233 sky130_fd_sc_hd__buf_1
-Xt234 on234 DVSS DVSS DVDD DVDD t234 sky130_fd_sc_hd__buf_1
-Xt235 on235 DVSS DVSS DVDD DVDD t235 sky130_fd_sc_hd__buf_1
-Xt236 on236 DVSS DVSS DVDD DVDD t236 sky130_fd_sc_hd__buf_1
-Xt237 on237 DVSS DVSS DVDD DVDD t237 sky130_fd_sc_hd__buf_1
-Xt240 on240 DVSS DVSS DVDD DVDD t240 sky130_fd_sc_hd__buf_1
-Xt241 on241 DVSS DVSS DVDD DVDD t241 sky130_fd_sc_hd__buf_1
-Xt242 on242 DVSS DVSS DVDD DVDD t242 sky130_fd_sc_hd__buf_1
-Xt243 on243 DVSS DVSS DVDD DVDD t243 sky130_fd_sc_hd__buf_1
-Xt244 on244 DVSS DVSS DVDD DVDD t244 sky130_fd_sc_hd__buf_1
-Xt245 on245 DVSS DVSS DVDD DVDD t245 sky130_fd_sc_hd__buf_1
-Xt246 on246 DVSS DVSS DVDD DVDD t246 sky130_fd_sc_hd__buf_1
-Xt247 on247 DVSS DVSS DVDD DVDD t247 sky130_fd_sc_hd__buf_1
-Xt250 on250 DVSS DVSS DVDD DVDD t250 sky130_fd_sc_hd__buf_1
-Xt251 on251 DVSS DVSS DVDD DVDD t251 sky130_fd_sc_hd__buf_1
-Xt252 on252 DVSS DVSS DVDD DVDD t252 sky130_fd_sc_hd__buf_1
-Xt253 on253 DVSS DVSS DVDD DVDD t253 sky130_fd_sc_hd__buf_1
-Xt254 on254 DVSS DVSS DVDD DVDD t254 sky130_fd_sc_hd__buf_1
-Xt255 on255 DVSS DVSS DVDD DVDD t255 sky130_fd_sc_hd__buf_1
-Xt256 on256 DVSS DVSS DVDD DVDD t256 sky130_fd_sc_hd__buf_1
-Xt257 on257 DVSS DVSS DVDD DVDD t257 sky130_fd_sc_hd__buf_1
-Xt260 on260 DVSS DVSS DVDD DVDD t260 sky130_fd_sc_hd__buf_1
-Xt261 on261 DVSS DVSS DVDD DVDD t261 sky130_fd_sc_hd__buf_1
-Xt262 on262 DVSS DVSS DVDD DVDD t262 sky130_fd_sc_hd__buf_1
-Xt263 on263 DVSS DVSS DVDD DVDD t263 sky130_fd_sc_hd__buf_1
-Xt264 on264 DVSS DVSS DVDD DVDD t264 sky130_fd_sc_hd__buf_1
-Xt265 on265 DVSS DVSS DVDD DVDD t265 sky130_fd_sc_hd__buf_1
-Xt266 on266 DVSS DVSS DVDD DVDD t266 sky130_fd_sc_hd__buf_1
-Xt267 on267 DVSS DVSS DVDD DVDD t267 sky130_fd_sc_hd__buf_1
-Xt270 on270 DVSS DVSS DVDD DVDD t270 sky130_fd_sc_hd__buf_1
-Xt271 on271 DVSS DVSS DVDD DVDD t271 sky130_fd_sc_hd__buf_1
-Xt272 on272 DVSS DVSS DVDD DVDD t272 sky130_fd_sc_hd__buf_1
-Xt273 on273 DVSS DVSS DVDD DVDD t273 sky130_fd_sc_hd__buf_1
-Xt274 on274 DVSS DVSS DVDD DVDD t274 sky130_fd_sc_hd__buf_1
-Xt275 on275 DVSS DVSS DVDD DVDD t275 sky130_fd_sc_hd__buf_1
-Xt276 on276 DVSS DVSS DVDD DVDD t276 sky130_fd_sc_hd__buf_1
-Xt277 on277 DVSS DVSS DVDD DVDD t277 sky130_fd_sc_hd__buf_1
-Xt300 on300 DVSS DVSS DVDD DVDD t300 sky130_fd_sc_hd__buf_1
-Xt301 on301 DVSS DVSS DVDD DVDD t301 sky130_fd_sc_hd__buf_1
-Xt302 on302 DVSS DVSS DVDD DVDD t302 sky130_fd_sc_hd__buf_1
-Xt303 on303 DVSS DVSS DVDD DVDD t303 sky130_fd_sc_hd__buf_1
-Xt304 on304 DVSS DVSS DVDD DVDD t304 sky130_fd_sc_hd__buf_1
-Xt305 on305 DVSS DVSS DVDD DVDD t305 sky130_fd_sc_hd__buf_1
-Xt306 on306 DVSS DVSS DVDD DVDD t306 sky130_fd_sc_hd__buf_1
-Xt307 on307 DVSS DVSS DVDD DVDD t307 sky130_fd_sc_hd__buf_1
-Xt310 on310 DVSS DVSS DVDD DVDD t310 sky130_fd_sc_hd__buf_1
-Xt311 on311 DVSS DVSS DVDD DVDD t311 sky130_fd_sc_hd__buf_1
-Xt312 on312 DVSS DVSS DVDD DVDD t312 sky130_fd_sc_hd__buf_1
-Xt313 on313 DVSS DVSS DVDD DVDD t313 sky130_fd_sc_hd__buf_1
-Xt314 on314 DVSS DVSS DVDD DVDD t314 sky130_fd_sc_hd__buf_1
-Xt315 on315 DVSS DVSS DVDD DVDD t315 sky130_fd_sc_hd__buf_1
-Xt316 on316 DVSS DVSS DVDD DVDD t316 sky130_fd_sc_hd__buf_1
-Xt317 on317 DVSS DVSS DVDD DVDD t317 sky130_fd_sc_hd__buf_1
-Xt320 on320 DVSS DVSS DVDD DVDD t320 sky130_fd_sc_hd__buf_1
-Xt321 on321 DVSS DVSS DVDD DVDD t321 sky130_fd_sc_hd__buf_1
-Xt322 on322 DVSS DVSS DVDD DVDD t322 sky130_fd_sc_hd__buf_1
-Xt323 on323 DVSS DVSS DVDD DVDD t323 sky130_fd_sc_hd__buf_1
-Xt324 on324 DVSS DVSS DVDD DVDD t324 sky130_fd_sc_hd__buf_1
-Xt325 on325 DVSS DVSS DVDD DVDD t325 sky130_fd_sc_hd__buf_1
-Xt326 on326 DVSS DVSS DVDD DVDD t326 sky130_fd_sc_hd__buf_1
-Xt327 on327 DVSS DVSS DVDD DVDD t327 sky130_fd_sc_hd__buf_1
-Xt330 on330 DVSS DVSS DVDD DVDD t330 sky130_fd_sc_hd__buf_1
-Xt331 on331 DVSS DVSS DVDD DVDD t331 sky130_fd_sc_hd__buf_1
-Xt332 on332 DVSS DVSS DVDD DVDD t332 sky130_fd_sc_hd__buf_1
-Xt333 on333 DVSS DVSS DVDD DVDD t333 sky130_fd_sc_hd__buf_1
-Xt334 on334 DVSS DVSS DVDD DVDD t334 sky130_fd_sc_hd__buf_1
-Xt335 on335 DVSS DVSS DVDD DVDD t335 sky130_fd_sc_hd__buf_1
-Xt336 on336 DVSS DVSS DVDD DVDD t336 sky130_fd_sc_hd__buf_1
-Xt337 on337 DVSS DVSS DVDD DVDD t337 sky130_fd_sc_hd__buf_1
-Xt340 on340 DVSS DVSS DVDD DVDD t340 sky130_fd_sc_hd__buf_1
-Xt341 on341 DVSS DVSS DVDD DVDD t341 sky130_fd_sc_hd__buf_1
-Xt342 on342 DVSS DVSS DVDD DVDD t342 sky130_fd_sc_hd__buf_1
-Xt343 on343 DVSS DVSS DVDD DVDD t343 sky130_fd_sc_hd__buf_1
-Xt344 on344 DVSS DVSS DVDD DVDD t344 sky130_fd_sc_hd__buf_1
-Xt345 on345 DVSS DVSS DVDD DVDD t345 sky130_fd_sc_hd__buf_1
-Xt346 on346 DVSS DVSS DVDD DVDD t346 sky130_fd_sc_hd__buf_1
-Xt347 on347 DVSS DVSS DVDD DVDD t347 sky130_fd_sc_hd__buf_1
-Xt350 on350 DVSS DVSS DVDD DVDD t350 sky130_fd_sc_hd__buf_1
-Xt351 on351 DVSS DVSS DVDD DVDD t351 sky130_fd_sc_hd__buf_1
-Xt352 on352 DVSS DVSS DVDD DVDD t352 sky130_fd_sc_hd__buf_1
-Xt353 on353 DVSS DVSS DVDD DVDD t353 sky130_fd_sc_hd__buf_1
-Xt354 on354 DVSS DVSS DVDD DVDD t354 sky130_fd_sc_hd__buf_1
-Xt355 on355 DVSS DVSS DVDD DVDD t355 sky130_fd_sc_hd__buf_1
-Xt356 on356 DVSS DVSS DVDD DVDD t356 sky130_fd_sc_hd__buf_1
-Xt357 on357 DVSS DVSS DVDD DVDD t357 sky130_fd_sc_hd__buf_1
-Xt360 on360 DVSS DVSS DVDD DVDD t360 sky130_fd_sc_hd__buf_1
-Xt361 on361 DVSS DVSS DVDD DVDD t361 sky130_fd_sc_hd__buf_1
-Xt362 on362 DVSS DVSS DVDD DVDD t362 sky130_fd_sc_hd__buf_1
-Xt363 on363 DVSS DVSS DVDD DVDD t363 sky130_fd_sc_hd__buf_1
-Xt364 on364 DVSS DVSS DVDD DVDD t364 sky130_fd_sc_hd__buf_1
-Xt365 on365 DVSS DVSS DVDD DVDD t365 sky130_fd_sc_hd__buf_1
-Xt366 on366 DVSS DVSS DVDD DVDD t366 sky130_fd_sc_hd__buf_1
-Xt367 on367 DVSS DVSS DVDD DVDD t367 sky130_fd_sc_hd__buf_1
-Xt370 on370 DVSS DVSS DVDD DVDD t370 sky130_fd_sc_hd__buf_1
-Xt371 on371 DVSS DVSS DVDD DVDD t371 sky130_fd_sc_hd__buf_1
-Xt372 on372 DVSS DVSS DVDD DVDD t372 sky130_fd_sc_hd__buf_1
-Xt373 on373 DVSS DVSS DVDD DVDD t373 sky130_fd_sc_hd__buf_1
-Xt374 on374 DVSS DVSS DVDD DVDD t374 sky130_fd_sc_hd__buf_1
-Xt375 on375 DVSS DVSS DVDD DVDD t375 sky130_fd_sc_hd__buf_1
-Xt376 on376 DVSS DVSS DVDD DVDD t376 sky130_fd_sc_hd__buf_1
-Xt377 on377 DVSS DVSS DVDD DVDD t377 sky130_fd_sc_hd__buf_1
+Xt000 on000 DVSS DVSS VDDD VDDD t000 sky130_fd_sc_hd__buf_1
+Xt001 on001 DVSS DVSS VDDD VDDD t001 sky130_fd_sc_hd__buf_1
+Xt002 on002 DVSS DVSS VDDD VDDD t002 sky130_fd_sc_hd__buf_1
+Xt003 on003 DVSS DVSS VDDD VDDD t003 sky130_fd_sc_hd__buf_1
+Xt004 on004 DVSS DVSS VDDD VDDD t004 sky130_fd_sc_hd__buf_1
+Xt005 on005 DVSS DVSS VDDD VDDD t005 sky130_fd_sc_hd__buf_1
+Xt006 on006 DVSS DVSS VDDD VDDD t006 sky130_fd_sc_hd__buf_1
+Xt007 on007 DVSS DVSS VDDD VDDD t007 sky130_fd_sc_hd__buf_1
+Xt010 on010 DVSS DVSS VDDD VDDD t010 sky130_fd_sc_hd__buf_1
+Xt011 on011 DVSS DVSS VDDD VDDD t011 sky130_fd_sc_hd__buf_1
+Xt012 on012 DVSS DVSS VDDD VDDD t012 sky130_fd_sc_hd__buf_1
+Xt013 on013 DVSS DVSS VDDD VDDD t013 sky130_fd_sc_hd__buf_1
+Xt014 on014 DVSS DVSS VDDD VDDD t014 sky130_fd_sc_hd__buf_1
+Xt015 on015 DVSS DVSS VDDD VDDD t015 sky130_fd_sc_hd__buf_1
+Xt016 on016 DVSS DVSS VDDD VDDD t016 sky130_fd_sc_hd__buf_1
+Xt017 on017 DVSS DVSS VDDD VDDD t017 sky130_fd_sc_hd__buf_1
+Xt020 on020 DVSS DVSS VDDD VDDD t020 sky130_fd_sc_hd__buf_1
+Xt021 on021 DVSS DVSS VDDD VDDD t021 sky130_fd_sc_hd__buf_1
+Xt022 on022 DVSS DVSS VDDD VDDD t022 sky130_fd_sc_hd__buf_1
+Xt023 on023 DVSS DVSS VDDD VDDD t023 sky130_fd_sc_hd__buf_1
+Xt024 on024 DVSS DVSS VDDD VDDD t024 sky130_fd_sc_hd__buf_1
+Xt025 on025 DVSS DVSS VDDD VDDD t025 sky130_fd_sc_hd__buf_1
+Xt026 on026 DVSS DVSS VDDD VDDD t026 sky130_fd_sc_hd__buf_1
+Xt027 on027 DVSS DVSS VDDD VDDD t027 sky130_fd_sc_hd__buf_1
+Xt030 on030 DVSS DVSS VDDD VDDD t030 sky130_fd_sc_hd__buf_1
+Xt031 on031 DVSS DVSS VDDD VDDD t031 sky130_fd_sc_hd__buf_1
+Xt032 on032 DVSS DVSS VDDD VDDD t032 sky130_fd_sc_hd__buf_1
+Xt033 on033 DVSS DVSS VDDD VDDD t033 sky130_fd_sc_hd__buf_1
+Xt034 on034 DVSS DVSS VDDD VDDD t034 sky130_fd_sc_hd__buf_1
+Xt035 on035 DVSS DVSS VDDD VDDD t035 sky130_fd_sc_hd__buf_1
+Xt036 on036 DVSS DVSS VDDD VDDD t036 sky130_fd_sc_hd__buf_1
+Xt037 on037 DVSS DVSS VDDD VDDD t037 sky130_fd_sc_hd__buf_1
+Xt040 on040 DVSS DVSS VDDD VDDD t040 sky130_fd_sc_hd__buf_1
+Xt041 on041 DVSS DVSS VDDD VDDD t041 sky130_fd_sc_hd__buf_1
+Xt042 on042 DVSS DVSS VDDD VDDD t042 sky130_fd_sc_hd__buf_1
+Xt043 on043 DVSS DVSS VDDD VDDD t043 sky130_fd_sc_hd__buf_1
+Xt044 on044 DVSS DVSS VDDD VDDD t044 sky130_fd_sc_hd__buf_1
+Xt045 on045 DVSS DVSS VDDD VDDD t045 sky130_fd_sc_hd__buf_1
+Xt046 on046 DVSS DVSS VDDD VDDD t046 sky130_fd_sc_hd__buf_1
+Xt047 on047 DVSS DVSS VDDD VDDD t047 sky130_fd_sc_hd__buf_1
+Xt050 on050 DVSS DVSS VDDD VDDD t050 sky130_fd_sc_hd__buf_1
+Xt051 on051 DVSS DVSS VDDD VDDD t051 sky130_fd_sc_hd__buf_1
+Xt052 on052 DVSS DVSS VDDD VDDD t052 sky130_fd_sc_hd__buf_1
+Xt053 on053 DVSS DVSS VDDD VDDD t053 sky130_fd_sc_hd__buf_1
+Xt054 on054 DVSS DVSS VDDD VDDD t054 sky130_fd_sc_hd__buf_1
+Xt055 on055 DVSS DVSS VDDD VDDD t055 sky130_fd_sc_hd__buf_1
+Xt056 on056 DVSS DVSS VDDD VDDD t056 sky130_fd_sc_hd__buf_1
+Xt057 on057 DVSS DVSS VDDD VDDD t057 sky130_fd_sc_hd__buf_1
+Xt060 on060 DVSS DVSS VDDD VDDD t060 sky130_fd_sc_hd__buf_1
+Xt061 on061 DVSS DVSS VDDD VDDD t061 sky130_fd_sc_hd__buf_1
+Xt062 on062 DVSS DVSS VDDD VDDD t062 sky130_fd_sc_hd__buf_1
+Xt063 on063 DVSS DVSS VDDD VDDD t063 sky130_fd_sc_hd__buf_1
+Xt064 on064 DVSS DVSS VDDD VDDD t064 sky130_fd_sc_hd__buf_1
+Xt065 on065 DVSS DVSS VDDD VDDD t065 sky130_fd_sc_hd__buf_1
+Xt066 on066 DVSS DVSS VDDD VDDD t066 sky130_fd_sc_hd__buf_1
+Xt067 on067 DVSS DVSS VDDD VDDD t067 sky130_fd_sc_hd__buf_1
+Xt070 on070 DVSS DVSS VDDD VDDD t070 sky130_fd_sc_hd__buf_1
+Xt071 on071 DVSS DVSS VDDD VDDD t071 sky130_fd_sc_hd__buf_1
+Xt072 on072 DVSS DVSS VDDD VDDD t072 sky130_fd_sc_hd__buf_1
+Xt073 on073 DVSS DVSS VDDD VDDD t073 sky130_fd_sc_hd__buf_1
+Xt074 on074 DVSS DVSS VDDD VDDD t074 sky130_fd_sc_hd__buf_1
+Xt075 on075 DVSS DVSS VDDD VDDD t075 sky130_fd_sc_hd__buf_1
+Xt076 on076 DVSS DVSS VDDD VDDD t076 sky130_fd_sc_hd__buf_1
+Xt077 on077 DVSS DVSS VDDD VDDD t077 sky130_fd_sc_hd__buf_1
+Xt100 on100 DVSS DVSS VDDD VDDD t100 sky130_fd_sc_hd__buf_1
+Xt101 on101 DVSS DVSS VDDD VDDD t101 sky130_fd_sc_hd__buf_1
+Xt102 on102 DVSS DVSS VDDD VDDD t102 sky130_fd_sc_hd__buf_1
+Xt103 on103 DVSS DVSS VDDD VDDD t103 sky130_fd_sc_hd__buf_1
+Xt104 on104 DVSS DVSS VDDD VDDD t104 sky130_fd_sc_hd__buf_1
+Xt105 on105 DVSS DVSS VDDD VDDD t105 sky130_fd_sc_hd__buf_1
+Xt106 on106 DVSS DVSS VDDD VDDD t106 sky130_fd_sc_hd__buf_1
+Xt107 on107 DVSS DVSS VDDD VDDD t107 sky130_fd_sc_hd__buf_1
+Xt110 on110 DVSS DVSS VDDD VDDD t110 sky130_fd_sc_hd__buf_1
+Xt111 on111 DVSS DVSS VDDD VDDD t111 sky130_fd_sc_hd__buf_1
+Xt112 on112 DVSS DVSS VDDD VDDD t112 sky130_fd_sc_hd__buf_1
+Xt113 on113 DVSS DVSS VDDD VDDD t113 sky130_fd_sc_hd__buf_1
+Xt114 on114 DVSS DVSS VDDD VDDD t114 sky130_fd_sc_hd__buf_1
+Xt115 on115 DVSS DVSS VDDD VDDD t115 sky130_fd_sc_hd__buf_1
+Xt116 on116 DVSS DVSS VDDD VDDD t116 sky130_fd_sc_hd__buf_1
+Xt117 on117 DVSS DVSS VDDD VDDD t117 sky130_fd_sc_hd__buf_1
+Xt120 on120 DVSS DVSS VDDD VDDD t120 sky130_fd_sc_hd__buf_1
+Xt121 on121 DVSS DVSS VDDD VDDD t121 sky130_fd_sc_hd__buf_1
+Xt122 on122 DVSS DVSS VDDD VDDD t122 sky130_fd_sc_hd__buf_1
+Xt123 on123 DVSS DVSS VDDD VDDD t123 sky130_fd_sc_hd__buf_1
+Xt124 on124 DVSS DVSS VDDD VDDD t124 sky130_fd_sc_hd__buf_1
+Xt125 on125 DVSS DVSS VDDD VDDD t125 sky130_fd_sc_hd__buf_1
+Xt126 on126 DVSS DVSS VDDD VDDD t126 sky130_fd_sc_hd__buf_1
+Xt127 on127 DVSS DVSS VDDD VDDD t127 sky130_fd_sc_hd__buf_1
+Xt130 on130 DVSS DVSS VDDD VDDD t130 sky130_fd_sc_hd__buf_1
+Xt131 on131 DVSS DVSS VDDD VDDD t131 sky130_fd_sc_hd__buf_1
+Xt132 on132 DVSS DVSS VDDD VDDD t132 sky130_fd_sc_hd__buf_1
+Xt133 on133 DVSS DVSS VDDD VDDD t133 sky130_fd_sc_hd__buf_1
+Xt134 on134 DVSS DVSS VDDD VDDD t134 sky130_fd_sc_hd__buf_1
+Xt135 on135 DVSS DVSS VDDD VDDD t135 sky130_fd_sc_hd__buf_1
+Xt136 on136 DVSS DVSS VDDD VDDD t136 sky130_fd_sc_hd__buf_1
+Xt137 on137 DVSS DVSS VDDD VDDD t137 sky130_fd_sc_hd__buf_1
+Xt140 on140 DVSS DVSS VDDD VDDD t140 sky130_fd_sc_hd__buf_1
+Xt141 on141 DVSS DVSS VDDD VDDD t141 sky130_fd_sc_hd__buf_1
+Xt142 on142 DVSS DVSS VDDD VDDD t142 sky130_fd_sc_hd__buf_1
+Xt143 on143 DVSS DVSS VDDD VDDD t143 sky130_fd_sc_hd__buf_1
+Xt144 on144 DVSS DVSS VDDD VDDD t144 sky130_fd_sc_hd__buf_1
+Xt145 on145 DVSS DVSS VDDD VDDD t145 sky130_fd_sc_hd__buf_1
+Xt146 on146 DVSS DVSS VDDD VDDD t146 sky130_fd_sc_hd__buf_1
+Xt147 on147 DVSS DVSS VDDD VDDD t147 sky130_fd_sc_hd__buf_1
+Xt150 on150 DVSS DVSS VDDD VDDD t150 sky130_fd_sc_hd__buf_1
+Xt151 on151 DVSS DVSS VDDD VDDD t151 sky130_fd_sc_hd__buf_1
+Xt152 on152 DVSS DVSS VDDD VDDD t152 sky130_fd_sc_hd__buf_1
+Xt153 on153 DVSS DVSS VDDD VDDD t153 sky130_fd_sc_hd__buf_1
+Xt154 on154 DVSS DVSS VDDD VDDD t154 sky130_fd_sc_hd__buf_1
+Xt155 on155 DVSS DVSS VDDD VDDD t155 sky130_fd_sc_hd__buf_1
+Xt156 on156 DVSS DVSS VDDD VDDD t156 sky130_fd_sc_hd__buf_1
+Xt157 on157 DVSS DVSS VDDD VDDD t157 sky130_fd_sc_hd__buf_1
+Xt160 on160 DVSS DVSS VDDD VDDD t160 sky130_fd_sc_hd__buf_1
+Xt161 on161 DVSS DVSS VDDD VDDD t161 sky130_fd_sc_hd__buf_1
+Xt162 on162 DVSS DVSS VDDD VDDD t162 sky130_fd_sc_hd__buf_1
+Xt163 on163 DVSS DVSS VDDD VDDD t163 sky130_fd_sc_hd__buf_1
+Xt164 on164 DVSS DVSS VDDD VDDD t164 sky130_fd_sc_hd__buf_1
+Xt165 on165 DVSS DVSS VDDD VDDD t165 sky130_fd_sc_hd__buf_1
+Xt166 on166 DVSS DVSS VDDD VDDD t166 sky130_fd_sc_hd__buf_1
+Xt167 on167 DVSS DVSS VDDD VDDD t167 sky130_fd_sc_hd__buf_1
+Xt170 on170 DVSS DVSS VDDD VDDD t170 sky130_fd_sc_hd__buf_1
+Xt171 on171 DVSS DVSS VDDD VDDD t171 sky130_fd_sc_hd__buf_1
+Xt172 on172 DVSS DVSS VDDD VDDD t172 sky130_fd_sc_hd__buf_1
+Xt173 on173 DVSS DVSS VDDD VDDD t173 sky130_fd_sc_hd__buf_1
+Xt174 on174 DVSS DVSS VDDD VDDD t174 sky130_fd_sc_hd__buf_1
+Xt175 on175 DVSS DVSS VDDD VDDD t175 sky130_fd_sc_hd__buf_1
+Xt176 on176 DVSS DVSS VDDD VDDD t176 sky130_fd_sc_hd__buf_1
+Xt177 on177 DVSS DVSS VDDD VDDD t177 sky130_fd_sc_hd__buf_1
+Xt200 on200 DVSS DVSS VDDD VDDD t200 sky130_fd_sc_hd__buf_1
+Xt201 on201 DVSS DVSS VDDD VDDD t201 sky130_fd_sc_hd__buf_1
+Xt202 on202 DVSS DVSS VDDD VDDD t202 sky130_fd_sc_hd__buf_1
+Xt203 on203 DVSS DVSS VDDD VDDD t203 sky130_fd_sc_hd__buf_1
+Xt204 on204 DVSS DVSS VDDD VDDD t204 sky130_fd_sc_hd__buf_1
+Xt205 on205 DVSS DVSS VDDD VDDD t205 sky130_fd_sc_hd__buf_1
+Xt206 on206 DVSS DVSS VDDD VDDD t206 sky130_fd_sc_hd__buf_1
+Xt207 on207 DVSS DVSS VDDD VDDD t207 sky130_fd_sc_hd__buf_1
+Xt210 on210 DVSS DVSS VDDD VDDD t210 sky130_fd_sc_hd__buf_1
+Xt211 on211 DVSS DVSS VDDD VDDD t211 sky130_fd_sc_hd__buf_1
+Xt212 on212 DVSS DVSS VDDD VDDD t212 sky130_fd_sc_hd__buf_1
+Xt213 on213 DVSS DVSS VDDD VDDD t213 sky130_fd_sc_hd__buf_1
+Xt214 on214 DVSS DVSS VDDD VDDD t214 sky130_fd_sc_hd__buf_1
+Xt215 on215 DVSS DVSS VDDD VDDD t215 sky130_fd_sc_hd__buf_1
+Xt216 on216 DVSS DVSS VDDD VDDD t216 sky130_fd_sc_hd__buf_1
+Xt217 on217 DVSS DVSS VDDD VDDD t217 sky130_fd_sc_hd__buf_1
+Xt220 on220 DVSS DVSS VDDD VDDD t220 sky130_fd_sc_hd__buf_1
+Xt221 on221 DVSS DVSS VDDD VDDD t221 sky130_fd_sc_hd__buf_1
+Xt222 on222 DVSS DVSS VDDD VDDD t222 sky130_fd_sc_hd__buf_1
+Xt223 on223 DVSS DVSS VDDD VDDD t223 sky130_fd_sc_hd__buf_1
+Xt224 on224 DVSS DVSS VDDD VDDD t224 sky130_fd_sc_hd__buf_1
+Xt225 on225 DVSS DVSS VDDD VDDD t225 sky130_fd_sc_hd__buf_1
+Xt226 on226 DVSS DVSS VDDD VDDD t226 sky130_fd_sc_hd__buf_1
+Xt227 on227 DVSS DVSS VDDD VDDD t227 sky130_fd_sc_hd__buf_1
+Xt230 on230 DVSS DVSS VDDD VDDD t230 sky130_fd_sc_hd__buf_1
+Xt231 on231 DVSS DVSS VDDD VDDD t231 sky130_fd_sc_hd__buf_1
+Xt232 on232 DVSS DVSS VDDD VDDD t232 sky130_fd_sc_hd__buf_1
+Xt233 on233 DVSS DVSS VDDD VDDD t233 sky130_fd_sc_hd__buf_1
+Xt234 on234 DVSS DVSS VDDD VDDD t234 sky130_fd_sc_hd__buf_1
+Xt235 on235 DVSS DVSS VDDD VDDD t235 sky130_fd_sc_hd__buf_1
+Xt236 on236 DVSS DVSS VDDD VDDD t236 sky130_fd_sc_hd__buf_1
+Xt237 on237 DVSS DVSS VDDD VDDD t237 sky130_fd_sc_hd__buf_1
+Xt240 on240 DVSS DVSS VDDD VDDD t240 sky130_fd_sc_hd__buf_1
+Xt241 on241 DVSS DVSS VDDD VDDD t241 sky130_fd_sc_hd__buf_1
+Xt242 on242 DVSS DVSS VDDD VDDD t242 sky130_fd_sc_hd__buf_1
+Xt243 on243 DVSS DVSS VDDD VDDD t243 sky130_fd_sc_hd__buf_1
+Xt244 on244 DVSS DVSS VDDD VDDD t244 sky130_fd_sc_hd__buf_1
+Xt245 on245 DVSS DVSS VDDD VDDD t245 sky130_fd_sc_hd__buf_1
+Xt246 on246 DVSS DVSS VDDD VDDD t246 sky130_fd_sc_hd__buf_1
+Xt247 on247 DVSS DVSS VDDD VDDD t247 sky130_fd_sc_hd__buf_1
+Xt250 on250 DVSS DVSS VDDD VDDD t250 sky130_fd_sc_hd__buf_1
+Xt251 on251 DVSS DVSS VDDD VDDD t251 sky130_fd_sc_hd__buf_1
+Xt252 on252 DVSS DVSS VDDD VDDD t252 sky130_fd_sc_hd__buf_1
+Xt253 on253 DVSS DVSS VDDD VDDD t253 sky130_fd_sc_hd__buf_1
+Xt254 on254 DVSS DVSS VDDD VDDD t254 sky130_fd_sc_hd__buf_1
+Xt255 on255 DVSS DVSS VDDD VDDD t255 sky130_fd_sc_hd__buf_1
+Xt256 on256 DVSS DVSS VDDD VDDD t256 sky130_fd_sc_hd__buf_1
+Xt257 on257 DVSS DVSS VDDD VDDD t257 sky130_fd_sc_hd__buf_1
+Xt260 on260 DVSS DVSS VDDD VDDD t260 sky130_fd_sc_hd__buf_1
+Xt261 on261 DVSS DVSS VDDD VDDD t261 sky130_fd_sc_hd__buf_1
+Xt262 on262 DVSS DVSS VDDD VDDD t262 sky130_fd_sc_hd__buf_1
+Xt263 on263 DVSS DVSS VDDD VDDD t263 sky130_fd_sc_hd__buf_1
+Xt264 on264 DVSS DVSS VDDD VDDD t264 sky130_fd_sc_hd__buf_1
+Xt265 on265 DVSS DVSS VDDD VDDD t265 sky130_fd_sc_hd__buf_1
+Xt266 on266 DVSS DVSS VDDD VDDD t266 sky130_fd_sc_hd__buf_1
+Xt267 on267 DVSS DVSS VDDD VDDD t267 sky130_fd_sc_hd__buf_1
+Xt270 on270 DVSS DVSS VDDD VDDD t270 sky130_fd_sc_hd__buf_1
+Xt271 on271 DVSS DVSS VDDD VDDD t271 sky130_fd_sc_hd__buf_1
+Xt272 on272 DVSS DVSS VDDD VDDD t272 sky130_fd_sc_hd__buf_1
+Xt273 on273 DVSS DVSS VDDD VDDD t273 sky130_fd_sc_hd__buf_1
+Xt274 on274 DVSS DVSS VDDD VDDD t274 sky130_fd_sc_hd__buf_1
+Xt275 on275 DVSS DVSS VDDD VDDD t275 sky130_fd_sc_hd__buf_1
+Xt276 on276 DVSS DVSS VDDD VDDD t276 sky130_fd_sc_hd__buf_1
+Xt277 on277 DVSS DVSS VDDD VDDD t277 sky130_fd_sc_hd__buf_1
+Xt300 on300 DVSS DVSS VDDD VDDD t300 sky130_fd_sc_hd__buf_1
+Xt301 on301 DVSS DVSS VDDD VDDD t301 sky130_fd_sc_hd__buf_1
+Xt302 on302 DVSS DVSS VDDD VDDD t302 sky130_fd_sc_hd__buf_1
+Xt303 on303 DVSS DVSS VDDD VDDD t303 sky130_fd_sc_hd__buf_1
+Xt304 on304 DVSS DVSS VDDD VDDD t304 sky130_fd_sc_hd__buf_1
+Xt305 on305 DVSS DVSS VDDD VDDD t305 sky130_fd_sc_hd__buf_1
+Xt306 on306 DVSS DVSS VDDD VDDD t306 sky130_fd_sc_hd__buf_1
+Xt307 on307 DVSS DVSS VDDD VDDD t307 sky130_fd_sc_hd__buf_1
+Xt310 on310 DVSS DVSS VDDD VDDD t310 sky130_fd_sc_hd__buf_1
+Xt311 on311 DVSS DVSS VDDD VDDD t311 sky130_fd_sc_hd__buf_1
+Xt312 on312 DVSS DVSS VDDD VDDD t312 sky130_fd_sc_hd__buf_1
+Xt313 on313 DVSS DVSS VDDD VDDD t313 sky130_fd_sc_hd__buf_1
+Xt314 on314 DVSS DVSS VDDD VDDD t314 sky130_fd_sc_hd__buf_1
+Xt315 on315 DVSS DVSS VDDD VDDD t315 sky130_fd_sc_hd__buf_1
+Xt316 on316 DVSS DVSS VDDD VDDD t316 sky130_fd_sc_hd__buf_1
+Xt317 on317 DVSS DVSS VDDD VDDD t317 sky130_fd_sc_hd__buf_1
+Xt320 on320 DVSS DVSS VDDD VDDD t320 sky130_fd_sc_hd__buf_1
+Xt321 on321 DVSS DVSS VDDD VDDD t321 sky130_fd_sc_hd__buf_1
+Xt322 on322 DVSS DVSS VDDD VDDD t322 sky130_fd_sc_hd__buf_1
+Xt323 on323 DVSS DVSS VDDD VDDD t323 sky130_fd_sc_hd__buf_1
+Xt324 on324 DVSS DVSS VDDD VDDD t324 sky130_fd_sc_hd__buf_1
+Xt325 on325 DVSS DVSS VDDD VDDD t325 sky130_fd_sc_hd__buf_1
+Xt326 on326 DVSS DVSS VDDD VDDD t326 sky130_fd_sc_hd__buf_1
+Xt327 on327 DVSS DVSS VDDD VDDD t327 sky130_fd_sc_hd__buf_1
+Xt330 on330 DVSS DVSS VDDD VDDD t330 sky130_fd_sc_hd__buf_1
+Xt331 on331 DVSS DVSS VDDD VDDD t331 sky130_fd_sc_hd__buf_1
+Xt332 on332 DVSS DVSS VDDD VDDD t332 sky130_fd_sc_hd__buf_1
+Xt333 on333 DVSS DVSS VDDD VDDD t333 sky130_fd_sc_hd__buf_1
+Xt334 on334 DVSS DVSS VDDD VDDD t334 sky130_fd_sc_hd__buf_1
+Xt335 on335 DVSS DVSS VDDD VDDD t335 sky130_fd_sc_hd__buf_1
+Xt336 on336 DVSS DVSS VDDD VDDD t336 sky130_fd_sc_hd__buf_1
+Xt337 on337 DVSS DVSS VDDD VDDD t337 sky130_fd_sc_hd__buf_1
+Xt340 on340 DVSS DVSS VDDD VDDD t340 sky130_fd_sc_hd__buf_1
+Xt341 on341 DVSS DVSS VDDD VDDD t341 sky130_fd_sc_hd__buf_1
+Xt342 on342 DVSS DVSS VDDD VDDD t342 sky130_fd_sc_hd__buf_1
+Xt343 on343 DVSS DVSS VDDD VDDD t343 sky130_fd_sc_hd__buf_1
+Xt344 on344 DVSS DVSS VDDD VDDD t344 sky130_fd_sc_hd__buf_1
+Xt345 on345 DVSS DVSS VDDD VDDD t345 sky130_fd_sc_hd__buf_1
+Xt346 on346 DVSS DVSS VDDD VDDD t346 sky130_fd_sc_hd__buf_1
+Xt347 on347 DVSS DVSS VDDD VDDD t347 sky130_fd_sc_hd__buf_1
+Xt350 on350 DVSS DVSS VDDD VDDD t350 sky130_fd_sc_hd__buf_1
+Xt351 on351 DVSS DVSS VDDD VDDD t351 sky130_fd_sc_hd__buf_1
+Xt352 on352 DVSS DVSS VDDD VDDD t352 sky130_fd_sc_hd__buf_1
+Xt353 on353 DVSS DVSS VDDD VDDD t353 sky130_fd_sc_hd__buf_1
+Xt354 on354 DVSS DVSS VDDD VDDD t354 sky130_fd_sc_hd__buf_1
+Xt355 on355 DVSS DVSS VDDD VDDD t355 sky130_fd_sc_hd__buf_1
+Xt356 on356 DVSS DVSS VDDD VDDD t356 sky130_fd_sc_hd__buf_1
+Xt357 on357 DVSS DVSS VDDD VDDD t357 sky130_fd_sc_hd__buf_1
+Xt360 on360 DVSS DVSS VDDD VDDD t360 sky130_fd_sc_hd__buf_1
+Xt361 on361 DVSS DVSS VDDD VDDD t361 sky130_fd_sc_hd__buf_1
+Xt362 on362 DVSS DVSS VDDD VDDD t362 sky130_fd_sc_hd__buf_1
+Xt363 on363 DVSS DVSS VDDD VDDD t363 sky130_fd_sc_hd__buf_1
+Xt364 on364 DVSS DVSS VDDD VDDD t364 sky130_fd_sc_hd__buf_1
+Xt365 on365 DVSS DVSS VDDD VDDD t365 sky130_fd_sc_hd__buf_1
+Xt366 on366 DVSS DVSS VDDD VDDD t366 sky130_fd_sc_hd__buf_1
+Xt367 on367 DVSS DVSS VDDD VDDD t367 sky130_fd_sc_hd__buf_1
+Xt370 on370 DVSS DVSS VDDD VDDD t370 sky130_fd_sc_hd__buf_1
+Xt371 on371 DVSS DVSS VDDD VDDD t371 sky130_fd_sc_hd__buf_1
+Xt372 on372 DVSS DVSS VDDD VDDD t372 sky130_fd_sc_hd__buf_1
+Xt373 on373 DVSS DVSS VDDD VDDD t373 sky130_fd_sc_hd__buf_1
+Xt374 on374 DVSS DVSS VDDD VDDD t374 sky130_fd_sc_hd__buf_1
+Xt375 on375 DVSS DVSS VDDD VDDD t375 sky130_fd_sc_hd__buf_1
+Xt376 on376 DVSS DVSS VDDD VDDD t376 sky130_fd_sc_hd__buf_1
+Xt377 on377 DVSS DVSS VDDD VDDD t377 sky130_fd_sc_hd__buf_1
 
 Cw_t000 t000 DVSS 15f
 Cw_t001 t001 DVSS 15f

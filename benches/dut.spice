@@ -19,15 +19,19 @@
 
 
 * ------------------------------------------------------------------------------
+* XSPICE bridges would otherwise cut trtol to 1 and the time step with it
+.option xtrtol=7
+
+* ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 
 Vavdd avdd_src 0 {vdd}
 Ravdd avdd_src avdd 0.2
 Vdvdd dvdd_src 0 {dvdd}
-Rdvdd dvdd_src dvdd 0.2
+Rdvdd dvdd_src vddd 0.2
 
-* decoder output cells on a supply of their own, so that the core's DVDD is read alone
+* decoder output cells on a supply of their own, so that the core's VDDD is read alone
 Vdcells dcells_src 0 {dvdd}
 Rdcells dcells_src dcells 0.2
 
@@ -59,7 +63,7 @@ Rd7 d7_src d7 50
 * Decoder, its output cells and the analog top
 * ------------------------------------------------------------------------------
 
-Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 psel0 psel1 dvdd 0
+Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 psel0 psel1 vddd 0
 + on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017
 + on020 on021 on022 on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037
 + on040 on041 on042 on043 on044 on045 on046 on047 on050 on051 on052 on053 on054 on055 on056 on057
@@ -111,7 +115,7 @@ Xcells dcells 0
 + t367 t370 t371 t372 t373 t374 t375 t376 t377
 + decoder_outputs
 
-Xdut avdd 0 dvdd 0 clk iref outp outn
+Xdut avdd 0 vddd 0 clk iref outp outn
 + t000 t001 t002 t003 t004 t005 t006 t007 t010 t011 t012 t013 t014 t015 t016 t017 t020 t021 t022
 + t023 t024 t025 t026 t027 t030 t031 t032 t033 t034 t035 t036 t037 t040 t041 t042 t043 t044 t045
 + t046 t047 t050 t051 t052 t053 t054 t055 t056 t057 t060 t061 t062 t063 t064 t065 t066 t067 t070

@@ -4,7 +4,7 @@
 """Write benches/steer_slices.spice, the DC and AC benches' stand-in for the latches.
 
 Each unit's switch pair is driven by an rs_driver whose inputs come from two
-bench sources at DVSS or dvdd, chosen by the deck's code node against the unit's
+bench sources at DVSS or vddd, chosen by the deck's code node against the unit's
 threshold th<qrc>. A zero-volt source in each u net reads the unit current.
 Run from the project root: python3 benches/make_slices.py
 """
@@ -22,7 +22,7 @@ def slice_lines(unit):
         f"Bqb{unit}  qbs{unit}  0  V = v(code) > {{th{unit} + 0.5}} ? 0 : {{dvdd}}",
         f"Rq{unit}   qs{unit}   q{unit}   10k",
         f"Rqb{unit}  qbs{unit}  qb{unit}  10k",
-        f"Xdrive{unit}  q{unit} qb{unit} gp{unit} gn{unit} dvdd 0  rs_driver",
+        f"Xdrive{unit}  q{unit} qb{unit} gp{unit} gn{unit} vddd 0  rs_driver",
         f"Vu{unit}   u{unit}  s{unit}  0",
         f"Xswitch{unit}  s{unit} gp{unit} gn{unit} outp outn avdd  switch_pair",
     ]

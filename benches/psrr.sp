@@ -12,7 +12,7 @@ hohen-steer analog supply rejection at code 128
 * ------------------------------------------------------------------------------
 
 VAVDD  avdd  0  {vdd}  ac 1
-VDVDD  dvdd  0  {dvdd}
+VDVDD  vddd  0  {dvdd}
 
 * 2 uA sink with 1 GOhm and a 2 pF pin
 IREF   iref  0  2u

@@ -27,7 +27,7 @@ XCAS U VBC B    AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.121
 * ------------------------------------------------------------------------------
 * Both supplies ramp from zero, so the latches power up with no clock.
 VAVDD AVDD 0 PWL(0 0 10n {vdd})
-VDVDD DVDD 0 PWL(0 0 10n {dvdd})
+VDVDD VDDD 0 PWL(0 0 10n {dvdd})
 VDVSS DVSS 0 0
 
 * Stand-in bias, a 2 uA reference and a replica branch for VBC
@@ -83,7 +83,7 @@ RT7 TS7 t7 2k
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
-XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD DVDD DVSS steer_row
+XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD VDDD DVSS steer_row
 VMP ROWP OUTP 0
 VMN ROWN OUTN 0
 XRLP OUTP 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.13
@@ -95,12 +95,12 @@ XCLN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * Analysis
 * ------------------------------------------------------------------------------
 .control
-save v(clk) v(u0) v(xrow.gp0) v(xrow.gn0) i(vmp) i(vmn) i(vdvdd) v(dvdd) v(outp) v(outn)
+save v(clk) v(u0) v(xrow.gp0) v(xrow.gn0) i(vmp) i(vmn) i(vdvdd) v(vddd) v(outp) v(outn)
 save v(xrow.gp1) v(xrow.gn1) v(xrow.gp2) v(xrow.gn2) v(xrow.gp3) v(xrow.gn3) v(xrow.gp4) v(xrow.gn4) v(xrow.gp5) v(xrow.gn5) v(xrow.gp6) v(xrow.gn6) v(xrow.gp7) v(xrow.gn7)
 tran 5p 200n 0 50p
 
 * clock to gate crossing, slice 0 both ways
-meas tran dvdd_v find v(dvdd) at=20n
+meas tran dvdd_v find v(vddd) at=20n
 let half = dvdd_v / 2
 let isum = i(vmp) + i(vmn)
 let split0 = v(xrow.gp0) - v(xrow.gn0)
@@ -322,7 +322,7 @@ meas tran s7_7 find e7 at=189.5n
 let capture_errors = capture_errors + (s7_7 gt -0.3)
 let powerup_split_v = pu_split
 
-* DVDD energy over seven cycles of random controls
+* VDDD energy over seven cycles of random controls
 meas tran q_dvdd integ i(vdvdd) from=50.0n to=190.0n
 let energy_row_fj = -1e15 * q_dvdd * dvdd_v / 7
 let energy_latch_fj = energy_row_fj / 8

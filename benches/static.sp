@@ -11,7 +11,7 @@ hohen-steer static transfer, every code under each pattern
 * ------------------------------------------------------------------------------
 
 VAVDD  avdd  0  {vdd}
-VDVDD  dvdd  0  {dvdd}
+VDVDD  vddd  0  {dvdd}
 
 * 2 uA sink with 1 GOhm and a 2 pF pin
 IREF   iref  0  2u

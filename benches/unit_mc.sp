@@ -12,7 +12,7 @@ hohen-steer unit current mismatch at code 128
 * ------------------------------------------------------------------------------
 
 VAVDD  avdd  0  {vdd}
-VDVDD  dvdd  0  {dvdd}
+VDVDD  vddd  0  {dvdd}
 
 * 2 uA sink with 1 GOhm and a 2 pF pin
 IREF   iref  0  2u

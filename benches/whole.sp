@@ -38,7 +38,7 @@ Xruler ruler_p ruler_n 0 out_load
 * ------------------------------------------------------------------------------
 
 .save outp outn ruler_p
-.tran 0.1n 260n
+.tran 0.2n 260n
 
 .meas tran outp_c0   avg v(outp) from=58n to=59.8n
 .meas tran outn_c0   avg v(outn) from=58n to=59.8n
