@@ -17,8 +17,6 @@
 .include decoder_outputs.spice
 .include decoder_cosim.spice
 
-
-* ------------------------------------------------------------------------------
 * XSPICE bridges would otherwise cut trtol to 1 and the time step with it
 .option xtrtol=7
 
