@@ -30,7 +30,7 @@ Vd7 d7_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n
 * ------------------------------------------------------------------------------
 
 .save v(avdd_src) v(dvdd_src) v(dcells_src) i(vavdd) i(vdvdd) i(vdcells)
-.tran 0.1n 360n
+.tran 0.5n 360n
 
 .meas tran avdd_w    avg par('-v(avdd_src)*i(vavdd)') from=40n to=360n
 .meas tran dvdd_w    avg par('-v(dvdd_src)*i(vdvdd)') from=40n to=360n

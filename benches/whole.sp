@@ -14,16 +14,16 @@ hohen-steer whole circuit at one pattern
 Vclk clk_src 0 PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
 Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
 
-* codes 0 255 63 64 65 127 128 129 191 192 193, one a cycle from 20 ns, each
-* moved at a falling edge so that it is steady at the next rising edge
-Vd0 d0_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd})
-Vd1 d1_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd})
-Vd2 d2_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd})
-Vd3 d3_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd})
-Vd4 d4_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd})
-Vd5 d5_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd})
-Vd6 d6_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd})
-Vd7 d7_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
+* codes 0 255 63 64 65 127 128 129 191 192 193, two cycles each from 20 ns,
+* each moved at a falling edge so that it is steady at the next rising edge
+Vd0 d0_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 300n {0*dvdd} 300.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd} 420n {0*dvdd} 420.1n {1*dvdd})
+Vd1 d1_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 340n {0*dvdd} 340.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd})
+Vd2 d2_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 340n {0*dvdd} 340.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd})
+Vd3 d3_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 340n {0*dvdd} 340.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd})
+Vd4 d4_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 340n {0*dvdd} 340.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd})
+Vd5 d5_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 340n {0*dvdd} 340.1n {1*dvdd} 380n {1*dvdd} 380.1n {0*dvdd})
+Vd6 d6_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 380n {0*dvdd} 380.1n {1*dvdd})
+Vd7 d7_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 260n {0*dvdd} 260.1n {1*dvdd})
 
 * ------------------------------------------------------------------------------
 * Full-scale ruler: a second load carrying a known 510 uA
@@ -38,31 +38,32 @@ Xruler ruler_p ruler_n 0 out_load
 * ------------------------------------------------------------------------------
 
 .save outp outn ruler_p
-.tran 0.2n 260n
+.tran 0.5n 480n
 
-.meas tran outp_c0   avg v(outp) from=58n to=59.8n
-.meas tran outn_c0   avg v(outn) from=58n to=59.8n
-.meas tran outp_c255 avg v(outp) from=78n to=79.8n
-.meas tran outn_c255 avg v(outn) from=78n to=79.8n
-.meas tran outp_c63  avg v(outp) from=98n to=99.8n
-.meas tran outn_c63  avg v(outn) from=98n to=99.8n
-.meas tran outp_c64  avg v(outp) from=118n to=119.8n
-.meas tran outn_c64  avg v(outn) from=118n to=119.8n
-.meas tran outp_c65  avg v(outp) from=138n to=139.8n
-.meas tran outn_c65  avg v(outn) from=138n to=139.8n
-.meas tran outp_c127 avg v(outp) from=158n to=159.8n
-.meas tran outn_c127 avg v(outn) from=158n to=159.8n
-.meas tran outp_c128 avg v(outp) from=178n to=179.8n
-.meas tran outn_c128 avg v(outn) from=178n to=179.8n
-.meas tran outp_c129 avg v(outp) from=198n to=199.8n
-.meas tran outn_c129 avg v(outn) from=198n to=199.8n
-.meas tran outp_c191 avg v(outp) from=218n to=219.8n
-.meas tran outn_c191 avg v(outn) from=218n to=219.8n
-.meas tran outp_c192 avg v(outp) from=238n to=239.8n
-.meas tran outn_c192 avg v(outn) from=238n to=239.8n
-.meas tran outp_c193 avg v(outp) from=258n to=259.8n
-.meas tran outn_c193 avg v(outn) from=258n to=259.8n
-.meas tran ruler_v avg v(ruler_p) from=250n to=259.8n
+.meas tran outp_c0   avg v(outp) from=78n to=79.8n
+.meas tran outn_c0   avg v(outn) from=78n to=79.8n
+.meas tran outp_c255 avg v(outp) from=118n to=119.8n
+.meas tran outn_c255 avg v(outn) from=118n to=119.8n
+.meas tran outp_c63  avg v(outp) from=158n to=159.8n
+.meas tran outn_c63  avg v(outn) from=158n to=159.8n
+.meas tran outp_c64  avg v(outp) from=198n to=199.8n
+.meas tran outn_c64  avg v(outn) from=198n to=199.8n
+.meas tran outp_c65  avg v(outp) from=238n to=239.8n
+.meas tran outn_c65  avg v(outn) from=238n to=239.8n
+.meas tran outp_c127 avg v(outp) from=278n to=279.8n
+.meas tran outn_c127 avg v(outn) from=278n to=279.8n
+.meas tran outp_c128 avg v(outp) from=318n to=319.8n
+.meas tran outn_c128 avg v(outn) from=318n to=319.8n
+.meas tran outp_c129 avg v(outp) from=358n to=359.8n
+.meas tran outn_c129 avg v(outn) from=358n to=359.8n
+.meas tran outp_c191 avg v(outp) from=398n to=399.8n
+.meas tran outn_c191 avg v(outn) from=398n to=399.8n
+.meas tran outp_c192 avg v(outp) from=438n to=439.8n
+.meas tran outn_c192 avg v(outn) from=438n to=439.8n
+.meas tran outp_c193 avg v(outp) from=478n to=479.8n
+.meas tran outn_c193 avg v(outn) from=478n to=479.8n
+
+.meas tran ruler_v avg v(ruler_p) from=470n to=479.8n
 
 .control
 set wr_singlescale
