@@ -105,6 +105,9 @@ let vbp_v = v(vbp)
 let outp_v = v(outp)
 print margin_mv source_margin_mv cascode_margin_mv switch_margin_mv
 print u_v vbc_v vbp_v outp_v
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end

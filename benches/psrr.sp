@@ -94,6 +94,9 @@ if vecmin(rejection_n) < se_rejection_db
   let se_rejection_db = vecmin(rejection_n)
 end
 print rejection_db se_rejection_db
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end

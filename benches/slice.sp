@@ -341,6 +341,9 @@ print powerup_split_v
 print capture_errors
 print energy_row_fj
 print energy_latch_fj
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end

@@ -92,6 +92,9 @@ foreach pattern 0 1 2 3
   dc VCODE 0 255 1
   wrdata static_p{$pattern}.txt v(outp) v(outn)
 end
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end

@@ -116,6 +116,9 @@ wrdata unit_currents.txt
 + i(Vu350) i(Vu351) i(Vu352) i(Vu353) i(Vu354) i(Vu355) i(Vu356) i(Vu357)
 + i(Vu360) i(Vu361) i(Vu362) i(Vu363) i(Vu364) i(Vu365) i(Vu366) i(Vu367)
 + i(Vu370) i(Vu371) i(Vu372) i(Vu373) i(Vu374) i(Vu375) i(Vu376) i(Vu377)
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end

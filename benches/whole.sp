@@ -70,6 +70,9 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata whole.txt v(outp) v(outn)
+
+* batch mode would run the analysis again after this block
+quit
 .endc
 
 .end
