@@ -79,6 +79,9 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# A whole-circuit run holds about 6.7 GB, so three at a time fit in 24 GB.
+SIGNOFF_JOBS ?= 3
+
 .PHONY: build pytest signoff pending
 
 build: order cosim
@@ -87,7 +90,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -104,7 +104,7 @@ also listed in ``signoff/pending``.
        between 15 ns and 20 ns.
      - serious
      - The final level is the static level of the same code in the same circuit:
-       the clock stops for 1.5 us after each step and the level at the end of the
+       the clock stops for 1 us after each step and the level at the end of the
        hold is the reference.
      - settling bench at ss; ``tests/test_measure.py`` checks that a held level
        1 LSB away from the fast edge is reported as unsettled.
