@@ -29,14 +29,15 @@ Vd7 d7_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n
 * Run and power over 16 whole cycles
 * ------------------------------------------------------------------------------
 
-.save v(avdd_src) v(dvdd_src) v(dcells_src) i(vavdd) i(vdvdd) i(vdcells)
+.save i(vavdd) i(vdvdd) i(vdcells)
 .tran 0.5n 360n
 
-.meas tran avdd_w    avg par('-v(avdd_src)*i(vavdd)') from=40n to=360n
-.meas tran dvdd_w    avg par('-v(dvdd_src)*i(vdvdd)') from=40n to=360n
-.meas tran dcells_w  avg par('-v(dcells_src)*i(vdcells)') from=40n to=360n
-.meas tran avdd_mw   param='avdd_w*1e3'
-.meas tran dvdd_mw   param='dvdd_w*1e3'
-.meas tran dcells_mw param='dcells_w*1e3'
+* The supply sources are ideal, so each power is its voltage times the mean current.
+.meas tran avdd_i    avg i(vavdd)   from=40n to=360n
+.meas tran dvdd_i    avg i(vdvdd)   from=40n to=360n
+.meas tran dcells_i  avg i(vdcells) from=40n to=360n
+.meas tran avdd_mw   param='-vdd*avdd_i*1e3'
+.meas tran dvdd_mw   param='-dvdd*dvdd_i*1e3'
+.meas tran dcells_mw param='-dvdd*dcells_i*1e3'
 
 .end
