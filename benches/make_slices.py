@@ -28,8 +28,8 @@ def slice_lines(unit):
     ]
 
 
-def main():
-    text = [
+def text():
+    lines = [
         f"* {RULE}",
         "* steer_slices.spice : bench gate drive, switches and unit meters",
         f"* {RULE}",
@@ -37,9 +37,13 @@ def main():
         "",
     ]
     for unit in UNITS:
-        text += [f"* unit {unit}"] + slice_lines(unit) + [""]
+        lines += [f"* unit {unit}"] + slice_lines(unit) + [""]
+    return "\n".join(lines)
+
+
+def main():
     path = pathlib.Path(__file__).with_name("steer_slices.spice")
-    path.write_text("\n".join(text))
+    path.write_text(text())
     print(path)
 
 

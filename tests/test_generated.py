@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------------------
+# test_generated.py : committed generated files match their generators
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_steer_slices_match_generator():
+    spec = importlib.util.spec_from_file_location("make_slices", ROOT / "benches" / "make_slices.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "steer_slices.spice").read_text() == module.text()

@@ -1,0 +1,97 @@
+# hohen-steer
+
+hohen-steer is an 8-bit fully unary current-steering DAC for the SKY130 process. It drives the
+activation inputs of an analog compute tile and sits beside the tile's switching logic. Its 255
+working units of 2 uA each are cascoded PMOS sources in four 8 x 8 quadrants, and a permutable
+row-column decoder lets the production tester keep the best of four sub-array orderings (a Latin
+square of quadrant levels), which is what sets the INL yield. The technique follows "Linearity
+Enhancement in Digital-to-Analog Converters Using a Modified Decoding Architecture" (Hokmabadi and
+Lotfi), sections III and IV.
+
+```
+ D[7:0] PSEL[1:0] RST_N CLK                          AVDD          IREF (2 uA)
+    |       |       |    |                             |              |
+ +--v-------v-------v----v--+  unit_on[255:0]  +-------v--------------v--------+
+ | decoder (SystemVerilog)  |----------------->| rs_latch x256, on DVDD        |
+ | input register, control  |                  |   | GP, GN (DVSS to ~1.1 V)    |
+ | level, 3-to-7 row and    |   CLK (falling)  | switch_pair x256 ---> OUTP, OUTN
+ | column thermometers,     |----------------->|   ^ u000 ... u377             |
+ | cyclic pattern mux       |                  | unit_array 16 x 16 <- VBP, VBC |
+ +--------------------------+                  |               bias_gen         |
+                                               | out_load: 2 x 1 kOhm res_high_po
+                                               +--------------------------------+
+```
+
+The decoder samples the code and pattern on the rising edge of CLK. Each unit's reduced-swing latch
+retimes its control on the falling edge and drives a pair of lvt PMOS switches, which steer the unit
+current to OUTP or OUTN. Code 0 puts all 256 units on OUTN. The spare unit (row 7, column 7 of the
+quadrant that holds the highest level) is never turned on, so the full scale on OUTP is 255 units
+under every pattern.
+
+## 1. Results
+
+The table below gives the first-cut figures. Every figure comes from the schematic (no block is
+drawn yet) and from one `signoff sim signoff/hohen_steer.toml BENCH --corner C` run of the bench
+named, at the corner named; the CI run of each landing writes the full set to `spec/values.csv`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt, function: level error against lines through zero | at most 0.5 LSB | 0.015 (ss), 0.070 (ff) | whole, pattern 0 |
+| fs_error: full scale against 510 uA | within 3 % | 0.032 % (ss), 0.019 % (ff) | whole, pattern 0 |
+| inl: systematic differential INL, worst of four patterns | at most 0.25 LSB | 0.0008 (tt), 0.0009 (ss), 0.0011 (ff) | static |
+| dnl: systematic differential DNL | at most 0.25 LSB | 4e-5 (tt, ss, ff) | static |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.70 to 2.96 % | unit_mc, tt |
+| psrr: differential rejection at code 128, 3 seeds | at least 40 dB | 55.6 dB worst (ss) | psrr, tt ss ff |
+| psrr_se: single-ended rejection | at least 20 dB | 24.5 dB worst (ss) | psrr, tt ss ff |
+| headroom: source and cascode above saturation | at least 50 mV | 129 mV worst (ss) | headroom, tt ss ff |
+| decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | decoder |
+
+Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
+`make test` prints.
+
+## 2. Sign-off
+
+The project needs the `signoff` command, which is installed on the build machine and is not part of
+this repository. It runs every bench of `signoff/hohen_steer.toml` at the corners and mismatch
+samples that the locked rows of `signoff/hohen_steer.limits.toml` name, and judges each figure. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list.
+
+## 3. Use
+
+The following commands are provided.
+
+| Command | Action |
+|---|---|
+| `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` |
+| `make test` | builds the order table, the d_cosim library and the decoder bench, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+
+`.ci/run` installs what the tests use and calls `make test`. It needs ngspice 45 with Verilator
+support for d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT` and `signoff`.
+
+## 4. Run times
+
+One run of each bench at one corner took the CPU time below on the build machine.
+
+| Bench | CPU time a run | Runs in CI |
+|---|---|---|
+| whole (480 ns transient, about 8,800 transistors, 6.7 GB) | about 6.5 min | 12 |
+| settling (2.1 us transient) | see `signoff/pending` notes | 1 |
+| power (360 ns transient) | about 5 min | 1 |
+| static (4 x 256-point DC sweep) | 9 to 21 min | 3 |
+| unit_mc, psrr, headroom | under 10 s | 4, 9, 3 |
+| decoder (Verilator build and run) | about 11 s | 1 |
+
+A whole-circuit run holds about 6.7 GB, so `make test` lets `signoff run` use three cores.
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block |
+| `rtl/` | decoder and its d_cosim wrapper |
+| `benches/` | ngspice decks and the parts they share |
+| `model/` | unit order table, measurement functions, plots |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | pytest tests, the decoder testbench, test cases |
+| `doc/` | review table, design notes, plots |
