@@ -36,8 +36,12 @@ Vd7 d7_src 0 PWL(0 0 40n 0 40.1n {dvdd} 1060n {dvdd} 1060.1n 0)
 
 .meas tran edge_up   when v(clk)={dvdd/2} fall=3
 .meas tran edge_down when v(clk)={dvdd/2} fall=4
-.meas tran held_255  avg v(outp,outn) from=1000n to=1050n
-.meas tran held_0    avg v(outp,outn) from=2020n to=2070n
+.meas tran held_255_p avg v(outp) from=1000n to=1050n
+.meas tran held_255_n avg v(outn) from=1000n to=1050n
+.meas tran held_0_p   avg v(outp) from=2020n to=2070n
+.meas tran held_0_n   avg v(outn) from=2020n to=2070n
+.meas tran held_255   param='held_255_p-held_255_n'
+.meas tran held_0     param='held_0_p-held_0_n'
 
 .control
 set wr_singlescale
