@@ -233,3 +233,17 @@ def test_settling_window_ends_before_next_step():
     value = np.where(time < 20e-9, 1.0, 0.0)
     assert measure.settle_time(time, value, 1e-9, 1.0, 0.01, end=20e-9) == 0.0
     assert measure.settle_time(time, value, 1e-9, 1.0, 0.01) == math.inf
+
+
+def write_static(path, bow_lsb):
+    bow = bow_lsb * 4 * CODES * (255 - CODES) / 255**2
+    rows = [" code v(outp) v(outn)"] + [f" {k} {(k + bow[k]) * 1e-3:.9e} {(256 - k - bow[k]) * 1e-3:.9e}" for k in CODES]
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_static_command_takes_worst_pattern_in_either_order(tmp_path, capsys, order):
+    files = [write_static(tmp_path / "static_p0.txt", 0.05), write_static(tmp_path / "static_p1.txt", 0.3)][::order]
+    assert measure.main(["static", *files]) == 0
+    assert printed_figures(capsys.readouterr().out)["inl_max_lsb"] == pytest.approx(0.3, abs=2e-3)
