@@ -80,14 +80,18 @@ also listed in ``signoff/pending``.
      - The whole-circuit run was budgeted for about 5,000 transistors, not about
        8,700.
      - moderate
-     - Eleven codes a run, and the CPU time of each run recorded.
+     - Eleven codes a run, each held two cycles. The transistor count came out at
+       about 8,800, and a run takes about 6.5 min of CPU and 6.7 GB, so CI runs
+       three at a time.
      - README, section on run times.
    * - 9
      - The bias lines cannot recover from the kick of 255 cascodes within the
        settling window.
      - moderate
      - The budget bounds the kick instead.
-     - settling at ss, against held levels (see case 11).
+     - settling at ss, against held levels (see case 11): 16.8 ns on the
+       schematic, with the held level within 0.003 LSB of the level 40 ns
+       after the step.
    * - 10
      - The decoder launches on the rising edge and the latches capture on the
        falling edge, but the flow has no output constraint, so a routed decoder

@@ -36,8 +36,10 @@ named, at the corner named; the CI run of each landing writes the full set to `s
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt, function: level error against lines through zero | at most 0.5 LSB | 0.015 (ss), 0.070 (ff) | whole, pattern 0 |
-| fs_error: full scale against 510 uA | within 3 % | 0.032 % (ss), 0.019 % (ff) | whole, pattern 0 |
+| function_tt, function: level error against lines through zero | at most 0.5 LSB | 0.018 (tt, pattern 1), 0.015 (ss), 0.070 (ff) | whole, pattern 0 unless named |
+| fs_error: full scale against 510 uA | within 3 % | 0.006 % (tt, pattern 1), 0.032 % (ss), 0.019 % (ff) | whole, pattern 0 unless named |
+| settling: full-scale steps to 0.5 LSB of the held level | at most 18 ns | 16.8 ns (ss) | settling |
+| power: AVDD, DVDD core and decoder output cells, pseudo-random codes | at most 3 mW in all | 0.93, 0.46 and 0.12 mW (tt); the decoder logic is not yet included | power |
 | inl: systematic differential INL, worst of four patterns | at most 0.25 LSB | 0.0008 (tt), 0.0009 (ss), 0.0011 (ff) | static |
 | dnl: systematic differential DNL | at most 0.25 LSB | 4e-5 (tt, ss, ff) | static |
 | unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.70 to 2.96 % | unit_mc, tt |
@@ -76,8 +78,8 @@ One run of each bench at one corner took the CPU time below on the build machine
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | whole (480 ns transient, about 8,800 transistors, 6.7 GB) | about 6.5 min | 12 |
-| settling (2.1 us transient) | see `signoff/pending` notes | 1 |
-| power (360 ns transient) | about 5 min | 1 |
+| settling (2.1 us transient) | about 6 min | 1 |
+| power (360 ns transient) | about 6 min | 1 |
 | static (4 x 256-point DC sweep) | 9 to 21 min | 3 |
 | unit_mc, psrr, headroom | under 10 s | 4, 9, 3 |
 | decoder (Verilator build and run) | about 11 s | 1 |
