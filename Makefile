@@ -10,7 +10,7 @@ BUILD     := build
 DECODER_RTL := rtl/hohen_steer_decoder.sv
 COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-.PHONY: all order cosim decoder-bench test demo clean
+.PHONY: all order cosim decoder-bench test demo static-patterns clean
 
 all: order cosim
 
@@ -65,6 +65,14 @@ demo: build
 	signoff sim signoff/hohen_steer.toml whole --corner tt --at psel=0
 	$(PYTHON) -m model.plots $$(ls -t $$(find $(BUILD)/signoff -name whole.txt) | head -1) doc/plots/whole_tt.png \
 		--title "whole circuit, schematic, tt, pattern 0: codes 0 255 63 64 65 127 128 129 191 192 193"
+
+# ------------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# ------------------------------------------------------------------------------
+
+# static transfer under each of the four patterns at tt
+static-patterns: build
+	signoff sim signoff/hohen_steer.toml static --corner tt --at psel=0,1,2,3
 
 # ------------------------------------------------------------------------------
 # Housekeeping

@@ -1,6 +1,6 @@
-hohen-steer static transfer, every code under each pattern
+hohen-steer static transfer, every code under one pattern
 * ------------------------------------------------------------------------------
-* static.sp : static transfer over all codes and patterns
+* static.sp : static transfer over all codes
 * ------------------------------------------------------------------------------
 
 .include $ROOT/build/order/thresholds.spice
@@ -76,7 +76,7 @@ VCODE  code  0  0
 
 .save v(outp) v(outn)
 
-* KLU takes about a third off the 1024 operating points of this sweep
+* KLU takes about a third off the operating points of this sweep
 .options klu
 
 * ------------------------------------------------------------------------------
@@ -86,12 +86,11 @@ VCODE  code  0  0
 .control
 set wr_singlescale
 set wr_vecnames
-foreach pattern 0 1 2 3
-  alterparam psel = $pattern
-  reset
-  dc VCODE 0 255 1
-  wrdata static_p{$pattern}.txt v(outp) v(outn)
-end
+* One pattern only: without mismatch or gradient the patterns only permute
+* identical units, and each sweep takes 7 to 15 min of CPU. make
+* static-patterns runs the others through the parameter psel.
+dc VCODE 0 255 1
+wrdata static.txt v(outp) v(outn)
 
 * batch mode would run the analysis again after this block
 quit
