@@ -40,13 +40,17 @@ named, at the corner named; the CI run of each landing writes the full set to `s
 | fs_error: full scale against 510 uA | within 3 % | 0.006 % (tt, pattern 1), 0.032 % (ss), 0.019 % (ff) | whole, pattern 0 unless named |
 | settling: full-scale steps to 0.5 LSB of the held level | at most 18 ns | 16.8 ns (ss) | settling |
 | power: AVDD, DVDD core and decoder output cells, pseudo-random codes | at most 3 mW in all | 0.93, 0.46 and 0.12 mW (tt); the decoder logic is not yet included | power |
-| inl: systematic differential INL, worst of four patterns | at most 0.25 LSB | 0.0008 (tt), 0.0009 (ss), 0.0011 (ff) | static |
-| dnl: systematic differential DNL | at most 0.25 LSB | 4e-5 (tt, ss, ff) | static |
+| inl: systematic differential INL, worst of four patterns | at most 0.25 LSB | 0.0008 (tt), 0.0009 (ss), 0.0011 (ff) | static, all four patterns in one run |
+| dnl: systematic differential DNL, worst of four patterns | at most 0.25 LSB | 4e-5 (tt, ss, ff) | static, all four patterns in one run |
 | unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.70 to 2.96 % | unit_mc, tt |
 | psrr: differential rejection at code 128, 3 seeds | at least 40 dB | 55.6 dB worst (ss) | psrr, tt ss ff |
 | psrr_se: single-ended rejection | at least 20 dB | 24.5 dB worst (ss) | psrr, tt ss ff |
 | headroom: source and cascode above saturation | at least 50 mV | 129 mV worst (ss) | headroom, tt ss ff |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | decoder |
+
+The static figures above come from a sweep of all four patterns in one run at each corner. CI
+sweeps pattern 0 only, because without mismatch or gradient the patterns only permute identical
+units and each sweep takes several minutes; `make static-patterns` sweeps the four at tt.
 
 Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
 `make test` prints.
@@ -80,7 +84,7 @@ One run of each bench at one corner took the CPU time below on the build machine
 | whole (480 ns transient, about 8,800 transistors, 6.7 GB) | about 6.5 min | 12 |
 | settling (2.1 us transient) | about 6 min | 1 |
 | power (360 ns transient) | about 6 min | 1 |
-| static (4 x 256-point DC sweep) | 9 to 21 min | 3 |
+| static (256-point DC sweep, one pattern) | 7.2 min at tt; ff took about twice tt in earlier runs | 3 |
 | unit_mc, psrr, headroom | under 10 s | 4, 9, 3 |
 | decoder (Verilator build and run) | about 11 s | 1 |
 
