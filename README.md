@@ -30,30 +30,37 @@ under every pattern.
 
 ## 1. Results
 
-The table below gives the first-cut figures. Every figure comes from the schematic (no block is
-drawn yet) and from one `signoff sim signoff/hohen_steer.toml BENCH --corner C` run of the bench
-named, at the corner named; the CI run of each landing writes the full set to `spec/values.csv`.
+The table below gives the first-cut figures, each the worst over the corners, patterns and mismatch
+samples that its row names. They come from the schematic (no block is drawn yet) in one run of
+`.ci/run` (`make test`, `signoff run signoff/hohen_steer.toml`) on a fresh clone at commit 8e09810,
+which ended SIGNOFF OPEN. Each run of `signoff` writes the full table to
+`build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, function: level error against lines through zero | at most 0.5 LSB | 0.018 (tt, pattern 1), 0.015 (ss), 0.070 (ff) | whole, pattern 0 unless named |
-| fs_error: full scale against 510 uA | within 3 % | 0.006 % (tt, pattern 1), 0.032 % (ss), 0.019 % (ff) | whole, pattern 0 unless named |
-| settling: full-scale steps to 0.5 LSB of the held level | at most 18 ns | 16.8 ns (ss) | settling |
-| power: AVDD, DVDD core and decoder output cells, pseudo-random codes | at most 3 mW in all | 0.93, 0.46 and 0.12 mW (tt); the decoder logic is not yet included | power |
-| inl: systematic differential INL, worst of four patterns | at most 0.25 LSB | 0.0008 (tt), 0.0009 (ss), 0.0011 (ff) | static, all four patterns in one run |
-| dnl: systematic differential DNL, worst of four patterns | at most 0.25 LSB | 4e-5 (tt, ss, ff) | static, all four patterns in one run |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.70 to 2.96 % | unit_mc, tt |
-| psrr: differential rejection at code 128, 3 seeds | at least 40 dB | 55.6 dB worst (ss) | psrr, tt ss ff |
-| psrr_se: single-ended rejection | at least 20 dB | 24.5 dB worst (ss) | psrr, tt ss ff |
-| headroom: source and cascode above saturation | at least 50 mV | 129 mV worst (ss) | headroom, tt ss ff |
-| decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | decoder |
+| function_tt: level error against lines through zero, each pattern | at most 0.5 LSB | 0.018 LSB | tt |
+| function: the same at every corner | at most 0.5 LSB | 0.071 LSB | ff, pattern 1 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.032 % | ss |
+| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.0011 LSB | ff |
+| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 4.3e-5 LSB | ff |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.96 % | tt |
+| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 55.6 dB | ss |
+| psrr_se: single-ended rejection at code 128 | at least 20 dB | 24.5 dB | ss |
+| headroom: source and cascode above saturation | at least 50 mV | 129 mV | ss |
+| settling: full-scale steps to 0.5 LSB of the held level | at most 18 ns | 16.8 ns | ss |
+| decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 
-The static figures above come from a sweep of all four patterns in one run at each corner. CI
-sweeps pattern 0 only, because without mismatch or gradient the patterns only permute identical
-units and each sweep takes several minutes; `make static-patterns` sweeps the four at tt.
+The power bench printed 0.93 mW on AVDD, 0.46 mW on the core's DVDD and 0.12 mW in the decoder's
+output cells at tt in the same run. The power row itself waits for the decoder logic's own power.
+A sweep of all four patterns in one run, made on the schematic while the array was designed, gave
+the same static INL (0.0008, 0.0009 and 0.0011 LSB at tt, ss and ff) and DNL (4e-5 LSB); CI sweeps
+pattern 0 only, because without mismatch or gradient the patterns only permute identical units.
+`make static-patterns` sweeps the four at tt.
 
 Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
-`make test` prints.
+`make test` prints. The model rows (yield, agreement, the stretch row sfdr), the power total, the
+decoder's reset test and flow, three of the four planted faults and the drawn array are not built
+yet.
 
 ## 2. Sign-off
 
@@ -77,11 +84,12 @@ support for d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT` and `signoff`.
 
 ## 4. Run times
 
-One run of each bench at one corner took the CPU time below on the build machine.
+One run of each bench at one corner took the CPU time below on the build machine. The whole CI run
+above took 48 min 44 s on 8 cores (136 min of CPU), with three simulations at a time.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| whole (480 ns transient, about 8,800 transistors, 6.7 GB) | about 6.5 min | 12 |
+| whole (480 ns transient, about 8,800 transistors, 6.7 GB) | 6.5 to 9.5 min | 12 |
 | settling (2.1 us transient) | about 6 min | 1 |
 | power (360 ns transient) | about 6 min | 1 |
 | static (256-point DC sweep, one pattern) | 7.2 min at tt; ff took about twice tt in earlier runs | 3 |
