@@ -12,7 +12,7 @@ COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
 .PHONY: all order cosim decoder-bench test demo static-patterns clean
 
-all: order cosim
+all: build
 
 # ------------------------------------------------------------------------------
 # Unit order
