@@ -7,5 +7,6 @@ unit current.
 
 Fix: `rs_driver` gates each follower pull-up two to three inverter stages after the
 opposite pull-down, so a gate always falls before the other one rises. The crossing
-is now 0.12 to 0.15 V at tt, ss and ff in the slice testbench, at the cost of a short
+is now 0.12 to 0.15 V at tt, ss and ff in the slice testbench
+(`benches/slice.sp`, schematic, plain ngspice), at the cost of a short
 overlap current on the falling gate.

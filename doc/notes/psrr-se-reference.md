@@ -7,4 +7,4 @@ with the ripple.
 
 Fix: the reference diode closes at IREF, and VBP is taken from it through a 2 MOhm
 res_high_po with 4 pF of MIM to AVDD. psrr_se is now 24.5 to 27 dB over the
-corners. The rest of the single-ended path at 10 MHz is the u-net capacitance.
+corners in the CI run at 8e09810 (schematic). The rest of the single-ended path at 10 MHz is the u-net capacitance.
