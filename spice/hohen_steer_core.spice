@@ -95,264 +95,265 @@ Xload OUTP OUTN AVSS out_load
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Each u net runs about 120 um on met2 from its unit to the switch at the array
-* edge, at about 0.2 fF/um.
-Cw_u000 u000 AVSS 24f
-Cw_u001 u001 AVSS 24f
-Cw_u002 u002 AVSS 24f
-Cw_u003 u003 AVSS 24f
-Cw_u004 u004 AVSS 24f
-Cw_u005 u005 AVSS 24f
-Cw_u006 u006 AVSS 24f
-Cw_u007 u007 AVSS 24f
-Cw_u010 u010 AVSS 24f
-Cw_u011 u011 AVSS 24f
-Cw_u012 u012 AVSS 24f
-Cw_u013 u013 AVSS 24f
-Cw_u014 u014 AVSS 24f
-Cw_u015 u015 AVSS 24f
-Cw_u016 u016 AVSS 24f
-Cw_u017 u017 AVSS 24f
-Cw_u020 u020 AVSS 24f
-Cw_u021 u021 AVSS 24f
-Cw_u022 u022 AVSS 24f
-Cw_u023 u023 AVSS 24f
-Cw_u024 u024 AVSS 24f
-Cw_u025 u025 AVSS 24f
-Cw_u026 u026 AVSS 24f
-Cw_u027 u027 AVSS 24f
-Cw_u030 u030 AVSS 24f
-Cw_u031 u031 AVSS 24f
-Cw_u032 u032 AVSS 24f
-Cw_u033 u033 AVSS 24f
-Cw_u034 u034 AVSS 24f
-Cw_u035 u035 AVSS 24f
-Cw_u036 u036 AVSS 24f
-Cw_u037 u037 AVSS 24f
-Cw_u040 u040 AVSS 24f
-Cw_u041 u041 AVSS 24f
-Cw_u042 u042 AVSS 24f
-Cw_u043 u043 AVSS 24f
-Cw_u044 u044 AVSS 24f
-Cw_u045 u045 AVSS 24f
-Cw_u046 u046 AVSS 24f
-Cw_u047 u047 AVSS 24f
-Cw_u050 u050 AVSS 24f
-Cw_u051 u051 AVSS 24f
-Cw_u052 u052 AVSS 24f
-Cw_u053 u053 AVSS 24f
-Cw_u054 u054 AVSS 24f
-Cw_u055 u055 AVSS 24f
-Cw_u056 u056 AVSS 24f
-Cw_u057 u057 AVSS 24f
-Cw_u060 u060 AVSS 24f
-Cw_u061 u061 AVSS 24f
-Cw_u062 u062 AVSS 24f
-Cw_u063 u063 AVSS 24f
-Cw_u064 u064 AVSS 24f
-Cw_u065 u065 AVSS 24f
-Cw_u066 u066 AVSS 24f
-Cw_u067 u067 AVSS 24f
-Cw_u070 u070 AVSS 24f
-Cw_u071 u071 AVSS 24f
-Cw_u072 u072 AVSS 24f
-Cw_u073 u073 AVSS 24f
-Cw_u074 u074 AVSS 24f
-Cw_u075 u075 AVSS 24f
-Cw_u076 u076 AVSS 24f
-Cw_u077 u077 AVSS 24f
-Cw_u100 u100 AVSS 24f
-Cw_u101 u101 AVSS 24f
-Cw_u102 u102 AVSS 24f
-Cw_u103 u103 AVSS 24f
-Cw_u104 u104 AVSS 24f
-Cw_u105 u105 AVSS 24f
-Cw_u106 u106 AVSS 24f
-Cw_u107 u107 AVSS 24f
-Cw_u110 u110 AVSS 24f
-Cw_u111 u111 AVSS 24f
-Cw_u112 u112 AVSS 24f
-Cw_u113 u113 AVSS 24f
-Cw_u114 u114 AVSS 24f
-Cw_u115 u115 AVSS 24f
-Cw_u116 u116 AVSS 24f
-Cw_u117 u117 AVSS 24f
-Cw_u120 u120 AVSS 24f
-Cw_u121 u121 AVSS 24f
-Cw_u122 u122 AVSS 24f
-Cw_u123 u123 AVSS 24f
-Cw_u124 u124 AVSS 24f
-Cw_u125 u125 AVSS 24f
-Cw_u126 u126 AVSS 24f
-Cw_u127 u127 AVSS 24f
-Cw_u130 u130 AVSS 24f
-Cw_u131 u131 AVSS 24f
-Cw_u132 u132 AVSS 24f
-Cw_u133 u133 AVSS 24f
-Cw_u134 u134 AVSS 24f
-Cw_u135 u135 AVSS 24f
-Cw_u136 u136 AVSS 24f
-Cw_u137 u137 AVSS 24f
-Cw_u140 u140 AVSS 24f
-Cw_u141 u141 AVSS 24f
-Cw_u142 u142 AVSS 24f
-Cw_u143 u143 AVSS 24f
-Cw_u144 u144 AVSS 24f
-Cw_u145 u145 AVSS 24f
-Cw_u146 u146 AVSS 24f
-Cw_u147 u147 AVSS 24f
-Cw_u150 u150 AVSS 24f
-Cw_u151 u151 AVSS 24f
-Cw_u152 u152 AVSS 24f
-Cw_u153 u153 AVSS 24f
-Cw_u154 u154 AVSS 24f
-Cw_u155 u155 AVSS 24f
-Cw_u156 u156 AVSS 24f
-Cw_u157 u157 AVSS 24f
-Cw_u160 u160 AVSS 24f
-Cw_u161 u161 AVSS 24f
-Cw_u162 u162 AVSS 24f
-Cw_u163 u163 AVSS 24f
-Cw_u164 u164 AVSS 24f
-Cw_u165 u165 AVSS 24f
-Cw_u166 u166 AVSS 24f
-Cw_u167 u167 AVSS 24f
-Cw_u170 u170 AVSS 24f
-Cw_u171 u171 AVSS 24f
-Cw_u172 u172 AVSS 24f
-Cw_u173 u173 AVSS 24f
-Cw_u174 u174 AVSS 24f
-Cw_u175 u175 AVSS 24f
-Cw_u176 u176 AVSS 24f
-Cw_u177 u177 AVSS 24f
-Cw_u200 u200 AVSS 24f
-Cw_u201 u201 AVSS 24f
-Cw_u202 u202 AVSS 24f
-Cw_u203 u203 AVSS 24f
-Cw_u204 u204 AVSS 24f
-Cw_u205 u205 AVSS 24f
-Cw_u206 u206 AVSS 24f
-Cw_u207 u207 AVSS 24f
-Cw_u210 u210 AVSS 24f
-Cw_u211 u211 AVSS 24f
-Cw_u212 u212 AVSS 24f
-Cw_u213 u213 AVSS 24f
-Cw_u214 u214 AVSS 24f
-Cw_u215 u215 AVSS 24f
-Cw_u216 u216 AVSS 24f
-Cw_u217 u217 AVSS 24f
-Cw_u220 u220 AVSS 24f
-Cw_u221 u221 AVSS 24f
-Cw_u222 u222 AVSS 24f
-Cw_u223 u223 AVSS 24f
-Cw_u224 u224 AVSS 24f
-Cw_u225 u225 AVSS 24f
-Cw_u226 u226 AVSS 24f
-Cw_u227 u227 AVSS 24f
-Cw_u230 u230 AVSS 24f
-Cw_u231 u231 AVSS 24f
-Cw_u232 u232 AVSS 24f
-Cw_u233 u233 AVSS 24f
-Cw_u234 u234 AVSS 24f
-Cw_u235 u235 AVSS 24f
-Cw_u236 u236 AVSS 24f
-Cw_u237 u237 AVSS 24f
-Cw_u240 u240 AVSS 24f
-Cw_u241 u241 AVSS 24f
-Cw_u242 u242 AVSS 24f
-Cw_u243 u243 AVSS 24f
-Cw_u244 u244 AVSS 24f
-Cw_u245 u245 AVSS 24f
-Cw_u246 u246 AVSS 24f
-Cw_u247 u247 AVSS 24f
-Cw_u250 u250 AVSS 24f
-Cw_u251 u251 AVSS 24f
-Cw_u252 u252 AVSS 24f
-Cw_u253 u253 AVSS 24f
-Cw_u254 u254 AVSS 24f
-Cw_u255 u255 AVSS 24f
-Cw_u256 u256 AVSS 24f
-Cw_u257 u257 AVSS 24f
-Cw_u260 u260 AVSS 24f
-Cw_u261 u261 AVSS 24f
-Cw_u262 u262 AVSS 24f
-Cw_u263 u263 AVSS 24f
-Cw_u264 u264 AVSS 24f
-Cw_u265 u265 AVSS 24f
-Cw_u266 u266 AVSS 24f
-Cw_u267 u267 AVSS 24f
-Cw_u270 u270 AVSS 24f
-Cw_u271 u271 AVSS 24f
-Cw_u272 u272 AVSS 24f
-Cw_u273 u273 AVSS 24f
-Cw_u274 u274 AVSS 24f
-Cw_u275 u275 AVSS 24f
-Cw_u276 u276 AVSS 24f
-Cw_u277 u277 AVSS 24f
-Cw_u300 u300 AVSS 24f
-Cw_u301 u301 AVSS 24f
-Cw_u302 u302 AVSS 24f
-Cw_u303 u303 AVSS 24f
-Cw_u304 u304 AVSS 24f
-Cw_u305 u305 AVSS 24f
-Cw_u306 u306 AVSS 24f
-Cw_u307 u307 AVSS 24f
-Cw_u310 u310 AVSS 24f
-Cw_u311 u311 AVSS 24f
-Cw_u312 u312 AVSS 24f
-Cw_u313 u313 AVSS 24f
-Cw_u314 u314 AVSS 24f
-Cw_u315 u315 AVSS 24f
-Cw_u316 u316 AVSS 24f
-Cw_u317 u317 AVSS 24f
-Cw_u320 u320 AVSS 24f
-Cw_u321 u321 AVSS 24f
-Cw_u322 u322 AVSS 24f
-Cw_u323 u323 AVSS 24f
-Cw_u324 u324 AVSS 24f
-Cw_u325 u325 AVSS 24f
-Cw_u326 u326 AVSS 24f
-Cw_u327 u327 AVSS 24f
-Cw_u330 u330 AVSS 24f
-Cw_u331 u331 AVSS 24f
-Cw_u332 u332 AVSS 24f
-Cw_u333 u333 AVSS 24f
-Cw_u334 u334 AVSS 24f
-Cw_u335 u335 AVSS 24f
-Cw_u336 u336 AVSS 24f
-Cw_u337 u337 AVSS 24f
-Cw_u340 u340 AVSS 24f
-Cw_u341 u341 AVSS 24f
-Cw_u342 u342 AVSS 24f
-Cw_u343 u343 AVSS 24f
-Cw_u344 u344 AVSS 24f
-Cw_u345 u345 AVSS 24f
-Cw_u346 u346 AVSS 24f
-Cw_u347 u347 AVSS 24f
-Cw_u350 u350 AVSS 24f
-Cw_u351 u351 AVSS 24f
-Cw_u352 u352 AVSS 24f
-Cw_u353 u353 AVSS 24f
-Cw_u354 u354 AVSS 24f
-Cw_u355 u355 AVSS 24f
-Cw_u356 u356 AVSS 24f
-Cw_u357 u357 AVSS 24f
-Cw_u360 u360 AVSS 24f
-Cw_u361 u361 AVSS 24f
-Cw_u362 u362 AVSS 24f
-Cw_u363 u363 AVSS 24f
-Cw_u364 u364 AVSS 24f
-Cw_u365 u365 AVSS 24f
-Cw_u366 u366 AVSS 24f
-Cw_u367 u367 AVSS 24f
-Cw_u370 u370 AVSS 24f
-Cw_u371 u371 AVSS 24f
-Cw_u372 u372 AVSS 24f
-Cw_u373 u373 AVSS 24f
-Cw_u374 u374 AVSS 24f
-Cw_u375 u375 AVSS 24f
-Cw_u376 u376 AVSS 24f
-Cw_u377 u377 AVSS 24f
+* The drawn array brings each u net to its top or bottom edge, where the switch
+* slices sit; its own route is in the extracted array. About 30 um of met3 is
+* left from the edge to the switch, at about 0.2 fF/um.
+Cw_u000 u000 AVSS 6f
+Cw_u001 u001 AVSS 6f
+Cw_u002 u002 AVSS 6f
+Cw_u003 u003 AVSS 6f
+Cw_u004 u004 AVSS 6f
+Cw_u005 u005 AVSS 6f
+Cw_u006 u006 AVSS 6f
+Cw_u007 u007 AVSS 6f
+Cw_u010 u010 AVSS 6f
+Cw_u011 u011 AVSS 6f
+Cw_u012 u012 AVSS 6f
+Cw_u013 u013 AVSS 6f
+Cw_u014 u014 AVSS 6f
+Cw_u015 u015 AVSS 6f
+Cw_u016 u016 AVSS 6f
+Cw_u017 u017 AVSS 6f
+Cw_u020 u020 AVSS 6f
+Cw_u021 u021 AVSS 6f
+Cw_u022 u022 AVSS 6f
+Cw_u023 u023 AVSS 6f
+Cw_u024 u024 AVSS 6f
+Cw_u025 u025 AVSS 6f
+Cw_u026 u026 AVSS 6f
+Cw_u027 u027 AVSS 6f
+Cw_u030 u030 AVSS 6f
+Cw_u031 u031 AVSS 6f
+Cw_u032 u032 AVSS 6f
+Cw_u033 u033 AVSS 6f
+Cw_u034 u034 AVSS 6f
+Cw_u035 u035 AVSS 6f
+Cw_u036 u036 AVSS 6f
+Cw_u037 u037 AVSS 6f
+Cw_u040 u040 AVSS 6f
+Cw_u041 u041 AVSS 6f
+Cw_u042 u042 AVSS 6f
+Cw_u043 u043 AVSS 6f
+Cw_u044 u044 AVSS 6f
+Cw_u045 u045 AVSS 6f
+Cw_u046 u046 AVSS 6f
+Cw_u047 u047 AVSS 6f
+Cw_u050 u050 AVSS 6f
+Cw_u051 u051 AVSS 6f
+Cw_u052 u052 AVSS 6f
+Cw_u053 u053 AVSS 6f
+Cw_u054 u054 AVSS 6f
+Cw_u055 u055 AVSS 6f
+Cw_u056 u056 AVSS 6f
+Cw_u057 u057 AVSS 6f
+Cw_u060 u060 AVSS 6f
+Cw_u061 u061 AVSS 6f
+Cw_u062 u062 AVSS 6f
+Cw_u063 u063 AVSS 6f
+Cw_u064 u064 AVSS 6f
+Cw_u065 u065 AVSS 6f
+Cw_u066 u066 AVSS 6f
+Cw_u067 u067 AVSS 6f
+Cw_u070 u070 AVSS 6f
+Cw_u071 u071 AVSS 6f
+Cw_u072 u072 AVSS 6f
+Cw_u073 u073 AVSS 6f
+Cw_u074 u074 AVSS 6f
+Cw_u075 u075 AVSS 6f
+Cw_u076 u076 AVSS 6f
+Cw_u077 u077 AVSS 6f
+Cw_u100 u100 AVSS 6f
+Cw_u101 u101 AVSS 6f
+Cw_u102 u102 AVSS 6f
+Cw_u103 u103 AVSS 6f
+Cw_u104 u104 AVSS 6f
+Cw_u105 u105 AVSS 6f
+Cw_u106 u106 AVSS 6f
+Cw_u107 u107 AVSS 6f
+Cw_u110 u110 AVSS 6f
+Cw_u111 u111 AVSS 6f
+Cw_u112 u112 AVSS 6f
+Cw_u113 u113 AVSS 6f
+Cw_u114 u114 AVSS 6f
+Cw_u115 u115 AVSS 6f
+Cw_u116 u116 AVSS 6f
+Cw_u117 u117 AVSS 6f
+Cw_u120 u120 AVSS 6f
+Cw_u121 u121 AVSS 6f
+Cw_u122 u122 AVSS 6f
+Cw_u123 u123 AVSS 6f
+Cw_u124 u124 AVSS 6f
+Cw_u125 u125 AVSS 6f
+Cw_u126 u126 AVSS 6f
+Cw_u127 u127 AVSS 6f
+Cw_u130 u130 AVSS 6f
+Cw_u131 u131 AVSS 6f
+Cw_u132 u132 AVSS 6f
+Cw_u133 u133 AVSS 6f
+Cw_u134 u134 AVSS 6f
+Cw_u135 u135 AVSS 6f
+Cw_u136 u136 AVSS 6f
+Cw_u137 u137 AVSS 6f
+Cw_u140 u140 AVSS 6f
+Cw_u141 u141 AVSS 6f
+Cw_u142 u142 AVSS 6f
+Cw_u143 u143 AVSS 6f
+Cw_u144 u144 AVSS 6f
+Cw_u145 u145 AVSS 6f
+Cw_u146 u146 AVSS 6f
+Cw_u147 u147 AVSS 6f
+Cw_u150 u150 AVSS 6f
+Cw_u151 u151 AVSS 6f
+Cw_u152 u152 AVSS 6f
+Cw_u153 u153 AVSS 6f
+Cw_u154 u154 AVSS 6f
+Cw_u155 u155 AVSS 6f
+Cw_u156 u156 AVSS 6f
+Cw_u157 u157 AVSS 6f
+Cw_u160 u160 AVSS 6f
+Cw_u161 u161 AVSS 6f
+Cw_u162 u162 AVSS 6f
+Cw_u163 u163 AVSS 6f
+Cw_u164 u164 AVSS 6f
+Cw_u165 u165 AVSS 6f
+Cw_u166 u166 AVSS 6f
+Cw_u167 u167 AVSS 6f
+Cw_u170 u170 AVSS 6f
+Cw_u171 u171 AVSS 6f
+Cw_u172 u172 AVSS 6f
+Cw_u173 u173 AVSS 6f
+Cw_u174 u174 AVSS 6f
+Cw_u175 u175 AVSS 6f
+Cw_u176 u176 AVSS 6f
+Cw_u177 u177 AVSS 6f
+Cw_u200 u200 AVSS 6f
+Cw_u201 u201 AVSS 6f
+Cw_u202 u202 AVSS 6f
+Cw_u203 u203 AVSS 6f
+Cw_u204 u204 AVSS 6f
+Cw_u205 u205 AVSS 6f
+Cw_u206 u206 AVSS 6f
+Cw_u207 u207 AVSS 6f
+Cw_u210 u210 AVSS 6f
+Cw_u211 u211 AVSS 6f
+Cw_u212 u212 AVSS 6f
+Cw_u213 u213 AVSS 6f
+Cw_u214 u214 AVSS 6f
+Cw_u215 u215 AVSS 6f
+Cw_u216 u216 AVSS 6f
+Cw_u217 u217 AVSS 6f
+Cw_u220 u220 AVSS 6f
+Cw_u221 u221 AVSS 6f
+Cw_u222 u222 AVSS 6f
+Cw_u223 u223 AVSS 6f
+Cw_u224 u224 AVSS 6f
+Cw_u225 u225 AVSS 6f
+Cw_u226 u226 AVSS 6f
+Cw_u227 u227 AVSS 6f
+Cw_u230 u230 AVSS 6f
+Cw_u231 u231 AVSS 6f
+Cw_u232 u232 AVSS 6f
+Cw_u233 u233 AVSS 6f
+Cw_u234 u234 AVSS 6f
+Cw_u235 u235 AVSS 6f
+Cw_u236 u236 AVSS 6f
+Cw_u237 u237 AVSS 6f
+Cw_u240 u240 AVSS 6f
+Cw_u241 u241 AVSS 6f
+Cw_u242 u242 AVSS 6f
+Cw_u243 u243 AVSS 6f
+Cw_u244 u244 AVSS 6f
+Cw_u245 u245 AVSS 6f
+Cw_u246 u246 AVSS 6f
+Cw_u247 u247 AVSS 6f
+Cw_u250 u250 AVSS 6f
+Cw_u251 u251 AVSS 6f
+Cw_u252 u252 AVSS 6f
+Cw_u253 u253 AVSS 6f
+Cw_u254 u254 AVSS 6f
+Cw_u255 u255 AVSS 6f
+Cw_u256 u256 AVSS 6f
+Cw_u257 u257 AVSS 6f
+Cw_u260 u260 AVSS 6f
+Cw_u261 u261 AVSS 6f
+Cw_u262 u262 AVSS 6f
+Cw_u263 u263 AVSS 6f
+Cw_u264 u264 AVSS 6f
+Cw_u265 u265 AVSS 6f
+Cw_u266 u266 AVSS 6f
+Cw_u267 u267 AVSS 6f
+Cw_u270 u270 AVSS 6f
+Cw_u271 u271 AVSS 6f
+Cw_u272 u272 AVSS 6f
+Cw_u273 u273 AVSS 6f
+Cw_u274 u274 AVSS 6f
+Cw_u275 u275 AVSS 6f
+Cw_u276 u276 AVSS 6f
+Cw_u277 u277 AVSS 6f
+Cw_u300 u300 AVSS 6f
+Cw_u301 u301 AVSS 6f
+Cw_u302 u302 AVSS 6f
+Cw_u303 u303 AVSS 6f
+Cw_u304 u304 AVSS 6f
+Cw_u305 u305 AVSS 6f
+Cw_u306 u306 AVSS 6f
+Cw_u307 u307 AVSS 6f
+Cw_u310 u310 AVSS 6f
+Cw_u311 u311 AVSS 6f
+Cw_u312 u312 AVSS 6f
+Cw_u313 u313 AVSS 6f
+Cw_u314 u314 AVSS 6f
+Cw_u315 u315 AVSS 6f
+Cw_u316 u316 AVSS 6f
+Cw_u317 u317 AVSS 6f
+Cw_u320 u320 AVSS 6f
+Cw_u321 u321 AVSS 6f
+Cw_u322 u322 AVSS 6f
+Cw_u323 u323 AVSS 6f
+Cw_u324 u324 AVSS 6f
+Cw_u325 u325 AVSS 6f
+Cw_u326 u326 AVSS 6f
+Cw_u327 u327 AVSS 6f
+Cw_u330 u330 AVSS 6f
+Cw_u331 u331 AVSS 6f
+Cw_u332 u332 AVSS 6f
+Cw_u333 u333 AVSS 6f
+Cw_u334 u334 AVSS 6f
+Cw_u335 u335 AVSS 6f
+Cw_u336 u336 AVSS 6f
+Cw_u337 u337 AVSS 6f
+Cw_u340 u340 AVSS 6f
+Cw_u341 u341 AVSS 6f
+Cw_u342 u342 AVSS 6f
+Cw_u343 u343 AVSS 6f
+Cw_u344 u344 AVSS 6f
+Cw_u345 u345 AVSS 6f
+Cw_u346 u346 AVSS 6f
+Cw_u347 u347 AVSS 6f
+Cw_u350 u350 AVSS 6f
+Cw_u351 u351 AVSS 6f
+Cw_u352 u352 AVSS 6f
+Cw_u353 u353 AVSS 6f
+Cw_u354 u354 AVSS 6f
+Cw_u355 u355 AVSS 6f
+Cw_u356 u356 AVSS 6f
+Cw_u357 u357 AVSS 6f
+Cw_u360 u360 AVSS 6f
+Cw_u361 u361 AVSS 6f
+Cw_u362 u362 AVSS 6f
+Cw_u363 u363 AVSS 6f
+Cw_u364 u364 AVSS 6f
+Cw_u365 u365 AVSS 6f
+Cw_u366 u366 AVSS 6f
+Cw_u367 u367 AVSS 6f
+Cw_u370 u370 AVSS 6f
+Cw_u371 u371 AVSS 6f
+Cw_u372 u372 AVSS 6f
+Cw_u373 u373 AVSS 6f
+Cw_u374 u374 AVSS 6f
+Cw_u375 u375 AVSS 6f
+Cw_u376 u376 AVSS 6f
+Cw_u377 u377 AVSS 6f
 
 * Output trunks, about 400 um of met3 across the four quadrants to the pins
 Cw_outp OUTP AVSS 60f
