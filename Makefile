@@ -10,7 +10,7 @@ BUILD     := build
 DECODER_RTL := rtl/hohen_steer_decoder.sv
 COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-.PHONY: all order cosim decoder-bench test demo static-patterns clean
+.PHONY: all order cosim layout decoder-bench test demo static-patterns clean
 
 all: build
 
@@ -22,6 +22,17 @@ order: $(BUILD)/order/order.hex
 
 $(BUILD)/order/order.hex: model/order.py
 	$(PYTHON) -m model.order $(BUILD)/order
+
+# ------------------------------------------------------------------------------
+# Unit array layout
+# ------------------------------------------------------------------------------
+
+# The script needs the klayout module, which the EDA install's Python holds.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/unit_array.py $(BUILD)/gds/unit_array.gds
 
 # ------------------------------------------------------------------------------
 # Decoder
@@ -92,7 +103,7 @@ SIGNOFF_JOBS ?= 3
 
 .PHONY: build pytest signoff pending
 
-build: order cosim
+build: order cosim layout
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
