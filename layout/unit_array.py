@@ -118,7 +118,7 @@ def draw_unit(draw, dummy):
     src_source_y = src_top - 0.145
     tap_y = TAP_Y + TAP_H / 2
     u_left, u_right = contact_row(draw, DIFF_X, CAS_W, drain_y, 0.06)
-    mid_left, mid_right = contact_row(draw, DIFF_X, CAS_W, cas_source_y, 0.06)
+    _, mid_right = contact_row(draw, DIFF_X, CAS_W, cas_source_y, 0.06)
     contact_row(draw, DIFF_X, SRC_W, src_drain_y, 0.06)
     contact_row(draw, DIFF_X, SRC_W, src_source_y, 0.06)
     contact_row(draw, DIFF_X, CAS_W, tap_y, 0.12)
@@ -187,7 +187,7 @@ def slot_origin(slot_x, slot_y):
 
 
 def track_of(slot_y):
-    """Track in the column channel: each row's wire leaves its stub clear."""
+    """Track in the column channel, chosen so that no stub crosses another row's wire."""
     row = (slot_y - 1) % QUADRANT
     return row if slot_y <= QUADRANT else QUADRANT - 1 - row
 
