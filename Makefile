@@ -2,17 +2,34 @@
 # Makefile : build, demo and test targets
 # ------------------------------------------------------------------------------
 
-PYTHON    ?= python3
-VERILATOR ?= verilator
-NGSPICE   ?= ngspice
-BUILD     := build
+HOST_PYTHON ?= python3
+VERILATOR   ?= verilator
+NGSPICE     ?= ngspice
+BUILD       := build
+
+# Every target runs Python from the build's own venv, and so do the post scripts
+# that signoff starts, which find python3 on this PATH.
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 DECODER_RTL := rtl/hohen_steer_decoder.sv
 COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-.PHONY: all order cosim decoder-bench test demo static-patterns clean
+.PHONY: all venv order cosim decoder-bench test demo static-patterns clean
 
 all: build
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Unit order
@@ -20,7 +37,7 @@ all: build
 
 order: $(BUILD)/order/order.hex
 
-$(BUILD)/order/order.hex: model/order.py
+$(BUILD)/order/order.hex: model/order.py $(VENV)/installed
 	$(PYTHON) -m model.order $(BUILD)/order
 
 # ------------------------------------------------------------------------------
@@ -92,7 +109,7 @@ SIGNOFF_JOBS ?= 3
 
 .PHONY: build pytest signoff pending
 
-build: order cosim
+build: venv order cosim
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

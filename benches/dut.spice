@@ -33,6 +33,16 @@ Rdvdd dvdd_src vddd 0.2
 Vdcells dcells_src 0 {dvdd}
 Rdcells dcells_src dcells 0.2
 
+* Ground pins
+* AVSS and DVSS each reach bench ground through one bond wire and package lead
+* (1 nH, 0.1 Ohm) and the on-chip grid from the pad to the block (0.2 Ohm).
+Ravss avss avss_package 0.2
+Lavss avss_package avss_ball 1n
+Ravss_lead avss_ball 0 0.1
+Rdvss dvss dvss_package 0.2
+Ldvss dvss_package dvss_ball 1n
+Rdvss_lead dvss_ball 0 0.1
+
 * tester's 2 uA sink, with its output resistance and the pin's capacitance
 Iref iref 0 2u
 Rref iref 0 1g
@@ -61,7 +71,7 @@ Rd7 d7_src d7 50
 * Decoder, its output cells and the analog top
 * ------------------------------------------------------------------------------
 
-Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 psel0 psel1 vddd 0
+Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 psel0 psel1 vddd dvss
 + on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017
 + on020 on021 on022 on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037
 + on040 on041 on042 on043 on044 on045 on046 on047 on050 on051 on052 on053 on054 on055 on056 on057
@@ -80,7 +90,7 @@ Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 psel0 psel1 vddd 0
 + on360 on361 on362 on363 on364 on365 on366 on367 on370 on371 on372 on373 on374 on375 on376 on377
 + decoder_cosim
 
-Xcells dcells 0
+Xcells dcells dvss
 + on000 on001 on002 on003 on004 on005 on006 on007 on010 on011 on012 on013 on014 on015 on016 on017
 + on020 on021 on022 on023 on024 on025 on026 on027 on030 on031 on032 on033 on034 on035 on036 on037
 + on040 on041 on042 on043 on044 on045 on046 on047 on050 on051 on052 on053 on054 on055 on056 on057
@@ -113,7 +123,7 @@ Xcells dcells 0
 + t367 t370 t371 t372 t373 t374 t375 t376 t377
 + decoder_outputs
 
-Xdut avdd 0 vddd 0 clk iref outp outn
+Xdut avdd avss vddd dvss clk iref outp outn
 + t000 t001 t002 t003 t004 t005 t006 t007 t010 t011 t012 t013 t014 t015 t016 t017 t020 t021 t022
 + t023 t024 t025 t026 t027 t030 t031 t032 t033 t034 t035 t036 t037 t040 t041 t042 t043 t044 t045
 + t046 t047 t050 t051 t052 t053 t054 t055 t056 t057 t060 t061 t062 t063 t064 t065 t066 t067 t070

@@ -34,10 +34,9 @@ Rruler ruler_p 0 1g
 Xruler ruler_p ruler_n 0 out_load
 
 * ------------------------------------------------------------------------------
-* Run and levels
+* Run, levels and edges
 * ------------------------------------------------------------------------------
 
-.save outp outn ruler_p
 .tran 0.5n 480n
 
 .meas tran outp_c0   avg v(outp) from=78n to=79.8n
@@ -65,11 +64,42 @@ Xruler ruler_p ruler_n 0 out_load
 
 .meas tran ruler_v avg v(ruler_p) from=470n to=479.8n
 
+.meas tran pattern param='psel'
+
+* edges that latch code 255 and code 63, and those that latch each code a second time
+.meas tran edge_fs       when v(clk)={dvdd/2} fall=4
+.meas tran edge_after_fs when v(clk)={dvdd/2} fall=6
+.meas tran repeat_c0   when v(clk)={dvdd/2} fall=3
+.meas tran repeat_c255 when v(clk)={dvdd/2} fall=5
+.meas tran repeat_c63  when v(clk)={dvdd/2} fall=7
+.meas tran repeat_c64  when v(clk)={dvdd/2} fall=9
+.meas tran repeat_c65  when v(clk)={dvdd/2} fall=11
+.meas tran repeat_c127 when v(clk)={dvdd/2} fall=13
+.meas tran repeat_c128 when v(clk)={dvdd/2} fall=15
+.meas tran repeat_c129 when v(clk)={dvdd/2} fall=17
+.meas tran repeat_c191 when v(clk)={dvdd/2} fall=19
+.meas tran repeat_c192 when v(clk)={dvdd/2} fall=21
+.meas tran repeat_c193 when v(clk)={dvdd/2} fall=23
+
 .control
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
+
+* Switch gates
+* GP and GN of every slice, read at each level window for the position check
+foreach q 0 1 2 3
+  foreach r 0 1 2 3 4 5 6 7
+    foreach c 0 1 2 3 4 5 6 7
+      save xdut.xsteer{$q}.xr{$r}.gp{$c} xdut.xsteer{$q}.xr{$r}.gn{$c}
+    end
+  end
+end
+save outp outn ruler_p clk avss dvss
+
 run
-wrdata whole.txt v(outp) v(outn)
+wrdata whole.txt v(outp) v(outn) v(clk) v(avss) v(dvss)
+wrdata gates.txt all
 
 * batch mode would run the analysis again after this block
 quit

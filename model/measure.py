@@ -10,9 +10,12 @@ import sys
 
 import numpy as np
 
+from model import order
+
 CODES = 256
 UNITS_FULL_SCALE = 255
 UNIT_CURRENT = 2e-6
+WHOLE_CODES = (0, 255, 63, 64, 65, 127, 128, 129, 191, 192, 193)
 
 
 class MeasureError(ValueError):
@@ -56,6 +59,31 @@ def _finite(values, what):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError(f"{what}: missing or non-finite values")
     return values
+
+
+def sample(time, value, instant):
+    """Value at an instant inside the run, by linear interpolation."""
+    time = _finite(time, "time")
+    value = _finite(value, "waveform")
+    if time.size != value.size or not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:.6g} s lies outside the run")
+    return float(np.interp(instant, time, value))
+
+
+def columns_of(path, names):
+    columns = read_wrdata(path)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return columns
+
+
+def figures_of(path, names):
+    printed = read_printed(path, "|".join(names))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return printed
 
 
 # ------------------------------------------------------------------------------
@@ -128,6 +156,84 @@ def settle_time(time, value, start, final, tolerance, end=math.inf):
     return crossing - start
 
 
+
+# ------------------------------------------------------------------------------
+# Bias kick
+# ------------------------------------------------------------------------------
+
+def relative_sensitivity(current_up, current_down, step):
+    """Relative change of a unit current per volt on one gate, by central difference."""
+    if not (step > 0 and current_up > 0 and current_down > 0):
+        raise MeasureError("sensitivity needs two positive probe currents and a positive step")
+    middle = (current_up + current_down) / 2
+    return (current_up - current_down) / (2 * step * middle)
+
+
+def kick_lsb(excursion, sensitivity, units):
+    """Output error in LSB of units whose currents all move by sensitivity times excursion."""
+    return abs(excursion * sensitivity) * units
+
+
+# ------------------------------------------------------------------------------
+# Unit positions
+# ------------------------------------------------------------------------------
+
+GATE_MARGIN = 0.25
+
+
+def gate_names(unit):
+    quadrant, rest = divmod(unit, order.ROWS * order.COLUMNS)
+    row, column = divmod(rest, order.COLUMNS)
+    net = f"xdut.xsteer{quadrant}.xr{row}"
+    return f"{net}.gp{column}", f"{net}.gn{column}"
+
+
+def states_from_gates(gp, gn, margin=GATE_MARGIN):
+    """Slice states from switch gate voltages: True when GP sits below GN by margin, False
+    when above, None when the two are within margin of each other."""
+    gp = _finite(gp, "GP levels")
+    gn = _finite(gn, "GN levels")
+    if gp.size != gn.size:
+        raise MeasureError("GP and GN lists differ in length")
+    return [True if high - low > margin else False if low - high > margin else None for low, high in zip(gp, gn)]
+
+
+def states_from_logic(levels, supply):
+    """Unit controls from logic levels: True above 70 % of the supply, False below 30 %, else None."""
+    levels = _finite(levels, "control levels")
+    if not supply > 0:
+        raise MeasureError("the supply reads no voltage")
+    return [True if level > 0.7 * supply else False if level < 0.3 * supply else None for level in levels]
+
+
+def position_errors(pattern, code, states):
+    """Units in a state other than the order table's at a code; a state of None counts."""
+    if len(states) != order.UNITS:
+        raise MeasureError(f"{len(states)} unit states, not {order.UNITS}")
+    expected = order.units_on(pattern, code)
+    return sum(1 for unit, state in enumerate(states) if state is None or state != (unit in expected))
+
+
+# ------------------------------------------------------------------------------
+# Capture edge
+# ------------------------------------------------------------------------------
+
+CAPTURE_BEFORE = 0.5e-9
+CAPTURE_AFTER = 9.5e-9
+
+
+def excursion(time, value, edge, before=CAPTURE_BEFORE, after=CAPTURE_AFTER):
+    """Largest move of a waveform within a window around an edge, from its value at the window's start."""
+    time = _finite(time, "time")
+    value = _finite(value, "waveform")
+    start, end = edge - before, edge + after
+    if time.size != value.size or not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the capture window lies outside the run")
+    base = sample(time, value, start)
+    inside = (time > start) & (time < end)
+    values = np.r_[value[inside], sample(time, value, end)]
+    return float(np.max(np.abs(values - base)))
+
 # ------------------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------------------
@@ -175,35 +281,183 @@ def _sigma(arguments):
     print(f"unit_current_ua = {np.mean(currents) * 1e6:.6g}")
 
 
+def whole_levels(log):
+    """OUTP and OUTN levels of the whole bench's codes, and the ruler, from its log."""
+    names = [f"{side}_c{code}" for code in WHOLE_CODES for side in ("outp", "outn")] + ["ruler_v"]
+    printed = figures_of(log, names)
+    outp = {code: printed[f"outp_c{code}"] for code in WHOLE_CODES}
+    outn = {code: printed[f"outn_c{code}"] for code in WHOLE_CODES}
+    return outp, outn, printed["ruler_v"]
+
+
 def _levels(arguments):
-    printed = read_printed(arguments.log, r"(outp|outn)_c\d+|ruler_v")
-    codes = sorted({int(name.split("_c")[1]) for name in printed if name.startswith("out")})
-    missing = [f"{side}_c{code}" for code in codes for side in ("outp", "outn") if f"{side}_c{code}" not in printed]
-    if missing or "ruler_v" not in printed:
-        raise MeasureError(f"{arguments.log}: missing {', '.join(missing) or 'ruler_v'}")
-    outp = [printed[f"outp_c{code}"] for code in codes]
-    outn = [printed[f"outn_c{code}"] for code in codes]
-    print(f"level_error_lsb = {level_error_lsb(codes, outp, outn):.6g}")
-    print(f"fs_error_pct = {full_scale_error_pct(printed['outp_c255'], printed['ruler_v'], arguments.ruler_current):.6g}")
+    outp, outn, ruler = whole_levels(arguments.log)
+    print(f"level_error_lsb = {level_error_lsb(WHOLE_CODES, [outp[k] for k in WHOLE_CODES], [outn[k] for k in WHOLE_CODES]):.6g}")
+    print(f"fs_error_pct = {full_scale_error_pct(outp[255], ruler, arguments.ruler_current):.6g}")
+
+
+# Each code's gates are read 1 ns before the edge that latches it a second time,
+# and 19 ns after that edge, inside its level window.
+GATES_BEFORE_REPEAT = 1e-9
+GATES_AFTER_REPEAT = 19e-9
+
+
+def _whole(arguments):
+    _levels(arguments)
+    outp, outn, _ = whole_levels(arguments.log)
+    edges = figures_of(arguments.log, ["pattern", "edge_fs", "edge_after_fs"] + [f"repeat_c{code}" for code in WHOLE_CODES])
+    waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
+    time = waveform["time"]
+    differential = waveform["v(outp)"] - waveform["v(outn)"]
+
+    # full-scale step, against the level at the end of its two cycles
+    lsb_differential = ((outp[255] - outn[255]) - (outp[0] - outn[0])) / UNITS_FULL_SCALE
+    if not lsb_differential > 0:
+        raise MeasureError("levels do not rise with the code")
+    settle = settle_time(time, differential, edges["edge_fs"], outp[255] - outn[255], 0.5 * lsb_differential, edges["edge_after_fs"])
+    print(f"fs_settle_ns = {settle * 1e9:.6g}")
+
+    # unit positions
+    pattern = int(round(edges["pattern"]))
+    gates = read_wrdata(arguments.gates)
+    names = [name for unit in range(order.UNITS) for name in gate_names(unit)] + ["time", "dvss"]
+    missing = [name for name in names if name not in gates]
+    if missing:
+        raise MeasureError(f"{arguments.gates}: missing {len(missing)} nets, {missing[0]} first")
+    errors = 0
+    for code in WHOLE_CODES:
+        for instant in (edges[f"repeat_c{code}"] - GATES_BEFORE_REPEAT, edges[f"repeat_c{code}"] + GATES_AFTER_REPEAT):
+            ground = sample(gates["time"], gates["dvss"], instant)
+            gp = [sample(gates["time"], gates[gate_names(unit)[0]], instant) - ground for unit in range(order.UNITS)]
+            gn = [sample(gates["time"], gates[gate_names(unit)[1]], instant) - ground for unit in range(order.UNITS)]
+            wrong = position_errors(pattern, code, states_from_gates(gp, gn))
+            if wrong:
+                print(f"code {code} at {instant * 1e9:.1f} ns: {wrong} units in the wrong state")
+            errors += wrong
+    print(f"position_errors = {errors}")
+
+    # capture edges that latch an unchanged code
+    lsb_p, lsb_n = outp[255] / UNITS_FULL_SCALE, outn[0] / CODES
+    single, double = 0.0, 0.0
+    for code in WHOLE_CODES:
+        edge = edges[f"repeat_c{code}"]
+        single = max(single, excursion(time, waveform["v(outp)"], edge) / lsb_p, excursion(time, waveform["v(outn)"], edge) / lsb_n)
+        double = max(double, excursion(time, differential, edge) / lsb_differential)
+    print(f"capture_se_lsb = {single:.6g}")
+    print(f"capture_diff_lsb = {double:.6g}")
+    print(f"avss_bounce_mv = {np.max(np.abs(waveform['v(avss)'])) * 1e3:.6g}")
+    print(f"dvss_bounce_mv = {np.max(np.abs(waveform['v(dvss)'])) * 1e3:.6g}")
+
+
+# VBP settles with about 15.3 us at ss (2.2 MOhm, 10.4 kHz), so a hold shorter than
+# five of those leaves the reference off by more than 0.7 % of the kick.
+VBP_TAU = 15.3e-6
+HOLD_MIN = 5 * VBP_TAU
+STATIC_WINDOW = 100e-9
+STATIC_GAP = 20e-9
+SAMPLE_DELAY = 18e-9
+PROBES = ("vbp_up", "vbp_down", "vbc_up", "vbc_down")
+
+
+def static_level(time, value, end):
+    """Mean over 100 ns that end 20 ns before end, clear of the next code's input edges."""
+    window = (time >= end - STATIC_GAP - STATIC_WINDOW) & (time <= end - STATIC_GAP)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no static window before {end:.6g} s")
+    return float(np.mean(value[window]))
 
 
 def _settling(arguments):
-    printed = read_printed(arguments.log, r"edge_up|edge_down|held_255|held_0")
-    missing = sorted({"edge_up", "edge_down", "held_255", "held_0"} - set(printed))
-    if missing:
-        raise MeasureError(f"{arguments.log}: missing {', '.join(missing)}")
-    columns = read_wrdata(arguments.waveform)
-    if not {"time", "v(outp)", "v(outn)"} <= set(columns):
-        raise MeasureError(f"{arguments.waveform}: needs time, v(outp) and v(outn)")
-    differential = columns["v(outp)"] - columns["v(outn)"]
-    tolerance = 0.5 * (printed["held_255"] - printed["held_0"]) / UNITS_FULL_SCALE
-    if not tolerance > 0:
+    printed = figures_of(arguments.log, ["edge_up", "hold_end_up", "edge_down", "probe_step"])
+    columns = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(xdut.vbp)", "v(xdut.vbc)"] + [f"i(vsense_{probe})" for probe in PROBES])
+    time = columns["time"]
+    steps = {"up": (printed["edge_up"], printed["hold_end_up"]), "down": (printed["edge_down"], float(time[-1]))}
+    for name, (edge, end) in steps.items():
+        if not end - edge >= HOLD_MIN:
+            raise MeasureError(f"the {name} step is held {(end - edge) * 1e6:.3g} us, less than five VBP time constants")
+
+    # static levels at the end of each hold
+    static = {name: {key: static_level(time, columns[key], end) for key in columns if key != "time"} for name, (_, end) in steps.items()}
+    held = {name: static[name]["v(outp)"] - static[name]["v(outn)"] for name in steps}
+    lsb_differential = (held["up"] - held["down"]) / UNITS_FULL_SCALE
+    if not lsb_differential > 0:
         raise MeasureError("held levels do not rise with the code")
-    up = settle_time(columns["time"], differential, printed["edge_up"], printed["held_255"], tolerance, printed["edge_down"])
-    down = settle_time(columns["time"], differential, printed["edge_down"], printed["held_0"], tolerance)
+    lsb_p, lsb_n = static["up"]["v(outp)"] / UNITS_FULL_SCALE, static["down"]["v(outn)"] / CODES
+    if not (lsb_p > 0 and lsb_n > 0):
+        raise MeasureError("an output reads no full scale")
+
+    # settling against the static level
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    up = settle_time(time, differential, printed["edge_up"], held["up"], 0.5 * lsb_differential, printed["edge_down"])
+    down = settle_time(time, differential, printed["edge_down"], held["down"], 0.5 * lsb_differential)
     print(f"settle_up_ns = {up * 1e9:.6g}")
     print(f"settle_down_ns = {down * 1e9:.6g}")
     print(f"settle_ns = {max(up, down) * 1e9:.6g}")
+
+    # A probe whose gate net name misses the core's would sit on a new, empty node.
+    for name in steps:
+        for probe in PROBES:
+            current = static[name][f"i(vsense_{probe})"]
+            if not 0.7 * UNIT_CURRENT < current < 1.3 * UNIT_CURRENT:
+                raise MeasureError(f"probe {probe} carries {current * 1e6:.3g} uA, not a unit current")
+
+    # bias kick at the sampling instant, through the probes' sensitivity
+    kicks = {"vbp": 0.0, "vbc": 0.0}
+    for name, (edge, _) in steps.items():
+        levels = static[name]
+        units = max(levels["v(outp)"] / lsb_p, levels["v(outn)"] / lsb_n)
+        for gate in kicks:
+            sensitivity = relative_sensitivity(levels[f"i(vsense_{gate}_up)"], levels[f"i(vsense_{gate}_down)"], printed["probe_step"])
+            moved = sample(time, columns[f"v(xdut.{gate})"], edge + SAMPLE_DELAY) - levels[f"v(xdut.{gate})"]
+            kicks[gate] = max(kicks[gate], kick_lsb(moved, sensitivity, units))
+            print(f"{gate}_{name}_mv = {moved * 1e3:.6g}")
+    print(f"vbp_kick_lsb = {kicks['vbp']:.6g}")
+    print(f"vbc_kick_lsb = {kicks['vbc']:.6g}")
+    print(f"bias_kick_lsb = {max(kicks.values()):.6g}")
+
+
+# The decoder registers its pins at a rising edge of CLK: they are read 1 ns before
+# the edge and the unit controls 8 ns after it.
+PINS_BEFORE_EDGE = 1e-9
+CONTROLS_AFTER_EDGE = 8e-9
+
+
+def rising_edges(time, value, threshold):
+    time = _finite(time, "time")
+    value = _finite(value, "clock")
+    above = value > threshold
+    edges = []
+    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+        edges.append(float(t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)))
+    return edges
+
+
+def _cosim(arguments):
+    pins = ["rst_n", "psel1", "psel0"] + [f"d{bit}" for bit in range(7, -1, -1)]
+    controls = [f"on{order.unit_name(unit)}" for unit in range(order.UNITS)]
+    columns = columns_of(arguments.waveform, ["time", "vddd", "clk"] + pins + controls)
+    time = columns["time"]
+    supply = float(np.median(columns["vddd"]))
+    errors, patterns, checked = 0, set(), 0
+    for edge in rising_edges(time, columns["clk"], supply / 2):
+        if edge + CONTROLS_AFTER_EDGE > time[-1]:
+            break
+        bits = [sample(time, columns[pin], edge - PINS_BEFORE_EDGE) > supply / 2 for pin in pins]
+        pattern = 2 * bits[1] + bits[2]
+        code = sum(bit << shift for bit, shift in zip(bits[3:], range(7, -1, -1))) if bits[0] else 0
+        states = states_from_logic([sample(time, columns[net], edge + CONTROLS_AFTER_EDGE) for net in controls], supply)
+        wrong = position_errors(pattern, code, states)
+        if wrong:
+            print(f"edge at {edge * 1e9:.1f} ns, pattern {pattern}, code {code}: {wrong} units in the wrong state")
+        errors += wrong
+        checked += 1
+        if bits[0] and 0 < code < CODES - 1:
+            patterns.add(pattern)
+    if patterns != set(range(order.PATTERNS)):
+        raise MeasureError(f"{arguments.waveform}: patterns {sorted(patterns)} exercised, not all four")
+    print(f"edges_checked = {checked}")
+    print(f"position_errors = {errors}")
 
 
 def main(argv=None):
@@ -216,12 +470,19 @@ def main(argv=None):
     levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
     levels.add_argument("log", type=pathlib.Path)
     levels.add_argument("--ruler-current", type=float, required=True)
-    settling = commands.add_parser("settling", help="settling of both full-scale steps to 0.5 LSB of their held levels")
+    whole = commands.add_parser("whole", help="levels, full-scale settling, unit positions and capture edges of a whole-circuit run")
+    whole.add_argument("log", type=pathlib.Path)
+    whole.add_argument("waveform", type=pathlib.Path)
+    whole.add_argument("gates", type=pathlib.Path)
+    whole.add_argument("--ruler-current", type=float, required=True)
+    cosim = commands.add_parser("cosim", help="unit controls of the d_cosim smoke deck against the order table")
+    cosim.add_argument("waveform", type=pathlib.Path)
+    settling = commands.add_parser("settling", help="full-scale steps against static levels, and the bias kick")
     settling.add_argument("log", type=pathlib.Path)
     settling.add_argument("waveform", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
-        {"static": _static, "sigma": _sigma, "levels": _levels, "settling": _settling}[arguments.command](arguments)
+        {"static": _static, "sigma": _sigma, "levels": _levels, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,3 +13,10 @@ def test_steer_slices_match_generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "benches" / "steer_slices.spice").read_text() == module.text()
+
+
+def test_smoke_vectors_match_generator():
+    spec = importlib.util.spec_from_file_location("make_smoke_vectors", ROOT / "tests" / "cases" / "make_smoke_vectors.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "tests" / "cases" / "cosim_smoke.vec").read_text() == module.text()

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, order
 
 CODES = np.arange(256)
 
@@ -190,44 +190,6 @@ def test_levels_command_fails_without_ruler(tmp_path):
     assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
 
 
-def write_step_run(folder, tau_up, tau_down, held_offset=0.0):
-    """A differential output stepping at 60 ns and 1620 ns with single-pole settling."""
-    time = np.linspace(0, 3.18e-6, 318001)
-    low, high = -0.512, 0.508
-    value = np.full_like(time, low)
-    up = (time >= 60e-9) & (time < 1620e-9)
-    value[up] = high + (low - high) * np.exp(-(time[up] - 60e-9) / tau_up)
-    down = time >= 1620e-9
-    start = value[np.argmax(down) - 1]
-    value[down] = low + (start - low) * np.exp(-(time[down] - 1620e-9) / tau_down)
-    rows = ["time v(outp) v(outn)"] + [f"{t:.9e} {v / 2:.9e} {-v / 2:.9e}" for t, v in zip(time[::10], value[::10])]
-    (folder / "settling.txt").write_text("\n".join(rows) + "\n")
-    (folder / "run.log").write_text(
-        f"edge_up = 6.0e-08\nedge_down = 1.62e-06\nheld_255 = {high + held_offset:.9e}\nheld_0 = {low:.9e}\n")
-
-
-@pytest.mark.parametrize("tau_up, tau_down", [(1.6e-9, 1e-9), (1e-9, 1.6e-9)])
-def test_settling_command_takes_slower_step(tmp_path, capsys, tau_up, tau_down):
-    write_step_run(tmp_path, tau_up, tau_down)
-    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 0
-    printed = printed_figures(capsys.readouterr().out)
-    # to 0.5 LSB of a 255 LSB step takes ln(510) tau
-    assert printed["settle_ns"] == pytest.approx(1.6 * math.log(510), rel=2e-3)
-
-
-def test_settling_against_held_level_sees_slow_tail(tmp_path, capsys):
-    # the held level lies 1 LSB above where the fast edge lands
-    write_step_run(tmp_path, 1e-9, 1e-9, held_offset=4e-3)
-    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 0
-    assert printed_figures(capsys.readouterr().out)["settle_ns"] > 1000
-
-
-def test_settling_command_fails_without_edges(tmp_path):
-    write_step_run(tmp_path, 1e-9, 1e-9)
-    (tmp_path / "run.log").write_text("held_255 = 0.5\nheld_0 = -0.5\n")
-    assert measure.main(["settling", str(tmp_path / "run.log"), str(tmp_path / "settling.txt")]) == 1
-
-
 def test_settling_window_ends_before_next_step():
     time = np.linspace(0, 40e-9, 4001)
     value = np.where(time < 20e-9, 1.0, 0.0)
@@ -247,3 +209,113 @@ def test_static_command_takes_worst_pattern_in_either_order(tmp_path, capsys, or
     files = [write_static(tmp_path / "static_p0.txt", 0.05), write_static(tmp_path / "static_p1.txt", 0.3)][::order]
     assert measure.main(["static", *files]) == 0
     assert printed_figures(capsys.readouterr().out)["inl_max_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Whole-bench levels need every code
+# ------------------------------------------------------------------------------
+
+def write_levels(log, codes, ruler=0.5 / 1.02):
+    outp, outn = levels(codes)
+    lines = [f"outp_c{k} = {p:.9e}\noutn_c{k} = {n:.9e}" for k, p, n in zip(codes, outp, outn)]
+    log.write_text("\n".join(lines) + f"\nruler_v = {ruler:.9e}\n")
+
+
+@pytest.mark.parametrize("left_out", measure.WHOLE_CODES)
+def test_levels_command_refuses_a_missing_code(tmp_path, left_out):
+    log = tmp_path / "run.log"
+    write_levels(log, [code for code in measure.WHOLE_CODES if code != left_out])
+    assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
+
+
+def test_levels_command_refuses_a_garbled_level(tmp_path):
+    log = tmp_path / "run.log"
+    write_levels(log, measure.WHOLE_CODES)
+    log.write_text(log.read_text().replace("outp_c128 = ", "outp_c128 = x"))
+    assert measure.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Bias sensitivity and kick
+# ------------------------------------------------------------------------------
+
+def test_sensitivity_of_a_pmos_gate_is_negative():
+    # 10 % less current 5 mV up and 10 % more 5 mV down: -0.4 uA / (10 mV * 2 uA)
+    assert measure.relative_sensitivity(1.8e-6, 2.2e-6, 5e-3) == pytest.approx(-20, rel=1e-9)
+    assert measure.relative_sensitivity(2.2e-6, 1.8e-6, 5e-3) == pytest.approx(20, rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down, step", [(0.0, 2e-6, 5e-3), (2e-6, 2e-6, 0.0), (-2e-6, 2e-6, 5e-3)])
+def test_sensitivity_needs_currents_and_a_step(up, down, step):
+    with pytest.raises(measure.MeasureError):
+        measure.relative_sensitivity(up, down, step)
+
+
+def test_kick_of_full_scale():
+    # 0.1 mV on a gate at -6 /V, 255 units on: 0.153 LSB
+    assert measure.kick_lsb(1e-4, -6.0, 255) == pytest.approx(0.153, rel=1e-9)
+    assert measure.kick_lsb(-1e-4, -6.0, 255) == pytest.approx(0.153, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Unit positions
+# ------------------------------------------------------------------------------
+
+def gates_of(pattern, code, low=0.0, high=1.1):
+    on = order.units_on(pattern, code)
+    gp = [low if unit in on else high for unit in range(256)]
+    gn = [high if unit in on else low for unit in range(256)]
+    return gp, gn
+
+
+def test_gate_states_follow_the_lower_gate():
+    assert measure.states_from_gates([0.0, 1.1, 0.0, 1.1], [1.1, 0.0, 0.0, 1.1]) == [True, False, None, None]
+    # a low level raised above DVSS still reads, by the difference of the two gates
+    assert measure.states_from_gates([0.4], [1.0]) == [True]
+
+
+def test_logic_states():
+    assert measure.states_from_logic([0.0, 1.8, 0.9], 1.8) == [False, True, None]
+    with pytest.raises(measure.MeasureError):
+        measure.states_from_logic([0.0], 0.0)
+
+
+@pytest.mark.parametrize("pattern", range(4))
+def test_order_table_states_have_no_position_error(pattern):
+    for code in measure.WHOLE_CODES:
+        assert measure.position_errors(pattern, code, measure.states_from_gates(*gates_of(pattern, code))) == 0
+
+
+def test_one_flipped_unit_and_one_undefined_unit_count():
+    states = measure.states_from_gates(*gates_of(0, 65))
+    states[64] = False
+    states[200] = None
+    assert measure.position_errors(0, 65, states) == 2
+
+
+def test_other_pattern_counts_every_moved_unit():
+    # Code 65 under pattern 2 fills quadrant 2 and the first cell of quadrant 3, and
+    # under pattern 1 quadrant 3 and the first cell of quadrant 0: 64 + 63 + 1 units differ.
+    states = measure.states_from_gates(*gates_of(2, 65))
+    assert measure.position_errors(1, 65, states) == 128
+
+
+def test_short_state_list_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.position_errors(0, 0, [False] * 255)
+
+
+# ------------------------------------------------------------------------------
+# Capture edge
+# ------------------------------------------------------------------------------
+
+def test_excursion_of_a_known_bump():
+    time = np.linspace(0, 40e-9, 4001)
+    value = 0.3 + 3e-3 * np.exp(-(((time - 21e-9) / 0.5e-9) ** 2)) - 1e-3 * (time > 25e-9)
+    assert measure.excursion(time, value, 20e-9) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_excursion_outside_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, np.zeros_like(time), 5e-9)

@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# test_measure_whole.py : whole-bench figures on a synthetic run
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import measure, order
+
+CODES = measure.WHOLE_CODES
+UNIT = 2e-3
+TAU = 1.6e-9
+FIRST_MOVE = 40.05e-9
+
+
+def move_edge(index):
+    return FIRST_MOVE + 40e-9 * index
+
+
+def latched(time):
+    """Index of the code that the latches hold at each time."""
+    return np.clip(np.searchsorted([move_edge(index) for index in range(1, len(CODES))], time, side="right"), 0, len(CODES) - 1)
+
+
+def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, leave_out=None, ruler=0.51 / 1.02):
+    """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, and gates."""
+    bumps = bumps or {}
+    gates_pattern = pattern if gates_pattern is None else gates_pattern
+    time = np.round(np.arange(0, 480e-9 + 1e-12, 0.05e-9), 15)
+    outp, outn = np.zeros_like(time), np.full_like(time, 256 * UNIT)
+    for index, code in enumerate(CODES[1:], start=1):
+        rise = 1 - np.exp(-np.clip(time - move_edge(index), 0, None) / TAU)
+        before = CODES[index - 1]
+        outp = np.where(time >= move_edge(index), before * UNIT + (code - before) * UNIT * rise, outp)
+        outn = np.where(time >= move_edge(index), (256 - before) * UNIT - (code - before) * UNIT * rise, outn)
+    for code, (bump_p, bump_n) in bumps.items():
+        edge = move_edge(CODES.index(code)) + 20e-9
+        shape = np.exp(-(((time - edge - 1e-9) / 0.4e-9) ** 2))
+        outp, outn = outp + bump_p * shape, outn + bump_n * shape
+    dvss = 0.03 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
+    avss = 0.004 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
+    rows = ["time v(outp) v(outn) v(clk) v(avss) v(dvss)"] + [
+        f"{t:.9e} {p:.9e} {n:.9e} 0 {a:.9e} {d:.9e}" for t, p, n, a, d in zip(time, outp, outn, avss, dvss)]
+    (folder / "whole.txt").write_text("\n".join(rows) + "\n")
+
+    # gates, constant between move edges
+    instants = sorted({0.0, 480e-9} | {move_edge(index) + shift for index in range(1, len(CODES)) for shift in (-1e-11, 5e-10)})
+    names = [name for unit in range(order.UNITS) for name in measure.gate_names(unit)]
+    lines = [" ".join(["time", "dvss"] + [name for name in names if name != leave_out])]
+    for instant in instants:
+        code = CODES[int(latched(np.array([instant]))[0])]
+        on = order.units_on(gates_pattern, code)
+        values = []
+        for unit in range(order.UNITS):
+            state = unit in on
+            if flipped == (code, unit):
+                state = not state
+            gp, gn = (0.0, 1.1) if state else (1.1, 0.0)
+            for name, value in zip(measure.gate_names(unit), (gp, gn)):
+                if name != leave_out:
+                    values.append(value)
+        lines.append(" ".join(f"{value:.6e}" for value in [instant, 0.0] + values))
+    (folder / "gates.txt").write_text("\n".join(lines) + "\n")
+
+    log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
+    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}", f"edge_fs = {move_edge(1)!r}", f"edge_after_fs = {move_edge(2)!r}"]
+    log += [f"repeat_c{code} = {move_edge(index) + 20e-9 if index else 60.05e-9!r}" for index, code in enumerate(CODES)]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def run(folder, capsys):
+    status = measure.main(["whole", str(folder / "run.log"), str(folder / "whole.txt"), str(folder / "gates.txt"),
+                           "--ruler-current", "510e-6"])
+    printed = capsys.readouterr().out
+    if status:
+        return None
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed.strip().split("\n") if " = " in line)}
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_clean_run(tmp_path, capsys):
+    write_run(tmp_path)
+    printed = run(tmp_path, capsys)
+    assert printed["level_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-4)
+    # to 0.5 LSB of a 255 LSB step takes ln(510) tau
+    assert printed["fs_settle_ns"] == pytest.approx(TAU * math.log(510) * 1e9, rel=2e-3)
+    assert printed["position_errors"] == 0
+    assert printed["dvss_bounce_mv"] == pytest.approx(30, rel=1e-3)
+    assert printed["avss_bounce_mv"] == pytest.approx(4, rel=1e-3)
+
+
+@pytest.mark.parametrize("pattern", [1, 2, 3])
+def test_each_pattern_against_its_own_table(tmp_path, capsys, pattern):
+    write_run(tmp_path, pattern=pattern)
+    assert run(tmp_path, capsys)["position_errors"] == 0
+
+
+@pytest.mark.parametrize("pattern, gates_pattern", [(1, 2), (2, 1), (3, 1)])
+def test_gates_of_another_pattern_are_counted(tmp_path, capsys, pattern, gates_pattern):
+    write_run(tmp_path, pattern=pattern, gates_pattern=gates_pattern)
+    assert run(tmp_path, capsys)["position_errors"] > 100
+
+
+def test_one_flipped_unit_counts_at_both_reads(tmp_path, capsys):
+    write_run(tmp_path, flipped=(128, 77))
+    assert run(tmp_path, capsys)["position_errors"] == 2
+
+
+@pytest.mark.parametrize("bumps, single, double", [
+    ({64: (3e-3, 1e-3), 192: (1e-3, 0.0)}, 1.5, 0.5),
+    ({64: (1e-3, 0.0), 192: (3e-3, 1e-3)}, 1.5, 0.5),
+    ({128: (1e-3, -4e-3)}, 2.0, 1.25)])
+def test_capture_excursion_takes_the_worst_code_and_side(tmp_path, capsys, bumps, single, double):
+    # single-ended LSB 2 mV, differential LSB 4 mV
+    write_run(tmp_path, bumps=bumps)
+    printed = run(tmp_path, capsys)
+    assert printed["capture_se_lsb"] == pytest.approx(single, rel=1e-3)
+    assert printed["capture_diff_lsb"] == pytest.approx(double, rel=1e-3)
+
+
+def test_slow_step_is_seen(tmp_path, capsys):
+    # a full-scale step that is still 1 LSB off at the end of its two cycles
+    write_run(tmp_path, bumps={})
+    waveform = tmp_path / "whole.txt"
+    lines = waveform.read_text().split("\n")
+    changed = [lines[0]]
+    for line in lines[1:]:
+        if line:
+            words = line.split()
+            t = float(words[0])
+            if move_edge(1) <= t < move_edge(2):
+                words[1] = f"{float(words[1]) - 2 * UNIT * (t - move_edge(1)) / 40e-9 + 2 * UNIT:.9e}"
+            line = " ".join(words)
+        changed.append(line)
+    waveform.write_text("\n".join(changed))
+    assert run(tmp_path, capsys)["fs_settle_ns"] > 18
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled input
+# ------------------------------------------------------------------------------
+
+def test_missing_gate_net_fails(tmp_path, capsys):
+    write_run(tmp_path, leave_out="xdut.xsteer2.xr5.gn3")
+    assert run(tmp_path, capsys) is None
+
+
+@pytest.mark.parametrize("name", ["pattern", "edge_fs", "repeat_c129"])
+def test_missing_log_entry_fails(tmp_path, capsys, name):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if not line.startswith(f"{name} =")))
+    assert run(tmp_path, capsys) is None
+
+
+def test_garbled_waveform_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    waveform = tmp_path / "whole.txt"
+    waveform.write_text(waveform.read_text().replace("e-", "x-", 1))
+    assert run(tmp_path, capsys) is None
