@@ -34,14 +34,19 @@ Vdcells dcells_src 0 {dvdd}
 Rdcells dcells_src dcells 0.2
 
 * Ground pins
-* AVSS and DVSS each reach bench ground through one bond wire and package lead
-* (1 nH, 0.1 Ohm) and the on-chip grid from the pad to the block (0.2 Ohm).
-Ravss avss avss_package 0.2
-Lavss avss_package avss_ball 1n
-Ravss_lead avss_ball 0 0.1
-Rdvss dvss dvss_package 0.2
-Ldvss dvss_package dvss_ball 1n
-Rdvss_lead dvss_ball 0 0.1
+* AVSS and DVSS each reach bench ground through the on-chip grid from the block
+* to its pad (0.2 Ohm) and one bond wire and package lead (1 nH, 0.1 Ohm). The
+* 10 Ohm across each wire stands for its loss near 1.6 GHz, where it rings with
+* the chip's capacitance. Undamped, that ringing held the transient to steps of
+* a few picoseconds.
+Ravss      avss         avss_package 0.2
+Lavss      avss_package avss_ball    1n
+Ravss_damp avss_package avss_ball    10
+Ravss_lead avss_ball    0            0.1
+Rdvss      dvss         dvss_package 0.2
+Ldvss      dvss_package dvss_ball    1n
+Rdvss_damp dvss_package dvss_ball    10
+Rdvss_lead dvss_ball    0            0.1
 
 * tester's 2 uA sink, with its output resistance and the pin's capacitance
 Iref iref 0 2u

@@ -66,9 +66,8 @@ Xruler ruler_p ruler_n 0 out_load
 
 .meas tran pattern param='psel'
 
-* edges that latch code 255 and code 63, and those that latch each code a second time
-.meas tran edge_fs       when v(clk)={dvdd/2} fall=4
-.meas tran edge_after_fs when v(clk)={dvdd/2} fall=6
+* edge that latches code 255, and those that latch each code a second time
+.meas tran edge_fs     when v(clk)={dvdd/2} fall=4
 .meas tran repeat_c0   when v(clk)={dvdd/2} fall=3
 .meas tran repeat_c255 when v(clk)={dvdd/2} fall=5
 .meas tran repeat_c63  when v(clk)={dvdd/2} fall=7

@@ -305,16 +305,17 @@ GATES_AFTER_REPEAT = 19e-9
 def _whole(arguments):
     _levels(arguments)
     outp, outn, _ = whole_levels(arguments.log)
-    edges = figures_of(arguments.log, ["pattern", "edge_fs", "edge_after_fs"] + [f"repeat_c{code}" for code in WHOLE_CODES])
+    edges = figures_of(arguments.log, ["pattern", "edge_fs"] + [f"repeat_c{code}" for code in WHOLE_CODES])
     waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
     time = waveform["time"]
     differential = waveform["v(outp)"] - waveform["v(outn)"]
 
-    # full-scale step, against the level at the end of its two cycles
+    # Full-scale step, against the level at the end of its two cycles. The window
+    # ends at the next falling edge, whose own disturbance is the capture excursion.
     lsb_differential = ((outp[255] - outn[255]) - (outp[0] - outn[0])) / UNITS_FULL_SCALE
     if not lsb_differential > 0:
         raise MeasureError("levels do not rise with the code")
-    settle = settle_time(time, differential, edges["edge_fs"], outp[255] - outn[255], 0.5 * lsb_differential, edges["edge_after_fs"])
+    settle = settle_time(time, differential, edges["edge_fs"], outp[255] - outn[255], 0.5 * lsb_differential, edges["repeat_c255"])
     print(f"fs_settle_ns = {settle * 1e9:.6g}")
 
     # unit positions

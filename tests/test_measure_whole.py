@@ -65,7 +65,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
     (folder / "gates.txt").write_text("\n".join(lines) + "\n")
 
     log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
-    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}", f"edge_fs = {move_edge(1)!r}", f"edge_after_fs = {move_edge(2)!r}"]
+    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}", f"edge_fs = {move_edge(1)!r}"]
     log += [f"repeat_c{code} = {move_edge(index) + 20e-9 if index else 60.05e-9!r}" for index, code in enumerate(CODES)]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
@@ -125,7 +125,7 @@ def test_capture_excursion_takes_the_worst_code_and_side(tmp_path, capsys, bumps
 
 
 def test_slow_step_is_seen(tmp_path, capsys):
-    # a full-scale step that is still 1 LSB off at the end of its two cycles
+    # a full-scale step that is still 1 LSB off 20 ns on
     write_run(tmp_path, bumps={})
     waveform = tmp_path / "whole.txt"
     lines = waveform.read_text().split("\n")
@@ -135,7 +135,7 @@ def test_slow_step_is_seen(tmp_path, capsys):
             words = line.split()
             t = float(words[0])
             if move_edge(1) <= t < move_edge(2):
-                words[1] = f"{float(words[1]) - 2 * UNIT * (t - move_edge(1)) / 40e-9 + 2 * UNIT:.9e}"
+                words[1] = f"{float(words[1]) + 4 * UNIT * max(0.0, 1 - (t - move_edge(1)) / 25e-9):.9e}"
             line = " ".join(words)
         changed.append(line)
     waveform.write_text("\n".join(changed))
