@@ -361,11 +361,10 @@ PROBES = ("vbp_up", "vbp_down", "vbc_up", "vbc_down")
 
 
 def static_level(time, value, end):
-    """Mean over 100 ns that end 20 ns before end, clear of the next code's input edges."""
-    window = (time >= end - STATIC_GAP - STATIC_WINDOW) & (time <= end - STATIC_GAP)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError(f"no static window before {end:.6g} s")
-    return float(np.mean(value[window]))
+    """Mean of 11 samples over 100 ns that end 20 ns before end, clear of the next code's input
+    edges. The hold takes steps of up to 0.5 us, so the samples are interpolated."""
+    instants = np.linspace(end - STATIC_GAP - STATIC_WINDOW, end - STATIC_GAP, 11)
+    return float(np.mean([sample(time, value, instant) for instant in instants]))
 
 
 def _settling(arguments):
