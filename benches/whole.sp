@@ -85,8 +85,7 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 
-* Switch gates
-* GP and GN of every slice, read at each level window for the position check
+* Switch gates of every slice, for the position check
 foreach q 0 1 2 3
   foreach r 0 1 2 3 4 5 6 7
     foreach c 0 1 2 3 4 5 6 7

@@ -339,15 +339,20 @@ def _whole(arguments):
 
     # capture edges that latch an unchanged code
     lsb_p, lsb_n = outp[255] / UNITS_FULL_SCALE, outn[0] / CODES
-    single, double = 0.0, 0.0
+    single, double = (-math.inf, None), (-math.inf, None)
     for code in WHOLE_CODES:
         edge = edges[f"repeat_c{code}"]
-        single = max(single, excursion(time, waveform["v(outp)"], edge) / lsb_p, excursion(time, waveform["v(outn)"], edge) / lsb_n)
-        double = max(double, excursion(time, differential, edge) / lsb_differential)
-    print(f"capture_se_lsb = {single:.6g}")
-    print(f"capture_diff_lsb = {double:.6g}")
-    print(f"avss_bounce_mv = {np.max(np.abs(waveform['v(avss)'])) * 1e3:.6g}")
-    print(f"dvss_bounce_mv = {np.max(np.abs(waveform['v(dvss)'])) * 1e3:.6g}")
+        single = max(single, (excursion(time, waveform["v(outp)"], edge) / lsb_p, code), (excursion(time, waveform["v(outn)"], edge) / lsb_n, code))
+        double = max(double, (excursion(time, differential, edge) / lsb_differential, code))
+    print(f"capture edge: worst single-ended at code {single[1]}, differential at code {double[1]}")
+    print(f"capture_se_lsb = {single[0]:.6g}")
+    print(f"capture_diff_lsb = {double[0]:.6g}")
+
+    # Ground bounce from the first repeat edge on, after the latches have left
+    # the state of the operating point.
+    running = time >= edges["repeat_c0"] - CAPTURE_BEFORE
+    print(f"avss_bounce_mv = {np.max(np.abs(waveform['v(avss)'][running])) * 1e3:.6g}")
+    print(f"dvss_bounce_mv = {np.max(np.abs(waveform['v(dvss)'][running])) * 1e3:.6g}")
 
 
 # VBP settles with about 15.3 us at ss (2.2 MOhm, 10.4 kHz), so a hold shorter than
