@@ -393,7 +393,8 @@ def _settling(arguments):
 
     # settling against the static level
     differential = columns["v(outp)"] - columns["v(outn)"]
-    up = settle_time(time, differential, printed["edge_up"], held["up"], 0.5 * lsb_differential, printed["edge_down"])
+    # The up step's window ends where its static window does, before the next code's edges.
+    up = settle_time(time, differential, printed["edge_up"], held["up"], 0.5 * lsb_differential, printed["hold_end_up"] - STATIC_GAP)
     down = settle_time(time, differential, printed["edge_down"], held["down"], 0.5 * lsb_differential)
     print(f"settle_up_ns = {up * 1e9:.6g}")
     print(f"settle_down_ns = {down * 1e9:.6g}")
