@@ -320,6 +320,8 @@ def _whole(arguments):
 
     # unit positions
     pattern = int(round(edges["pattern"]))
+    if pattern != edges["pattern"] or not 0 <= pattern < order.PATTERNS:
+        raise MeasureError(f"{arguments.log}: no pattern {edges['pattern']:g}")
     gates = read_wrdata(arguments.gates)
     names = [name for unit in range(order.UNITS) for name in gate_names(unit)] + ["time", "dvss"]
     missing = [name for name in names if name not in gates]

@@ -159,6 +159,14 @@ def test_missing_log_entry_fails(tmp_path, capsys, name):
     assert run(tmp_path, capsys) is None
 
 
+@pytest.mark.parametrize("pattern", ["4", "1.5"])
+def test_unknown_pattern_fails(tmp_path, capsys, pattern):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("pattern = 0", f"pattern = {pattern}"))
+    assert run(tmp_path, capsys) is None
+
+
 def test_garbled_waveform_fails(tmp_path, capsys):
     write_run(tmp_path)
     waveform = tmp_path / "whole.txt"
