@@ -316,7 +316,9 @@ def _whole(arguments):
     if not lsb_differential > 0:
         raise MeasureError("levels do not rise with the code")
     settle = settle_time(time, differential, edges["edge_fs"], outp[255] - outn[255], 0.5 * lsb_differential, edges["repeat_c255"])
+    residual = abs(sample(time, differential, edges["repeat_c255"] - CAPTURE_BEFORE) - (outp[255] - outn[255])) / lsb_differential
     print(f"fs_settle_ns = {settle * 1e9:.6g}")
+    print(f"fs_residual_lsb = {residual:.6g}")
 
     # unit positions
     pattern = int(round(edges["pattern"]))

@@ -90,6 +90,7 @@ def test_clean_run(tmp_path, capsys):
     assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-4)
     # to 0.5 LSB of a 255 LSB step takes ln(510) tau
     assert printed["fs_settle_ns"] == pytest.approx(TAU * math.log(510) * 1e9, rel=2e-3)
+    assert printed["fs_residual_lsb"] == pytest.approx(255 * math.exp(-19.5 / 1.6), rel=1e-2)
     assert printed["position_errors"] == 0
     assert printed["dvss_bounce_mv"] == pytest.approx(30, rel=1e-3)
     assert printed["avss_bounce_mv"] == pytest.approx(4, rel=1e-3)
@@ -139,7 +140,10 @@ def test_slow_step_is_seen(tmp_path, capsys):
             line = " ".join(words)
         changed.append(line)
     waveform.write_text("\n".join(changed))
-    assert run(tmp_path, capsys)["fs_settle_ns"] > 18
+    printed = run(tmp_path, capsys)
+    assert printed["fs_settle_ns"] > 18
+    # 8 mV left 19.5 ns into a 25 ns ramp, against a differential LSB of 4 mV
+    assert printed["fs_residual_lsb"] == pytest.approx(2 * (1 - 19.5 / 25), abs=2e-3)
 
 
 # ------------------------------------------------------------------------------
