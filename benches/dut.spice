@@ -12,6 +12,7 @@
 .include ../spice/unit_quadrant.spice
 .include ../spice/unit_array.spice
 .include ../spice/bias_gen.spice
+.include ../spice/gate_low_gen.spice
 .include ../spice/out_load.spice
 .include ../spice/hohen_steer_core.spice
 .include decoder_outputs.spice

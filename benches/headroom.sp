@@ -23,6 +23,7 @@ CIREF  iref  0  2p
 * ------------------------------------------------------------------------------
 
 Xbias   avdd 0 iref vbp vbc  bias_gen
+Xlow    avdd 0 0 vbp vbc vlow vbn  gate_low_gen
 
 Xarray  avdd vbp vbc
 + u000 u001 u002 u003 u004 u005 u006 u007
@@ -70,7 +71,10 @@ CLOADN  outn  0  1p
 * ------------------------------------------------------------------------------
 
 VCODE  code  0  255
-* The latches are left out, since a latch is bistable at an operating point.
+* Stand-in drive: bench sources drive each rs_driver through 10 kOhm at the
+* levels of a settled latch, in place of the latch, because a latch is bistable
+* at an operating point. A transient of the real latch gives the same GP and GN
+* levels (design note "Stand-in gate drive").
 .include $ROOT/spice/rs_driver.spice
 .include $ROOT/benches/steer_slices.spice
 
@@ -103,8 +107,10 @@ let u_v   = v(s000)
 let vbc_v = v(vbc)
 let vbp_v = v(vbp)
 let outp_v = v(outp)
+let vlow_v = v(vlow)
+let ur_v = v(xlow.ur)
 print margin_mv source_margin_mv cascode_margin_mv switch_margin_mv
-print u_v vbc_v vbp_v outp_v
+print u_v vbc_v vbp_v outp_v vlow_v ur_v
 
 * batch mode would run the analysis again after this block
 quit

@@ -24,6 +24,7 @@ CIREF  iref  0  2p
 * ------------------------------------------------------------------------------
 
 Xbias   avdd 0 iref vbp vbc  bias_gen
+Xlow    avdd 0 0 vbp vbc vlow vbn  gate_low_gen
 
 Xarray  avdd vbp vbc
 + u000 u001 u002 u003 u004 u005 u006 u007
@@ -71,7 +72,10 @@ CLOADN  outn  0  1p
 * ------------------------------------------------------------------------------
 
 VCODE  code  0  128
-* The latches are left out, since a latch is bistable at an operating point.
+* Stand-in drive: bench sources drive each rs_driver through 10 kOhm at the
+* levels of a settled latch, in place of the latch, because a latch is bistable
+* at an operating point. A transient of the real latch gives the same GP and GN
+* levels (design note "Stand-in gate drive").
 .include $ROOT/spice/rs_driver.spice
 .include $ROOT/benches/steer_slices.spice
 

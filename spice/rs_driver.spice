@@ -2,24 +2,31 @@
 * rs_driver.spice : reduced-swing switch gate driver
 * ------------------------------------------------------------------------------
 
-.subckt rs_driver Q QB GP GN VDDD DVSS
+.subckt rs_driver Q QB GP GN VDDD DVSS VLOW VBN
 
 * Delayed copies of Q
-* Each pull-up is gated two to three stages after its pull-down, so that a gate
-* always falls before the other one rises and the unit current is never broken.
 XDBP QBD Q   VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDBN QBD Q   DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDQP QD  QBD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDQN QD  QBD DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GP side, low when Q is high
-* NMOS follower pull-up, so the high level stops one Vtn below VDDD.
-* The long follower loses the short overlap with the pull-down by a wide margin.
+* NMOS follower pull-up, so the high level stops one Vtn below VDDD. It is
+* gated one stage after its pull-down, so GP falls before GN rises.
 XPUP VDDD QBD GP DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDP GP   Q   DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP GP   Q   VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GN side, low when Q is low
-XPUN VDDD QD  GN DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDN GN   QB  DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-up follows Q rather than QD. Its overlap with the pull-down on a
+* falling GN is then one stage instead of three, which takes about 1.6 fC a
+* change off the low rail, and GN still rises after GP has fallen.
+XPUN VDDD Q   GN DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDN GN   QB  VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Standing current of the high level
+* 50 nA sinks hold the follower level at DC where it lies within a cycle, so an
+* operating point needs no gmin stepping. A sink carries nothing on the low gate.
+XSKP GP   VBN VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSKN GN   VBN VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends rs_driver

@@ -2,7 +2,7 @@
 * rs_latch.spice : falling-edge latch with reduced-swing gate drive
 * ------------------------------------------------------------------------------
 
-.subckt rs_latch D CLK GP GN VDDD DVSS
+.subckt rs_latch D CLK GP GN VDDD DVSS VLOW VBN
 
 * Local inverted clock
 XCKP CLKB CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,6 +30,6 @@ XSHP SF  CLKB S    VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * Gate driver
 * S leads Q by one stage, so GN starts to fall first
-XDRV Q S GP GN VDDD DVSS rs_driver
+XDRV Q S GP GN VDDD DVSS VLOW VBN rs_driver
 
 .ends rs_latch
