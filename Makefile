@@ -74,6 +74,12 @@ demo: build
 static-patterns: build
 	signoff sim signoff/hohen_steer.toml static --corner tt --at psel=0,1,2,3
 
+# short benches at the crossings of the specification's ranges, with corners
+# of their own; CI runs only the configurations in signoff/
+.PHONY: crossings
+crossings: build
+	signoff run crossings/hohen_steer_crossings.toml -j 2
+
 # ------------------------------------------------------------------------------
 # Housekeeping
 # ------------------------------------------------------------------------------

@@ -109,8 +109,9 @@ let vbp_v = v(vbp)
 let outp_v = v(outp)
 let vlow_v = v(vlow)
 let ur_v = v(xlow.ur)
+let gate_high_dc_v = v(gn000)
 print margin_mv source_margin_mv cascode_margin_mv switch_margin_mv
-print u_v vbc_v vbp_v outp_v vlow_v ur_v
+print u_v vbc_v vbp_v outp_v vlow_v ur_v gate_high_dc_v
 
 * batch mode would run the analysis again after this block
 quit

@@ -83,11 +83,28 @@ CLP   outp  0  33.3f
 CLN   outn  0  33.3f
 
 * ------------------------------------------------------------------------------
+* Stand-in slice
+* ------------------------------------------------------------------------------
+
+* The DC and AC benches' stand-in for a latch, driven from the same control:
+* bench sources at 0 or dvdd through 10 kOhm into an rs_driver. Its switch
+* pair has a unit and loads of its own, so the row's outputs keep eight units.
+Bstq   sq   0  V = v(t) > {dvdd/2} ? {dvdd} : 0
+Bstqb  sqb  0  V = v(t) > {dvdd/2} ? 0 : {dvdd}
+Rstq   sq   stq   10k
+Rstqb  sqb  stqb  10k
+Xstdrive   stq stqb stgp stgn vddd 0 vlow vbn  rs_driver
+Xstunit    avdd vbp vbc stu  unit_source
+Xstswitch  stu stgp stgn stp stn avdd  switch_pair
+XRSTP  stp  0  0  sky130_fd_pr__res_high_po  w=1.41  l=137
+XRSTN  stn  0  0  sky130_fd_pr__res_high_po  w=1.41  l=137
+
+* ------------------------------------------------------------------------------
 * Steps and settling
 * ------------------------------------------------------------------------------
 
 .control
-save v(outp) v(outn) v(vlow) v(clk) v(u0) v(xrow.gp0) v(xrow.gn0)
+save v(outp) v(outn) v(vlow) v(clk) v(u0) v(xrow.gp0) v(xrow.gn0) v(stgp) v(stgn)
 tran 10p 2050n 0 50p
 
 * static reference: the last 40 ns of each 1 us hold
@@ -118,7 +135,21 @@ meas tran gn_held find v(xrow.gn0) at=1040n
 let gate_high_v = gn_held
 let gate_high_late_v = gn_late
 
-print settle_ns settle_up_ns settle_down_ns vlow_v vlow_kick_mv gate_high_v gate_high_late_v
+* latch against stand-in: gate levels with the unit on (held at 1040 ns) and
+* off (held at 2040 ns), and late in a cycle (1029.5 ns)
+meas tran latch_gp_on   find v(xrow.gp0) at=1040n
+meas tran latch_gn_on   find v(xrow.gn0) at=1040n
+meas tran latch_gp_off  find v(xrow.gp0) at=2040n
+meas tran latch_gn_off  find v(xrow.gn0) at=2040n
+meas tran standin_gp_on  find v(stgp) at=1040n
+meas tran standin_gn_on  find v(stgn) at=1040n
+meas tran standin_gp_off find v(stgp) at=2040n
+meas tran standin_gn_off find v(stgn) at=2040n
+meas tran latch_gn_cycle   find v(xrow.gn0) at=1029.5n
+meas tran standin_gn_cycle find v(stgn) at=1029.5n
+let gate_match_mv = 1e3 * max(max(abs(latch_gp_on - standin_gp_on), abs(latch_gn_on - standin_gn_on)), max(abs(latch_gp_off - standin_gp_off), abs(latch_gn_off - standin_gn_off)))
+
+print settle_ns settle_up_ns settle_down_ns vlow_v vlow_kick_mv gate_high_v gate_high_late_v gate_match_mv
 
 * batch mode would run the analysis again after this block
 quit

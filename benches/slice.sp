@@ -9,6 +9,7 @@ slice : one steering row with stand-in unit sources
 .include spice/rs_latch.spice
 .include spice/switch_pair.spice
 .include spice/steer_row.spice
+.include spice/gate_low_gen.spice
 .param vdd=1.8 dvdd=1.8
 .temp 25
 
@@ -38,6 +39,9 @@ XRPC VBC VBC A    AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1
 RVBC VBC 0 150k
 XCBP VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCBC VBC AVDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Gate rail; with one row its charge kick is a 32nd of the array's
+XLOW AVDD 0 0 VBP VBC VLOW VBN gate_low_gen
 
 * Units, each u net with 20 fF of routing (100 um of met2) to the array edge
 XU0 AVDD VBP VBC u0 unit_standin
@@ -83,7 +87,7 @@ RT7 TS7 t7 2k
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
-XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD VDDD DVSS steer_row
+XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD VDDD DVSS VLOW VBN steer_row
 VMP ROWP OUTP 0
 VMN ROWN OUTN 0
 XRLP OUTP 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.13

@@ -1,0 +1,77 @@
+hohen-steer gate rail start-up, charge kick and load step
+* ------------------------------------------------------------------------------
+* gate_low.sp : gate rail start-up, kick and load step
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+
+* Supplies ramp from zero in 10 us for the start-up; the operating point
+* takes the DC values.
+VAVDD  avdd  0  DC {vdd} PWL(0 0 10u {vdd})
+IREF   iref  0  DC 2u PWL(0 0 10u 2u)
+RIREF  iref  0  1g
+CIREF  iref  0  2p
+
+Xbias  avdd 0 iref vbp vbc  bias_gen
+Xlow   avdd 0 0 vbp vbc vlow vbn  gate_low_gen
+
+* ------------------------------------------------------------------------------
+* Load of 256 gate drivers
+* ------------------------------------------------------------------------------
+
+* Bench stand-ins for the drivers: the 256 high gates' sink current, the sink
+* gates on VBN (512 of 0.42/4), and the gate charge of a full-scale step, 1.9 pC
+* in 1 ns at 160 us. A 100 uA step at 200 us is the mean current of a
+* full-scale step every cycle.
+ISINK  0  vlow  DC 12.8u PWL(0 0 10u 12.8u)
+CSINK  vbn  vlow  7p
+IKICK  0  vlow  PWL(0 0 160u 0 160.0001u 0 160.0005u 3.8m 160.0009u 0 200u 0 200.001u 100u)
+
+* ------------------------------------------------------------------------------
+* Operating point, start-up and steps
+* ------------------------------------------------------------------------------
+
+.control
+save v(vlow) v(vbn) v(xlow.ur) v(xlow.ref) v(xlow.vin)
+op
+let vlow_op = v(vlow)
+let vbn_op  = v(vbn) - v(vlow)
+let servo_error_mv = 1e3 * (v(xlow.ur) - v(xlow.ref))
+
+tran 2n 230u 0 5u
+
+* the operating point's vectors stay in its own plot
+let vlow_op = op1.vlow_op
+let vbn_op = op1.vbn_op
+let servo_error_mv = op1.servo_error_mv
+
+* start-up: rail against its operating point at 150 us
+meas tran vlow_start find v(vlow) at=150u
+let startup_error_mv = 1e3 * abs(vlow_start - vlow_op)
+
+* charge kick: peak, then time back within 2 mV
+meas tran vlow_pre avg v(vlow) from=155u to=160u
+meas tran vlow_kick max v(vlow) from=160u to=161u
+let kick_mv = 1e3 * (vlow_kick - vlow_pre)
+let kick_error = abs(v(vlow) - vlow_pre) - 2m
+meas tran kick_back when kick_error=0 fall=last from=160u to=199u
+let kick_recovery_ns = 1e9 * (kick_back - 160.0001u)
+
+* load step: deviation, and ring-back below the final level as a share of
+* the peak deviation
+meas tran vlow_final avg v(vlow) from=225u to=230u
+meas tran vlow_step_peak max v(vlow) from=200u to=210u
+meas tran vlow_step_min min v(vlow) from=200.05u to=225u
+let step_mv = 1e3 * (vlow_step_peak - vlow_pre)
+let ringback_pct = 100 * max(0, vlow_final - vlow_step_min) / (vlow_step_peak - vlow_pre)
+let step_error_mv = 1e3 * (vlow_final - vlow_pre)
+
+print vlow_op vbn_op servo_error_mv startup_error_mv kick_mv kick_recovery_ns step_mv step_error_mv ringback_pct
+
+* batch mode would run the analysis again after this block
+quit
+.endc
+
+.end

@@ -1,0 +1,12 @@
+# Gate charge into the low rail
+
+Once the switch gates fall to a rail of their own instead of DVSS, every charge
+that the pull-downs carry lands on that rail. In a one-row deck with the rail held
+by a voltage source (schematic, plain ngspice, not kept) the rail took 5.7 fC for a
+falling GP and 7.2 fC for a falling GN with the 1.5/1.0 switch at tt. The
+difference is the GN follower, which was gated by QD and so overlapped the GN
+pull-down by three inverter stages.
+
+Fix: the GN follower is gated by Q. Its overlap is one stage, a falling GN costs
+5.6 fC, and GN still rises one stage after GP has started to fall. The full-scale
+step now puts about 1.9 pC on the rail (the kick of the `row_step` bench).
