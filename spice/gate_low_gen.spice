@@ -56,11 +56,6 @@ XFB     fvf_x  VBP    AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=15.0  l=1.6   ad=4.
 XFM1    fvf_x  VIN    VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XFM2    VLOW   fvf_x  DVSS  DVSS  sky130_fd_pr__nfet_01v8  w=20.0  l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58
 
-* 100 kOhm on the follower node bounds its gain. Without it, the node is
-* set at DC only by output resistances, and every step of the static sweep fell
-* back to gmin stepping.
-XRX     fvf_x  DVSS  DVSS  sky130_fd_pr__res_high_po  w=0.35  l=100
-
 * 40 pF to DVSS, in four plates
 XCL1  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
 XCL2  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
