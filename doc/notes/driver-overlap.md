@@ -7,6 +7,8 @@ falling GP and 7.2 fC for a falling GN with the 1.5/1.0 switch at tt. The
 difference is the GN follower, which was gated by QD and so overlapped the GN
 pull-down by three inverter stages.
 
-Fix: the GN follower is gated by Q. Its overlap is one stage, a falling GN costs
-5.6 fC, and GN still rises one stage after GP has started to fall. The full-scale
-step now puts about 1.9 pC on the rail (the kick of the `row_step` bench).
+Fix: the GN follower is gated by Q. Its overlap is one stage and a falling GN
+costs 5.6 fC. The follower now turns on together with the GP pull-down, but it is
+slow, so the gates cross at 0.31 V while U sits at 0.83 V: both switches conduct
+through the change and U moves by 15 mV (`benches/slice.sp`, tt, schematic, plain
+ngspice). A full-scale step puts about 1.9 pC on the rail.

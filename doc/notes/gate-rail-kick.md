@@ -27,3 +27,20 @@ rail, the row's rail current copied 31 times, schematic) gives a kick of 30 to
 47 mV and full-scale settling of 13.2 ns at ss, 10.9 ns at tt and 9.8 ns at ff.
 A shunt of 20/0.5 recovered too slowly (28 ns at ff). The rail's wiring to the 32
 rows adds resistance that no schematic here holds yet.
+
+Status: open at the whole circuit. The whole bench at ff, pattern 0 (`signoff sim`
+of whole, schematic) settles the full-scale step to 0.5 LSB of the level 38 ns
+later in 17.8 ns after the falling edge, against 22.0 ns in the first cut and the
+15 ns aim. OUTP overshoots by 11 mV 8 ns after the edge and decays with a time constant
+of about 4 ns, close to the rail's recovery, which suggests that the U nodes give
+back the charge that the kick took.
+The one-row bench does not show that overshoot, so it reads the whole circuit
+optimistically. A stronger follower bias (the copy of VBP gives 18 uA at ff, not
+30 uA) or more decoupling is the next step.
+
+At the crossings (`signoff run` of `crossings/hohen_steer_crossings.toml`,
+schematic, commit dedea79) the one-row bench misses the 15 ns aim at ff, 100 C and
+AVDD 1.7 V (18.4 ns), at tt with AVDD 1.7 V and DVDD 1.9 V (18.2 ns), and at ff with
+high resistors and capacitors (23.9 ns). In the last case the rail sits at 0.41 V
+and takes 21.6 ns to recover from the kick, against the 10 ns of the gate_low_kick
+row. These cases stay in the crossings configuration as rows.

@@ -1,11 +1,33 @@
 # Run time of the static sweep
 
-The static bench steps the code by one at a time. About one step in four falls
-back to gmin stepping, because the high level of a reduced-swing gate is set only
-by leakage at DC. Raising itl2 or gmin did not help, and neither did ramping the
-stand-in drive over part of a code. KLU saves about a third. One pattern takes 7
-min at tt (`signoff sim` of static, schematic) and about twice that at ff.
+The static bench steps the code by one at a time. In the first cut about one step
+in three fell back to gmin stepping (102 of 256 at tt), because the high level of a
+reduced-swing gate was set only by leakage at DC: 1.22 V at DC against 0.99 V
+19.5 ns into a cycle, at ss. The sweep took 4 min 27 s of CPU at tt (`signoff sim`
+of static, schematic, commit c2a3679).
 
-Status: CI sweeps pattern 0 only, and `make static-patterns` sweeps all four. On
-the schematic, without mismatch or gradient, the four patterns only permute
-identical units.
+Each rs_driver gate now has a 50 nA sink from VBN, which gives the same high level
+at DC as late in a cycle. The operating point of the headroom bench and the
+transient of the `row_step` bench (both schematic) agree as follows.
+
+| Corner | At DC | 19.5 ns into a cycle |
+|---|---|---|
+| ss | 0.938 V | 0.936 V |
+| tt | 1.067 V | 1.065 V |
+| ff | 1.225 V | 1.224 V |
+
+Status: open. With the gate rail of `gate_low_gen` in the bench, nearly every step
+of the sweep falls back to gmin stepping again: 253 of 256 steps, 22 min 12 s of
+CPU at tt (`signoff sim` of static, schematic, commit 076d1cb, which still held
+the 100 kOhm resistor named below). The INL and DNL rows still pass (0.00017 and
+9e-6 LSB at tt). In a six-step copy of the sweep
+the stepping went away when the rail was an ideal source and stayed with the
+follower alone, its servo replaced by a fixed gate voltage. The follower's shunt
+carries the rail in deep triode at tt, so the rail hardly moves with the
+follower's node, and Newton iterations from one code to the next do not converge
+within itl2. A 100 kOhm resistor on that node, itl2 up to 1000, gmin of 1e-9 and a
+higher rail at tt each left the stepping at tt; a 20/0.5 shunt cured it at ff but
+made the rail too slow, and the resistor slowed the rail too (row_step at ff 18.0
+ns against 9.8 ns without it), so it was removed. The sweep needs a rail that
+Newton can follow from one code to the next, or a bench that steps the code in a
+transient.
