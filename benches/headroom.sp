@@ -79,21 +79,33 @@ VCODE  code  0  255
 .include $ROOT/benches/steer_slices.spice
 
 * ------------------------------------------------------------------------------
+* Probe unit
+* ------------------------------------------------------------------------------
+
+* The extracted array renumbers its devices, so the margins are read on a
+* schematic copy of the unit on the array's VBP and VBC, steered to OUTP by unit
+* 000's gates. OUTP then carries 256 units, which puts the top of the swing
+* 1 LSB higher than in use and errs on the side of a smaller switch margin.
+.include $ROOT/spice/unit_source.spice
+Xprobe        avdd vbp vbc uprobe  unit_source
+Xswitchprobe  uprobe gp000 gn000 outp outn avdd  switch_pair
+
+* ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Code 255 puts 255 units on OUTP, its highest level. Unit 000 is one of them;
-* without mismatch every unit has the same operating point. V_DSAT is the
-* BSIM4 value that each device reports.
+* Code 255 puts the units on OUTP at its highest level. Without mismatch the
+* probe unit has the operating point of every unit. V_DSAT is the BSIM4 value
+* that each device reports.
 .control
 op
 
-let source_sd    = v(avdd) - v(xarray.xquad0.xrow0.xunit0.mid)
-let cascode_sd   = v(xarray.xquad0.xrow0.xunit0.mid) - v(u000)
-let switch_sd    = v(s000) - v(outp)
-let source_sat   = @m.xarray.xquad0.xrow0.xunit0.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
-let cascode_sat  = @m.xarray.xquad0.xrow0.xunit0.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let switch_sat   = @m.xswitch000.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let source_sd    = v(avdd) - v(xprobe.mid)
+let cascode_sd   = v(xprobe.mid) - v(uprobe)
+let switch_sd    = v(uprobe) - v(outp)
+let source_sat   = @m.xprobe.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_sat  = @m.xprobe.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let switch_sat   = @m.xswitchprobe.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 let source_margin_mv  = 1000 * (source_sd - abs(source_sat))
 let cascode_margin_mv = 1000 * (cascode_sd - abs(cascode_sat))
