@@ -40,8 +40,9 @@ also listed in ``signoff/pending``.
      - serious
      - The layout fault draws one cascode gate on VBP, which LVS catches, and a
        GDS test compares each u pin's position with the order table.
-     - Not built yet: the array is drawn later (``unit_array-layout`` in the
-       pending list).
+     - The fault ``cascode_gate_vbp`` in ``signoff/unit_array.toml`` fails LVS
+       of the drawn array. ``tests/test_layout.py`` follows the drawn metal from
+       every u label to its unit and fails on a copy with two u routes swapped.
    * - 3
      - Judged against its own endpoint line, the whole bench passes swapped switch
        gates, a unit stuck on at code 0, or two quadrants' control nets exchanged.
@@ -57,7 +58,8 @@ also listed in ``signoff/pending``.
      - serious
      - AVDD is a two-sided mesh on the upper metals, and a project row avdd_drop
        solves the drawn strap network.
-     - Not built yet: comes with the drawn array.
+     - Project row avdd_drop, solved from the drawn straps.
+       ``tests/test_avdd_drop.py`` fails a copy fed through one narrowed strap.
    * - 5
      - The on switch's gate sits at DVSS, so U sits one V_SG above ground. With
        regular-threshold devices the stack is short by up to 0.12 V at 1.7 V.
@@ -89,10 +91,108 @@ also listed in ``signoff/pending``.
        settling window.
      - moderate
      - The budget bounds the kick instead.
-     - settling at ss, against held levels (see case 11): 16.8 ns on the
-       schematic, with the held level within 0.003 LSB of the level 40 ns
-       after the step.
+     - Project row bias_kick on the settling bench (case 11).
+
+2. Review of the first cut
+==========================
+
+The first cut of the whole circuit was reviewed the same way, from its netlists,
+benches, measurement code, configuration and CI, with short decks of one block at
+the corners and crossings and the waveforms of a CI run. The table below gives
+each case and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
    * - 10
+     - The 0.42/0.35 lvt switch leaves saturation at the top of the swing at tt
+       and ff, so 255 U nodes load the output and full-scale settling is worst at
+       ff (22.0 ns against 16.4 ns at ss). Size alone cannot hold it, because with
+       the gate at DVSS the margin is about the threshold less the output.
+     - serious
+     - The switch is a 1.5/1.0 lvt device, and its gate falls to a rail that
+       tracks the corner (``gate_low_gen``: a replica unit and switch, a slow
+       servo and a flipped voltage follower on 40 pF), so that U sits about
+       0.33 V above the top of the swing. The rail brings start-up, stability
+       and kick rows, because it has a loop.
+     - Project rows switch_margin (headroom, every corner) and fs_settle
+       (whole, every corner and pattern), u_wire on the extracted array,
+       settling at ss on the extracted array, the gate_low rows, and the
+       crossing table in the README. The kick row is open at tt.
+   * - 11
+     - VBP is a 15 us node, while the settling reference was the level after a
+       1 us hold, which still holds 94 % of a VBP error. A 1 LSB kick decaying
+       with VBP's time constant read as settled in 10.2 ns.
+     - serious
+     - The clock stops for about 100 us after each step, more than six VBP
+       time constants, so the reference is the static level of the code. The
+       VBP and VBC excursion 18 ns after each step is turned into output error
+       through the unit's sensitivity, read from probe units on those lines.
+     - Project row bias_kick at ss. ``tests/test_measure_settling.py``
+       reads a synthetic 1 LSB tail with VBP's time constant as unsettled.
+   * - 12
+     - The function rows cannot tell which pattern is applied, because identical
+       units give the same voltages whichever units are on. Swapped PSEL bits,
+       exchanged quadrant words or a reversed rotation pass every level row.
+     - serious
+     - The whole bench saves every switch gate and compares the units
+       latched on at each sampled code with the order table (project row
+       position_errors). The d_cosim smoke deck drives the bench's own
+       decoder subcircuit through all four patterns and checks itself.
+     - position_errors at every corner and pattern.
+       ``tests/test_cosim.py`` gives a non-zero count for swapped PSEL bits,
+       exchanged quadrant words and the reversed rotation.
+   * - 13
+     - The reduced-swing gate's high level is set only by leakage at DC (1.22 V
+       at ss against 0.99 V within a cycle), so the static sweep falls back to
+       gmin stepping and takes 7 to 15 min a corner.
+     - moderate
+     - Each gate carries a 50 nA sink, so the high level at DC equals the
+       level within a cycle (0.938 V against 0.936 V at ss). The gate rail's
+       follower brought gmin stepping back, so the static sweep holds the
+       drivers' rail at the level of an operating point with the real rail.
+     - Design note "Run time of the static sweep", and the static sweep's
+       CPU time in the README.
+   * - 14
+     - AVSS and DVSS were the ideal node 0 in every bench, while the on switch's
+       gate sits on DVSS, so a DVSS bounce under the gates went unseen.
+     - moderate
+     - AVSS and DVSS are separate pins in the transient benches, each
+       through 0.2 Ohm of grid, 1 nH of bond wire damped by 10 Ohm and 0.1 Ohm
+       of lead. The whole bench prints the single-ended and differential
+       excursion at each capture edge that latches an unchanged code.
+     - whole at every corner. The excursion (up to 6.9 LSB single-ended
+       and 2.4 LSB differential at tt with the first-cut switch) has no row
+       yet and is listed as ``capture-excursion`` in the pending list.
+   * - 15
+     - The planted logic fault was not a designer's slip, and its first lines
+       described it wrongly. The natural slip q - p for q + p passed everything
+       but the decoder bench.
+     - moderate
+     - The planted fault is the reversed rotation, described as such.
+     - The fault ``latin_square`` fails decoder_bench (510 failures), and
+       ``tests/test_cosim.py`` counts wrong units under the same patch.
+   * - 16
+     - CI compiles with g++ and applies fault patches with patch, but installed
+       neither, so a fresh machine failed.
+     - moderate
+     - ``.ci/run`` installs and checks every tool that it uses.
+     - ``.ci/run`` on a fresh clone.
+   * - 17
+     - The DC and AC benches drive the gate driver from behavioural sources in
+       place of the latch, which no document said.
+     - moderate
+     - The stand-in is written down in the benches and the README, and a
+       transient of the real latch compares the gate levels.
+     - ``row_step`` at tt, ss, ff and the crossings (design note
+       "Stand-in gate drive"): the gate levels agree within 0.004 mV.
+   * - 18
      - The decoder launches on the rising edge and the latches capture on the
        falling edge, but the flow has no output constraint, so a routed decoder
        output arriving 12 ns after the rising edge passes setup slack while the
@@ -102,13 +202,3 @@ also listed in ``signoff/pending``.
        CLK edge with latch setup, skew and 5 ns of margin, and the real latch and
        wire load on each output.
      - Not built yet: the flow comes later (``decoder-flow`` in the pending list).
-   * - 11
-     - A settling bench that takes the level at the end of the cycle as final
-       misses a slow bias tail: 1 LSB decaying with 0.2 us moves only 0.025 LSB
-       between 15 ns and 20 ns.
-     - serious
-     - The final level is the static level of the same code in the same circuit:
-       the clock stops for 1 us after each step and the level at the end of the
-       hold is the reference.
-     - settling bench at ss; ``tests/test_measure.py`` checks that a held level
-       1 LSB away from the fast edge is reported as unsettled.

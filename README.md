@@ -13,11 +13,11 @@ Lotfi), sections III and IV.
     |       |       |    |                             |              |
  +--v-------v-------v----v--+  unit_on[255:0]  +-------v--------------v--------+
  | decoder (SystemVerilog)  |----------------->| rs_latch x256, on DVDD        |
- | input register, control  |                  |   | GP, GN (DVSS to ~1.1 V)    |
+ | input register, control  |                  |   | GP, GN (VLOW to ~1.1 V)    |
  | level, 3-to-7 row and    |   CLK (falling)  | switch_pair x256 ---> OUTP, OUTN
  | column thermometers,     |----------------->|   ^ u000 ... u377             |
  | cyclic pattern mux       |                  | unit_array 16 x 16 <- VBP, VBC |
- +--------------------------+                  |               bias_gen         |
+ +--------------------------+                  | bias_gen, gate_low_gen (VLOW)  |
                                                | out_load: 2 x 1 kOhm res_high_po
                                                +--------------------------------+
 ```
@@ -28,39 +28,56 @@ current to OUTP or OUTN. Code 0 puts all 256 units on OUTN. The spare unit (row 
 quadrant that holds the highest level) is never turned on, so the full scale on OUTP is 255 units
 under every pattern.
 
+The on switch's gate falls to a low rail (VLOW) from the block `gate_low_gen`, not to DVSS. A
+replica of one unit and its on switch, with its drain held at the full-scale output by res_high_po
+resistors, sets the rail through a slow servo so that U sits about 0.33 V above the top of the
+output swing. The on switch then stays saturated over the whole swing at every corner. A flipped
+voltage follower on 40 pF of MIM holds the rail against the 1.9 pC that a full-scale step puts on it.
+Where the replica would ask for a rail below DVSS (ss, and tt at the edge), the rail rests on DVSS.
+Each gate's reduced-swing high level carries a 50 nA sink, so that it is defined at DC and equals
+the level within a cycle.
+
+The unit array is drawn by `layout/unit_array.py` (klayout.db) as four 8 x 8 quadrants inside a
+ring of 68 dummy units, 18,836 um2 in all, with the u routes on met3 in the column channels and an
+AVDD mesh on met4 and met5 fed from both sides. The benches simulate it extracted (capacitance
+only), and every other block stays schematic with estimated wire loads.
+
+![unit array layout](doc/plots/unit_array.png)
+
 ## 1. Results
 
-The table below gives the first-cut figures, each the worst over the corners, patterns and mismatch
-samples that its row names. They come from the schematic (no block is drawn yet) in one run of
-`.ci/run` (`make test`, `signoff run signoff/hohen_steer.toml`) on a fresh clone at commit 8e09810,
-which ended SIGNOFF OPEN. Each run of `signoff` writes the full table to
+The whole-circuit rows below come from one run of `.ci/run` on a fresh clone at commit a31686e,
+with the unit array extracted (capacitance only) and every other block on the schematic. Each
+figure is the worst over the corners and the four patterns. That run had not finished its static,
+settling and short benches when these figures were taken, so the remaining rows give the single
+runs of `signoff sim` named beside them. Each run of `signoff` writes its full table to
 `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function_tt: level error against lines through zero, each pattern | at most 0.5 LSB | 0.018 LSB | tt |
-| function: the same at every corner | at most 0.5 LSB | 0.071 LSB | ff, pattern 1 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.032 % | ss |
-| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.0011 LSB | ff |
-| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 4.3e-5 LSB | ff |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.96 % | tt |
-| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 55.6 dB | ss |
-| psrr_se: single-ended rejection at code 128 | at least 20 dB | 24.5 dB | ss |
-| headroom: source and cascode above saturation | at least 50 mV | 129 mV | ss |
-| settling: full-scale steps to 0.5 LSB of the held level | at most 18 ns | 16.8 ns | ss |
-| decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| function_tt: level error against lines through zero | at most 0.5 LSB | 0.080 LSB | tt | CI, a31686e |
+| function: the same at every corner | at most 0.5 LSB | 0.089 LSB | ff | CI, a31686e |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.068 % | ff | CI, a31686e |
+| fs_settle: 0 to 255 step within 0.5 LSB, from the falling edge | at most 18 ns | 11.37 ns | tt | CI, a31686e |
+| position_errors: latched units against the order table | 0 | 0 | every corner | CI, a31686e |
+| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00017 LSB | tt | static at tt, extracted, a31686e |
+| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 8.6e-6 LSB | tt | static at tt, extracted, a31686e |
+| headroom: source and cascode above saturation | at least 50 mV | 128 mV | ss | headroom, schematic, dedea79 |
+| switch_margin: on switch at the top of the swing | at least 25 mV | 67 mV | ff | headroom, extracted, a31686e |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 3.08 % | tt | unit_mc, schematic, dedea79 |
+| psrr: differential rejection at code 128 | at least 40 dB | 62.6 dB | ss | psrr, schematic, dedea79 |
+| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.6 dB | ss | psrr, schematic, dedea79 |
+| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 33.6 us | tt | gate_low, schematic, a31686e |
+| avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | | avdd_drop, drawn array |
+| u_wire: u-net wiring inside the array | at most 20 fF | 13.7 fF | | unit_array configuration |
 
-The power bench printed 0.93 mW on AVDD, 0.46 mW on the core's DVDD and 0.12 mW in the decoder's
-output cells at tt in the same run. The power row itself waits for the decoder logic's own power.
-A sweep of all four patterns in one run, made on the schematic while the array was designed, gave
-the same static INL (0.0008, 0.0009 and 0.0011 LSB at tt, ss and ff) and DNL (4e-5 LSB); CI sweeps
-pattern 0 only, because without mismatch or gradient the patterns only permute identical units.
-`make static-patterns` sweeps the four at tt.
-
-Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
-`make test` prints. The model rows (yield, agreement, the stretch row sfdr), the power total, the
-decoder's reset test and flow, three of the four planted faults and the drawn array are not built
-yet.
+The drawn array passes DRC in both decks and LVS (512 devices, 259 ports), and its planted cascode
+gate fault fails LVS, in `signoff run signoff/unit_array.toml` on the layout branch before the
+merge. The settling row at ss and the bias_kick row were last run with the first-cut switch and
+the schematic array (16.95 ns and 0.0002 LSB). The gate_low_kick row misses at tt, where the rail
+rests on DVSS (design note "Charge kick on the gate rail"). Rows that are not met or not built yet
+stand in `signoff/pending` with their reasons, and `make test` prints it. The model rows, the power
+total, the decoder's reset test and flow, and the unit-area fault are not built yet.
 
 ## 2. Sign-off
 
@@ -77,36 +94,54 @@ The following commands are provided.
 | Command | Action |
 |---|---|
 | `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` |
-| `make test` | builds the order table, the d_cosim library and the decoder bench, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | builds the venv, the order table, the d_cosim library and the array's GDS, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the unit array into `build/gds/unit_array.gds` |
+| `make crossings` | runs the short benches at the crossings of the ranges (section 6), outside CI |
+| `make static-patterns` | static sweep under each of the four patterns at tt |
 
-`.ci/run` installs what the tests use and calls `make test`. It needs ngspice 45 with Verilator
-support for d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT` and `signoff`.
+Both `make demo` and `make test` set up the venv from `requirements.txt` themselves. `.ci/run`
+installs the system packages that the build uses (make, g++, patch, python3-venv), checks for each
+tool and calls `make test`. The build machine must hold ngspice 45 with Verilator support for
+d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module, Magic, Netgen and
+`signoff`.
+
+The DC and AC benches (static, psrr, unit_mc, headroom) leave the 256 latches out, because a latch
+is bistable at an operating point. Each gate driver is driven instead by two bench sources at 0 or
+DVDD through 10 kOhm, chosen by the code. The `row_step` bench holds eight real latches beside one
+such stand-in slice in one transient, and their gate levels agree within 0.004 mV at tt, ss, ff and
+the crossings (design note "Stand-in gate drive"). The static sweep also holds the drivers' gate
+rail at the level that an operating point with the real rail gives, because the rail's DC load does
+not depend on the code. The transient benches (whole, settling, power) carry every latch, and reach
+ground through separate AVSS and DVSS pins, each with its own grid, bond wire and lead.
 
 ## 4. Run times
 
-One run of each bench at one corner took the CPU time below on the build machine. The whole CI run
-above took 48 min 44 s on 8 cores (136 min of CPU), with three simulations at a time.
+One run of each bench at one corner took about the time below on the build machine, with three
+simulations at a time. The CI run at a31686e took more than 55 min on 8 cores before reaching its
+static sweeps, so CI is over its 45 min aim.
 
-| Bench | CPU time a run | Runs in CI |
+| Bench | Time a run | Runs in CI |
 |---|---|---|
-| whole (480 ns transient, about 8,800 transistors, 6.7 GB) | 6.5 to 9.5 min | 12 |
-| settling (2.1 us transient) | about 6 min | 1 |
-| power (360 ns transient) | about 6 min | 1 |
-| static (256-point DC sweep, one pattern) | 7.2 min at tt; ff took about twice tt in earlier runs | 3 |
-| unit_mc, psrr, headroom | under 10 s | 4, 9, 3 |
+| whole (480 ns transient, about 9,000 transistors, 7.2 GB) | about 12 min wall | 12 |
+| static (256-point DC sweep, one pattern) | 16 min 55 s of CPU at tt | 3 |
+| settling (300 us transient with holds) | 4 min 39 s of CPU at ss, first-cut switch | 1 |
+| power (360 ns transient) | 9 min 27 s of CPU at tt, first-cut switch | 1 |
+| unit_mc, psrr, headroom, gate_low | under 1 min | 4, 9, 3, 3 |
 | decoder (Verilator build and run) | about 11 s | 1 |
 
-A whole-circuit run holds about 6.7 GB, so `make test` lets `signoff run` use three cores.
+A whole-circuit run holds about 7.2 GB, so `make test` lets `signoff run` use three cores.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
+| `layout/` | unit array drawing, its picture, u-net load and AVDD drop readers |
 | `rtl/` | decoder and its d_cosim wrapper |
 | `benches/` | ngspice decks and the parts they share |
 | `model/` | unit order table, measurement functions, plots |
-| `signoff/` | configuration, locked limits, pending list |
+| `signoff/` | configurations of the DAC and the drawn array, locked limits, pending list |
+| `crossings/` | configuration of the crossings, outside CI |
 | `tests/` | pytest tests, the decoder testbench, test cases |
 | `doc/` | review table, design notes, plots |
 

@@ -12,7 +12,9 @@ hierarchy joined by underscores (`xquad0_xrow0_xunit0_mid`), and signoff maps
 Its devices are numbered by Magic (`X341` is the source of unit 000 and `X530` its
 cascode in this drawing), and the numbers change with any edit of the layout.
 
-Status: open. The device probes can be served by a replica `unit_source` instance
-of the bench's own, on the same VBP, VBC and switch, whose devices keep their
-schematic names, or by running the bench with `--schematic`, which a DC
-operating point of one unit permits since the extraction adds only capacitance.
+Fix: the bench reads its margins on a probe copy of `unit_source` of its own, on
+the array's VBP and VBC and steered to OUTP by unit 000's gates. A deck's own
+include of `spice/unit_source.spice` is kept beside the extracted array. OUTP then
+carries 256 units, which errs on the side of a smaller switch margin. At ff
+(`signoff sim` of headroom, extracted array) the source, cascode and switch margins
+read 175.8, 453.5 and 67.1 mV, against 176, 453 and 69 mV on the schematic.

@@ -31,3 +31,15 @@ made the rail too slow, and the resistor slowed the rail too (row_step at ff 18.
 ns against 9.8 ns without it), so it was removed. The sweep needs a rail that
 Newton can follow from one code to the next, or a bench that steps the code in a
 transient.
+
+Attempt: the rail's DC load is 256 sinks of 50 nA at every code, since each slice
+holds exactly one gate high, so the static bench takes the rail level from an
+operating point with the real rail on the drivers and then holds the drivers at
+that level for the sweep, with the generator left in the deck but disconnected. A
+13-code copy run in plain ngspice, without the HSPICE compatibility mode that
+`signoff sim` sets, fell back to gmin stepping at the first two codes only. The
+full sweep under `signoff sim` still fell back at 256 of 256 codes and took 16 min
+55 s of CPU at tt (static, extracted array, commit a31686e), with INL 0.00017 LSB
+and DNL 8.6e-6 LSB. The hold therefore did not cure the stepping, and the 2 min aim
+is missed. The next step is to find which device of the generator stops Newton in
+the compatibility mode, or to sweep without the generator in the deck.
