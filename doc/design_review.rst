@@ -155,8 +155,8 @@ each case and the run or test that now covers it.
      - moderate
      - Each gate carries a 50 nA sink, so the high level at DC equals the
        level within a cycle (0.938 V against 0.936 V at ss). The gate rail's
-       follower brought gmin stepping back, so the static sweep holds the
-       drivers' rail at the level of an operating point with the real rail.
+       follower brought gmin stepping back, so the static sweep takes the
+       rail's level from an operating point and sweeps without the generator.
      - Design note "Run time of the static sweep", and the static sweep's
        CPU time in the README.
    * - 14

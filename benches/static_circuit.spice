@@ -1,10 +1,6 @@
-hohen-steer static transfer, every code under one pattern
 * ------------------------------------------------------------------------------
-* static.sp : static transfer over all codes
+* static_circuit.spice : bias, array, load and stand-in slices
 * ------------------------------------------------------------------------------
-
-.include $ROOT/build/order/thresholds.spice
-.param psel = 0
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -23,18 +19,6 @@ CIREF  iref  0  2p
 * ------------------------------------------------------------------------------
 
 Xbias   avdd 0 iref vbp vbc  bias_gen
-Xlow    avdd 0 0 vbp vbc vlow_rail vbn  gate_low_gen
-
-* Rail hold for the sweep
-* The drivers' rail draws 256 sink currents of 50 nA at every code, because each
-* slice holds exactly one gate high, so its DC level does not move with the code.
-* The control block takes the level from an operating point with the real rail
-* on the drivers, then holds the drivers there for the sweep. Newton then needs
-* no gmin stepping between codes, which it did at almost every code with the
-* follower's loop in the sweep.
-Rtie    vlow_rail  vlow  1m
-Vhold   vlow_hold  0     0
-Rhold   vlow_hold  vlow  1g
 
 Xarray  avdd vbp vbc
 + u000 u001 u002 u003 u004 u005 u006 u007
@@ -86,35 +70,3 @@ VCODE  code  0  0
 * levels of a settled latch, in place of the latch, because a latch is bistable
 * at an operating point. A transient of the real latch gives the same GP and GN
 * levels (design note "Stand-in gate drive").
-.include $ROOT/spice/rs_driver.spice
-.include $ROOT/benches/steer_slices.spice
-
-.save v(outp) v(outn) v(vlow)
-
-* KLU takes about a third off the operating points of this sweep
-.options klu
-
-* ------------------------------------------------------------------------------
-* Sweep
-* ------------------------------------------------------------------------------
-
-.control
-set wr_singlescale
-set wr_vecnames
-* One pattern only: without mismatch or gradient the patterns only permute
-* identical units. make static-patterns runs the others through the
-* parameter psel.
-op
-let vlow_op = v(vlow)
-print vlow_op
-alter vhold dc = vlow_op
-alter rtie = 1g
-alter rhold = 1m
-dc VCODE 0 255 1
-wrdata static.txt v(outp) v(outn)
-
-* batch mode would run the analysis again after this block
-quit
-.endc
-
-.end

@@ -46,38 +46,48 @@ only), and every other block stays schematic with estimated wire loads.
 
 ## 1. Results
 
-The whole-circuit rows below come from one run of `.ci/run` on a fresh clone at commit a31686e,
-with the unit array extracted (capacitance only) and every other block on the schematic. Each
-figure is the worst over the corners and the four patterns. That run had not finished its static,
-settling and short benches when these figures were taken, so the remaining rows give the single
-runs of `signoff sim` named beside them. Each run of `signoff` writes its full table to
-`build/signoff/hohen_steer/spec/table.md` and `values.csv`.
+The table below gives each row's worst figure over the corners, patterns and mismatch samples that
+the row names, with the unit array extracted (capacitance only) and every other block on the
+schematic. All but inl and dnl come from one run of `.ci/run` on a fresh clone at commit a31686e,
+which took 86 min on 8 cores and ended SIGNOFF FAIL. Its static sweeps at ss and ff ran into the
+30 min limit of a run, and the static bench was then rebuilt as two ngspice passes (design note "Run
+time of the static sweep"). The inl and dnl figures come from `signoff sim` of that bench at each
+corner. Each run of `signoff` writes its full table to `build/signoff/hohen_steer/spec/table.md`
+and `values.csv`.
 
-| Row | Limit | Worst figure | Where | Run |
-|---|---|---|---|---|
-| function_tt: level error against lines through zero | at most 0.5 LSB | 0.080 LSB | tt | CI, a31686e |
-| function: the same at every corner | at most 0.5 LSB | 0.089 LSB | ff | CI, a31686e |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.068 % | ff | CI, a31686e |
-| fs_settle: 0 to 255 step within 0.5 LSB, from the falling edge | at most 18 ns | 11.37 ns | tt | CI, a31686e |
-| position_errors: latched units against the order table | 0 | 0 | every corner | CI, a31686e |
-| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00017 LSB | tt | static at tt, extracted, a31686e |
-| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 8.6e-6 LSB | tt | static at tt, extracted, a31686e |
-| headroom: source and cascode above saturation | at least 50 mV | 128 mV | ss | headroom, schematic, dedea79 |
-| switch_margin: on switch at the top of the swing | at least 25 mV | 67 mV | ff | headroom, extracted, a31686e |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 3.08 % | tt | unit_mc, schematic, dedea79 |
-| psrr: differential rejection at code 128 | at least 40 dB | 62.6 dB | ss | psrr, schematic, dedea79 |
-| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.6 dB | ss | psrr, schematic, dedea79 |
-| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 33.6 us | tt | gate_low, schematic, a31686e |
-| avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | | avdd_drop, drawn array |
-| u_wire: u-net wiring inside the array | at most 20 fF | 13.7 fF | | unit_array configuration |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function_tt: level error against lines through zero | at most 0.5 LSB | 0.080 LSB | tt |
+| function: the same at every corner | at most 0.5 LSB | 0.089 LSB | ff, pattern 2 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.068 % | ff |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB | at most 18 ns | 11.37 ns | tt |
+| position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
+| settling: full-scale steps against the static level | at most 18 ns | 10.62 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step | at most 0.05 LSB | 0.00014 LSB | ss |
+| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00022 LSB | ss |
+| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.1e-5 LSB | ss |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.95 % | tt |
+| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 52.8 dB | ss |
+| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss |
+| headroom: source and cascode above saturation | at least 50 mV | 127.7 mV | ss |
+| switch_margin: on switch at the top of the swing | at least 25 mV | 67.1 mV | ff |
+| gate_low_startup: rail after power-up | at most 5 mV | 1.0 mV | tt |
+| gate_low_stability: rail ring-back after a load step | at most 20 % | 1.5 % | ff |
+| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 33.6 us (missed) | tt |
+| avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
+| decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 
-The drawn array passes DRC in both decks and LVS (512 devices, 259 ports), and its planted cascode
-gate fault fails LVS, in `signoff run signoff/unit_array.toml` on the layout branch before the
-merge. The settling row at ss and the bias_kick row were last run with the first-cut switch and
-the schematic array (16.95 ns and 0.0002 LSB). The gate_low_kick row misses at tt, where the rail
-rests on DVSS (design note "Charge kick on the gate rail"). Rows that are not met or not built yet
-stand in `signoff/pending` with their reasons, and `make test` prints it. The model rows, the power
-total, the decoder's reset test and flow, and the unit-area fault are not built yet.
+In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: zero DRC errors in both
+decks, an LVS match of 512 devices and 259 ports, the u-net load at 13.7 fF against 20 fF, and the
+planted cascode-gate fault caught by LVS. Both planted faults of the DAC configuration were caught
+(the reversed rotation by the decoder bench, the VBP decoupling on AVSS by psrr_se). The power bench
+printed 0.98 mW on AVDD, 0.48 mW on the core's DVDD and 0.12 mW in the decoder's output cells at tt.
+
+The gate_low_kick row misses at tt and ff (13.9 ns), where the rail's follower recovers slowly from
+the kick, while the whole circuit's full-scale step settles in 11.4 ns at worst. Rows that are not
+met or not built yet stand in `signoff/pending` with their reasons, and `make test` prints it. The
+model rows, the power total, the decoder's reset test and flow, and the unit-area fault are not
+built yet.
 
 ## 2. Sign-off
 
@@ -109,23 +119,23 @@ The DC and AC benches (static, psrr, unit_mc, headroom) leave the 256 latches ou
 is bistable at an operating point. Each gate driver is driven instead by two bench sources at 0 or
 DVDD through 10 kOhm, chosen by the code. The `row_step` bench holds eight real latches beside one
 such stand-in slice in one transient, and their gate levels agree within 0.004 mV at tt, ss, ff and
-the crossings (design note "Stand-in gate drive"). The static sweep also holds the drivers' gate
-rail at the level that an operating point with the real rail gives, because the rail's DC load does
-not depend on the code. The transient benches (whole, settling, power) carry every latch, and reach
+the crossings (design note "Stand-in gate drive"). The static sweep takes the gate rail's level from an
+operating point with the real rail on the drivers, then sweeps the code with the rail held there and
+`gate_low_gen` left out, because the rail's DC load does not depend on the code. The transient benches (whole, settling, power) carry every latch, and reach
 ground through separate AVSS and DVSS pins, each with its own grid, bond wire and lead.
 
 ## 4. Run times
 
-One run of each bench at one corner took about the time below on the build machine, with three
-simulations at a time. The CI run at a31686e took more than 55 min on 8 cores before reaching its
-static sweeps, so CI is over its 45 min aim.
+One run of each bench at one corner took about the time below on the build machine. The CI run at
+a31686e took 86 min on 8 cores with three simulations at a time, over the 45 min aim. Its static
+sweeps alone held three cores for 30 min before they were stopped.
 
 | Bench | Time a run | Runs in CI |
 |---|---|---|
-| whole (480 ns transient, about 9,000 transistors, 7.2 GB) | about 12 min wall | 12 |
-| static (256-point DC sweep, one pattern) | 16 min 55 s of CPU at tt | 3 |
-| settling (300 us transient with holds) | 4 min 39 s of CPU at ss, first-cut switch | 1 |
-| power (360 ns transient) | 9 min 27 s of CPU at tt, first-cut switch | 1 |
+| whole (480 ns transient, about 9,000 transistors, 7.2 GB) | about 12 min | 12 |
+| static (two passes, 256-point DC sweep) | 7.7 min of CPU at tt, 13.5 at ss, 11.2 at ff | 3 |
+| settling (300 us transient with holds) | about 5 min | 1 |
+| power (360 ns transient) | about 10 min | 1 |
 | unit_mc, psrr, headroom, gate_low | under 1 min | 4, 9, 3, 3 |
 | decoder (Verilator build and run) | about 11 s | 1 |
 

@@ -43,3 +43,13 @@ full sweep under `signoff sim` still fell back at 256 of 256 codes and took 16 m
 and DNL 8.6e-6 LSB. The hold therefore did not cure the stepping, and the 2 min aim
 is missed. The next step is to find which device of the generator stops Newton in
 the compatibility mode, or to sweep without the generator in the deck.
+
+Fix: the static bench is a command (`benches/static_sweep.py`) that runs two
+ngspice passes. The first takes an operating point with the real rail on the
+drivers; the second sweeps the code with the rail and VBN held at those levels and
+`gate_low_gen` left out. ngspice's `.if` cannot drop the generator inside one deck,
+because it stops the kit's own parameters from being substituted. Without the
+generator a code's operating point costs about a third as much, although most codes
+still fall back to gmin stepping (194 of 256 at ss). At ss the sweep took 13 min 30 s
+of CPU (`signoff sim` of static, extracted array), against about 50 min for the
+one-pass sweep, which had reached 155 codes when CI's 30 min limit stopped it.
