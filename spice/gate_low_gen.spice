@@ -11,7 +11,8 @@
 * Two unit copies feed TOP through half of 255 loads in res_high_po, so TOP
 * sits at the full-scale output and follows the unit current and the resistor
 * corner. The step resistor puts REF 0.33 V above it, the switch's V_DSAT plus
-* about 100 mV.
+* about 100 mV. Where U sits that high already with the rail on DVSS (tt and
+* ss), the clamp below holds the rail a little above DVSS instead.
 XREFS   ref_mid  VBP  AVDD     AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XREFC   REF      VBC  ref_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
 XRSTEP  REF      TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
@@ -45,16 +46,41 @@ XLDO    VIN     mirror  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.0  ad=0.
 XCVIN   VIN     AVSS  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 
 * ------------------------------------------------------------------------------
+* Floor of the rail
+* ------------------------------------------------------------------------------
+
+* Where the target lies at or under DVSS, the servo drives VIN down until M1
+* nearly cuts off, the follower leaves regulation and the servo works open
+* loop: at tt the rail then took 34 us to come back within 2 mV of a gate
+* kick. The clamp MC sources into VIN once VIN falls to G less its V_GS. G is
+* M1's V_GS plus the drop on RFL plus MC's V_GS, built from copies: M1R is one
+* micron of M1 at M1's 9 uA a micron, MCR carries MC's most, the servo's
+* 1.2 uA tail. So the rail stays about 70 mV (9 uA on 24 squares of high_po)
+* above DVSS and the follower keeps its loop. MC and MCR are wide
+* low-threshold devices, so that G stays well under AVDD at ss.
+XFLG    G       VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6   ad=0.29   as=0.29   pd=2.58  ps=2.58
+XFLA    flA     VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=6.5   l=1.6   ad=1.885  as=1.885  pd=13.58 ps=13.58
+XMCR    G       G    flA   AVSS  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.5   ad=1.16   as=1.16   pd=8.58  ps=8.58
+XM1R    flA     flA  flB   DVSS  sky130_fd_pr__nfet_01v8      w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XRFL    flB     DVSS DVSS  sky130_fd_pr__res_high_po  w=0.35  l=3.0
+XMC     AVDD    G    VIN   AVSS  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.5   ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
 * Flipped voltage follower on the rail
 * ------------------------------------------------------------------------------
 
 * Every gate that falls dumps its charge into VLOW, about 1.9 pC at a
 * full-scale step. M1 senses the rail as a common-gate stage and the shunt M2
 * takes the charge within about 2 ns; a slower rail leaves a tail on the
-* output through the 255 U nodes.
-XFB     fvf_x  VBP    AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=15.0  l=1.6   ad=4.35  as=4.35  pd=30.58  ps=30.58
-XFM1    fvf_x  VIN    VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XFM2    VLOW   fvf_x  DVSS  DVSS  sky130_fd_pr__nfet_01v8  w=20.0  l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58
+* output through the 255 U nodes. The follower can source no more than its
+* bias, so the bias (60 um of VBP's source width, 71 to 73 uA at tt, ss and
+* ff) sets how fast an undershoot comes back: at 18 uA that took 14 ns at ff. A
+* wide M1 and a narrower M2 damp the inner loop, whose overshoot on fvf_x
+* pulled the rail 10 mV under its level after the kick, and leave M1 more
+* drain headroom when the rail sits high.
+XFB     fvf_x  VBP    AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=60.0  l=1.6   ad=17.4  as=17.4  pd=120.58 ps=120.58
+XFM1    fvf_x  VIN    VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=8.0   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XFM2    VLOW   fvf_x  DVSS  DVSS  sky130_fd_pr__nfet_01v8  w=10.0  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * 40 pF to DVSS, in four plates
 XCL1  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
