@@ -33,7 +33,8 @@ replica of one unit and its on switch, with its drain held at the full-scale out
 resistors, sets the rail through a slow servo so that U sits about 0.33 V above the top of the
 output swing. The on switch then stays saturated over the whole swing at every corner. A flipped
 voltage follower on 40 pF of MIM holds the rail against the 1.9 pC that a full-scale step puts on it.
-Where the replica would ask for a rail below DVSS (ss, and tt at the edge), the rail rests on DVSS.
+Where the replica would ask for a rail at or below DVSS (tt and ss), a clamp on the follower's gate
+holds the rail about 90 to 140 mV above DVSS, so that the follower keeps its loop.
 Each gate's reduced-swing high level carries a 50 nA sink, so that it is defined at DC and equals
 the level within a cycle.
 
@@ -164,7 +165,7 @@ corners of its own, because resistor and capacitor corners against transistors
 are not corners of the project's configuration, and it lies outside `signoff/`,
 so CI does not run it. The psrr and unit_mc benches, whose mismatch samples that
 run took at tt only, were run at each crossing by `signoff sim` of the same
-configuration and commit. The run ended SIGNOFF FAIL on the rows gate_low_kick
+configuration and commit. That run ended SIGNOFF FAIL on the rows gate_low_kick
 and row_settling.
 
 The table below gives each figure against the limit of its row. The row_settling
@@ -172,44 +173,50 @@ limit is the 15 ns aim of the one-row bench `row_step`, not the specification's
 settling row, which holds at ss on the whole circuit. The misses and their causes
 are in the design note "Charge kick on the gate rail".
 
-Headroom, psrr and unit_mc ran at commit dedea79. The gate_low and row_step
-benches were run again at commit 1b83986, which removed a resistor on the rail
-follower's node that had slowed the rail; their figures below are from that run,
-and row_step at tt, ss, 100 C, ff, 0 C and ss with low resistors was lost to a
-shared run folder and is not listed.
+Psrr and unit_mc ran at commit dedea79. The gate_low, headroom and row_step
+benches were run again at every crossing at commit fb85820, which gave the rail
+a floor clamp and a stronger follower (`signoff sim` of each bench and crossing
+of the same configuration, schematic); their figures below are from those runs.
+The one-row bench misses its 15 ns aim at ss, 100 C and AVDD 1.7 V (17.0 ns), a
+case that earlier runs had lost to a shared run folder; the whole circuit's
+settling rows (at most 18 ns) are not run at the crossings.
 
 | Crossing | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|---|
-| ss, 100 C, AVDD 1.7 V | headroom | margin_mv | at least 50 | 67 mV | pass |
-| ss, 100 C, AVDD 1.7 V | headroom | switch_margin_mv | at least 25 | 129 mV | pass |
+| ss, 100 C, AVDD 1.7 V | headroom | margin_mv | at least 50 | 61 mV | pass |
+| ss, 100 C, AVDD 1.7 V | headroom | switch_margin_mv | at least 25 | 134 mV | pass |
 | ss, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 62.3, 20.3 dB | pass |
 | ss, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.69 % | pass |
-| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 18.6 ns | miss |
-| ff, 0 C | headroom | margin_mv, switch_margin_mv | 50, 25 | 143, 175 mV | pass |
+| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.0 ns | pass |
+| ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.0 ns | miss |
+| ff, 0 C | headroom | margin_mv, switch_margin_mv | 50, 25 | 142, 248 mV | pass |
 | ff, 0 C | psrr | rejection_db, se_rejection_db | 40, 20 | 65.4, 25.8 dB | pass |
 | ff, 0 C | unit_mc | sigma_pct | at most 3.5 | 3.30 % | pass |
-| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 3.5 ns | pass |
-| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 169, 63 mV | pass |
+| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 4.7 ns | pass |
+| ff, 0 C | row_step | settle_ns | at most 15 | 10.3 ns | pass |
+| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 169, 81 mV | pass |
 | ff, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 65.2, 25.0 dB | pass |
 | ff, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 13.7 ns | miss |
-| ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 7.9 ns | pass |
-| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv | 50, 25 | 128, 316 mV | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 3.5 ns | pass |
+| ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 9.5 ns | pass |
+| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv | 50, 25 | 126, 375 mV | pass |
 | ss, resistors and capacitors low | unit_mc | sigma_pct | at most 3.5 | 3.14 % | pass |
-| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 4.7 ns | pass |
-| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv | 50, 25 | 171, 178 mV | pass |
+| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.7 ns | pass |
+| ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.9 ns | pass |
+| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv | 50, 25 | 171, 175 mV | pass |
 | ff, resistors and capacitors high | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 12.9 ns | miss |
-| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 12.4 ns | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 138, 123 mV | pass |
+| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 7.7 ns | pass |
+| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 13.0 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 136, 191 mV | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 13.2 ns | miss |
-| tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 12.3 ns | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 144, 140 mV | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 5.7 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 12.6 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 143, 221 mV | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 4.7 ns | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | row_step | settle_ns | at most 15 | 11.2 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.6 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | row_step | settle_ns | at most 15 | 12.5 ns | pass |
 
-Without the follower resistor the gate_low bench at tt no longer recovers from
-the kick within 2 mV before the load step (33.6 us) and reads a start-up error
-of 1.0 mV, so the gate_low_kick row is open at tt as well.
+At commit 1b83986 the gate_low bench at tt did not recover from the kick within
+2 mV before the load step (33.6 us), because the rail rested on DVSS and the
+servo worked open loop. The floor clamp of commit fb85820 ended that (design
+note "Charge kick on the gate rail").

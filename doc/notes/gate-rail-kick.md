@@ -28,7 +28,7 @@ rail, the row's rail current copied 31 times, schematic) gives a kick of 30 to
 A shunt of 20/0.5 recovered too slowly (28 ns at ff). The rail's wiring to the 32
 rows adds resistance that no schematic here holds yet.
 
-Status: open at the whole circuit. The whole bench at ff, pattern 0 (`signoff sim`
+Status at the first cut of the rail: open at the whole circuit. The whole bench at ff, pattern 0 (`signoff sim`
 of whole, schematic) settles the full-scale step to 0.5 LSB of the level 38 ns
 later in 17.8 ns after the falling edge, against 22.0 ns in the first cut and the
 15 ns aim. OUTP overshoots by 11 mV 8 ns after the edge and decays with a time constant
@@ -44,3 +44,62 @@ AVDD 1.7 V (18.4 ns), at tt with AVDD 1.7 V and DVDD 1.9 V (18.2 ns), and at ff 
 high resistors and capacitors (23.9 ns). In the last case the rail sits at 0.41 V
 and takes 21.6 ns to recover from the kick, against the 10 ns of the gate_low_kick
 row. These cases stay in the crossings configuration as rows.
+
+## Rail on DVSS, and the follower's slow return (commit fb85820)
+
+Cause. With the 0.33 V step the servo's target lay at or under DVSS at tt and
+ss, so the rail rested on DVSS (1.5 mV at tt, 0.4 mV at ss). The servo drove the
+follower's gate down until M1 nearly cut off, the follower's node went to AVDD
+and the servo worked open loop. After a gate kick the rail itself came back in
+about 5 ns, but the swing of the follower's node disturbed VBP and VBC by 1 to
+3 mV for tens of microseconds, the target moved above DVSS, and the rail followed
+it by 6 mV: 33.6 us to return within 2 mV at tt (gate_low bench, schematic, plain
+ngspice copy of the `signoff sim` deck, waveforms not kept). At ff, where the
+rail did regulate (104 mV), the follower's inner loop overshot, pulled the rail
+5 mV under its level, and its 18 uA bias could pull it back up only slowly:
+13.9 ns.
+
+Tried. A larger step (230 squares for 165) kept the rail off DVSS at tt and ss
+and met the kick row there, but the step scales with the resistor corner and the
+temperature: at ss, 100 C with high resistors the cascode's margin fell to
+-73 mV and at ff with high resistors to 43 mV (headroom bench, crossings
+configuration, schematic). A step of 200 squares still left -9 mV at ss, 100 C.
+
+Fix. The step stays at 165 squares. A clamp holds the follower's gate from below
+(MC, a follower from a copy of M1's V_GS plus a small drop), so the rail stays
+88 to 143 mV above DVSS where the target lies lower, and the follower keeps its
+loop. The follower's bias is 71 to 73 uA (60 um of VBP's source width, for 15),
+M1 is 8/0.15 and M2 10/0.15, which damps the inner loop and leaves M1 more drain
+headroom when the rail sits high. `signoff sim` of gate_low and headroom at
+commit fb85820 (schematic):
+
+| Corner | Rail | Kick back within 2 mV | Ring-back | Headroom | Switch margin |
+|---|---|---|---|---|---|
+| tt | 99 mV | 5.7 ns | 1.7 % | 140 mV | 207 mV |
+| ss | 88 mV | 6.7 ns | 1.6 % | 126 mV | 248 mV |
+| ff | 143 mV | 3.6 ns | 3.0 % | 175 mV | 100 mV |
+| ss, 100 C, AVDD 1.7 V | 190 mV | 7.0 ns | 7.1 % | 61 mV | 134 mV |
+| ff, 0 C | 88 mV | 4.7 ns | 0.9 % | 142 mV | 248 mV |
+| ff, 100 C, AVDD 1.7 V | 156 mV | 3.5 ns | 3.7 % | 169 mV | 81 mV |
+| ss, R and C low | 74 mV | 6.7 ns | 0.03 % | 126 mV | 375 mV |
+| ff, R and C high | 407 mV | 7.7 ns | 4.5 % | 171 mV | 175 mV |
+| tt, AVDD 1.7 V, DVDD 1.9 V | 99 mV | 5.7 ns | 2.0 % | 136 mV | 191 mV |
+| tt, AVDD 1.9 V, DVDD 1.7 V | 98 mV | 5.6 ns | 1.5 % | 143 mV | 221 mV |
+
+The bias adds about 0.1 mW on AVDD. The rail's level at the crossings still
+spans 74 to 407 mV; the highest, with high resistors at ff, is where M1 runs
+shortest of drain headroom.
+
+Cost of the fix, seen on the whole circuit at ff, pattern 0 (`signoff sim` of
+whole, extracted array, commit fb85820, against the same run at 6aa37a2): the
+function row's worst level error rose from 0.089 to 0.208 LSB, and the settling
+bench at ss went from 10.6 to 11.9 ns. Both rows still pass. The levels are read
+in the 2 ns before the latching edge, 8 ns after the rising edge at which the
+decoder's outputs change and the latches' masters toggle. That edge dips the rail
+by about 2 mV, and the sum of OUTP and OUTN is still 0.57 mV (0.3 LSB) low 8 ns
+later, against 0.13 mV before the fix. A copy of that run with the follower's
+bias at its old 15 um read 0.27 mV and a worst error of 0.118 LSB, so the
+stronger follower carries part of the tail (plain ngspice copies of the deck,
+waveforms not kept). The one-row bench at ss, 100 C and AVDD 1.7 V settles in
+17.0 ns, over its 15 ns aim. Open: a rail that rejects the master's toggle
+without a slower kick recovery.
