@@ -124,7 +124,9 @@ each case and the run or test that now covers it.
      - Project rows switch_margin (headroom, every corner) and fs_settle
        (whole, every corner and pattern), u_wire on the extracted array,
        settling at ss on the extracted array, the gate_low rows, and the
-       crossing table in the README. The kick row is open at tt.
+       crossing table in the README. Since commit fb85820 a floor clamp keeps
+       the rail's follower in regulation at tt and ss, and the kick row is met
+       at every corner and crossing (gate_low, schematic).
    * - 11
      - VBP is a 15 us node, while the settling reference was the level after a
        1 us hold, which still holds 94 % of a VBP error. A 1 LSB kick decaying
