@@ -4,11 +4,9 @@
 
 .subckt rs_driver Q QB GP GN VDDD DVSS VLOW VBN
 
-* Delayed copies of Q
+* Delayed, inverted copy of Q, one stage after it
 XDBP QBD Q   VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDBN QBD Q   DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDQP QD  QBD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDQN QD  QBD DVSS DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GP side, low when Q is high
 * NMOS follower pull-up, so the high level stops one Vtn below VDDD. It is
@@ -17,9 +15,9 @@ XPUP VDDD QBD GP DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 
 XPDP GP   Q   VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GN side, low when Q is low
-* The pull-up follows Q rather than QD. Its overlap with the pull-down on a
-* falling GN is then one stage instead of three, which takes about 1.6 fC a
-* change off the low rail, and GN still rises after GP has fallen.
+* The pull-up follows Q rather than a copy three stages late. Its overlap with
+* the pull-down on a falling GN is then one stage instead of three, which takes
+* about 1.6 fC a change off the low rail, and GN still rises after GP has fallen.
 XPUN VDDD Q   GN DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDN GN   QB  VLOW DVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -12,3 +12,7 @@ costs 5.6 fC. The follower now turns on together with the GP pull-down, but it i
 slow, so the gates cross at 0.31 V while U sits at 0.83 V: both switches conduct
 through the change and U moves by 15 mV (`benches/slice.sp`, tt, schematic, plain
 ngspice). A full-scale step puts about 1.9 pC on the rail.
+
+The fix left QD's inverter driving nothing, which cost two transistors in each of
+the 256 drivers (about 0.4 GB of a whole-circuit run, at about 0.78 MB an
+instance). It has been removed; QBD now carries one inverter's gate less.
