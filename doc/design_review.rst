@@ -118,7 +118,7 @@ each case and the run or test that now covers it.
      - serious
      - The switch is a 1.5/1.0 lvt device, and its gate falls to a rail that
        tracks the corner (``gate_low_gen``: a replica unit and switch, a slow
-       servo and a flipped voltage follower on 40 pF), so that U sits about
+       servo and a flipped voltage follower on 20 pF), so that U sits about
        0.33 V above the top of the swing. The rail brings start-up, stability
        and kick rows, because it has a loop.
      - Project rows switch_margin (headroom, every corner) and fs_settle

@@ -103,3 +103,12 @@ stronger follower carries part of the tail (plain ngspice copies of the deck,
 waveforms not kept). The one-row bench at ss, 100 C and AVDD 1.7 V settles in
 17.0 ns, over its 15 ns aim. Open: a rail that rejects the master's toggle
 without a slower kick recovery.
+
+Half the decoupling (commit after 7cecfc7). With the stronger follower, 20 pF
+(two 70 x 70 um MIM plates, 9,800 um2) serves as well as 40 pF. The kick grows to
+59 to 74 mV, and the rail returns within 2 mV in 5.6 to 6.3 ns at tt, ss and ff
+and 2.6 to 7.1 ns at the crossings (gate_low, schematic). The whole circuit at ff,
+pattern 0, gave a worst level error of 0.174 LSB and full-scale settling of
+11.38 ns, against 0.201 LSB and 11.55 ns with 40 pF, and the settling bench at ss
+11.61 ns against 11.91 ns (`signoff sim`, extracted array, both on the driver
+without its idle inverter).
