@@ -173,13 +173,16 @@ limit is the 15 ns aim of the one-row bench `row_step`, not the specification's
 settling row, which holds at ss on the whole circuit. The misses and their causes
 are in the design note "Charge kick on the gate rail".
 
-Psrr and unit_mc ran at commit dedea79. The gate_low, headroom and row_step
-benches were run again at every crossing at commit fb85820, which gave the rail
-a floor clamp and a stronger follower (`signoff sim` of each bench and crossing
-of the same configuration, schematic); their figures below are from those runs.
-The one-row bench misses its 15 ns aim at ss, 100 C and AVDD 1.7 V (17.0 ns), a
-case that earlier runs had lost to a shared run folder; the whole circuit's
-settling rows (at most 18 ns) are not run at the crossings.
+Psrr and unit_mc ran at commit dedea79. The headroom bench was run again at
+every crossing at commit fb85820, which gave the rail a floor clamp and a
+stronger follower, and the gate_low and row_step benches at commit 6ec8821,
+which halved the rail's capacitor to 20 pF (`signoff sim` of each bench and
+crossing of the same configuration, schematic); their figures below are from
+those runs. The headroom bench is a DC bench with stand-in drives, which the
+capacitor does not move. The one-row bench misses its 15 ns aim at ss, 100 C and
+AVDD 1.7 V (17.5 ns; 17.0 ns with 40 pF), a case that earlier runs had lost to a
+shared run folder; the whole circuit's settling rows (at most 18 ns) are not run
+at the crossings.
 
 | Crossing | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|---|
@@ -187,34 +190,34 @@ settling rows (at most 18 ns) are not run at the crossings.
 | ss, 100 C, AVDD 1.7 V | headroom | switch_margin_mv | at least 25 | 134 mV | pass |
 | ss, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 62.3, 20.3 dB | pass |
 | ss, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.69 % | pass |
-| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.0 ns | pass |
-| ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.0 ns | miss |
+| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.1 ns | pass |
+| ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.5 ns | miss |
 | ff, 0 C | headroom | margin_mv, switch_margin_mv | 50, 25 | 142, 248 mV | pass |
 | ff, 0 C | psrr | rejection_db, se_rejection_db | 40, 20 | 65.4, 25.8 dB | pass |
 | ff, 0 C | unit_mc | sigma_pct | at most 3.5 | 3.30 % | pass |
-| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 4.7 ns | pass |
-| ff, 0 C | row_step | settle_ns | at most 15 | 10.3 ns | pass |
+| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 5.2 ns | pass |
+| ff, 0 C | row_step | settle_ns | at most 15 | 11.2 ns | pass |
 | ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 169, 81 mV | pass |
 | ff, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 65.2, 25.0 dB | pass |
 | ff, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 3.5 ns | pass |
-| ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 9.5 ns | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.7 ns | pass |
+| ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 11.9 ns | pass |
 | ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv | 50, 25 | 126, 375 mV | pass |
 | ss, resistors and capacitors low | unit_mc | sigma_pct | at most 3.5 | 3.14 % | pass |
-| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.7 ns | pass |
-| ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.9 ns | pass |
+| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
+| ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.5 ns | pass |
 | ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv | 50, 25 | 171, 175 mV | pass |
 | ff, resistors and capacitors high | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 7.7 ns | pass |
-| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 13.0 ns | pass |
+| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.6 ns | pass |
+| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 14.4 ns | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 136, 191 mV | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 5.7 ns | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 12.6 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 13.3 ns | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 143, 221 mV | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.6 ns | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | row_step | settle_ns | at most 15 | 12.5 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.8 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | row_step | settle_ns | at most 15 | 13.0 ns | pass |
 
 At commit 1b83986 the gate_low bench at tt did not recover from the kick within
 2 mV before the load step (33.6 us), because the rail rested on DVSS and the

@@ -104,7 +104,7 @@ waveforms not kept). The one-row bench at ss, 100 C and AVDD 1.7 V settles in
 17.0 ns, over its 15 ns aim. Open: a rail that rejects the master's toggle
 without a slower kick recovery.
 
-Half the decoupling (commit after 7cecfc7). With the stronger follower, 20 pF
+Half the decoupling (commit 6ec8821). With the stronger follower, 20 pF
 (two 70 x 70 um MIM plates, 9,800 um2) serves as well as 40 pF. The kick grows to
 59 to 74 mV, and the rail returns within 2 mV in 5.6 to 6.3 ns at tt, ss and ff
 and 2.6 to 7.1 ns at the crossings (gate_low, schematic). The whole circuit at ff,
@@ -112,3 +112,8 @@ pattern 0, gave a worst level error of 0.174 LSB and full-scale settling of
 11.38 ns, against 0.201 LSB and 11.55 ns with 40 pF, and the settling bench at ss
 11.61 ns against 11.91 ns (`signoff sim`, extracted array, both on the driver
 without its idle inverter).
+The one-row bench (`row_step`, schematic, crossings configuration) reads the
+other way: 13.1 ns at tt and 17.5 ns at ss, 100 C and AVDD 1.7 V, against 12.5
+and 17.0 ns with 40 pF. It copies one row's rail current 31 times and leaves out
+the other rows' U nodes, so the whole-circuit benches, which the rows judge,
+decide here.
