@@ -49,46 +49,52 @@ only), and every other block stays schematic with estimated wire loads.
 
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
-schematic. All but inl and dnl come from one run of `.ci/run` on a fresh clone at commit a31686e,
-which took 86 min on 8 cores and ended SIGNOFF FAIL. Its static sweeps at ss and ff ran into the
-30 min limit of a run, and the static bench was then rebuilt as two ngspice passes (design note "Run
-time of the static sweep"). The inl and dnl figures come from `signoff sim` of that bench at each
-corner. Each run of `signoff` writes its full table to `build/signoff/hohen_steer/spec/table.md`
-and `values.csv`.
+schematic. The figures come from one run of `.ci/run` on a fresh clone at commit 37a0eee, with
+`../shared` beside it and an empty HOME, which took 77.8 min (4,667 s) on 8 cores, exited 0 and
+ended SIGNOFF OPEN. Each run of `signoff` writes its full table to
+`build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero | at most 0.5 LSB | 0.080 LSB | tt |
-| function: the same at every corner | at most 0.5 LSB | 0.089 LSB | ff, pattern 2 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.068 % | ff |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB | at most 18 ns | 11.37 ns | tt |
+| function_tt: level error against lines through zero | at most 0.5 LSB | 0.080 LSB | tt, pattern 1 |
+| function: the same at every corner | at most 0.5 LSB | 0.184 LSB | ff, pattern 1 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.066 % | ff, pattern 1 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB | at most 18 ns | 11.38 ns | ff, pattern 0 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| settling: full-scale steps against the static level | at most 18 ns | 10.62 ns | ss |
-| bias_kick: VBP or VBC excursion 18 ns after a step | at most 0.05 LSB | 0.00014 LSB | ss |
-| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00022 LSB | ss |
-| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.1e-5 LSB | ss |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.95 % | tt |
-| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 52.8 dB | ss |
-| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss |
-| headroom: source and cascode above saturation | at least 50 mV | 127.7 mV | ss |
-| switch_margin: on switch at the top of the swing | at least 25 mV | 67.1 mV | ff |
-| gate_low_startup: rail after power-up | at most 5 mV | 1.0 mV | tt |
-| gate_low_stability: rail ring-back after a load step | at most 20 % | 1.5 % | ff |
-| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 33.6 us (missed) | tt |
+| settling: full-scale steps against the static level | at most 18 ns | 11.61 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step | at most 0.05 LSB | 0.00025 LSB | ss |
+| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00020 LSB | ss |
+| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 9.7e-6 LSB | ss |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 3.10 % | tt, seed 2 |
+| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 46.0 dB | ss, seed 1 |
+| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.2 dB | ss, seed 1 |
+| headroom: source and cascode above saturation | at least 50 mV | 125.6 mV | ss |
+| switch_margin: on switch at the top of the swing | at least 25 mV | 100.0 mV | ff |
+| gate_low_startup: rail after power-up | at most 5 mV | 0.009 mV | tt |
+| gate_low_stability: rail ring-back after a load step | at most 20 % | 2.6 % | ff |
+| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 6.3 ns | ss |
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 
 In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: zero DRC errors in both
-decks, an LVS match of 512 devices and 259 ports, the u-net load at 13.7 fF against 20 fF, and the
-planted cascode-gate fault caught by LVS. Both planted faults of the DAC configuration were caught
-(the reversed rotation by the decoder bench, the VBP decoupling on AVSS by psrr_se). The power bench
-printed 0.98 mW on AVDD, 0.48 mW on the core's DVDD and 0.12 mW in the decoder's output cells at tt.
+decks, an LVS match, the u-net load against 20 fF, and the planted cascode-gate fault caught by LVS.
+Both planted faults of the DAC configuration were caught (the reversed rotation by the decoder bench,
+the VBP decoupling on AVSS by psrr_se). The power bench printed 1.10 mW on AVDD, 0.47 mW on the core's
+DVDD and 0.12 mW in the decoder's output cells at tt. At a capture edge that latches an unchanged
+code the outputs moved by up to 9.5 LSB single-ended and 3.5 LSB differential at tt, 13.4 and
+4.8 LSB at ff, and 6.2 and 2.2 LSB at ss; no row holds that yet.
 
-The gate_low_kick row misses at tt and ff (13.9 ns), where the rail's follower recovers slowly from
-the kick, while the whole circuit's full-scale step settles in 11.4 ns at worst. Rows that are not
-met or not built yet stand in `signoff/pending` with their reasons, and `make test` prints it. The
-model rows, the power total, the decoder's reset test and flow, and the unit-area fault are not
-built yet.
+The static sweep under each of the four patterns at tt (`make static-patterns`, `signoff sim` of
+static, extracted array, commit fb85820) gave an INL of 9.95e-5 LSB and a DNL of 4.8e-6 LSB under
+every pattern: with identical units and no resistance in the extraction the pattern cannot move the
+systematic transfer.
+
+Against the run at a31686e, the function row's worst figure rose from 0.089 to 0.184 LSB and psrr
+fell from 52.8 to 46.0 dB, both still within their limits. The first comes with the stronger rail
+follower (design note "Charge kick on the gate rail"); the second has not been analysed yet. Rows
+that are not met or not built yet stand in `signoff/pending` with their reasons, and `make test`
+prints it: the model rows, the power total, the decoder's reset test and flow, and the unit-area
+fault are not built yet.
 
 ## 2. Sign-off
 
@@ -127,20 +133,22 @@ ground through separate AVSS and DVSS pins, each with its own grid, bond wire an
 
 ## 4. Run times
 
-One run of each bench at one corner took about the time below on the build machine. The CI run at
-a31686e took 86 min on 8 cores with three simulations at a time, over the 45 min aim. Its static
-sweeps alone held three cores for 30 min before they were stopped.
+The CI run at 37a0eee took 77.8 min on 8 cores with three simulations at a time, over the 45 min
+aim. The times below are each run's wall time in that CI run, from its deck to its log, with three
+runs sharing the machine.
 
 | Bench | Time a run | Runs in CI |
 |---|---|---|
-| whole (480 ns transient, about 9,000 transistors, 7.2 GB) | about 12 min | 12 |
-| static (two passes, 256-point DC sweep) | 7.7 min of CPU at tt, 13.5 at ss, 11.2 at ff | 3 |
-| settling (300 us transient with holds) | about 5 min | 1 |
-| power (360 ns transient) | about 10 min | 1 |
-| unit_mc, psrr, headroom, gate_low | under 1 min | 4, 9, 3, 3 |
+| whole (480 ns transient, about 8,700 transistors, 6.8 GB) | 12.7 to 13.6 min | 12 |
+| power (360 ns transient, whole circuit) | 10.7 min | 1 |
+| static (two passes, 256-point DC sweep, 2.6 GB) | about 10 min | 3 |
+| settling (300 us transient with holds, whole circuit) | 5.1 min | 1 |
+| unit_mc, psrr, headroom, gate_low | under 0.3 min | 4, 9, 3, 3 |
 | decoder (Verilator build and run) | about 11 s | 1 |
 
-A whole-circuit run holds about 7.2 GB, so `make test` lets `signoff run` use three cores.
+ngspice copies the kit's binned model cards into every transistor instance, about 0.78 MB each,
+so a whole-circuit run holds about 6.8 GB and `make test` lets `signoff run` use three cores.
+The twelve whole-circuit runs alone take four rounds of about 13 min.
 
 ## 5. Layout of the repository
 

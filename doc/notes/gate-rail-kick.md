@@ -117,3 +117,8 @@ other way: 13.1 ns at tt and 17.5 ns at ss, 100 C and AVDD 1.7 V, against 12.5
 and 17.0 ns with 40 pF. It copies one row's rail current 31 times and leaves out
 the other rows' U nodes, so the whole-circuit benches, which the rows judge,
 decide here.
+
+In the CI run at 37a0eee the differential supply rejection's worst figure was
+46.0 dB (ss, seed 1), against 52.8 dB at a31686e before the rail's changes; the
+row asks for 40 dB. Which change moved it (the follower's bias from AVDD, the
+clamp, or the smaller capacitor) has not been run apart yet.
