@@ -91,7 +91,8 @@ systematic transfer.
 
 Against the run at a31686e, the function row's worst figure rose from 0.089 to 0.184 LSB and psrr
 fell from 52.8 to 46.0 dB, both still within their limits. The first comes with the stronger rail
-follower (design note "Charge kick on the gate rail"); the second has not been analysed yet. Rows
+follower (design note "Charge kick on the gate rail"); for the second, undoing any one of the rail's
+changes alone did not restore it (same note), and its cause is open. Rows
 that are not met or not built yet stand in `signoff/pending` with their reasons, and `make test`
 prints it: the model rows, the power total, the decoder's reset test and flow, and the unit-area
 fault are not built yet.

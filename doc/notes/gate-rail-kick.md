@@ -120,5 +120,8 @@ decide here.
 
 In the CI run at 37a0eee the differential supply rejection's worst figure was
 46.0 dB (ss, seed 1), against 52.8 dB at a31686e before the rail's changes; the
-row asks for 40 dB. Which change moved it (the follower's bias from AVDD, the
-clamp, or the smaller capacitor) has not been run apart yet.
+row asks for 40 dB. `signoff sim` of psrr at ss (three seeds, schematic) with
+one change undone at a time gave 45.9 dB with the old 15 um bias, 46.0 dB with
+the clamp's follower gate tied off, 45.3 dB with 40 pF and 46.0 dB with the old
+M1 and M2, against 52.8 dB for the rail of 6aa37a2 whole. No single change
+accounts for it; the cause is open.
