@@ -55,9 +55,11 @@ XCVIN   VIN     AVSS  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 * kick. The clamp MC sources into VIN once VIN falls to G less its V_GS. G is
 * M1's V_GS plus the drop on RFL plus MC's V_GS, built from copies: M1R is one
 * micron of M1 at M1's 9 uA a micron, MCR carries MC's most, the servo's
-* 1.2 uA tail. So the rail stays about 70 mV (9 uA on 24 squares of high_po)
-* above DVSS and the follower keeps its loop. MC and MCR are wide
-* low-threshold devices, so that G stays well under AVDD at ss.
+* 1.2 uA tail. RFL drops about 40 mV (9 uA on 9 squares of high_po), and the
+* one-micron copy's V_GS runs about 40 mV above M1's, so the rail stays 88 to
+* 143 mV above DVSS at tt, ss and ff (design note "Charge kick on the gate
+* rail") and the follower keeps its loop. MC and MCR are wide low-threshold
+* devices, so that G stays well under AVDD at ss.
 XFLG    G       VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6   ad=0.29   as=0.29   pd=2.58  ps=2.58
 XFLA    flA     VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=6.5   l=1.6   ad=1.885  as=1.885  pd=13.58 ps=13.58
 XMCR    G       G    flA   AVSS  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.5   ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -83,7 +85,7 @@ XFM1    fvf_x  VIN    VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=8.0   l=0.15  ad=2.
 XFM2    VLOW   fvf_x  DVSS  DVSS  sky130_fd_pr__nfet_01v8  w=10.0  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * 20 pF to DVSS, in two plates. With the follower as it is, 40 pF brought
-* nothing: on the whole circuit at ff the half gave a 0.17 LSB worst level
+* nothing (same note): on the whole circuit at ff the half gave a 0.17 LSB worst level
 * against 0.20 and full-scale settling of 11.4 ns against 11.5 ns, and 11.6 ns
 * against 11.9 ns on the settling bench at ss; the kick grows to 60-75 mV.
 XCL1  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
