@@ -121,8 +121,8 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A whole-circuit run holds about 6.7 GB, so three at a time fit in 24 GB.
-SIGNOFF_JOBS ?= 3
+# A whole-circuit run holds about 5.1 GB, so four at a time fit in 24 GB.
+SIGNOFF_JOBS ?= 4
 
 .PHONY: build pytest signoff pending
 

@@ -5,7 +5,8 @@
 
 Each unit's switch pair is driven by an rs_driver whose inputs come from two
 bench sources at DVSS or vddd, chosen by the deck's code node against the unit's
-threshold th<qrc>. The sources stand in for the latch, which is bistable at an
+threshold th<qrc>. The driver's QB and QBD inputs, both the inverse of Q once
+the latch has settled, share one source. The sources stand in for the latch, which is bistable at an
 operating point; through 10 kOhm they set the driver inputs to the levels of a
 settled latch. The driver's low rail and sink bias come from the deck's
 gate_low_gen (nets vlow and vbn). A zero-volt source in each u net reads the
@@ -26,7 +27,7 @@ def slice_lines(unit):
         f"Bqb{unit}  qbs{unit}  0  V = v(code) > {{th{unit} + 0.5}} ? 0 : {{dvdd}}",
         f"Rq{unit}   qs{unit}   q{unit}   10k",
         f"Rqb{unit}  qbs{unit}  qb{unit}  10k",
-        f"Xdrive{unit}  q{unit} qb{unit} gp{unit} gn{unit} vddd 0 vlow vbn  rs_driver",
+        f"Xdrive{unit}  q{unit} qb{unit} qb{unit} gp{unit} gn{unit} vddd 0 vlow vbn  rs_driver",
         f"Vu{unit}   u{unit}  s{unit}  0",
         f"Xswitch{unit}  s{unit} gp{unit} gn{unit} outp outn avdd  switch_pair",
     ]

@@ -93,7 +93,7 @@ Bstq   sq   0  V = v(t) > {dvdd/2} ? {dvdd} : 0
 Bstqb  sqb  0  V = v(t) > {dvdd/2} ? 0 : {dvdd}
 Rstq   sq   stq   10k
 Rstqb  sqb  stqb  10k
-Xstdrive   stq stqb stgp stgn vddd 0 vlow vbn  rs_driver
+Xstdrive   stq stqb stqb stgp stgn vddd 0 vlow vbn  rs_driver
 Xstunit    avdd vbp vbc stu  unit_source
 Xstswitch  stu stgp stgn stp stn avdd  switch_pair
 XRSTP  stp  0  0  sky130_fd_pr__res_high_po  w=1.41  l=137

@@ -296,16 +296,17 @@ def _levels(arguments):
     print(f"fs_error_pct = {full_scale_error_pct(outp[255], ruler, arguments.ruler_current):.6g}")
 
 
-# Each code's gates are read 1 ns before the edge that latches it a second time,
-# and 19 ns after that edge, inside its level window.
-GATES_BEFORE_REPEAT = 1e-9
-GATES_AFTER_REPEAT = 19e-9
+# Each code's gates are read 17 ns after every edge that latches it, 1 ns before
+# the next edge. Codes 0 and 255 are latched twice, the second time unchanged.
+GATES_AFTER_LATCH = 17e-9
+REPEAT_CODES = (0, 255)
 
 
 def _whole(arguments):
     _levels(arguments)
     outp, outn, _ = whole_levels(arguments.log)
-    edges = figures_of(arguments.log, ["pattern", "edge_fs"] + [f"repeat_c{code}" for code in WHOLE_CODES])
+    edges = figures_of(arguments.log, ["pattern", "edge_fs"] + [f"latch_c{code}" for code in WHOLE_CODES]
+                       + [f"repeat_c{code}" for code in REPEAT_CODES])
     waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
     time = waveform["time"]
     differential = waveform["v(outp)"] - waveform["v(outn)"]
@@ -331,7 +332,8 @@ def _whole(arguments):
         raise MeasureError(f"{arguments.gates}: missing {len(missing)} nets, {missing[0]} first")
     errors = 0
     for code in WHOLE_CODES:
-        for instant in (edges[f"repeat_c{code}"] - GATES_BEFORE_REPEAT, edges[f"repeat_c{code}"] + GATES_AFTER_REPEAT):
+        latches = [edges[f"latch_c{code}"]] + ([edges[f"repeat_c{code}"]] if code in REPEAT_CODES else [])
+        for instant in (edge + GATES_AFTER_LATCH for edge in latches):
             ground = sample(gates["time"], gates["dvss"], instant)
             gp = [sample(gates["time"], gates[gate_names(unit)[0]], instant) - ground for unit in range(order.UNITS)]
             gn = [sample(gates["time"], gates[gate_names(unit)[1]], instant) - ground for unit in range(order.UNITS)]
@@ -344,7 +346,7 @@ def _whole(arguments):
     # capture edges that latch an unchanged code
     lsb_p, lsb_n = outp[255] / UNITS_FULL_SCALE, outn[0] / CODES
     single, double = (-math.inf, None), (-math.inf, None)
-    for code in WHOLE_CODES:
+    for code in REPEAT_CODES:
         edge = edges[f"repeat_c{code}"]
         single = max(single, (excursion(time, waveform["v(outp)"], edge) / lsb_p, code), (excursion(time, waveform["v(outn)"], edge) / lsb_n, code))
         double = max(double, (excursion(time, differential, edge) / lsb_differential, code))

@@ -95,11 +95,12 @@ XCL2  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
 * Gate driver standing current
 * ------------------------------------------------------------------------------
 
-* Reference for the 0.42/4 sinks of rs_driver, 40 times as wide, so each sink
-* draws 50 nA. Both sit on VLOW, so the sink current does not depend on
-* the rail level.
-XSNKS   VBN  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSNKD   VBN  VBN  VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=16.8  l=4.0  ad=4.872  as=4.872  pd=34.18  ps=34.18
+* Reference for the 0.42/4 lvt sinks of rs_driver. The narrow lvt sink carries
+* more current for its width than the reference, so 11 um, not 40 times 0.42,
+* gives each sink about 45 nA at tt (33 nA at ss, 55 nA at ff). Both sit on
+* VLOW, so the sink current does not depend on the rail level.
+XSNKS   VBN  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSNKD   VBN  VBN  VLOW  DVSS  sky130_fd_pr__nfet_01v8_lvt  w=11    l=4.0  ad=3.19   as=3.19   pd=22.58  ps=22.58
 XCBN    VBN  VLOW  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
 .ends gate_low_gen

@@ -12,11 +12,16 @@ from model import measure, order
 CODES = measure.WHOLE_CODES
 UNIT = 2e-3
 TAU = 1.6e-9
-FIRST_MOVE = 40.05e-9
+END = 280e-9
+
+# falling edges that latch each code: code 0 from reset at 20 ns, 255 at 60 ns
+# and again at 80 ns, the rest one cycle each from 100 ns
+LATCH = dict(zip(CODES, [20.05e-9, 60.05e-9] + [100.05e-9 + 20e-9 * index for index in range(len(CODES) - 2)]))
+REPEAT = {0: 40.05e-9, 255: 80.05e-9}
 
 
 def move_edge(index):
-    return FIRST_MOVE + 40e-9 * index
+    return LATCH[CODES[index]]
 
 
 def latched(time):
@@ -28,7 +33,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
     """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, and gates."""
     bumps = bumps or {}
     gates_pattern = pattern if gates_pattern is None else gates_pattern
-    time = np.round(np.arange(0, 480e-9 + 1e-12, 0.05e-9), 15)
+    time = np.round(np.arange(0, END + 1e-12, 0.05e-9), 15)
     outp, outn = np.zeros_like(time), np.full_like(time, 256 * UNIT)
     for index, code in enumerate(CODES[1:], start=1):
         rise = 1 - np.exp(-np.clip(time - move_edge(index), 0, None) / TAU)
@@ -36,7 +41,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
         outp = np.where(time >= move_edge(index), before * UNIT + (code - before) * UNIT * rise, outp)
         outn = np.where(time >= move_edge(index), (256 - before) * UNIT - (code - before) * UNIT * rise, outn)
     for code, (bump_p, bump_n) in bumps.items():
-        edge = move_edge(CODES.index(code)) + 20e-9
+        edge = REPEAT[code]
         shape = np.exp(-(((time - edge - 1e-9) / 0.4e-9) ** 2))
         outp, outn = outp + bump_p * shape, outn + bump_n * shape
     dvss = 0.03 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
@@ -46,7 +51,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
     (folder / "whole.txt").write_text("\n".join(rows) + "\n")
 
     # gates, constant between move edges
-    instants = sorted({0.0, 480e-9} | {move_edge(index) + shift for index in range(1, len(CODES)) for shift in (-1e-11, 5e-10)})
+    instants = sorted({0.0, END} | {move_edge(index) + shift for index in range(1, len(CODES)) for shift in (-1e-11, 5e-10)})
     names = [name for unit in range(order.UNITS) for name in measure.gate_names(unit)]
     lines = [" ".join(["time", "dvss"] + [name for name in names if name != leave_out])]
     for instant in instants:
@@ -66,7 +71,8 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
 
     log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
     log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}", f"edge_fs = {move_edge(1)!r}"]
-    log += [f"repeat_c{code} = {move_edge(index) + 20e-9 if index else 60.05e-9!r}" for index, code in enumerate(CODES)]
+    log += [f"latch_c{code} = {LATCH[code]!r}" for code in CODES]
+    log += [f"repeat_c{code} = {REPEAT[code]!r}" for code in REPEAT]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
@@ -108,21 +114,27 @@ def test_gates_of_another_pattern_are_counted(tmp_path, capsys, pattern, gates_p
     assert run(tmp_path, capsys)["position_errors"] > 100
 
 
-def test_one_flipped_unit_counts_at_both_reads(tmp_path, capsys):
+def test_one_flipped_unit_counts_at_its_read(tmp_path, capsys):
     write_run(tmp_path, flipped=(128, 77))
+    assert run(tmp_path, capsys)["position_errors"] == 1
+
+
+def test_one_flipped_unit_counts_at_both_reads_of_a_repeated_code(tmp_path, capsys):
+    write_run(tmp_path, flipped=(255, 77))
     assert run(tmp_path, capsys)["position_errors"] == 2
 
 
 @pytest.mark.parametrize("bumps, single, double", [
-    ({64: (3e-3, 1e-3), 192: (1e-3, 0.0)}, 1.5, 0.5),
-    ({64: (1e-3, 0.0), 192: (3e-3, 1e-3)}, 1.5, 0.5),
-    ({128: (1e-3, -4e-3)}, 2.0, 1.25)])
+    ({0: (3e-3, 1e-3), 255: (1e-3, 0.0)}, 1.5, 0.5),
+    ({0: (1e-3, 0.0), 255: (3e-3, 1e-3)}, 1.5, 0.5),
+    ({255: (1e-3, -4e-3)}, 2.0, 1.25)])
 def test_capture_excursion_takes_the_worst_code_and_side(tmp_path, capsys, bumps, single, double):
-    # single-ended LSB 2 mV, differential LSB 4 mV
+    # single-ended LSB 2 mV, differential LSB 4 mV; the full-scale step's tail
+    # still moves the output by about 0.001 LSB across the second edge of 255
     write_run(tmp_path, bumps=bumps)
     printed = run(tmp_path, capsys)
-    assert printed["capture_se_lsb"] == pytest.approx(single, rel=1e-3)
-    assert printed["capture_diff_lsb"] == pytest.approx(double, rel=1e-3)
+    assert printed["capture_se_lsb"] == pytest.approx(single, abs=2e-3)
+    assert printed["capture_diff_lsb"] == pytest.approx(double, abs=2e-3)
 
 
 def test_slow_step_is_seen(tmp_path, capsys):
@@ -155,7 +167,7 @@ def test_missing_gate_net_fails(tmp_path, capsys):
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("name", ["pattern", "edge_fs", "repeat_c129"])
+@pytest.mark.parametrize("name", ["pattern", "edge_fs", "latch_c129", "repeat_c255"])
 def test_missing_log_entry_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     log = tmp_path / "run.log"

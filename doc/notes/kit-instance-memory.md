@@ -1,10 +1,29 @@
-# Memory of a whole-circuit run
+# Memory and length of a whole-circuit run
 
-One whole-circuit transient (about 8,800 transistors) holds about 6.7 GB. The kit's
-device models are subcircuits with their binned model cards inside, so ngspice
-makes a copy of every bin for every transistor instance, about 0.5 MB each. Twelve
-such runs at once would need about 80 GB on a machine of 24 GB.
+The kit's device models are subcircuits with their binned model cards inside, so
+ngspice holds model data for every transistor instance. With the HSPICE
+compatibility mode that `signoff` sets, an instance costs about 0.84 MB for
+pfet_01v8, 0.78 MB for nfet_01v8, 0.54 MB for pfet_01v8_hvt, 0.41 MB for
+nfet_01v8_lvt and 0.36 MB for pfet_01v8_lvt (400 equal instances in one deck,
+plain ngspice with the same start-up file). The whole circuit of the first drawn
+array had about 8,700 transistors and held 6.8 GB, so only three of the twelve
+whole-circuit runs fitted in 24 GB at once, and each took 12 to 13 min for 480
+ns. CI took 77.8 min against its 45 min aim.
 
-Fix: `make test` limits `signoff run` to a few parallel runs, so that the whole-circuit
-runs fit in memory. The DC and AC benches, which are smaller, run more slowly as a
-result.
+Fix, at commit after 29b3887:
+
+| Change | Saving a run |
+|---|---|
+| rs_driver takes its delayed copy of Q from the latch's slave feedback node SF, which is the same inverter of Q, instead of an inverter of its own | 512 transistors |
+| each steering row makes the inverted clock once, in a kit clkinv_2 beside its clkbuf_2, instead of an inverter in every latch | 352 transistors |
+| the latch's PMOS are pfet_01v8_hvt, as in the kit's standard cells | about 0.6 GB |
+| the decoder's output cells are inv_1, fed with the complement of each control, instead of buf_1 | 512 transistors |
+| codes 63 to 193 are held one cycle instead of two, so the run ends at 280 ns | 42 % of the run |
+
+A whole-circuit run now holds 5.1 GB, so `make test` runs four at a time.
+
+Tolerance changes that did not shorten a run (whole, tt, pattern 0, schematic,
+plain ngspice copies of the `signoff sim` deck): trtol=20 and itl4=40 each gave
+exactly the same 3,054 time points, 629 of them rejected, and 10,153 iterations
+as the deck as it stands, so the step is not set by the truncation error or by
+Newton failures. Gear integration took 4,069 time points.
