@@ -14,28 +14,28 @@ hohen-steer supply power under pseudo-random codes
 Vclk clk_src 0 PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
 Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
 
-* 16 codes of an 8-bit LFSR (taps 8 6 5 4, seed 0xA5), one a cycle from 20 ns:
-* 165 74 149 42 84 169 83 167 78 157 59 119 238 221 187 118
-Vd0 d0_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 180n {1*dvdd} 180.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 280n {0*dvdd} 280.1n {1*dvdd} 320n {1*dvdd} 320.1n {0*dvdd})
-Vd1 d1_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 280n {1*dvdd} 280.1n {0*dvdd} 300n {0*dvdd} 300.1n {1*dvdd})
-Vd2 d2_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 220n {1*dvdd} 220.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd} 300n {1*dvdd} 300.1n {0*dvdd} 320n {0*dvdd} 320.1n {1*dvdd})
-Vd3 d3_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 240n {1*dvdd} 240.1n {0*dvdd} 260n {0*dvdd} 260.1n {1*dvdd} 320n {1*dvdd} 320.1n {0*dvdd})
-Vd4 d4_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd} 260n {1*dvdd} 260.1n {0*dvdd} 280n {0*dvdd} 280.1n {1*dvdd})
-Vd5 d5_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 180n {1*dvdd} 180.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd} 280n {1*dvdd} 280.1n {0*dvdd} 300n {0*dvdd} 300.1n {1*dvdd})
-Vd6 d6_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd} 300n {1*dvdd} 300.1n {0*dvdd} 320n {0*dvdd} 320.1n {1*dvdd})
-Vd7 d7_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 180n {1*dvdd} 180.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd} 220n {1*dvdd} 220.1n {0*dvdd} 260n {0*dvdd} 260.1n {1*dvdd} 320n {1*dvdd} 320.1n {0*dvdd})
+* 8 codes of an 8-bit LFSR (taps 8 6 5 4, seed 0xA5), one a cycle from 20 ns:
+* 165 74 149 42 84 169 83 167
+Vd0 d0_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd})
+Vd1 d1_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
+Vd2 d2_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
+Vd3 d3_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd})
+Vd4 d4_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
+Vd5 d5_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
+Vd6 d6_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
+Vd7 d7_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
 
 * ------------------------------------------------------------------------------
-* Run and power over 16 whole cycles
+* Run and power over 8 whole cycles
 * ------------------------------------------------------------------------------
 
 .save i(vavdd) i(vdvdd) i(vdcells)
-.tran 0.5n 360n
+.tran 0.5n 200n
 
 * The supply sources are ideal, so each power is its voltage times the mean current.
-.meas tran avdd_i    avg i(vavdd)   from=40n to=360n
-.meas tran dvdd_i    avg i(vdvdd)   from=40n to=360n
-.meas tran dcells_i  avg i(vdcells) from=40n to=360n
+.meas tran avdd_i    avg i(vavdd)   from=40n to=200n
+.meas tran dvdd_i    avg i(vdvdd)   from=40n to=200n
+.meas tran dcells_i  avg i(vdcells) from=40n to=200n
 .meas tran avdd_mw   param='-vdd*avdd_i*1e3'
 .meas tran dvdd_mw   param='-dvdd*dvdd_i*1e3'
 .meas tran dcells_mw param='-dvdd*dcells_i*1e3'

@@ -82,10 +82,13 @@ also listed in ``signoff/pending``.
      - The whole-circuit run was budgeted for about 5,000 transistors, not about
        8,700.
      - moderate
-     - Eleven codes a run, each held two cycles. The transistor count came out at
-       about 8,800, and a run takes about 6.5 min of CPU and 6.7 GB, so CI runs
-       three at a time.
-     - README, section on run times.
+     - Eleven codes a run, codes 0 and 255 held two cycles and the rest one.
+       The transistor count came out at about 8,800 (6.7 GB). Since commit
+       9ba6421 the driver shares the slave's inverter, each row makes the
+       inverted clock once, and the latch PMOS are hvt, so a run holds about
+       5.3 GB and CI runs four at a time.
+     - README, section on run times, and design note "Memory and length of a
+       whole-circuit run".
    * - 9
      - The bias lines cannot recover from the kick of 255 cascodes within the
        settling window.

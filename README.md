@@ -35,7 +35,7 @@ output swing. The on switch then stays saturated over the whole swing at every c
 voltage follower on 20 pF of MIM holds the rail against the 1.9 pC that a full-scale step puts on it.
 Where the replica would ask for a rail at or below DVSS (tt and ss), a clamp on the follower's gate
 holds the rail about 90 to 140 mV above DVSS, so that the follower keeps its loop.
-Each gate's reduced-swing high level carries a 50 nA sink, so that it is defined at DC and equals
+Each gate's reduced-swing high level carries a sink of about 45 nA, so that it is defined at DC and equals
 the level within a cycle.
 
 The unit array is drawn by `layout/unit_array.py` (klayout.db) as four 8 x 8 quadrants inside a

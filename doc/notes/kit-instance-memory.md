@@ -10,17 +10,27 @@ array had about 8,700 transistors and held 6.8 GB, so only three of the twelve
 whole-circuit runs fitted in 24 GB at once, and each took 12 to 13 min for 480
 ns. CI took 77.8 min against its 45 min aim.
 
-Fix, at commit after 29b3887:
+Fix, at commit 9ba6421:
 
 | Change | Saving a run |
 |---|---|
 | rs_driver takes its delayed copy of Q from the latch's slave feedback node SF, which is the same inverter of Q, instead of an inverter of its own | 512 transistors |
 | each steering row makes the inverted clock once, in a kit clkinv_2 beside its clkbuf_2, instead of an inverter in every latch | 352 transistors |
 | the latch's PMOS are pfet_01v8_hvt, as in the kit's standard cells | about 0.6 GB |
-| the decoder's output cells are inv_1, fed with the complement of each control, instead of buf_1 | 512 transistors |
+| the driver's 45 nA sinks and their reference are nfet_01v8_lvt, the reference resized to 11 um for the same current | about 0.2 GB |
 | codes 63 to 193 are held one cycle instead of two, so the run ends at 280 ns | 42 % of the run |
 
-A whole-circuit run now holds 5.1 GB, so `make test` runs four at a time.
+A whole-circuit run now holds about 5.3 GB and takes about 7 min alone (`signoff
+sim` of whole at ss, pattern 0, and at ff, pattern 1, schematic, commit 9ba6421),
+so `make test` runs four at a time.
+
+The decoder's output cells were also tried as inv_1, fed with the complement of
+each control, in place of buf_1 (512 transistors less). Driven straight from the
+bridges' 100 ps edges, the 255 inverters that switch together at the step from
+code 0 to 255 pulled DVSS 297 mV and AVSS 58 mV at ss, against 100 mV and 4 mV
+with buf_1, and the outputs moved by 34 LSB against 18 LSB at that edge (whole,
+ss, pattern 0, schematic). The buf_1 cells were kept, because the bench's own
+stimulus should not change the disturbance that it measures.
 
 Tolerance changes that did not shorten a run (whole, tt, pattern 0, schematic,
 plain ngspice copies of the `signoff sim` deck): trtol=20 and itl4=40 each gave

@@ -53,3 +53,27 @@ generator a code's operating point costs about a third as much, although most co
 still fall back to gmin stepping (194 of 256 at ss). At ss the sweep took 13 min 30 s
 of CPU (`signoff sim` of static, extracted array), against about 50 min for the
 one-pass sweep, which had reached 155 codes when CI's 30 min limit stopped it.
+
+Further search: a DC sweep of an unconnected source, which changes nothing in the
+circuit, still fell back to gmin stepping at every point of the static deck, so
+Newton does not even return to its own solution. Cut-down decks of 256 slices
+(bias, schematic units, switches, stand-in drivers, plain ngspice copies with the
+`signoff` start-up file) showed three separate causes:
+
+| Deck | Steps with gmin stepping |
+|---|---|
+| driver's own QBD inverter, half the units on | 4 of 4 |
+| QBD driven with QB, half the units on | 0 of 4 |
+| QBD driven with QB, 100 units on | 4 of 4 |
+| the same with OUTP and OUTN held by voltage sources | 0 of 4 |
+| extracted array as Magic lists it, code 128 | 4 of 4 |
+| extracted array with drain and source swapped, code 128 | 1 of 4 |
+
+Since commit 9ba6421 the driver has no inverter of its own (its QBD input comes from
+the latch), which removes the first cause. Magic lists each array device with its
+source first, and a vertically mirrored drawing fixed that, but it helped only at
+the balanced codes 127 to 129 and was not kept. The third cause, seen only while
+the outputs differ and sit on their load resistors, is not found: itl2 up to 1000,
+reltol 1e-3, gmin 1e-15, rshunt 1e12, gminsteps 1 or 3 and gminfactor 100 each left
+the stepping at three or four of four points. The sweep still steps at nearly every code, about 1.9 s of
+CPU a code at tt. Status: open, and the 2 min aim is missed.
