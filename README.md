@@ -32,7 +32,9 @@ The on switch's gate falls to a low rail (VLOW) from the block `gate_low_gen`, n
 replica of one unit and its on switch, with its drain held at the full-scale output by res_high_po
 resistors, sets the rail through a slow servo so that U sits about 0.33 V above the top of the
 output swing. The on switch then stays saturated over the whole swing at every corner. A flipped
-voltage follower on 20 pF of MIM holds the rail against the 1.9 pC that a full-scale step puts on it.
+voltage follower on 20 pF of MIM (two plates of 70 x 70 um, 9,800 um2, about half the drawn array)
+holds the rail against the 1.9 pC that a full-scale step puts on it. The rail reaches the rows
+through about 10 Ohm of estimated wiring in the schematic.
 Where the replica would ask for a rail at or below DVSS (tt and ss), a clamp on the follower's gate
 holds the rail about 90 to 140 mV above DVSS, so that the follower keeps its loop.
 Each gate's reduced-swing high level carries a sink of about 45 nA, so that it is defined at DC and equals
