@@ -73,7 +73,7 @@ RT   ts   t  2k
 * Row and scaled load
 * ------------------------------------------------------------------------------
 
-Xrow clk t t t t t t t t u0 u1 u2 u3 u4 u5 u6 u7 outp outn avdd vddd 0 row_low vbn steer_row
+Xrow clk t t t t t t t t u0 u1 u2 u3 u4 u5 u6 u7 outp outn avdd 0 vddd 0 row_low vbn steer_row
 
 * Loads 255/8 times 1 kOhm and 1.06 pF / (255/8), so eight units swing the
 * array's 0.51 V with the array's output time constant.

@@ -87,7 +87,7 @@ RT7 TS7 t7 2k
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
-XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD VDDD DVSS VLOW VBN steer_row
+XROW CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 ROWP ROWN AVDD 0 VDDD DVSS VLOW VBN steer_row
 VMP ROWP OUTP 0
 VMN ROWN OUTN 0
 XRLP OUTP 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.13

@@ -56,7 +56,7 @@ Xsteer0 CLK
 + u014 u015 u016 u017 u020 u021 u022 u023 u024 u025 u026 u027 u030 u031 u032 u033 u034 u035 u036
 + u037 u040 u041 u042 u043 u044 u045 u046 u047 u050 u051 u052 u053 u054 u055 u056 u057 u060 u061
 + u062 u063 u064 u065 u066 u067 u070 u071 u072 u073 u074 u075 u076 u077
-+ OUTP OUTN AVDD VDDD DVSS VLOW0 VBN steer_quadrant
++ OUTP OUTN AVDD AVSS VDDD DVSS VLOW0 VBN steer_quadrant
 
 Xsteer1 CLK
 + t100 t101 t102 t103 t104 t105 t106 t107 t110 t111 t112 t113 t114 t115 t116 t117 t120 t121 t122
@@ -66,7 +66,7 @@ Xsteer1 CLK
 + u114 u115 u116 u117 u120 u121 u122 u123 u124 u125 u126 u127 u130 u131 u132 u133 u134 u135 u136
 + u137 u140 u141 u142 u143 u144 u145 u146 u147 u150 u151 u152 u153 u154 u155 u156 u157 u160 u161
 + u162 u163 u164 u165 u166 u167 u170 u171 u172 u173 u174 u175 u176 u177
-+ OUTP OUTN AVDD VDDD DVSS VLOW1 VBN steer_quadrant
++ OUTP OUTN AVDD AVSS VDDD DVSS VLOW1 VBN steer_quadrant
 
 Xsteer2 CLK
 + t200 t201 t202 t203 t204 t205 t206 t207 t210 t211 t212 t213 t214 t215 t216 t217 t220 t221 t222
@@ -76,7 +76,7 @@ Xsteer2 CLK
 + u214 u215 u216 u217 u220 u221 u222 u223 u224 u225 u226 u227 u230 u231 u232 u233 u234 u235 u236
 + u237 u240 u241 u242 u243 u244 u245 u246 u247 u250 u251 u252 u253 u254 u255 u256 u257 u260 u261
 + u262 u263 u264 u265 u266 u267 u270 u271 u272 u273 u274 u275 u276 u277
-+ OUTP OUTN AVDD VDDD DVSS VLOW2 VBN steer_quadrant
++ OUTP OUTN AVDD AVSS VDDD DVSS VLOW2 VBN steer_quadrant
 
 Xsteer3 CLK
 + t300 t301 t302 t303 t304 t305 t306 t307 t310 t311 t312 t313 t314 t315 t316 t317 t320 t321 t322
@@ -86,7 +86,7 @@ Xsteer3 CLK
 + u314 u315 u316 u317 u320 u321 u322 u323 u324 u325 u326 u327 u330 u331 u332 u333 u334 u335 u336
 + u337 u340 u341 u342 u343 u344 u345 u346 u347 u350 u351 u352 u353 u354 u355 u356 u357 u360 u361
 + u362 u363 u364 u365 u366 u367 u370 u371 u372 u373 u374 u375 u376 u377
-+ OUTP OUTN AVDD VDDD DVSS VLOW3 VBN steer_quadrant
++ OUTP OUTN AVDD AVSS VDDD DVSS VLOW3 VBN steer_quadrant
 
 * ------------------------------------------------------------------------------
 * Output load

@@ -2,7 +2,7 @@
 * steer_row.spice : eight latch and switch slices
 * ------------------------------------------------------------------------------
 
-.subckt steer_row CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 OUTP OUTN AVDD VDDD DVSS VLOW VBN
+.subckt steer_row CLK t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 OUTP OUTN AVDD AVSS VDDD DVSS VLOW VBN
 
 * Row clock and its inverse
 XCKB CLK DVSS DVSS VDDD VDDD CKR  sky130_fd_sc_hd__clkbuf_2
@@ -52,8 +52,10 @@ CGN7 GN7 DVSS 2f
 RVLOW VLOW  VLOWR 5
 CVLOW VLOWR DVSS  16f
 CVBN  VBN  DVSS 16f
-* Output trunks: the row's 80 um of met2 at 0.1 fF/um each
-COUTP OUTP DVSS 8f
-COUTN OUTN DVSS 8f
+* Output trunks: the row's 80 um of met2 at 0.1 fF/um each. The trunks run
+* over an AVSS shield, not over the slices' DVSS, because every clock edge
+* bounces DVSS by up to 170 mV and the trunks would carry it to the outputs.
+COUTP OUTP AVSS 8f
+COUTN OUTN AVSS 8f
 
 .ends steer_row
