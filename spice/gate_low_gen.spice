@@ -84,12 +84,16 @@ XFB     fvf_x  VBP    AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=60.0  l=1.6   ad=17
 XFM1    fvf_x  VIN    VLOW  DVSS  sky130_fd_pr__nfet_01v8  w=8.0   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 XFM2    VLOW   fvf_x  DVSS  DVSS  sky130_fd_pr__nfet_01v8  w=10.0  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-* 20 pF to DVSS, in two plates. With the follower as it is, 40 pF brought
-* nothing (same note): on the whole circuit at ff the half gave a 0.17 LSB worst level
+* 20 pF in two plates. With the follower as it is, 40 pF brought nothing
+* (same note): on the whole circuit at ff the half gave a 0.17 LSB worst level
 * against 0.20 and full-scale settling of 11.4 ns against 11.5 ns, and 11.6 ns
 * against 11.9 ns on the settling bench at ss; the kick grows to 60-75 mV.
-XCL1  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
-XCL2  VLOW  DVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+* The plates return to AVSS, not DVSS. The follower's loop is too slow for a
+* clock edge, so above it the on switches' gates, and every U with them,
+* follow whatever the plates return to, and DVSS bounces by 40 mV or more at
+* every clock edge (design note "Ground bounce at the capture edge").
+XCL1  VLOW  AVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+XCL2  VLOW  AVSS  sky130_fd_pr__cap_mim_m3_1  w=70  l=70
 
 * ------------------------------------------------------------------------------
 * Gate driver standing current
