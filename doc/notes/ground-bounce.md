@@ -1,29 +1,91 @@
 # Ground bounce at the capture edge
 
-With AVSS and DVSS on their own wires (0.3 Ohm and 1 nH each, damped by 10 Ohm),
-DVSS moves by 31 to 40 mV peak at every clock edge and by up to 137 mV when the
-decoder's output cells change from code 0 to 255. AVSS moves by about 4 mV. At a
-falling edge that latches an unchanged code, each output moves by 3 to 7 LSB
-before it recovers within a few nanoseconds. The differential output cancels
-this near mid-scale and not at the ends of the range, as the table below shows.
-The figures come from `signoff sim` of whole at tt, pattern 0, on the schematic
-(`whole.capture_se_lsb` and `whole.capture_diff_lsb`, per code).
+## 1. Design
 
-| Code | OUTP (LSB) | OUTN (LSB) | Differential (LSB) |
-|---|---|---|---|
-| 0 | 2.97 | 6.95 | 2.45 |
-| 255 | 6.08 | 3.16 | 2.30 |
-| 63 to 65 | 3.9 to 4.0 | 6.1 to 6.2 | 1.31 to 1.36 |
-| 127 to 129 | 4.9 to 5.0 | 4.9 to 5.0 | 0.01 to 0.03 |
-| 191 to 193 | 5.8 | 3.5 to 3.6 | 1.28 to 1.30 |
+The steering core has two ground pins. AVSS carries the output loads, the bias and
+the unit array, and DVSS carries the row clock buffers, the 256 latches and the
+decoder's output cells. The transient benches reach bench ground from each pin
+through 0.2 Ohm of grid and 1 nH of bond wire damped by 10 Ohm. The IP holds no
+decoupling between VDDD and DVSS, so every clock edge bounces DVSS. At a falling
+edge that latches an unchanged code the outputs must stay where they are, and the
+whole bench reads how far they move (`capture_se_lsb`, `capture_diff_lsb`).
 
-Cause: the IP has no decoupling between VDDD and DVSS, so the current of the row
-clock buffers, the latches and the decoder's output cells returns through the
-DVSS wire. The on switches' gates sit on DVSS, and the row output trunks are
-loaded to DVSS, so each output follows the bounce in proportion to the units on
-its side.
+## 2. Cause
 
-Fix: on-chip decoupling between VDDD and DVSS beside the row clock buffers, and
-output trunks shielded to AVSS, belong to the circuit. Status: open. No row
-holds the excursion yet. The full-scale step still settles in 17.8 ns at tt,
-against 17.4 ns with ideal grounds in the first cut.
+At tt the bounce at a falling clock edge is about 39 mV peak on DVSS, and it has
+died out within 1.5 ns. Two paths carried it to the outputs.
+
+1. The switch gate rail VLOW had its 20 pF of MIM on DVSS. The rail's follower is
+   far too slow for a clock edge, so the on switches' gates, and every U node
+   with them, followed DVSS. While U rises the unit current charges the U nodes
+   instead of the output, so the loaded output dips in proportion to the units
+   on its side.
+2. Each row's output trunks (8 fF a side) were loaded to DVSS, so both outputs
+   took about 6 mV of the bounce in common.
+
+The table below gives the move of each output at the second capture edge of code 0
+(256 units on OUTN) in the run at 9ba6421 (whole, tt, pattern 0, schematic).
+
+| Net | Peak move | Time after the edge |
+|---|---|---|
+| DVSS | +38.8 mV | 0.33 ns |
+| AVSS | -1.5 mV | 0.46 ns |
+| OUTP | +6.5 mV | 0.33 ns |
+| OUTN | -22.4 mV | 0.51 ns |
+
+The kit clock buffers and the latches were not the target of the fix. A MOS
+capacitor between VDDD and DVSS only helps where its time constant with the bond
+wire exceeds the edge, which takes about 1 nF here (about 0.12 mm2 of nfet_01v8
+gate, six times the unit array). By estimate a few hundred picofarads would
+only slow the bounce, so on-chip decoupling was not tried.
+
+## 3. Fix
+
+The circuit changes are listed below.
+
+| Block | Change |
+|---|---|
+| `gate_low_gen` | the rail's two 70 x 70 um MIM plates (20 pF) return to AVSS instead of DVSS |
+| `steer_row`, `steer_quadrant` | AVSS port added, and the row trunk wire loads COUTP and COUTN (8 fF each) go to AVSS, as trunks routed over an AVSS shield |
+
+Neither change adds area or devices. The rail's follower and clamp still sit on
+DVSS, so the gate kick's charge enters the plates from VLOW and leaves to DVSS
+through the follower's shunt.
+
+## 4. Results
+
+The figures below come from `signoff sim` of whole on the schematic. The runs at
+769c13f and 6059399 carry the trunk change alone and then both changes.
+
+| Commit | Corner | Pattern | capture_se_lsb | capture_diff_lsb | dvss_bounce_mv | avss_bounce_mv | level_error_lsb | fs_settle_ns | position_errors |
+|---|---|---|---|---|---|---|---|---|---|
+| 9ba6421 | tt | 0 | 11.23 | 4.18 | 129.7 | 6.0 | 0.080 | 11.26 | 0 |
+| 769c13f | tt | 0 | 8.43 | 4.15 | 134.9 | 6.5 | 0.079 | 11.25 | 0 |
+| 6059399 | tt | 0 | 3.00 | 0.95 | 122.9 | 79.5 | 0.079 | 10.56 | 0 |
+| 6059399 | ff | 1 | 4.33 | 1.34 | 162.1 | 91.2 | 0.088 | 10.47 | 0 |
+| 6059399 | ss | 0 | 1.40 | 0.48 | 88.5 | 56.1 | 0.071 | 11.72 | 0 |
+
+Before the change the same bench gave 15.0 and 5.4 LSB at ff, pattern 1, and 6.5
+and 2.5 LSB at ss, pattern 0. The trunk change alone brings the unloaded output
+to within 0.4 mV and leaves the differential figure as it was. The rail change
+removes most of the loaded output's dip, and at tt the full-scale step settles
+0.7 ns sooner. The gate_low bench at ss is unchanged (kick recovery 6.3 ns),
+because it ties AVSS and DVSS together.
+
+## 5. Open points
+
+With the rail's plates on AVSS the peak AVSS bounce rises from 6 to 8 mV to 56 to
+91 mV. It occurs at the edges that switch many gates (the full-scale step and the
+step from 255 to 63), where the gate charge now closes its loop through both
+ground wires. At the repeat edges AVSS moves by 4 to 12 mV, against about 1.5 mV
+before, and this now sets most of what is left of the excursion. No row limits
+AVSS bounce, and the levels and settling improved, but other users of AVSS in the
+tile will see it.
+
+At tt the on switches' gates still move by about 13 mV for 1 ns at a repeat edge,
+about half of it with AVSS. The rest most likely comes through the row rail's
+own capacitance to DVSS, which sits behind some 10 Ohm of rail wiring. Part of the 20 pF placed as MIM over each
+row, on the row's own rail, is the next step to try.
+
+Status. The capture excursion is reduced at every corner run, but no row holds it
+yet and the pending entry stands.
