@@ -65,8 +65,8 @@ The figures below come from `signoff sim` of whole on the schematic. The runs at
 | 6059399 | ff | 1 | 4.33 | 1.34 | 162.1 | 91.2 | 0.088 | 10.47 | 0 |
 | 6059399 | ss | 0 | 1.40 | 0.48 | 88.5 | 56.1 | 0.071 | 11.72 | 0 |
 
-Before the change the same bench gave 15.0 and 5.4 LSB at ff, pattern 1, and 6.5
-and 2.5 LSB at ss, pattern 0. The trunk change alone brings the unloaded output
+Before the change the same bench gave 15.0 and 5.4 LSB at ff, pattern 1 (commit
+9ba6421), and the CI run at 37a0eee gave 6.2 and 2.2 LSB at ss. The trunk change alone brings the unloaded output
 to within 0.4 mV and leaves the differential figure as it was. The rail change
 removes most of the loaded output's dip, and at tt the full-scale step settles
 0.7 ns sooner. The gate_low bench at ss is unchanged (kick recovery 6.3 ns),
@@ -87,5 +87,6 @@ about half of it with AVSS. The rest most likely comes through the row rail's
 own capacitance to DVSS, which sits behind some 10 Ohm of rail wiring. Part of the 20 pF placed as MIM over each
 row, on the row's own rail, is the next step to try.
 
-Status. The capture excursion is reduced at every corner run, but no row holds it
-yet and the pending entry stands.
+Status. The project row capture_diff holds the differential figure at 2 LSB at
+every corner and pattern. The circuit at 9ba6421 misses it at tt (4.18 LSB) and
+at ff (5.4 LSB). The single-ended figure and the AVSS bounce have no row.
