@@ -172,9 +172,10 @@ each case and the run or test that now covers it.
        through 0.2 Ohm of grid, 1 nH of bond wire damped by 10 Ohm and 0.1 Ohm
        of lead. The whole bench prints the single-ended and differential
        excursion at each capture edge that latches an unchanged code.
-     - whole at every corner. The excursion (up to 6.9 LSB single-ended
-       and 2.4 LSB differential at tt with the first-cut switch) has no row
-       yet and is listed as ``capture-excursion`` in the pending list.
+     - whole at every corner. Since commit 6059399 the gate rail's plates
+       and the row output trunks return to AVSS (design note "Ground bounce at
+       the capture edge"), and the project row capture_diff holds the
+       differential move at 2 LSB at every corner and pattern.
    * - 15
      - The planted logic fault was not a designer's slip, and its first lines
        described it wrongly. The natural slip q - p for q + p passed everything
