@@ -184,16 +184,15 @@ limit is the 15 ns aim of the one-row bench `row_step`, not the specification's
 settling row, which holds at ss on the whole circuit. The misses and their causes
 are in the design note "Charge kick on the gate rail".
 
-Psrr and unit_mc ran at commit dedea79. The headroom bench was run again at
-every crossing at commit fb85820, which gave the rail a floor clamp and a
-stronger follower, and the gate_low and row_step benches at commit 6ec8821,
-which halved the rail's capacitor to 20 pF (`signoff sim` of each bench and
-crossing of the same configuration, schematic); their figures below are from
-those runs. The headroom bench is a DC bench with stand-in drives, which the
-capacitor does not move. The one-row bench misses its 15 ns aim at ss, 100 C and
-AVDD 1.7 V (17.5 ns; 17.0 ns with 40 pF), a case that earlier runs had lost to a
-shared run folder; the whole circuit's settling rows (at most 18 ns) are not run
-at the crossings.
+Psrr and unit_mc ran at commit dedea79. The headroom, gate_low and row_step
+benches were run again at every crossing at commit 9ba6421, which changed the
+latch, the driver and the driver's sink reference (`signoff sim` of each bench and
+crossing of the same configuration, schematic), and their figures below are from
+those runs. The later move of the rail's plates and the row trunks to AVSS does
+not reach these benches, whose decks tie AVSS and DVSS together. The one-row
+bench misses its 15 ns aim at ss, 100 C and AVDD 1.7 V (17.7 ns), a case that
+earlier runs had lost to a shared run folder; the whole circuit's settling rows
+(at most 18 ns) are not run at the crossings.
 
 | Crossing | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|---|
@@ -202,7 +201,7 @@ at the crossings.
 | ss, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 62.3, 20.3 dB | pass |
 | ss, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.69 % | pass |
 | ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.1 ns | pass |
-| ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.5 ns | miss |
+| ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.7 ns | miss |
 | ff, 0 C | headroom | margin_mv, switch_margin_mv | 50, 25 | 142, 248 mV | pass |
 | ff, 0 C | psrr | rejection_db, se_rejection_db | 40, 20 | 65.4, 25.8 dB | pass |
 | ff, 0 C | unit_mc | sigma_pct | at most 3.5 | 3.30 % | pass |
@@ -216,11 +215,11 @@ at the crossings.
 | ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv | 50, 25 | 126, 375 mV | pass |
 | ss, resistors and capacitors low | unit_mc | sigma_pct | at most 3.5 | 3.14 % | pass |
 | ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
-| ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.5 ns | pass |
+| ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.6 ns | pass |
 | ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv | 50, 25 | 171, 175 mV | pass |
 | ff, resistors and capacitors high | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.6 ns | pass |
-| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 14.4 ns | pass |
+| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.5 ns | pass |
+| ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 14.5 ns | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 136, 191 mV | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
