@@ -121,7 +121,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A whole-circuit run holds about 5.1 GB, so four at a time fit in 24 GB.
+# A whole-circuit run holds about 5.3 GB, so four at a time fit in 24 GB.
 SIGNOFF_JOBS ?= 4
 
 .PHONY: build pytest signoff pending

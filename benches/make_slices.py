@@ -6,8 +6,8 @@
 Each unit's switch pair is driven by an rs_driver whose inputs come from two
 bench sources at DVSS or vddd, chosen by the deck's code node against the unit's
 threshold th<qrc>. The driver's QB and QBD inputs, both the inverse of Q once
-the latch has settled, share one source. The sources stand in for the latch, which is bistable at an
-operating point; through 10 kOhm they set the driver inputs to the levels of a
+the latch has settled, share one source. The sources stand in for the latch,
+which is bistable at an operating point; through 10 kOhm they set the driver inputs to the levels of a
 settled latch. The driver's low rail and sink bias come from the deck's
 gate_low_gen (nets vlow and vbn). A zero-volt source in each u net reads the
 unit current.

@@ -68,7 +68,6 @@ Xruler ruler_p ruler_n 0 out_load
 .meas tran pattern param='psel'
 
 * edges that latch each code, and the second edges of codes 0 and 255
-.meas tran edge_fs     when v(clk)={dvdd/2} fall=3
 .meas tran latch_c0    when v(clk)={dvdd/2} fall=1
 .meas tran latch_c255  when v(clk)={dvdd/2} fall=3
 .meas tran latch_c63   when v(clk)={dvdd/2} fall=5

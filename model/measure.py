@@ -305,7 +305,7 @@ REPEAT_CODES = (0, 255)
 def _whole(arguments):
     _levels(arguments)
     outp, outn, _ = whole_levels(arguments.log)
-    edges = figures_of(arguments.log, ["pattern", "edge_fs"] + [f"latch_c{code}" for code in WHOLE_CODES]
+    edges = figures_of(arguments.log, ["pattern"] + [f"latch_c{code}" for code in WHOLE_CODES]
                        + [f"repeat_c{code}" for code in REPEAT_CODES])
     waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
     time = waveform["time"]
@@ -316,7 +316,7 @@ def _whole(arguments):
     lsb_differential = ((outp[255] - outn[255]) - (outp[0] - outn[0])) / UNITS_FULL_SCALE
     if not lsb_differential > 0:
         raise MeasureError("levels do not rise with the code")
-    settle = settle_time(time, differential, edges["edge_fs"], outp[255] - outn[255], 0.5 * lsb_differential, edges["repeat_c255"])
+    settle = settle_time(time, differential, edges["latch_c255"], outp[255] - outn[255], 0.5 * lsb_differential, edges["repeat_c255"])
     residual = abs(sample(time, differential, edges["repeat_c255"] - CAPTURE_BEFORE) - (outp[255] - outn[255])) / lsb_differential
     print(f"fs_settle_ns = {settle * 1e9:.6g}")
     print(f"fs_residual_lsb = {residual:.6g}")

@@ -70,7 +70,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
     (folder / "gates.txt").write_text("\n".join(lines) + "\n")
 
     log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
-    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}", f"edge_fs = {move_edge(1)!r}"]
+    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}"]
     log += [f"latch_c{code} = {LATCH[code]!r}" for code in CODES]
     log += [f"repeat_c{code} = {REPEAT[code]!r}" for code in REPEAT]
     (folder / "run.log").write_text("\n".join(log) + "\n")
@@ -167,7 +167,7 @@ def test_missing_gate_net_fails(tmp_path, capsys):
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("name", ["pattern", "edge_fs", "latch_c129", "repeat_c255"])
+@pytest.mark.parametrize("name", ["pattern", "latch_c255", "latch_c129", "repeat_c255"])
 def test_missing_log_entry_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     log = tmp_path / "run.log"
