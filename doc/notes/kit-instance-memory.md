@@ -20,9 +20,10 @@ Fix, at commit 9ba6421:
 | the driver's 45 nA sinks and their reference are nfet_01v8_lvt, the reference resized to 11 um for the same current | about 0.2 GB |
 | codes 63 to 193 are held one cycle instead of two, so the run ends at 280 ns | 42 % of the run |
 
-A whole-circuit run now holds about 5.3 GB and takes about 7 min alone (`signoff
-sim` of whole at ss, pattern 0, and at ff, pattern 1, schematic, commit 9ba6421),
-so `make test` runs four at a time.
+A whole-circuit run now holds 5.28 GB and took 7.4 to 8.1 min with four runs
+sharing the machine (CI run at 66f48d4, extracted array, other blocks schematic),
+and 6.9 min alone (`signoff sim` of whole at ff, pattern 1, schematic, the content
+of commit 9ba6421). `make test` runs four at a time.
 
 The decoder's output cells were also tried as inv_1, fed with the complement of
 each control, in place of buf_1 (512 transistors less). Driven straight from the
