@@ -449,16 +449,23 @@ def _cosim(arguments):
     pins = ["rst_n", "psel1", "psel0"] + [f"d{bit}" for bit in range(7, -1, -1)]
     controls = [f"on{order.unit_name(unit)}" for unit in range(order.UNITS)]
     columns = columns_of(arguments.waveform, ["time", "vddd", "clk"] + pins + controls)
-    time = columns["time"]
+    time = _finite(columns["time"], "time")
     supply = float(np.median(columns["vddd"]))
+    edges = [edge for edge in rising_edges(time, columns["clk"], supply / 2) if edge + CONTROLS_AFTER_EDGE <= time[-1]]
+    if not edges or edges[0] - PINS_BEFORE_EDGE < time[0]:
+        raise MeasureError(f"{arguments.waveform}: no rising edge of CLK inside the run")
+
+    # every pin and control sampled at once, one row an edge
+    pin_levels = np.array([np.interp(np.subtract(edges, PINS_BEFORE_EDGE), time, _finite(columns[pin], pin))
+                           for pin in pins]).T > supply / 2
+    control_levels = np.array([np.interp(np.add(edges, CONTROLS_AFTER_EDGE), time, _finite(columns[net], net))
+                               for net in controls]).T
+
     errors, patterns, checked = 0, set(), 0
-    for edge in rising_edges(time, columns["clk"], supply / 2):
-        if edge + CONTROLS_AFTER_EDGE > time[-1]:
-            break
-        bits = [sample(time, columns[pin], edge - PINS_BEFORE_EDGE) > supply / 2 for pin in pins]
-        pattern = 2 * bits[1] + bits[2]
-        code = sum(bit << shift for bit, shift in zip(bits[3:], range(7, -1, -1))) if bits[0] else 0
-        states = states_from_logic([sample(time, columns[net], edge + CONTROLS_AFTER_EDGE) for net in controls], supply)
+    for edge, bits, levels in zip(edges, pin_levels, control_levels):
+        pattern = 2 * int(bits[1]) + int(bits[2])
+        code = sum(int(bit) << shift for bit, shift in zip(bits[3:], range(7, -1, -1))) if bits[0] else 0
+        states = states_from_logic(levels, supply)
         wrong = position_errors(pattern, code, states)
         if wrong:
             print(f"edge at {edge * 1e9:.1f} ns, pattern {pattern}, code {code}: {wrong} units in the wrong state")

@@ -7,6 +7,7 @@ import pathlib
 import re
 
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
+TOP = "(top)"
 
 
 @dataclasses.dataclass
@@ -24,7 +25,9 @@ class Leaf:
 
 
 def read(paths):
-    """Subcircuits of SPICE files, keyed by lower-case name."""
+    """Subcircuits of SPICE files, keyed by lower-case name; instances outside every
+    subcircuit go into one more, keyed TOP."""
+    top = Subcircuit(TOP, [], [])
     found, current = {}, None
     for path in paths:
         text = pathlib.Path(path).read_text()
@@ -40,9 +43,11 @@ def read(paths):
                 found[current.name] = current
             elif head == ".ends":
                 current = None
-            elif current is not None and head[0] == "x":
+            elif head[0] == "x":
                 nodes = [word.lower() for word in words[1:] if "=" not in word]
-                current.instances.append((head, nodes[:-1], nodes[-1]))
+                (current or top).instances.append((head, nodes[:-1], nodes[-1]))
+    if top.instances:
+        found[TOP] = top
     return found
 
 

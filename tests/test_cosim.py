@@ -49,7 +49,7 @@ def smoke(folder, subcircuit, library=LIBRARY):
 
 def test_decoder_subcircuit_follows_the_order_table(tmp_path):
     printed = smoke(tmp_path, SUBCIRCUIT.read_text())
-    assert printed["edges_checked"] == 46
+    assert printed["edges_checked"] == 303
     assert printed["position_errors"] == 0
 
 
@@ -69,6 +69,16 @@ def test_exchanged_quadrant_words_are_counted(tmp_path):
     start = text.index("Adecoder")
     end = text.index("+ decoder\n", start)
     bracket = re.sub(r"\bon([12])(\d\d)_d\b", lambda match: f"on{3 - int(match[1])}{match[2]}_d", text[start:end])
+    assert bracket != text[start:end]
+    assert smoke(tmp_path, text[:start] + bracket + text[end:])["position_errors"] > 0
+
+
+def test_two_units_exchanged_inside_a_quadrant_are_counted(tmp_path):
+    text = SUBCIRCUIT.read_text()
+    start = text.index("Adecoder")
+    end = text.index("+ decoder\n", start)
+    names = {"on123_d": "on124_d", "on124_d": "on123_d"}
+    bracket = re.sub(r"\bon12[34]_d\b", lambda match: names[match[0]], text[start:end])
     assert bracket != text[start:end]
     assert smoke(tmp_path, text[:start] + bracket + text[end:])["position_errors"] > 0
 

@@ -90,7 +90,10 @@ foreach q 0 1 2 3
     end
   end
 end
-tran 0.2n 920n
+* 303 cycles: the waveform is written on a 1 ns grid, which the measurement's
+* sampling instants (1 ns before and 8 ns after each rising edge) fall on
+option interp
+tran 1n 6060n
 wrdata cosim_smoke.txt all
 quit
 .endc

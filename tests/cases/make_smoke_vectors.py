@@ -6,6 +6,10 @@ import pathlib
 
 PERIOD = 20e-9
 CODES = (0, 255, 63, 64, 65, 127, 128, 129, 191, 192, 193)
+
+# Each splits the quadrant of its level inside a row and a column: 64 L + 8 r + c
+# with r and c away from the quadrant's edges.
+SPLITS = (27, 100, 173, 210)
 HEADER = """* ------------------------------------------------------------------------------
 * cosim_smoke.vec : d_source vectors of cosim_smoke.sp
 * ------------------------------------------------------------------------------
@@ -16,10 +20,14 @@ HEADER = """* ------------------------------------------------------------------
 
 
 def steps():
-    """(rst_n, psel, code) a cycle: a reset with full scale at the pins, then each pattern."""
+    """(rst_n, psel, code) a cycle: a reset with full scale at the pins, every code under
+    pattern 0, whose four levels put the partial row in each quadrant in turn, then the
+    other patterns."""
     yield 0, 3, 255
-    for pattern in range(4):
-        for code in CODES:
+    for code in range(256):
+        yield 1, 0, code
+    for pattern in range(1, 4):
+        for code in CODES + SPLITS:
             yield 1, pattern, code
     yield 1, 0, 0
 
