@@ -73,6 +73,10 @@ def main():
         [f"Vhold  vlow  0  {vlow!r}", f"Vvbn   vbn   0  {vbn!r}", ".save v(outp) v(outn)"],
         ["set wr_singlescale", "set wr_vecnames", "dc VCODE 0 255 1", "wrdata static.txt v(outp) v(outn)"]))
 
+    # ngspice CPU time, both passes
+    times = os.times()
+    print(f"cpu_s = {times.children_user + times.children_system:.1f}")
+
     result = subprocess.run([sys.executable, "-m", "model.measure", "static", str(folder / "static.txt")], cwd=ROOT)
     sys.exit(result.returncode)
 
