@@ -5,10 +5,18 @@
 
 The first pass takes an operating point with the real gate rail on the drivers.
 The second sweeps the code with the rail and its sink bias held at those levels
-and gate_low_gen left out, because its follower sends every code of a sweep into
-gmin stepping. The hold is exact at DC: each slice holds one gate high at every
-code, so the rail carries the same 256 sink currents whatever the code, and VBN
-feeds only gates.
+and gate_low_gen left out, which makes each code about three times cheaper. The
+hold is exact at DC: each slice holds one gate high at every code, so the rail
+carries the same 256 sink currents whatever the code, and VBN feeds only gates.
+
+Both decks are parsed in the HSPICE compatibility mode that signoff selects for
+the kit. In that mode ngspice's .dc solves every point from a cold operating
+point, so the sweep pass clears the mode once the deck is read, and Newton
+starts each code from the one before. STATIC_COLD=1 keeps the mode, as the
+reference sweep does.
+
+STATIC_SEED=N draws fixed-seed mismatch with seed N; a sampled run of signoff
+(SIGNOFF_SEED set) draws it with the sample's seed.
 """
 
 import os
@@ -21,10 +29,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver"]
 
 
+def mismatch():
+    seed = os.environ.get("STATIC_SEED") or os.environ.get("SIGNOFF_SEED")
+    if not seed:
+        return []
+    if not seed.isdigit():
+        sys.exit(f"seed {seed!r} is no whole number")
+    return [".param mc_mm_switch = 1", f".option seed = {seed}"]
+
+
 def deck(title, lines, control):
     environment = os.environ
     includes = [
         f".include {environment['SIGNOFF_HEADER']}",
+        *mismatch(),
         f".include {environment['SIGNOFF_NETLIST']}",
         *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS),
         f".include {ROOT / 'build' / 'order' / 'thresholds.spice'}",
@@ -68,10 +86,17 @@ def main():
     print(f"vbn_v = {vbn:.6g}")
 
     # Sweep pass
-    run(folder, "sweep", deck(
+    # set_compat_mode() runs whenever ngspice reads a file, so sourcing an empty
+    # script after unsetting ngbehavior clears the mode for the sweep alone.
+    warm = []
+    if os.environ.get("STATIC_COLD") != "1":
+        (folder / "clear_mode.cir").write_text("*ng_script\n* clears the compatibility mode\n")
+        warm = ["unset ngbehavior", "source clear_mode.cir"]
+    sweep = run(folder, "sweep", deck(
         "hohen-steer static transfer, every code under one pattern",
         [f"Vhold  vlow  0  {vlow!r}", f"Vvbn   vbn   0  {vbn!r}", ".save v(outp) v(outn)"],
-        ["set wr_singlescale", "set wr_vecnames", "dc VCODE 0 255 1", "wrdata static.txt v(outp) v(outn)"]))
+        [*warm, "set wr_singlescale", "set wr_vecnames", "dc VCODE 0 255 1", "wrdata static.txt v(outp) v(outn)"]))
+    print(f"gmin_points = {sweep.count('Starting dynamic gmin stepping')}")
 
     # ngspice CPU time, both passes
     times = os.times()

@@ -103,6 +103,13 @@ def inl_dnl(levels):
     return inl, dnl
 
 
+def inl_dnl_difference(levels, reference):
+    """Largest code-by-code difference of INL and of DNL between two transfers, in LSB."""
+    inl, dnl = inl_dnl(levels)
+    inl_reference, dnl_reference = inl_dnl(reference)
+    return float(np.max(np.abs(inl - inl_reference))), float(np.max(np.abs(dnl - dnl_reference)))
+
+
 # ------------------------------------------------------------------------------
 # Whole circuit
 # ------------------------------------------------------------------------------
@@ -250,17 +257,29 @@ def sigma_pct(currents):
 # Command line
 # ------------------------------------------------------------------------------
 
+def static_transfer(path):
+    columns = read_wrdata(path)
+    if "v(outp)" not in columns or "v(outn)" not in columns:
+        raise MeasureError(f"{path}: needs v(outp) and v(outn)")
+    return columns["v(outp)"] - columns["v(outn)"]
+
+
 def _static(arguments):
     worst_inl = worst_dnl = 0.0
     for path in arguments.files:
-        columns = read_wrdata(path)
-        if "v(outp)" not in columns or "v(outn)" not in columns:
-            raise MeasureError(f"{path}: needs v(outp) and v(outn)")
-        inl, dnl = inl_dnl(columns["v(outp)"] - columns["v(outn)"])
+        inl, dnl = inl_dnl(static_transfer(path))
         worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
         worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl))))
     print(f"inl_max_lsb = {worst_inl:.6g}")
     print(f"dnl_max_lsb = {worst_dnl:.6g}")
+
+
+def _static_compare(arguments):
+    inl, dnl = inl_dnl_difference(static_transfer(arguments.sweep), static_transfer(arguments.reference))
+    print(f"inl_difference_lsb = {inl:.6g}")
+    print(f"dnl_difference_lsb = {dnl:.6g}")
+    if max(inl, dnl) > arguments.within:
+        raise MeasureError(f"sweeps differ by more than {arguments.within} LSB")
 
 
 def unit_currents(path):
@@ -477,6 +496,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     static = commands.add_parser("static", help="INL and DNL from wrdata files of a code sweep")
     static.add_argument("files", nargs="+", type=pathlib.Path)
+    compare = commands.add_parser("static-compare", help="code-by-code INL and DNL of a sweep against a reference sweep")
+    compare.add_argument("sweep", type=pathlib.Path)
+    compare.add_argument("reference", type=pathlib.Path)
+    compare.add_argument("--within", type=float, default=0.01, help="largest difference allowed, in LSB")
     sigma = commands.add_parser("sigma", help="relative sigma of the 256 unit currents of one array")
     sigma.add_argument("file", type=pathlib.Path)
     levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
@@ -494,7 +517,7 @@ def main(argv=None):
     settling.add_argument("waveform", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
-        {"static": _static, "sigma": _sigma, "levels": _levels, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
+        {"static": _static, "static-compare": _static_compare, "sigma": _sigma, "levels": _levels, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -209,6 +210,52 @@ def test_static_command_takes_worst_pattern_in_either_order(tmp_path, capsys, or
     files = [write_static(tmp_path / "static_p0.txt", 0.05), write_static(tmp_path / "static_p1.txt", 0.3)][::order]
     assert measure.main(["static", *files]) == 0
     assert printed_figures(capsys.readouterr().out)["inl_max_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Sweep against a reference sweep
+# ------------------------------------------------------------------------------
+
+def bowed(bow_lsb):
+    return CODES + bow_lsb * 4 * CODES * (255 - CODES) / 255**2
+
+
+def test_equal_sweeps_do_not_differ():
+    assert measure.inl_dnl_difference(bowed(0.1), bowed(0.1)) == pytest.approx((0, 0), abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_difference_reads_bow_as_inl(order):
+    inl, dnl = measure.inl_dnl_difference(*[bowed(0), bowed(0.03)][::order])
+    assert inl == pytest.approx(0.03, abs=1e-3)
+    assert dnl < 1e-3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_difference_reads_step_as_dnl(order):
+    stepped = CODES.astype(float)
+    stepped[100:] += 0.02
+    _, dnl = measure.inl_dnl_difference(*[CODES.astype(float), stepped][::order])
+    assert dnl == pytest.approx(0.02, abs=1e-3)
+
+
+def test_compare_command_holds_sweeps_within_tolerance(tmp_path, capsys):
+    reference = write_static(tmp_path / "reference.txt", 0.05)
+    close = write_static(tmp_path / "close.txt", 0.058)
+    far = write_static(tmp_path / "far.txt", 0.07)
+    assert measure.main(["static-compare", close, reference]) == 0
+    assert printed_figures(capsys.readouterr().out)["inl_difference_lsb"] == pytest.approx(0.008, abs=1e-3)
+    assert measure.main(["static-compare", far, reference]) == 1
+    assert measure.main(["static-compare", reference, far]) == 1
+
+
+def test_compare_command_fails_on_missing_or_short_sweep(tmp_path):
+    reference = write_static(tmp_path / "reference.txt", 0.05)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(pathlib.Path(reference).read_text().split("\n")[:200]) + "\n")
+    assert measure.main(["static-compare", str(tmp_path / "absent.txt"), reference]) == 1
+    assert measure.main(["static-compare", str(short), reference]) == 1
+    assert measure.main(["static-compare", reference, str(short)]) == 1
 
 
 # ------------------------------------------------------------------------------
