@@ -1,19 +1,13 @@
 # ------------------------------------------------------------------------------
-# static_sweep.py : static transfer in two ngspice passes
+# static_sweep.py : static transfer over every code
 # ------------------------------------------------------------------------------
 """Static transfer over all codes, as a signoff command bench.
 
-The first pass takes an operating point with the real gate rail on the drivers.
-The second sweeps the code with the rail and its sink bias held at those levels
-and gate_low_gen left out, which makes each code about three times cheaper. The
-hold is exact at DC: each slice holds one gate high at every code, so the rail
-carries the same 256 sink currents whatever the code, and VBN feeds only gates.
-
-Both decks are parsed in the HSPICE compatibility mode that signoff selects for
+The deck is parsed in the HSPICE compatibility mode that signoff selects for
 the kit. In that mode ngspice's .dc solves every point from a cold operating
-point, so the sweep pass clears the mode once the deck is read, and Newton
-starts each code from the one before. STATIC_COLD=1 keeps the mode, as the
-reference sweep does.
+point, which falls back to gmin stepping at nearly every code, so the mode is
+cleared once the deck is read and Newton starts each code from the one before.
+STATIC_COLD=1 keeps the mode, for a reference sweep.
 
 STATIC_SEED=N draws fixed-seed mismatch with seed N; a sampled run of signoff
 (SIGNOFF_SEED set) draws it with the sample's seed.
@@ -26,7 +20,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver"]
+BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen"]
 
 
 def mismatch():
@@ -38,9 +32,10 @@ def mismatch():
     return [".param mc_mm_switch = 1", f".option seed = {seed}"]
 
 
-def deck(title, lines, control):
+def deck(control):
     environment = os.environ
-    includes = [
+    return "\n".join([
+        "hohen-steer static transfer, every code under one pattern",
         f".include {environment['SIGNOFF_HEADER']}",
         *mismatch(),
         f".include {environment['SIGNOFF_NETLIST']}",
@@ -49,15 +44,21 @@ def deck(title, lines, control):
         f".param psel = {environment.get('SIGNOFF_PSEL', '0')}",
         f".include {ROOT / 'benches' / 'static_circuit.spice'}",
         f".include {ROOT / 'benches' / 'steer_slices.spice'}",
-        ".options klu",
-    ]
-    return "\n".join([title, *includes, *lines, ".control", *control, "quit", ".endc", ".end", ""])
+        # The rail generator comes last, so that the array and the slices draw
+        # the same mismatch as in a deck without it.
+        "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen",
+        # Bypass skips the model of every device whose voltages have not moved,
+        # which from one code to the next is nearly all of them.
+        ".options klu bypass=1",
+        ".save v(outp) v(outn)",
+        ".control", *control, "quit", ".endc", ".end", "",
+    ])
 
 
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
+def run(folder, text):
+    path = folder / "sweep.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
+    log = folder / "sweep.log"
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
@@ -66,39 +67,23 @@ def run(folder, name, text):
     return output
 
 
-def printed(output, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)", output)
-    if len(found) != 1:
-        sys.exit(f"no single value of {name} in the rail pass")
-    return float(found[0])
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    # Rail pass
-    rail = run(folder, "rail", deck(
-        "hohen-steer static transfer, gate rail level",
-        ["Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen", f".include {ROOT / 'spice' / 'gate_low_gen.spice'}"],
-        ["op", "let vlow_op = v(vlow)", "let vbn_op = v(vbn)", "print vlow_op", "print vbn_op"]))
-    vlow, vbn = printed(rail, "vlow_op"), printed(rail, "vbn_op")
-    print(f"vlow_v = {vlow:.6g}")
-    print(f"vbn_v = {vbn:.6g}")
-
-    # Sweep pass
+    # Compatibility mode
     # set_compat_mode() runs whenever ngspice reads a file, so sourcing an empty
-    # script after unsetting ngbehavior clears the mode for the sweep alone.
+    # script after unsetting ngbehavior clears the mode for the analysis alone.
     warm = []
     if os.environ.get("STATIC_COLD") != "1":
         (folder / "clear_mode.cir").write_text("*ng_script\n* clears the compatibility mode\n")
         warm = ["unset ngbehavior", "source clear_mode.cir"]
-    sweep = run(folder, "sweep", deck(
-        "hohen-steer static transfer, every code under one pattern",
-        [f"Vhold  vlow  0  {vlow!r}", f"Vvbn   vbn   0  {vbn!r}", ".save v(outp) v(outn)"],
-        [*warm, "set wr_singlescale", "set wr_vecnames", "dc VCODE 0 255 1", "wrdata static.txt v(outp) v(outn)"]))
-    print(f"gmin_points = {sweep.count('Starting dynamic gmin stepping')}")
 
-    # ngspice CPU time, both passes
+    # Sweep
+    output = run(folder, deck(
+        [*warm, "set wr_singlescale", "set wr_vecnames", "dc VCODE 0 255 1", "wrdata static.txt v(outp) v(outn)"]))
+    print(f"gmin_points = {output.count('Starting dynamic gmin stepping')}")
+
+    # ngspice CPU time
     times = os.times()
     print(f"cpu_s = {times.children_user + times.children_system:.1f}")
 
