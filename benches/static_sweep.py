@@ -26,18 +26,23 @@ BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen"]
 def mismatch():
     seed = os.environ.get("STATIC_SEED") or os.environ.get("SIGNOFF_SEED")
     if not seed:
-        return []
+        return [], []
     if not seed.isdigit():
         sys.exit(f"seed {seed!r} is no whole number")
-    return [".param mc_mm_switch = 1", f".option seed = {seed}"]
+
+    # ngspice keeps the first seed option of a deck, so this one goes ahead of
+    # the header's.
+    return [f".option seed = {seed}"], [".param mc_mm_switch = 1"]
 
 
 def deck(control):
     environment = os.environ
+    seed, switch = mismatch()
     return "\n".join([
         "hohen-steer static transfer, every code under one pattern",
+        *seed,
         f".include {environment['SIGNOFF_HEADER']}",
-        *mismatch(),
+        *switch,
         f".include {environment['SIGNOFF_NETLIST']}",
         *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS),
         f".include {ROOT / 'build' / 'order' / 'thresholds.spice'}",
