@@ -9,8 +9,9 @@ point, which falls back to gmin stepping at nearly every code, so the mode is
 cleared once the deck is read and Newton starts each code from the one before.
 STATIC_COLD=1 keeps the mode, for a reference sweep.
 
-STATIC_SEED=N draws fixed-seed mismatch with seed N; a sampled run of signoff
-(SIGNOFF_SEED set) draws it with the sample's seed.
+STATIC_SEED=N draws fixed-seed mismatch with seed N. A sampled run of signoff
+needs no seed here, because its header already switches mismatch on with the
+sample's seed.
 """
 
 import os
@@ -24,7 +25,7 @@ BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen"]
 
 
 def mismatch():
-    seed = os.environ.get("STATIC_SEED") or os.environ.get("SIGNOFF_SEED")
+    seed = os.environ.get("STATIC_SEED")
     if not seed:
         return [], []
     if not seed.isdigit():

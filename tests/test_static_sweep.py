@@ -33,18 +33,16 @@ def test_nominal_deck_draws_no_mismatch(bench):
     assert "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen" in lines(text)
 
 
-@pytest.mark.parametrize("variable", ["STATIC_SEED", "SIGNOFF_SEED"])
-def test_seed_goes_ahead_of_header(bench, monkeypatch, variable):
-    monkeypatch.setenv(variable, "7")
+def test_seed_goes_ahead_of_header(bench, monkeypatch):
+    monkeypatch.setenv("STATIC_SEED", "7")
     deck = lines(bench.deck(["op"]))
     header = deck.index(".include /run/header.spice")
     assert deck.index(".option seed = 7") < header < deck.index(".param mc_mm_switch = 1")
 
 
-def test_own_seed_wins_over_sample_seed(bench, monkeypatch):
+def test_sample_seed_leaves_mismatch_to_header(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    monkeypatch.setenv("STATIC_SEED", "5")
-    assert ".option seed = 5" in lines(bench.deck(["op"]))
+    assert "seed" not in bench.deck(["op"])
 
 
 def test_garbled_seed_fails(bench, monkeypatch):
