@@ -1,14 +1,113 @@
 # Run time of the static sweep
 
-The static bench steps the code by one at a time. In the first cut about one step
-in three fell back to gmin stepping (102 of 256 at tt), because the high level of a
-reduced-swing gate was set only by leakage at DC: 1.22 V at DC against 0.99 V
-19.5 ns into a cycle, at ss. The sweep took 4 min 27 s of CPU at tt (`signoff sim`
-of static, schematic, commit c2a3679).
+The static bench (`benches/static_sweep.py`) steps the code from 0 to 255 in one
+ngspice `.dc` on the extracted unit array, with the real gate rail of
+`gate_low_gen`, the bias generator, the res_high_po loads with 1 pF a side and the
+stand-in gate drive of design note "Stand-in gate drive". One sweep takes 46 to
+75 s of CPU at tt, ss and ff, within the aim of 90 s, against 8 to 13 min before
+the fix.
 
-Each rs_driver gate now has a 50 nA sink from VBN, which gives the same high level
-at DC as late in a cycle. The operating point of the headroom bench and the
-transient of the `row_step` bench (both schematic) agree as follows.
+## 1. Cause
+
+`signoff` starts ngspice in its HSPICE compatibility mode (`ngbehavior=hsa` in
+the start-up file). In that mode the `.dc` analysis of ngspice 45 does not start
+a point from the solution of the point before. It runs the whole operating-point
+procedure at every point, which begins from the devices' initial junction
+voltages, so each code is a cold operating point. For this circuit a cold Newton
+run often misses its iteration limit, and 73 to 224 of the 256 codes fell back to
+gmin stepping.
+
+The circuit causes sought earlier (the rail follower, the driver's own inverter,
+unequal outputs on their load resistors, the order of drain and source in the
+extraction) only decided which cold operating points converged without gmin
+stepping. Two earlier observations fit the mode: a sweep of an unconnected source
+fell back at every point, and a plain ngspice copy without the mode fell back at
+its first two codes only.
+
+## 2. Fix
+
+The deck is still parsed in the mode that `signoff` selects, so the netlist, the
+kit's models and the mismatch draws are those of every other bench. Before the
+analysis, the control block unsets `ngbehavior` and sources an empty script.
+ngspice sets its compatibility flags again whenever it reads a file, so the `.dc`
+that follows runs Newton from the previous code and falls back to gmin stepping
+at its first point only. The printed figure `static.gmin_points` counts the
+fallbacks. A later ngspice that kept the flags would show there, as a slow sweep
+with the same result. `STATIC_COLD=1` keeps the mode, for a reference sweep.
+
+With Newton following the codes, `gate_low_gen` stays in the sweep. The earlier
+bench took the rail level from an operating point of its own and then swept with
+the rail and VBN held by sources. That pass is gone, which saves one parse of the
+kit's models (about 20 s of CPU), and no ideal source stands between the
+generator and the drivers any more. The rail moved by less than 0.1 nV over the
+256 codes at tt, as its code-independent DC load requires (a copy of the sweep
+deck run in ngspice with the start-up file of `signoff`).
+
+Device bypass (`bypass=1`) skips the model of every transistor whose voltages did
+not move, which from one code to the next is nearly all of them. In a copy of the
+earlier sweep deck at tt it cut the model-evaluation time from 50 s to 25 s for
+the same 3,054 Newton iterations, and moved the transfer by less than 6e-7 LSB.
+
+`STATIC_SEED=N` draws fixed-seed mismatch (`mc_mm_switch` and `.option seed`) in
+the whole deck. ngspice keeps the first seed option of a deck, so the bench's
+option is placed ahead of the header's. A sampled run of `signoff` needs no such
+value, because its header already sets `MC_MM_SWITCH=1` and the sample's seed
+(as in the unit_mc bench). The generator's instance follows the slices, so the
+array and the slices draw the same values as in the earlier deck without it.
+
+## 3. CPU time
+
+The table below gives the CPU time (user and system) of the bench's ngspice
+processes, printed as `static.cpu_s`, and the number of points that fell back to
+gmin stepping. Every run is `signoff sim` of static with the extracted array and
+the other blocks on the schematic, with other simulations sharing the machine.
+Before is the two-pass bench at commit f85ddde. After is one run at commit
+32aeb6b and one at commit f2a2568, whose nominal decks are the same.
+
+| Corner | Before | Fallbacks before | After, 32aeb6b | After, f2a2568 | Fallbacks after |
+|---|---|---|---|---|---|
+| tt | 609.2 s | 215 | 69.6 s | 48.0 s | 1 |
+| ss | 789.7 s | 224 | 74.5 s | 45.7 s | 1 |
+| ff | 473.1 s | 73 | 57.4 s | 55.3 s | 1 |
+
+The two runs of a corner differ by up to 29 s with the load of the machine.
+
+The rows inl and dnl stay met. After the fix, INL and DNL are 9.94e-5 and 4.75e-6
+LSB at tt, 1.99e-4 and 9.66e-6 LSB at ss and 1.40e-4 and 7.03e-6 LSB at ff. The
+old and new sweeps differ by at most 2.7e-7 LSB in INL and DNL at any code of the
+three corners.
+
+## 4. Equality on a mismatched array
+
+The new sweep and the old one were run on the same array, with mismatch drawn from
+seed 1 at tt (extracted array). The reference is the bench of commit 618d05f with
+`STATIC_COLD=1` and `STATIC_SEED=1`, which is the old sweep (rail level from its
+own pass, rail held by sources, a cold operating point at every code) with the
+seed added. It took 740.1 s of CPU and fell back at 214 codes. The new sweep at
+commit 32aeb6b with `STATIC_SEED=1` took 70.5 s and fell back at 3 points.
+Both give an INL of 0.40477 LSB and a DNL of 0.08877 LSB for this array.
+`python3 -m model.measure static-compare` gives the largest difference at any
+code as follows.
+
+| Figure | Largest difference |
+|---|---|
+| INL | 4.4e-7 LSB |
+| DNL | 8.2e-8 LSB |
+
+The bench at commit aea0851, with the seed option ahead of the header's, gave the
+same transfer with seed 1 (55.4 s) and an INL of 0.44656 LSB with seed 2, so the
+seed reaches the draws. With seed 1 the sweep took 49.7 s at ss (extracted array)
+and 53.8 s at tt on the schematic array (commit f2a2568). The schematic array
+gives an INL of 0.30935 LSB with seed 1, another array than the extracted one,
+since the two netlists list their transistors in different orders.
+
+## 5. Earlier steps
+
+The first cut of the bench left the high level of each reduced-swing gate to
+leakage at DC (1.22 V at DC against 0.99 V 19.5 ns into a cycle, at ss). Each
+rs_driver gate now carries a sink of about 45 nA from VBN, which gives the same
+high level at DC as late in a cycle. The operating point of the headroom bench
+and the transient of the `row_step` bench (both schematic) agree as follows.
 
 | Corner | At DC | 19.5 ns into a cycle |
 |---|---|---|
@@ -16,64 +115,8 @@ transient of the `row_step` bench (both schematic) agree as follows.
 | tt | 1.067 V | 1.065 V |
 | ff | 1.225 V | 1.224 V |
 
-Status: open. With the gate rail of `gate_low_gen` in the bench, nearly every step
-of the sweep falls back to gmin stepping again: 253 of 256 steps, 22 min 12 s of
-CPU at tt (`signoff sim` of static, schematic, commit 076d1cb, which still held
-the 100 kOhm resistor named below). The INL and DNL rows still pass (0.00017 and
-9e-6 LSB at tt). In a six-step copy of the sweep
-the stepping went away when the rail was an ideal source and stayed with the
-follower alone, its servo replaced by a fixed gate voltage. The follower's shunt
-carries the rail in deep triode at tt, so the rail hardly moves with the
-follower's node, and Newton iterations from one code to the next do not converge
-within itl2. A 100 kOhm resistor on that node, itl2 up to 1000, gmin of 1e-9 and a
-higher rail at tt each left the stepping at tt; a 20/0.5 shunt cured it at ff but
-made the rail too slow, and the resistor slowed the rail too (row_step at ff 18.0
-ns against 9.8 ns without it), so it was removed. The sweep needs a rail that
-Newton can follow from one code to the next, or a bench that steps the code in a
-transient.
-
-Attempt: the rail's DC load is 256 sinks of 50 nA at every code, since each slice
-holds exactly one gate high, so the static bench takes the rail level from an
-operating point with the real rail on the drivers and then holds the drivers at
-that level for the sweep, with the generator left in the deck but disconnected. A
-13-code copy run in plain ngspice, without the HSPICE compatibility mode that
-`signoff sim` sets, fell back to gmin stepping at the first two codes only. The
-full sweep under `signoff sim` still fell back at 256 of 256 codes and took 16 min
-55 s of CPU at tt (static, extracted array, commit a31686e), with INL 0.00017 LSB
-and DNL 8.6e-6 LSB. The hold therefore did not cure the stepping, and the 2 min aim
-is missed. The next step is to find which device of the generator stops Newton in
-the compatibility mode, or to sweep without the generator in the deck.
-
-Fix: the static bench is a command (`benches/static_sweep.py`) that runs two
-ngspice passes. The first takes an operating point with the real rail on the
-drivers; the second sweeps the code with the rail and VBN held at those levels and
-`gate_low_gen` left out. ngspice's `.if` cannot drop the generator inside one deck,
-because it stops the kit's own parameters from being substituted. Without the
-generator a code's operating point costs about a third as much, although most codes
-still fall back to gmin stepping (194 of 256 at ss). At ss the sweep took 13 min 30 s
-of CPU (`signoff sim` of static, extracted array), against about 50 min for the
-one-pass sweep, which had reached 155 codes when CI's 30 min limit stopped it.
-
-Further search: a DC sweep of an unconnected source, which changes nothing in the
-circuit, still fell back to gmin stepping at every point of the static deck, so
-Newton does not even return to its own solution. Cut-down decks of 256 slices
-(bias, schematic units, switches, stand-in drivers, plain ngspice copies with the
-`signoff` start-up file) showed three separate causes:
-
-| Deck | Steps with gmin stepping |
-|---|---|
-| driver's own QBD inverter, half the units on | 4 of 4 |
-| QBD driven with QB, half the units on | 0 of 4 |
-| QBD driven with QB, 100 units on | 4 of 4 |
-| the same with OUTP and OUTN held by voltage sources | 0 of 4 |
-| extracted array as Magic lists it, code 128 | 4 of 4 |
-| extracted array with drain and source swapped, code 128 | 1 of 4 |
-
-Since commit 9ba6421 the driver has no inverter of its own (its QBD input comes from
-the latch), which removes the first cause. Magic lists each array device with its
-source first, and a vertically mirrored drawing fixed that, but it helped only at
-the balanced codes 127 to 129 and was not kept. The third cause, seen only while
-the outputs differ and sit on their load resistors, is not found: itl2 up to 1000,
-reltol 1e-3, gmin 1e-15, rshunt 1e12, gminsteps 1 or 3 and gminfactor 100 each left
-the stepping at three or four of four points. The sweep still steps at nearly every code, about 1.9 s of
-CPU a code at tt. Status: open, and the 2 min aim is missed.
+A 100 kOhm resistor on the follower's node, itl2 up to 1000, other settings of
+gmin, reltol, rshunt and gmin stepping and the two-pass bench each left the
+fallbacks in place at tt, because none of them changed the cold start at every
+point. A wider shunt in the follower removed them at ff only. The resistor and
+the wider shunt also slowed the rail and were removed.
