@@ -22,12 +22,17 @@ Xlow   avdd 0 0 vbp vbc vlow vbn  gate_low_gen
 * ------------------------------------------------------------------------------
 
 * Bench stand-ins for the drivers: the 256 high gates' sink current, the sink
-* gates on VBN (512 of 0.42/4), and the gate charge of a full-scale step, 1.9 pC
-* in 1 ns at 160 us. A 100 uA step at 200 us is the mean current of a
-* full-scale step every cycle.
+* gates on VBN (512 of 0.42/4), the gate charge of a full-scale step at 160 us,
+* and a small load step at 200 us.
+* The kick carries 1.75 pC, the most that a 0 to 255 step puts on the rail. It
+* is the row's rail current in row_step at ff, integrated over the step, 55.0 fC,
+* times 32 rows and 255/256 for the spare unit (ss 44.0 fC, tt 49.3 fC). There
+* 90 % of it arrives within 1.05 ns, here a triangle of 1 ns and 3.5 mA.
+* The 10 uA step is 14 % of the follower's bias, so the rail answers as a
+* linear loop, and its ring-back shows the inner loop's damping.
 ISINK  0  vlow  DC 12.8u PWL(0 0 10u 12.8u)
 CSINK  vbn  vlow  7p
-IKICK  0  vlow  PWL(0 0 160u 0 160.0001u 0 160.0005u 3.8m 160.0009u 0 200u 0 200.001u 100u)
+IKICK  0  vlow  PWL(0 0 160u 0 160.0001u 0 160.0006u 3.5m 160.0011u 0 200u 0 200.001u 10u)
 
 * ------------------------------------------------------------------------------
 * Operating point, start-up and steps
@@ -59,11 +64,13 @@ let kick_error = abs(v(vlow) - vlow_pre) - 2m
 meas tran kick_back when kick_error=0 fall=last from=160u to=199u
 let kick_recovery_ns = 1e9 * (kick_back - 160.0001u)
 
-* load step: deviation, and ring-back below the final level as a share of
-* the peak deviation
+* load step: deviation, and ring-back from the step's peak below the final
+* level, as a share of the peak deviation
 meas tran vlow_final avg v(vlow) from=225u to=230u
-meas tran vlow_step_peak max v(vlow) from=200u to=210u
-meas tran vlow_step_min min v(vlow) from=200.05u to=225u
+meas tran vlow_step_peak max v(vlow) from=200u to=201u
+meas tran step_peak_at max_at v(vlow) from=200u to=201u
+let after_peak = v(vlow) + 10 * ((time lt step_peak_at) or (time gt 225u))
+let vlow_step_min = vecmin(after_peak)
 let step_mv = 1e3 * (vlow_step_peak - vlow_pre)
 let ringback_pct = 100 * max(0, vlow_final - vlow_step_min) / (vlow_step_peak - vlow_pre)
 let step_error_mv = 1e3 * (vlow_final - vlow_pre)

@@ -8,25 +8,51 @@
 * Target: top of the output swing plus a step
 * ------------------------------------------------------------------------------
 
-* Two unit copies feed TOP through half of 255 loads in res_high_po, so TOP
+* Four unit copies feed TOP through half of 255 loads in res_high_po, so TOP
 * sits at the full-scale output and follows the unit current and the resistor
 * corner. The step resistor puts REF 0.33 V above it, the switch's V_DSAT plus
 * about 100 mV. Where U sits that high already with the rail on DVSS (tt and
 * ss), the clamp below holds the rail a little above DVSS instead.
-XREFS   ref_mid  VBP  AVDD     AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XREFC   REF      VBC  ref_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
-XRSTEP  REF      TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
-XRTOP   TOP      AVSS AVSS  sky130_fd_pr__res_high_po  w=0.35  l=127
+* Every unit on OUTP takes its U from REF and the replica, so their mismatch
+* moves all 255 at once. Each is built from four written-out units, which
+* halves the unit current's share of it, and each resistor from four strips in
+* parallel, which keeps the step at 0.33 V for four times the current.
+XREFS1  ref_mid1  VBP  AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREFC1  REF       VBC  ref_mid1  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREFS2  ref_mid2  VBP  AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREFC2  REF       VBC  ref_mid2  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREFS3  ref_mid3  VBP  AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREFC3  REF       VBC  ref_mid3  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREFS4  ref_mid4  VBP  AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0   l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREFC4  REF       VBC  ref_mid4  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0   l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XRSTEP1 REF       TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
+XRSTEP2 REF       TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
+XRSTEP3 REF       TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
+XRSTEP4 REF       TOP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=165
+XRTOP1  TOP       AVSS AVSS  sky130_fd_pr__res_high_po  w=0.35  l=127
+XRTOP2  TOP       AVSS AVSS  sky130_fd_pr__res_high_po  w=0.35  l=127
+XRTOP3  TOP       AVSS AVSS  sky130_fd_pr__res_high_po  w=0.35  l=127
+XRTOP4  TOP       AVSS AVSS  sky130_fd_pr__res_high_po  w=0.35  l=127
 
 * ------------------------------------------------------------------------------
 * Replica unit and switch
 * ------------------------------------------------------------------------------
 
-* copy of one unit and its on switch, gate on the rail and drain at TOP, so
-* that UR is the U of a unit at full scale
-XREPS   rep_mid  VBP   AVDD     AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XREPC   UR       VBC   rep_mid  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
-XREPSW  TOP      VLOW  UR       AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1.0  ad=0.435  as=0.435  pd=3.58  ps=3.58
+* four copies of a unit and its on switch, gates on the rail and drains at TOP,
+* so that UR is the U of a unit at full scale, averaged over four units and
+* four switches
+XREPS1   rep_mid1  VBP   AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREPC1   UR        VBC   rep_mid1  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREPSW1  TOP       VLOW  UR        AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1.0  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XREPS2   rep_mid2  VBP   AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREPC2   UR        VBC   rep_mid2  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREPSW2  TOP       VLOW  UR        AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1.0  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XREPS3   rep_mid3  VBP   AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREPC3   UR        VBC   rep_mid3  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREPSW3  TOP       VLOW  UR        AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1.0  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XREPS4   rep_mid4  VBP   AVDD      AVDD  sky130_fd_pr__pfet_01v8      w=1.0  l=1.6  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XREPC4   UR        VBC   rep_mid4  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=1.0  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XREPSW4  TOP       VLOW  UR        AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1.0  ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * ------------------------------------------------------------------------------
 * Servo amplifier
@@ -38,11 +64,14 @@ XTAILS  tail_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.
 XTAILD  tail_gate  tail_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XTAIL   tail       tail_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* wide pair in weak inversion for gm; REF on the mirror side, UR on the output
-XINR    mirror  REF  tail  AVSS  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XINU    VIN     UR   tail  AVSS  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XLDM    mirror  mirror  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XLDO    VIN     mirror  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Pair and mirror sized for offset, which adds to U one for one where the
+* servo regulates. The 8/2 pair has 16 um2 a device and stays in weak inversion
+* for gm. The 2/4 mirror has 8 um2, and its low gm/Id refers little of its own
+* mismatch to the input. REF is on the mirror side, UR on the output.
+XINR    mirror  REF  tail  AVSS  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XINU    VIN     UR   tail  AVSS  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XLDM    mirror  mirror  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=2.0  l=4.0  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XLDO    VIN     mirror  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=2.0  l=4.0  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XCVIN   VIN     AVSS  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 
 * ------------------------------------------------------------------------------

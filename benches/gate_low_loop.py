@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------------
+# gate_low_loop.py : loop gain of the gate rail's two loops
+# ------------------------------------------------------------------------------
+"""Loop gain of the follower's inner loop and of the replica servo, as a signoff command bench.
+
+Each loop is broken at one gate in a copy of gate_low_gen taken from the netlist
+that signoff supplies, with one instance's gate renamed to a break node. A 1 GH
+inductor closes the loop at DC, so the operating point is the one in use, and a
+1 GF capacitor injects the test signal at the break. The rail sees the loads it
+has in use: the 256 drivers and switches at code 255 on the stand-in drive, the
+array and the output load, through the rail's wiring.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver",
+          "unit_source", "unit_row", "unit_quadrant", "unit_array"]
+
+# The four quadrant trunks (3 Ohm of met3 and 2.5 Ohm inside the quadrant
+# each) in parallel, since the stand-in slices share one rail node.
+WIRING_OHM = 5.5 / 4
+
+# The servo counts as closed while its clamp carries under a tenth of the
+# servo's tail current. Beyond that the clamp, not the servo, sets VIN.
+CLAMP_SHARE_OPEN = 0.1
+
+# loop name: (instances, as a pattern; pin of their gate; node broken; dummy gate load)
+LOOPS = {
+    "inner": (r"XFM2", 2, "fvf_x", True),
+    "servo": (r"XREPSW\d*", 2, "VLOW", False),
+}
+
+
+# ------------------------------------------------------------------------------
+# Netlist surgery
+# ------------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, .subckt to .ends, from a netlist."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return found.group(0).split("\n")
+
+
+def broken(lines, instance, pin, node, dummy):
+    """gate_low_gen with the gates of the instances matching a pattern moved to a break node BRK.
+
+    BRK becomes a port, and so does the node that drove the gate where it is
+    internal. A dummy copy of the instance, gate on the driving node and drain
+    on the port DUMMYD, keeps the gate's load on that node.
+    """
+    head = lines[0].split()
+    if head[0].lower() != ".subckt" or len(head) < 3 or not lines[-1].lower().startswith(".ends"):
+        raise MeasureError("the subcircuit does not run from a .subckt line to .ends")
+    ports = head[2:]
+    body = []
+    hits = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words and re.fullmatch(instance, words[0], re.I):
+            if len(words) <= pin or words[pin].upper() != node.upper():
+                raise MeasureError(f"{words[0]}'s gate is not on {node}")
+            if dummy:
+                body.append("  ".join([f"{words[0]}DUMMY", "DUMMYD", *words[2:]]))
+            words[pin] = "BRK"
+            body.append("  ".join(words))
+            hits += 1
+        else:
+            body.append(line)
+    if hits == 0:
+        raise MeasureError(f"no instance {instance} in the subcircuit")
+    extra = ["BRK", "DUMMYD"]
+    if node.upper() not in (port.upper() for port in ports):
+        extra.append(node)
+    name = f"{head[1]}_{re.sub(r'[^a-z0-9]', '', instance.lower())}_broken"
+    return name, [f".subckt {name} {' '.join(ports + extra)}", *body], len(extra) == 3
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(name, netlist, sub_name, sub_lines, internal):
+    environment = os.environ
+    defined = {found.lower() for found in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+    includes = [f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS if block not in defined]
+    drive = "drive" if internal else "vlow_gen"
+    ports = "avdd 0 0 vbp vbc vlow_gen vbn brk dummyd" + (" drive" if internal else "")
+    lines = [
+        f"hohen-steer gate rail loop gain, {name} loop",
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        *includes,
+        f".include {ROOT / 'build' / 'order' / 'thresholds.spice'}",
+        f".param psel = {environment.get('SIGNOFF_PSEL', '0')}",
+        *sub_lines,
+        f".include {ROOT / 'benches' / 'static_circuit.spice'}",
+        f".include {ROOT / 'benches' / 'steer_slices.spice'}",
+        "",
+        f"Xlow  {ports}  {sub_name}",
+        f"RWIRE  vlow_gen  vlow  {WIRING_OHM}",
+        "",
+        "* loop break",
+        f"LBREAK   {drive}  brk  1g",
+        "CINJECT  brk  inject  1g",
+        "VINJECT  inject  0  DC 0  AC 1",
+        "",
+        "* dummy gate's drain at the rail's level, without loading the rail",
+        "EDUMMY  dummy_src  0  vlow_gen  0  1",
+        "LDUMMY  dummy_src  dummyd  1g",
+        "CDUMMY  dummyd  0  1g",
+        "",
+        ".options klu",
+        ".control",
+        "alter vcode dc = 255",
+        "op",
+        "let vlow_op = v(vlow_gen)",
+        "let servo_error_mv = 1e3 * (v(xlow.ur) - v(xlow.ref))",
+        "let clamp_na = 1e9 * @m.xlow.xmc.msky130_fd_pr__nfet_01v8_lvt[id]",
+        "let tail_na = 1e9 * @m.xlow.xtail.msky130_fd_pr__nfet_01v8[id]",
+        "print vlow_op servo_error_mv clamp_na tail_na",
+        "ac dec 20 10 10g",
+        "let hz = real(frequency)",
+        "let inj_re = real(v(brk))",
+        "let inj_im = imag(v(brk))",
+        f"let ret_re = real(v({drive}))",
+        f"let ret_im = imag(v({drive}))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt hz inj_re inj_im ret_re ret_im",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if done.returncode != 0 or re.search(r"(?mi)^error", output):
+        raise MeasureError(f"ngspice failed in {log}")
+    return output
+
+
+def printed(output, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)", output)
+    if len(found) != 1:
+        raise MeasureError(f"no single value of {name} in the run")
+    return float(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def servo_closed(clamp_na, tail_na):
+    if not tail_na > 0:
+        raise MeasureError("the servo's tail carries no current")
+    return clamp_na < CLAMP_SHARE_OPEN * tail_na
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    netlist = netlist_path.read_text()
+    cell = subcircuit(netlist, "gate_low_gen")
+
+    results = {}
+    operating = None
+    for name, (instance, pin, node, dummy) in LOOPS.items():
+        sub_name, sub_lines, internal = broken(cell, instance, pin, node, dummy)
+        output = run(folder, name, deck(name, netlist, sub_name, sub_lines, internal))
+        point = {key: printed(output, key) for key in ("vlow_op", "servo_error_mv", "clamp_na", "tail_na")}
+        operating = operating or point
+        wrdata = folder / f"{name}.txt"
+        frequency, gain = loop.gain_of(wrdata)
+        results[name] = (frequency, gain)
+
+    closed = servo_closed(operating["clamp_na"], operating["tail_na"])
+    print(f"vlow_v = {operating['vlow_op']:.6g}")
+    print(f"servo_error_mv = {operating['servo_error_mv']:.6g}")
+    print(f"clamp_na = {operating['clamp_na']:.6g}")
+    print(f"servo_tail_na = {operating['tail_na']:.6g}")
+    print(f"servo_closed = {int(closed)}")
+
+    for name, (frequency, gain) in results.items():
+        if name == "servo" and not closed:
+            continue
+        unity_hz, phase_deg, gain_db = loop.margins(frequency, gain)
+        print(f"{name}_unity_mhz = {unity_hz / 1e6:.6g}")
+        print(f"{name}_phase_margin_deg = {phase_deg:.6g}")
+        print(f"{name}_gain_margin_db = {gain_db:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"gate_low_loop: {error}")
