@@ -95,8 +95,10 @@ Xswitchprobe  uprobe gp000 gn000 outp outn avdd  switch_pair
 * ------------------------------------------------------------------------------
 
 * Code 255 puts the units on OUTP at its highest level. Without mismatch the
-* probe unit has the operating point of every unit. V_DSAT is the BSIM4 value
-* that each device reports.
+* probe unit has the operating point of every unit. In a mismatch sample it is
+* one more drawn unit, and the draws of the replica, the reference and the
+* servo move its U with every other. V_DSAT is the BSIM4 value that each device
+* reports.
 .control
 op
 
@@ -110,6 +112,7 @@ let switch_sat   = @m.xswitchprobe.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let source_margin_mv  = 1000 * (source_sd - abs(source_sat))
 let cascode_margin_mv = 1000 * (cascode_sd - abs(cascode_sat))
 let switch_margin_mv  = 1000 * (switch_sd - abs(switch_sat))
+let u_less_fs_mv      = 1000 * switch_sd
 let margin_mv = source_margin_mv
 if cascode_margin_mv < margin_mv
   let margin_mv = cascode_margin_mv
@@ -122,7 +125,7 @@ let outp_v = v(outp)
 let vlow_v = v(vlow)
 let ur_v = v(xlow.ur)
 let gate_high_dc_v = v(gn000)
-print margin_mv source_margin_mv cascode_margin_mv switch_margin_mv
+print margin_mv source_margin_mv cascode_margin_mv switch_margin_mv u_less_fs_mv
 print u_v vbc_v vbp_v outp_v vlow_v ur_v gate_high_dc_v
 
 * batch mode would run the analysis again after this block
