@@ -11,6 +11,7 @@ has in use: the 256 drivers and switches at code 255 on the stand-in drive, the
 array and the output load, through the rail's wiring.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -30,9 +31,6 @@ BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver",
 # each) in parallel, since the stand-in slices share one rail node.
 WIRING_OHM = 5.5 / 4
 
-# The servo counts as closed while its clamp carries under a tenth of the
-# servo's tail current. Beyond that the clamp, not the servo, sets VIN.
-CLAMP_SHARE_OPEN = 0.1
 
 # loop name: (instances, as a pattern; pin of their gate; node broken; dummy gate load)
 LOOPS = {
@@ -170,10 +168,15 @@ def printed(output, name):
 # Figures
 # ------------------------------------------------------------------------------
 
-def servo_closed(clamp_na, tail_na):
-    if not tail_na > 0:
-        raise MeasureError("the servo's tail carries no current")
-    return clamp_na < CLAMP_SHARE_OPEN * tail_na
+def servo_closed(frequency, gain):
+    """True where the servo's loop gain exceeds unity at its lowest frequency.
+
+    Where the clamp takes over VIN it shunts the servo's output, and the loop
+    gain falls under unity: the servo no longer regulates and has no margin.
+    """
+    if not frequency.size or not frequency[0] < 1e3:
+        raise MeasureError("the servo's sweep does not start under 1 kHz")
+    return bool(abs(gain[0]) > 1)
 
 
 def main():
@@ -193,11 +196,12 @@ def main():
         frequency, gain = loop.gain_of(wrdata)
         results[name] = (frequency, gain)
 
-    closed = servo_closed(operating["clamp_na"], operating["tail_na"])
+    closed = servo_closed(*results["servo"])
     print(f"vlow_v = {operating['vlow_op']:.6g}")
     print(f"servo_error_mv = {operating['servo_error_mv']:.6g}")
     print(f"clamp_na = {operating['clamp_na']:.6g}")
     print(f"servo_tail_na = {operating['tail_na']:.6g}")
+    print(f"servo_dc_gain_db = {20 * math.log10(abs(results['servo'][1][0])):.6g}")
     print(f"servo_closed = {int(closed)}")
 
     for name, (frequency, gain) in results.items():

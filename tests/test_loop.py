@@ -169,9 +169,9 @@ def test_missing_cell_fails():
         bench().subcircuit(CELL, "bias_gen")
 
 
-def test_servo_closed_reads_the_clamp_current():
+def test_servo_closed_reads_the_loop_gain_at_its_lowest_frequency():
     module = bench()
-    assert module.servo_closed(10.0, 1200.0)
-    assert not module.servo_closed(536.0, 1895.0)
+    assert module.servo_closed(FREQUENCY, two_pole(1.3, 1e3, 1e6))
+    assert not module.servo_closed(FREQUENCY, two_pole(0.8, 1e3, 1e6))
     with pytest.raises(MeasureError):
-        module.servo_closed(0.0, 0.0)
+        module.servo_closed(FREQUENCY[40:], two_pole(1.3, 1e3, 1e6)[40:])
