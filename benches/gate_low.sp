@@ -34,6 +34,17 @@ ISINK  0  vlow  DC 12.8u PWL(0 0 10u 12.8u)
 CSINK  vbn  vlow  7p
 IKICK  0  vlow  PWL(0 0 160u 0 160.0001u 0 160.0006u 3.5m 160.0011u 0 200u 0 200.001u 10u)
 
+* Time step markers
+* The rail's answer to the kick and the step is a few hundred microvolts to
+* tens of millivolts, so the error control alone takes steps of several
+* nanoseconds across a loop that rings at 100 to 200 MHz. These sources, tied
+* to nothing else, put a breakpoint every 125 ps for 30 ns after the kick and
+* 150 ns after the step.
+VTICKK  tick_kick  0  PULSE(0 1u 160.0001u 10p 10p 0.1n 0.25n 120)
+RTICKK  tick_kick  0  1k
+VTICKS  tick_step  0  PULSE(0 1u 200u 10p 10p 0.1n 0.25n 600)
+RTICKS  tick_step  0  1k
+
 * ------------------------------------------------------------------------------
 * Operating point, start-up and steps
 * ------------------------------------------------------------------------------
