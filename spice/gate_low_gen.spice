@@ -59,7 +59,8 @@ XREPSW4  TOP       VLOW  UR        AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1
 * ------------------------------------------------------------------------------
 
 * Sets the follower's gate so that UR equals REF. The 2 pF on VIN is the
-* dominant pole (about 2 MHz), far below the follower's own loop.
+* dominant pole and puts the servo's crossover near 0.6 to 0.8 MHz, far below
+* the follower's 60 to 145 MHz (design note "Gate rail loops").
 XTAILS  tail_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XTAILD  tail_gate  tail_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XTAIL   tail       tail_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -84,7 +85,7 @@ XCVIN   VIN     AVSS  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 * kick. The clamp MC sources into VIN once VIN falls to G less its V_GS. G is
 * M1's V_GS plus the drop on RFL plus MC's V_GS, built from copies: M1R is one
 * micron of M1 at M1's 9 uA a micron, MCR carries MC's most, the servo's
-* 1.2 uA tail. RFL drops about 40 mV (9 uA on 9 squares of high_po), and the
+* 2 uA tail. RFL drops about 40 mV (9 uA on 9 squares of high_po), and the
 * one-micron copy's V_GS runs about 40 mV above M1's, so the rail stays 88 to
 * 143 mV above DVSS at tt, ss and ff (design note "Charge kick on the gate
 * rail") and the follower keeps its loop. MC and MCR are wide low-threshold
@@ -100,7 +101,7 @@ XMC     AVDD    G    VIN   AVSS  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.5   ad
 * Flipped voltage follower on the rail
 * ------------------------------------------------------------------------------
 
-* Every gate that falls dumps its charge into VLOW, about 1.9 pC at a
+* Every gate that falls dumps its charge into VLOW, up to 1.75 pC at a
 * full-scale step. M1 senses the rail as a common-gate stage and the shunt M2
 * takes the charge within about 2 ns; a slower rail leaves a tail on the
 * output through the 255 U nodes. The follower can source no more than its

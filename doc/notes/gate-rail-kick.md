@@ -1,7 +1,8 @@
 # Charge kick on the gate rail
 
-A full-scale step turns 255 gates on at once, and their pull-downs put about
-1.9 pC on the switch gate rail within a nanosecond. Every on switch's U follows
+A full-scale step turns 255 gates on at once, and their pull-downs put up to
+1.75 pC on the switch gate rail within a nanosecond (44 to 55 fC a row at ss
+and ff, from the row's rail current in `row_step`). Every on switch's U follows
 its gate, so while the rail recovers the 255 U nodes (about 7 pF) draw current
 from the outputs. In a one-row deck with the rail modelled as a source behind a
 resistor and a decoupling capacitor, both scaled for one row (schematic, ff, plain
@@ -125,3 +126,14 @@ one change undone at a time gave 45.9 dB with the old 15 um bias, 46.0 dB with
 the clamp's follower gate tied off, 45.3 dB with 40 pF and 46.0 dB with the old
 M1 and M2, against 52.8 dB for the rail of 6aa37a2 whole. No single change
 accounts for it; the cause is open.
+
+## Kick of 1.75 pC and a small load step
+
+The gate_low bench injected 1.52 pC (a 0.8 ns triangle of 3.8 mA) while its
+comment and row named 1.9 pC. The rail charge of a real step, from the row's
+rail current in `row_step` at tt, ss and ff, is 1.41 to 1.75 pC for 32 rows,
+and the bench now injects the largest. Its load step is 10 uA, small enough for
+a linear answer, and the ring-back is read from the step's peak. The rail comes
+back within 2 mV in 5.8 to 6.6 ns at tt, ss and ff and 2.6 to 7.4 ns at the
+crossings. The derivation, the figures and the loop margins are in the design
+note "Gate rail loops".

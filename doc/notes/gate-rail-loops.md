@@ -1,0 +1,157 @@
+# Gate rail loops and margins with mismatch
+
+`gate_low_gen` holds two loops. The follower's inner loop (M1 senses the rail
+as a common-gate stage, fvf_x drives the shunt M2) holds VLOW against the gates'
+charge on 20 pF of MIM. The replica servo (pair XINR and XINU, 2 pF on VIN)
+sets M1's gate so that the replica's U equals REF, and it regulates only where
+that target lies above the floor clamp. Both loops are figures of the
+`gate_low_loop` bench, and the replica and reference are built to keep their
+mismatch from moving every U at once.
+
+## 1. Loop gain bench
+
+`benches/gate_low_loop.py` is a signoff command bench. It takes
+`gate_low_gen` from the netlist that signoff supplies and breaks one loop at a
+gate. The follower is broken at M2's gate (fvf_x), where a dummy copy of M2 on
+fvf_x keeps the gate load, and the servo at the gates of the four replica
+switches (VLOW, the follower's low-impedance output). A 1 GH inductor closes
+the break at DC, so the operating point is the one in use, and a 1 GF capacitor
+injects the test signal. The loop gain is -v(return) / v(injection) from 10 Hz
+to 10 GHz. The rail carries its loads in use: the 256 drivers and switches on
+the stand-in drive at code 255 (design note "Stand-in gate drive"), the array,
+the output load, and the four quadrant trunks of 5.5 Ohm in parallel. The
+margins are read by `model/loop.py`, whose tests use two- and three-pole loops
+with known margins.
+
+The servo counts as closed where its loop gain at 10 Hz exceeds unity. Where
+the clamp takes VIN over, it shunts the servo's output and the loop gain falls
+under unity. The bench prints the clamp's current beside it, and prints no
+servo margin where the servo is open.
+
+## 2. Results
+
+The follower's inner loop is shown below at every corner and crossing
+(`signoff sim` of gate_low_loop, schematic, commit 0bcc648; tt, ss and ff in
+the project's configuration, the rest in the crossings configuration).
+
+| Corner | Rail | Clamp current | Servo loop gain at DC | Follower unity | Phase margin | Gain margin |
+|---|---|---|---|---|---|---|
+| tt | 98 mV | 1424 nA | -14.2 dB | 122 MHz | 61.5 deg | 46.6 dB |
+| ss | 87 mV | 1595 nA | -17.6 dB | 130 MHz | 53.2 deg | 45.1 dB |
+| ff | 142 mV | 552 nA | -2.0 dB | 97 MHz | 73.4 deg | 49.6 dB |
+| ss, 100 C, AVDD 1.7 V | 189 mV | 125 nA | 11.1 dB | 127 MHz | 52.9 deg | 48.1 dB |
+| ff, 0 C | 88 mV | 1832 nA | -27.6 dB | 145 MHz | 64.7 deg | 46.6 dB |
+| ff, 100 C, AVDD 1.7 V | 155 mV | 340 nA | 2.1 dB | 96 MHz | 73.3 deg | 50.2 dB |
+| ss, R and C low | 73 mV | 1941 nA | -47.7 dB | 141 MHz | 51.5 deg | 43.4 dB |
+| ff, R and C high | 406 mV | 0.1 nA | 39.6 dB | 61 MHz | 82.9 deg | 54.8 dB |
+| tt, AVDD 1.7 V, DVDD 1.9 V | 98 mV | 1266 nA | -11.7 dB | 121 MHz | 61.4 deg | 46.6 dB |
+| tt, AVDD 1.9 V, DVDD 1.7 V | 98 mV | 1540 nA | -16.4 dB | 123 MHz | 61.7 deg | 46.5 dB |
+
+The servo's tail carries 1.9 to 2.0 uA. The servo is closed at three crossings
+only, with the margins below (same runs).
+
+| Crossing | Servo unity | Phase margin | Gain margin |
+|---|---|---|---|
+| ss, 100 C, AVDD 1.7 V | 0.78 MHz | 103.5 deg | 43.7 dB |
+| ff, 100 C, AVDD 1.7 V | 0.57 MHz | 139.5 deg | 43.6 dB |
+| ff, R and C high | 0.82 MHz | 87.2 deg | 40.9 dB |
+
+At ff the target lies 32 mV under the clamp's level, and the servo rests on the
+clamp. With mismatch it closes in two of five samples (`signoff sim` of
+gate_low_loop at ff, five samples, commit 0bcc648): loop gain at DC from -6.0
+to 5.4 dB, and where closed a phase margin of 166 and 119 degrees and a gain
+margin of 44.0 and 43.0 dB. The follower's phase margin over those samples
+spans 73.1 to 74.0 degrees. The project's row `gate_low_servo_clamped` holds the
+servo open at tt, ss and ff in the nominal circuit, and the crossings
+configuration holds the servo's margin rows where it closes.
+
+The follower meets 45 degrees everywhere, least at ss with low resistors and
+capacitors (51.5 degrees), so its circuit is unchanged.
+
+## 3. Wrong circuits
+
+Each figure was run once on a copy of the circuit with one fault (schematic,
+`signoff sim`, circuit of commit 05a0e35 with the change named, copies not
+kept).
+
+| Change | Corner | Figure | Value | Row |
+|---|---|---|---|---|
+| one rail plate removed (10 pF) | ss | follower phase margin | 43.2 deg | missed |
+| one plate of 32 x 32 um (2 pF) | ss | follower phase margin | 30.6 deg | missed |
+| one plate of 32 x 32 um (2 pF) | ss | ring-back | 19.4 % | met |
+| XCVIN removed | ff, R and C high | servo phase margin | -19.7 deg | missed |
+| XCVIN removed | ff, R and C high | ring-back | 135 % | missed |
+| XCVIN removed | ff, R and C high | kick recovery | 38.9 us | missed |
+
+The ring-back of the transient bench grows from 1.0 % to 19.4 % at ss as the
+follower's margin falls from 53 to 31 degrees, and stays under its 20 % row, so
+it catches an unstable servo but not a poorly damped follower. The gate_low
+bench carries no driver load, so its follower differs from the loop bench's. The
+phase margin row is the follower's guard.
+
+## 4. Load step and kick on the transient bench
+
+The load step of `benches/gate_low.sp` is 10 uA (14 % of the follower's bias),
+and the ring-back is read from the step's peak. The error control alone took
+steps of several nanoseconds across the rail's ring, so two isolated pulse
+sources put a breakpoint every 125 ps for 30 ns after the kick and 150 ns after
+the step.
+
+The kick carries 1.75 pC. The rail current of one row (i(VROWLOW) of
+`row_step`, integrated from 44 to 60 ns less its standing current) was 49.3 fC
+at tt, 44.0 fC at ss and 55.0 fC at ff for a step of eight units from 0 to
+on (plain ngspice copies of the `signoff sim` deck of commit 08e11e9,
+schematic, waveforms not kept). At ff, 90 % of it arrives within 1.05 ns of the
+edge. 32 rows and 255 of 256 units give 1.75 pC at ff, the largest. The bench
+injects a triangle of 1 ns and 3.5 mA.
+
+The gate_low figures with this kick are below (`signoff sim` of gate_low,
+schematic, commit 05a0e35).
+
+| Corner | Kick | Back within 2 mV | Step | Ring-back |
+|---|---|---|---|---|
+| tt | 70.9 mV | 6.1 ns | 0.55 mV | 1.5 % |
+| ss | 64.6 mV | 6.6 ns | 0.47 mV | 1.0 % |
+| ff | 80.2 mV | 5.8 ns | 0.75 mV | 2.7 % |
+
+## 5. Replica and reference with mismatch
+
+REF and the replica were one unit each, so their draws moved every U. Each is
+now four written-out units (REF into four step strips and four TOP strips in
+parallel, the replica into four switches on one UR), and the servo pair is 8/2
+with a 2/4 mirror in place of 4/1 and 1/1. The headroom bench takes five
+mismatch samples a corner and prints U less the full-scale output.
+
+The spread of the rail is set by the replica where the servo regulates. Over
+five samples (`signoff sim` of headroom, crossings configuration, schematic
+except the extracted array) it fell as follows, against the circuit of commit
+7926efb with a single replica and reference.
+
+| Crossing | Rail sigma, four units | Rail sigma, one unit | Worst switch margin, four, one | Worst headroom, four, one |
+|---|---|---|---|---|
+| ss, 100 C, AVDD 1.7 V | 27.0 mV | 43.9 mV | 124.0, 110.9 mV | -16.9, -20.1 mV |
+| ff, 100 C, AVDD 1.7 V | 18.2 mV | 29.9 mV | 69.7, 65.4 mV | 139.5, 144.5 mV |
+| ff, R and C high | 35.2 mV | 58.3 mV | 169.8, 135.9 mV | 107.8, 105.7 mV |
+
+The samples of the two circuits are not paired, because the added instances
+shift the draws.
+
+## 6. Cascode headroom at ss, 100 C, AVDD 1.7 V
+
+Cause. The headroom row misses at this crossing with mismatch: -16.9 mV at
+worst, three samples of five under 50 mV, against 61 mV without mismatch. The
+cascode's margin spreads with a sigma of 58 mV, and most of it comes from VBC,
+whose sigma over the samples is 33 mV at every corner. VBC comes from a single
+branch of `bias_gen` and moves every cascode at once. The rail adds 27 mV of
+sigma through U.
+
+Tried. The four-unit replica and the larger servo pair cut the rail's sigma
+from 44 to 27 mV, which moved the worst figure from -20.1 to -16.9 mV. A
+smaller step trades cascode margin for switch margin about one for one. The
+cascode needs 67 mV more at this crossing, and the switch's worst is 70 mV at
+ff, 100 C and AVDD 1.7 V, so the step cannot hold both.
+
+Open. VBC's mismatch has to fall, in `bias_gen` (written-out copies of its VBC
+branch). At tt, ss and ff the row holds over five samples: 125.9 mV at tt,
+87.2 mV at ss and 159.9 mV at ff, and the switch margin's worst is 94.5 mV at ff
+(`signoff sim` of headroom, project configuration, commit 0bcc648).
