@@ -175,63 +175,87 @@ time of the static sweep").
 ## 6. Crossings
 
 The short bench of each block was run once on the schematic at the crossings of
-the specification's ranges, by `signoff run crossings/hohen_steer_crossings.toml`
-(the command of `make crossings`) at commit dedea79. That configuration has
-corners of its own, because resistor and capacitor corners against transistors
-are not corners of the project's configuration, and it lies outside `signoff/`,
-so CI does not run it. The psrr and unit_mc benches, whose mismatch samples that
-run took at tt only, were run at each crossing by `signoff sim` of the same
-configuration and commit. That run ended SIGNOFF FAIL on the rows gate_low_kick
-and row_settling.
+the specification's ranges, from `crossings/hohen_steer_crossings.toml`. That
+configuration has corners of its
+own, because resistor and capacitor corners against transistors are not
+corners of the project's configuration, and it lies outside `signoff/`, so CI
+does not run it.
+
+The headroom, gate_low and gate_low_loop benches ran by `signoff sim` of each
+bench and crossing on the rail generator with its four-unit replica and
+reference, headroom with five mismatch samples a crossing (commit 0bcc648 for headroom and gate_low_loop, 05a0e35 for gate_low,
+which adds the 1.75 pC kick and the 10 uA step). Psrr and unit_mc ran at commit
+dedea79 and row_step at 9ba6421, before that change, and were not run again.
+The decks of these benches tie AVSS and DVSS together.
 
 The table below gives each figure against the limit of its row. The row_settling
 limit is the 15 ns aim of the one-row bench `row_step`, not the specification's
-settling row, which holds at ss on the whole circuit. The misses and their causes
-are in the design note "Charge kick on the gate rail".
-
-Psrr and unit_mc ran at commit dedea79. The headroom, gate_low and row_step
-benches were run again at every crossing at commit 9ba6421, which changed the
-latch, the driver and the driver's sink reference (`signoff sim` of each bench and
-crossing of the same configuration, schematic), and their figures below are from
-those runs. The later move of the rail's plates and the row trunks to AVSS does
-not reach these benches, whose decks tie AVSS and DVSS together. The one-row
-bench misses its 15 ns aim at ss, 100 C and AVDD 1.7 V (17.7 ns), a case that
-earlier runs had lost to a shared run folder; the whole circuit's settling rows
-(at most 18 ns) are not run at the crossings.
+settling row, which holds at ss on the whole circuit. The servo regulates at
+three crossings and has its margin rows there; elsewhere it rests on its clamp
+and the table gives its loop gain. The headroom miss at ss, 100 C and AVDD
+1.7 V comes from VBC's mismatch (design note "Gate rail loops"), and the
+row_step miss from the rail's kick (design note "Charge kick on the gate rail").
 
 | Crossing | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|---|
-| ss, 100 C, AVDD 1.7 V | headroom | margin_mv | at least 50 | 61 mV | pass |
-| ss, 100 C, AVDD 1.7 V | headroom | switch_margin_mv | at least 25 | 134 mV | pass |
+| ss, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | -16.9, 124.0 mV | miss |
+| ss, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 365 to 418 mV | |
 | ss, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 62.3, 20.3 dB | pass |
 | ss, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.69 % | pass |
-| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.1 ns | pass |
+| ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.4 ns | pass |
+| ss, 100 C, AVDD 1.7 V | gate_low | ringback_pct | at most 20 | 5.6 % | pass |
+| ss, 100 C, AVDD 1.7 V | gate_low_loop | follower phase and gain margin | 45, 10 | 52.9 deg, 48.1 dB | pass |
+| ss, 100 C, AVDD 1.7 V | gate_low_loop | servo phase and gain margin | 45, 10 | 103.5 deg, 43.7 dB | pass |
 | ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.7 ns | miss |
-| ff, 0 C | headroom | margin_mv, switch_margin_mv | 50, 25 | 142, 248 mV | pass |
+| ff, 0 C | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 113.5, 228.4 mV | pass |
+| ff, 0 C | headroom | u_less_fs_mv over 5 samples | printed | 422 to 458 mV | |
 | ff, 0 C | psrr | rejection_db, se_rejection_db | 40, 20 | 65.4, 25.8 dB | pass |
 | ff, 0 C | unit_mc | sigma_pct | at most 3.5 | 3.30 % | pass |
-| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 5.2 ns | pass |
+| ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 5.4 ns | pass |
+| ff, 0 C | gate_low | ringback_pct | at most 20 | 0.6 % | pass |
+| ff, 0 C | gate_low_loop | follower phase and gain margin | 45, 10 | 64.7 deg, 46.6 dB | pass |
+| ff, 0 C | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -27.6 dB) | pass |
 | ff, 0 C | row_step | settle_ns | at most 15 | 11.2 ns | pass |
-| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 169, 81 mV | pass |
+| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 139.5, 69.7 mV | pass |
+| ff, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 324 to 367 mV | |
 | ff, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 65.2, 25.0 dB | pass |
 | ff, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.7 ns | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.9 ns | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low | ringback_pct | at most 20 | 3.3 % | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low_loop | follower phase and gain margin | 45, 10 | 73.3 deg, 50.2 dB | pass |
+| ff, 100 C, AVDD 1.7 V | gate_low_loop | servo phase and gain margin | 45, 10 | 139.5 deg, 43.6 dB | pass |
 | ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 11.9 ns | pass |
-| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv | 50, 25 | 126, 375 mV | pass |
+| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 96.5, 353.5 mV | pass |
+| ss, resistors and capacitors low | headroom | u_less_fs_mv over 5 samples | printed | 538 to 576 mV | |
 | ss, resistors and capacitors low | unit_mc | sigma_pct | at most 3.5 | 3.14 % | pass |
-| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
+| ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.3 ns | pass |
+| ss, resistors and capacitors low | gate_low | ringback_pct | at most 20 | 4.2 % | pass |
+| ss, resistors and capacitors low | gate_low_loop | follower phase and gain margin | 45, 10 | 51.5 deg, 43.4 dB | pass |
+| ss, resistors and capacitors low | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -47.7 dB) | pass |
 | ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.6 ns | pass |
-| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv | 50, 25 | 171, 175 mV | pass |
+| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 107.8, 169.8 mV | pass |
+| ff, resistors and capacitors high | headroom | u_less_fs_mv over 5 samples | printed | 420 to 480 mV | |
 | ff, resistors and capacitors high | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
-| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.5 ns | pass |
+| ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.6 ns | pass |
+| ff, resistors and capacitors high | gate_low | ringback_pct | at most 20 | 4.0 % | pass |
+| ff, resistors and capacitors high | gate_low_loop | follower phase and gain margin | 45, 10 | 82.9 deg, 54.8 dB | pass |
+| ff, resistors and capacitors high | gate_low_loop | servo phase and gain margin | 45, 10 | 87.2 deg, 40.9 dB | pass |
 | ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 14.5 ns | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 136, 191 mV | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 107.8, 171.2 mV | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | u_less_fs_mv over 5 samples | printed | 377 to 418 mV | |
 | tt, AVDD 1.7 V, DVDD 1.9 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 6.2 ns | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | ringback_pct | at most 20 | 1.8 % | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low_loop | follower phase and gain margin | 45, 10 | 61.4 deg, 46.6 dB | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -11.7 dB) | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 13.3 ns | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv | 50, 25 | 143, 221 mV | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 114.0, 201.1 mV | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 403 to 444 mV | |
 | tt, AVDD 1.9 V, DVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.8 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | ringback_pct | at most 20 | 1.3 % | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low_loop | follower phase and gain margin | 45, 10 | 61.7 deg, 46.5 dB | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -16.4 dB) | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | row_step | settle_ns | at most 15 | 13.0 ns | pass |
 
 At commit 1b83986 the gate_low bench at tt did not recover from the kick within
