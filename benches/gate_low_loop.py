@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------------------
 """Loop gain of the follower's inner loop and of the replica servo, as a signoff command bench.
 
-Each loop is broken at one gate in a copy of gate_low_gen taken from the netlist
-that signoff supplies, with one instance's gate renamed to a break node. A 1 GH
-inductor closes the loop at DC, so the operating point is the one in use, and a
-1 GF capacitor injects the test signal at the break. The rail sees the loads it
+Each loop is broken in a copy of gate_low_gen taken from the netlist that
+signoff supplies, with the gates of the loop's instances moved to a break node.
+A 1 GH inductor closes the loop at DC, so the operating point is the one in use,
+and a 1 GF capacitor injects the test signal at the break. The rail sees the loads it
 has in use: the 256 drivers and switches at code 255 on the stand-in drive, the
 array and the output load, through the rail's wiring.
 """
