@@ -66,7 +66,10 @@ servo open at tt, ss and ff in the nominal circuit, and the crossings
 configuration holds the servo's margin rows where it closes.
 
 The follower meets 45 degrees everywhere, least at ss with low resistors and
-capacitors (51.5 degrees), so its circuit is unchanged.
+capacitors (51.5 degrees), so its circuit is unchanged. Its rows take three
+mismatch samples a corner. At ss they gave 52.0 to 52.6 degrees and 45.6 to
+46.1 dB, with the servo open in every sample (`signoff sim` of gate_low_loop,
+project configuration, commit 3b4799c).
 
 ## 3. Wrong circuits
 
