@@ -26,17 +26,25 @@ XRGATE   IREF  VBP  AVSS  sky130_fd_pr__res_high_po  w=0.35  l=2000
 * Cascode gate branch
 * ------------------------------------------------------------------------------
 
-* copy of the unit source feeds the NMOS mirror; no cascode here, because a
-* cascode gated by VBC would allow a zero-current state
-XMCOPY   sink_gate  VBP        AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Four unit copies feed a 4:1 NMOS mirror. VBC sits on a weak diode whose V_SG
+* follows the branch's current error, so a single copy into a 1/2 mirror spread
+* VBC by 33 mV sigma and took the cascode under its margin at ss, 100 C, 1.7 V. Four written-out copies and a long mirror
+* bring that to about 13 mV (design note "VBC mismatch"). No cascode here,
+* because a cascode gated by VBC would allow a zero-current state.
+XMCOPY1  sink_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCOPY2  sink_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCOPY3  sink_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCOPY4  sink_gate  VBP  AVDD  AVDD  sky130_fd_pr__pfet_01v8  w=1.0  l=1.6  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* long NMOS for a low V_DSAT, so the sink works with VBC at 0.48 V (ss, 0 C)
-XMNREF   sink_gate  sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNSINK  VBC        sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 8 um long for matching and a low V_DSAT at 2 uA, so the sink works with VBC
+* near 0.48 V at ss and 0 C
+XMNREF   sink_gate  sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=16.0  l=8.0  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMNSINK  VBC        sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=4.0   l=8.0  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * Weak lvt diode, whose V_SG exceeds the cascode's by the unit source's V_SD.
-* The source then stays 0.13 to 0.18 V above its V_DSAT at the three corners.
-XMDIODE  VBC  VBC  AVDD  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2.5  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+* The width sets the split between source and cascode margins: 0.46 um leaves
+* both at least 59 mV over five mismatch samples at ss and at ss, 100 C, 1.7 V.
+XMDIODE  VBC  VBC  AVDD  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=0.46  l=2.5  ad=0.1334  as=0.1334  pd=1.5  ps=1.5
 
 * ------------------------------------------------------------------------------
 * Decoupling
