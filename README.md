@@ -183,8 +183,8 @@ does not run it.
 
 The headroom, gate_low and gate_low_loop benches ran by `signoff sim` of each
 bench and crossing on the rail generator with its four-unit replica and
-reference, headroom with five mismatch samples a crossing (commit 0bcc648 for headroom and gate_low_loop, 05a0e35 for gate_low,
-which adds the 1.75 pC kick and the 10 uA step). Psrr and unit_mc ran at commit
+reference, headroom with five mismatch samples a crossing (commit 0bcc648 for gate_low_loop, 05a0e35 for gate_low,
+which adds the 1.75 pC kick and the 10 uA step, and 7c9b805 for headroom, whose VBC branch has four unit copies). Psrr and unit_mc ran at commit
 dedea79 and row_step at 9ba6421, before that change, and were not run again.
 The decks of these benches tie AVSS and DVSS together.
 
@@ -192,14 +192,15 @@ The table below gives each figure against the limit of its row. The row_settling
 limit is the 15 ns aim of the one-row bench `row_step`, not the specification's
 settling row, which holds at ss on the whole circuit. The servo regulates at
 three crossings and has its margin rows there; elsewhere it rests on its clamp
-and the table gives its loop gain. The headroom miss at ss, 100 C and AVDD
-1.7 V comes from VBC's mismatch (design note "Gate rail loops"), and the
-row_step miss from the rail's kick (design note "Charge kick on the gate rail").
+and the table gives its loop gain. At ss, 100 C and AVDD 1.7 V the headroom
+row missed with a single VBC copy (-16.9 mV at commit 0bcc648) and is met since
+the VBC branch was rebuilt (design note "VBC mismatch"). The row_step miss comes
+from the rail's kick (design note "Charge kick on the gate rail").
 
 | Crossing | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|---|
-| ss, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | -16.9, 124.0 mV | miss |
-| ss, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 365 to 418 mV | |
+| ss, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 59.7, 113.4 mV | pass |
+| ss, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 358 to 393 mV | |
 | ss, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 62.3, 20.3 dB | pass |
 | ss, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.69 % | pass |
 | ss, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 7.4 ns | pass |
@@ -207,8 +208,8 @@ row_step miss from the rail's kick (design note "Charge kick on the gate rail").
 | ss, 100 C, AVDD 1.7 V | gate_low_loop | follower phase and gain margin | 45, 10 | 52.9 deg, 48.1 dB | pass |
 | ss, 100 C, AVDD 1.7 V | gate_low_loop | servo phase and gain margin | 45, 10 | 103.5 deg, 43.7 dB | pass |
 | ss, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 17.7 ns | miss |
-| ff, 0 C | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 113.5, 228.4 mV | pass |
-| ff, 0 C | headroom | u_less_fs_mv over 5 samples | printed | 422 to 458 mV | |
+| ff, 0 C | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 106.6, 213.1 mV | pass |
+| ff, 0 C | headroom | u_less_fs_mv over 5 samples | printed | 409 to 457 mV | |
 | ff, 0 C | psrr | rejection_db, se_rejection_db | 40, 20 | 65.4, 25.8 dB | pass |
 | ff, 0 C | unit_mc | sigma_pct | at most 3.5 | 3.30 % | pass |
 | ff, 0 C | gate_low | kick_recovery_ns | at most 10 | 5.4 ns | pass |
@@ -216,8 +217,8 @@ row_step miss from the rail's kick (design note "Charge kick on the gate rail").
 | ff, 0 C | gate_low_loop | follower phase and gain margin | 45, 10 | 64.7 deg, 46.6 dB | pass |
 | ff, 0 C | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -27.6 dB) | pass |
 | ff, 0 C | row_step | settle_ns | at most 15 | 11.2 ns | pass |
-| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 139.5, 69.7 mV | pass |
-| ff, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 324 to 367 mV | |
+| ff, 100 C, AVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 132.2, 59.5 mV | pass |
+| ff, 100 C, AVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 317 to 344 mV | |
 | ff, 100 C, AVDD 1.7 V | psrr | rejection_db, se_rejection_db | 40, 20 | 65.2, 25.0 dB | pass |
 | ff, 100 C, AVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
 | ff, 100 C, AVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 5.9 ns | pass |
@@ -225,32 +226,32 @@ row_step miss from the rail's kick (design note "Charge kick on the gate rail").
 | ff, 100 C, AVDD 1.7 V | gate_low_loop | follower phase and gain margin | 45, 10 | 73.3 deg, 50.2 dB | pass |
 | ff, 100 C, AVDD 1.7 V | gate_low_loop | servo phase and gain margin | 45, 10 | 139.5 deg, 43.6 dB | pass |
 | ff, 100 C, AVDD 1.7 V | row_step | settle_ns | at most 15 | 11.9 ns | pass |
-| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 96.5, 353.5 mV | pass |
-| ss, resistors and capacitors low | headroom | u_less_fs_mv over 5 samples | printed | 538 to 576 mV | |
+| ss, resistors and capacitors low | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 79.0, 343.4 mV | pass |
+| ss, resistors and capacitors low | headroom | u_less_fs_mv over 5 samples | printed | 531 to 574 mV | |
 | ss, resistors and capacitors low | unit_mc | sigma_pct | at most 3.5 | 3.14 % | pass |
 | ss, resistors and capacitors low | gate_low | kick_recovery_ns | at most 10 | 6.3 ns | pass |
 | ss, resistors and capacitors low | gate_low | ringback_pct | at most 20 | 4.2 % | pass |
 | ss, resistors and capacitors low | gate_low_loop | follower phase and gain margin | 45, 10 | 51.5 deg, 43.4 dB | pass |
 | ss, resistors and capacitors low | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -47.7 dB) | pass |
 | ss, resistors and capacitors low | row_step | settle_ns | at most 15 | 11.6 ns | pass |
-| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 107.8, 169.8 mV | pass |
-| ff, resistors and capacitors high | headroom | u_less_fs_mv over 5 samples | printed | 420 to 480 mV | |
+| ff, resistors and capacitors high | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 132.8, 157.9 mV | pass |
+| ff, resistors and capacitors high | headroom | u_less_fs_mv over 5 samples | printed | 403 to 453 mV | |
 | ff, resistors and capacitors high | unit_mc | sigma_pct | at most 3.5 | 2.83 % | pass |
 | ff, resistors and capacitors high | gate_low | kick_recovery_ns | at most 10 | 2.6 ns | pass |
 | ff, resistors and capacitors high | gate_low | ringback_pct | at most 20 | 4.0 % | pass |
 | ff, resistors and capacitors high | gate_low_loop | follower phase and gain margin | 45, 10 | 82.9 deg, 54.8 dB | pass |
 | ff, resistors and capacitors high | gate_low_loop | servo phase and gain margin | 45, 10 | 87.2 deg, 40.9 dB | pass |
 | ff, resistors and capacitors high | row_step | settle_ns | at most 15 | 14.5 ns | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 107.8, 171.2 mV | pass |
-| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | u_less_fs_mv over 5 samples | printed | 377 to 418 mV | |
+| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 96.0, 159.1 mV | pass |
+| tt, AVDD 1.7 V, DVDD 1.9 V | headroom | u_less_fs_mv over 5 samples | printed | 368 to 407 mV | |
 | tt, AVDD 1.7 V, DVDD 1.9 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | kick_recovery_ns | at most 10 | 6.2 ns | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | gate_low | ringback_pct | at most 20 | 1.8 % | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | gate_low_loop | follower phase and gain margin | 45, 10 | 61.4 deg, 46.6 dB | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | gate_low_loop | servo_closed | 0 | 0 (on its clamp, loop gain -11.7 dB) | pass |
 | tt, AVDD 1.7 V, DVDD 1.9 V | row_step | settle_ns | at most 15 | 13.3 ns | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 114.0, 201.1 mV | pass |
-| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 403 to 444 mV | |
+| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | margin_mv, switch_margin_mv, worst of 5 samples | 50, 25 | 100.8, 186.4 mV | pass |
+| tt, AVDD 1.9 V, DVDD 1.7 V | headroom | u_less_fs_mv over 5 samples | printed | 391 to 437 mV | |
 | tt, AVDD 1.9 V, DVDD 1.7 V | unit_mc | sigma_pct | at most 3.5 | 3.08 % | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | kick_recovery_ns | at most 10 | 6.0 ns | pass |
 | tt, AVDD 1.9 V, DVDD 1.7 V | gate_low | ringback_pct | at most 20 | 1.3 % | pass |

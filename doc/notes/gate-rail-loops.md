@@ -154,7 +154,6 @@ smaller step trades cascode margin for switch margin about one for one. The
 cascode needs 67 mV more at this crossing, and the switch's worst is 70 mV at
 ff, 100 C and AVDD 1.7 V, so the step cannot hold both.
 
-Open. VBC's mismatch has to fall, in `bias_gen` (written-out copies of its VBC
-branch). At tt, ss and ff the row holds over five samples: 125.9 mV at tt,
-87.2 mV at ss and 159.9 mV at ff, and the switch margin's worst is 94.5 mV at ff
-(`signoff sim` of headroom, project configuration, commit 0bcc648).
+Fixed. The VBC branch of `bias_gen` now takes four unit copies through a 4:1
+mirror, and the row holds over five samples at this crossing (59.7 mV) and at
+tt, ss and ff (design note "VBC mismatch").
