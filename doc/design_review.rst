@@ -159,9 +159,8 @@ each case and the run or test that now covers it.
        gmin stepping and takes 7 to 15 min a corner.
      - moderate
      - Each gate carries a 50 nA sink, so the high level at DC equals the
-       level within a cycle (0.938 V against 0.936 V at ss). The gate rail's
-       follower brought gmin stepping back, so the static sweep takes the
-       rail's level from an operating point and sweeps without the generator.
+       level within a cycle (0.938 V against 0.936 V at ss). The stepping that
+       remained came from the simulator's compatibility mode (case 24).
      - Design note "Run time of the static sweep", and the static sweep's
        CPU time in the README.
    * - 14
@@ -197,7 +196,7 @@ each case and the run or test that now covers it.
      - The stand-in is written down in the benches and the README, and a
        transient of the real latch compares the gate levels.
      - ``row_step`` at tt, ss, ff and the crossings (design note
-       "Stand-in gate drive"): the gate levels agree within 0.004 mV.
+       "Stand-in gate drive"): the gate levels agree within 0.022 mV.
    * - 18
      - The decoder launches on the rising edge and the latches capture on the
        falling edge, but the flow has no output constraint, so a routed decoder
@@ -208,3 +207,94 @@ each case and the run or test that now covers it.
        CLK edge with latch setup, skew and 5 ns of margin, and the real latch and
        wire load on each output.
      - Not built yet: the flow comes later (``decoder-flow`` in the pending list).
+
+3. Review of the corners and the drawn array
+============================================
+
+The design with its drawn array was reviewed the same way, from its netlists,
+benches, measurement code and configuration, the waveforms of a CI run on a
+fresh clone, and short runs at corners and crossings. The table below gives each
+case and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 19
+     - The gate rail's follower is a fast loop on 20 pF, but no bench broke it.
+       The gate_low bench read the ring-back 50 ns after a 100 uA step, when a
+       nanosecond loop has long settled, and at tt and ss the servo rests on
+       its clamp, so neither loop was measured there.
+     - serious
+     - An ac loop-gain bench breaks the follower at M2's gate and the servo at
+       the replica switches' gates, with the rail's real loads, and prints
+       unity-gain frequency, phase and gain margin. The servo counts as closed
+       where its loop gain exceeds unity. The load step is 10 uA and its
+       ring-back is read from the step's peak; the kick is the 1.75 pC that
+       32 rows of ``row_step`` put on the rail at ff.
+     - Project rows gate_low_follower_phase (at least 45 degrees) and
+       gate_low_follower_gain (at least 10 dB) over three samples a corner,
+       and gate_low_servo_clamped at tt, ss and ff. The servo's margin rows
+       hold at the three crossings where it closes (crossing table in the
+       README). Design note "Gate rail loops and margins with mismatch": a
+       rail of 2 pF drops the follower to 30.6 degrees, and the servo without
+       its 2 pF goes to -19.7 degrees.
+   * - 20
+     - The replica and reference that set every U were single unit copies, and
+       no margin was held over mismatch.
+     - serious
+     - Replica and reference are four written-out units each, and the servo
+       pair is 8/2. The headroom bench takes five mismatch samples and prints
+       U less the full-scale output. With mismatch the cascode missed at ss,
+       100 C, 1.7 V (-16.9 mV), because VBC spread by 33 mV, so the VBC branch
+       of ``bias_gen`` takes four unit copies through a 4:1 mirror.
+     - Project rows headroom and switch_margin over five samples a corner, and
+       headroom at every crossing (crossing table in the README). Design note
+       "VBC mismatch".
+   * - 21
+     - The ground model put 10 Ohm across each 1 nH bond wire, which damps the
+       wire to a Q near 1, so the bounce died within 1.5 ns where a real one
+       rings for several nanoseconds.
+     - serious
+     - SUPPLY_FIX
+     - SUPPLY_COVER
+   * - 22
+     - At 50 MS/s the next code is loaded 10 ns into every settling window,
+       but the whole bench followed the full-scale step with the same code and
+       the settling bench stopped the clock.
+     - moderate
+     - STREAM_FIX
+     - STREAM_COVER
+   * - 23
+     - At the whole bench's codes a quadrant holds 0, 1, 63 or 64 units on, so
+       two units exchanged inside a quadrant, anywhere from the decoder's
+       output cells to the latch, passed every test and row.
+     - serious
+     - The wiring test follows each decoder output of the transient benches'
+       netlist through its output cell, latch and switch to the unit source
+       at its own position. The d_cosim smoke deck runs every code under
+       pattern 0, whose levels put the partial row in each quadrant in turn,
+       and codes that split a quadrant mid-row and mid-column under the other
+       patterns.
+     - ``tests/test_wiring.py`` finds two output cells exchanged inside
+       quadrant 1 of a copy. ``tests/test_cosim.py`` counts two bridge entries
+       exchanged inside quadrant 1, which the smoke deck's earlier eleven
+       codes passed with no wrong unit.
+   * - 24
+     - The static sweep fell back to gmin stepping at nearly every code, 8 to
+       13 min of CPU a corner, and the model's agreement row needs 30
+       mismatched sweeps.
+     - serious
+     - The cause was the compatibility mode that signoff sets for the kit, in
+       which ngspice solves every point of a ``.dc`` from a cold start. The
+       sweep clears the mode once the deck is read, runs in one pass with the
+       real rail and device bypass, and takes a mismatch seed.
+     - CPU time of one sweep at tt, ss and ff before and after (609, 790 and
+       473 s against 50, 46 and 55 s), and INL and DNL of one seeded array
+       equal to the cold sweep's within 4.4e-7 LSB (design note "Run time of
+       the static sweep", ``measure static-compare``).
