@@ -29,14 +29,17 @@ quadrant that holds the highest level) is never turned on, so the full scale on 
 under every pattern.
 
 The on switch's gate falls to a low rail (VLOW) from the block `gate_low_gen`, not to DVSS. A
-replica of one unit and its on switch, with its drain held at the full-scale output by res_high_po
+replica of four units and their on switches, with its drain held at the full-scale output by res_high_po
 resistors, sets the rail through a slow servo so that U sits about 0.33 V above the top of the
 output swing. The on switch then stays saturated over the whole swing at every corner. A flipped
 voltage follower on 20 pF of MIM (two plates of 70 x 70 um, 9,800 um2, about half the drawn array)
-holds the rail against the 1.9 pC that a full-scale step puts on it. The rail reaches the rows
+holds the rail against the 1.75 pC that a full-scale step puts on it at ff. The rail reaches the rows
 through about 10 Ohm of estimated wiring in the schematic.
-Where the replica would ask for a rail at or below DVSS (tt and ss), a clamp on the follower's gate
-holds the rail about 90 to 140 mV above DVSS, so that the follower keeps its loop.
+Where the replica would ask for a rail at or below the clamp's level (tt, ss and ff), a clamp on the
+follower's gate holds the rail about 87 to 142 mV above DVSS, so that the follower keeps its loop.
+The servo closes only at the hot crossings with a slow or low-resistance corner. The follower's phase
+margin is at least 51.5 degrees at every corner and crossing (design note "Gate rail loops and margins
+with mismatch").
 Each gate's reduced-swing high level carries a sink of about 45 nA, so that it is defined at DC and equals
 the level within a cycle.
 
@@ -131,10 +134,10 @@ d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module, 
 The DC and AC benches (static, psrr, unit_mc, headroom) leave the 256 latches out, because a latch
 is bistable at an operating point. Each gate driver is driven instead by two bench sources at 0 or
 DVDD through 10 kOhm, chosen by the code. The `row_step` bench holds eight real latches beside one
-such stand-in slice in one transient, and their gate levels agree within 0.004 mV at tt, ss, ff and
-the crossings (design note "Stand-in gate drive"). The static sweep takes the gate rail's level from an
-operating point with the real rail on the drivers, then sweeps the code with the rail held there and
-`gate_low_gen` left out, because the rail's DC load does not depend on the code. The transient benches (whole, settling, power) carry every latch, and reach
+such stand-in slice in one transient, and their gate levels agree within 0.022 mV at tt, ss and ff
+(design note "Stand-in gate drive"). The static sweep is one `.dc` of the code with the real gate
+rail, run with ngspice's compatibility mode cleared once the deck is read, so that Newton starts each
+code from the one before (design note "Run time of the static sweep"). The transient benches (whole, settling, power) carry every latch, and reach
 ground through separate AVSS and DVSS pins, each with its own grid, bond wire and lead.
 
 ## 4. Run times
