@@ -37,7 +37,8 @@ holds the rail against the 1.75 pC that a full-scale step puts on it at ff. The 
 through about 10 Ohm of estimated wiring in the schematic.
 Where the replica would ask for a rail at or below the clamp's level (tt, ss and ff), a clamp on the
 follower's gate holds the rail about 87 to 142 mV above DVSS, so that the follower keeps its loop.
-The servo closes only at the hot crossings with a slow or low-resistance corner. The follower's phase
+The servo closes only at three crossings (ss and ff at 100 C and AVDD 1.7 V, and ff with resistors
+and capacitors high). The follower's phase
 margin is at least 51.5 degrees at every corner and crossing (design note "Gate rail loops and margins
 with mismatch").
 Each gate's reduced-swing high level carries a sink of about 45 nA, so that it is defined at DC and equals
