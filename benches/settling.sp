@@ -13,21 +13,23 @@ hohen-steer full-scale step settling
 * ------------------------------------------------------------------------------
 
 * Code 0 is latched at 20 ns and 40 ns, code 255 at 100.01 us and code 0 again
-* at 200.01 us. After each step the clock stops for about 100 us, over six VBP
-* time constants, so the level at the end of each hold is the static level of
-* its code.
+* at 200.01 us. Each step is followed 10 ns later by a rising edge that loads the
+* other code into the decoder and the latch masters, as the next sample of a
+* running stream would. The clock then stops high for about 100 us, over six VBP
+* time constants, so the step's code stays latched and the level at the end of
+* each hold is the static level of its code.
 Vclk clk_src 0 PWL(0 0 10n 0 10.1n {dvdd} 20n {dvdd} 20.1n 0 30n 0 30.1n {dvdd} 40n {dvdd} 40.1n 0
-+ 100u 0 100.0001u {dvdd} 100.01u {dvdd} 100.0101u 0
-+ 200u 0 200.0001u {dvdd} 200.01u {dvdd} 200.0101u 0)
++ 100u 0 100.0001u {dvdd} 100.01u {dvdd} 100.0101u 0 100.02u 0 100.0201u {dvdd}
++ 200.01u {dvdd} 200.0101u 0 200.02u 0 200.0201u {dvdd})
 Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
-Vd0 d0_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd1 d1_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd2 d2_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd3 d3_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd4 d4_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd5 d5_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd6 d6_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
-Vd7 d7_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 199.99u {dvdd} 199.9901u 0)
+Vd0 d0_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd1 d1_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd2 d2_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd3 d3_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd4 d4_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd5 d5_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd6 d6_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd7 d7_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
 
 * ------------------------------------------------------------------------------
 * Bias sensitivity probes
@@ -74,12 +76,13 @@ Vgrid grid 0 PWL(0 0
 + 200.043u 0 200.044u 0 200.045u 0 200.046u 0 200.047u 0 200.048u 0 200.049u 0 200.050u 0)
 Rgrid grid 0 1k
 
-.tran 0.1n 300.01u 0 0.5u
+.tran 0.1n 300.02u 0 0.5u
 
 .meas tran probe_step param='probe_step'
-.meas tran edge_up     when v(clk)={dvdd/2} fall=3
-.meas tran hold_end_up when v(clk)={dvdd/2} rise=4
-.meas tran edge_down   when v(clk)={dvdd/2} fall=4
+.meas tran edge_up   when v(clk)={dvdd/2} fall=3
+.meas tran load_up   when v(clk)={dvdd/2} rise=4
+.meas tran edge_down when v(clk)={dvdd/2} fall=4
+.meas tran load_down when v(clk)={dvdd/2} rise=5
 
 .control
 set num_threads = 1

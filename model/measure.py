@@ -296,28 +296,43 @@ def _levels(arguments):
     print(f"fs_error_pct = {full_scale_error_pct(outp[255], ruler, arguments.ruler_current):.6g}")
 
 
-# Each code's gates are read 17 ns after every edge that latches it, 1 ns before
-# the next edge. Codes 0 and 255 are latched twice, the second time unchanged.
-GATES_AFTER_LATCH = 17e-9
+# The run latches 0, 0, 255, 63 ... 193, 255, 255, one code a falling edge. Each
+# code's gates are read 9 ns after every edge that latches it, before the next
+# rising edge loads a new code.
+GATES_AFTER_LATCH = 9e-9
 REPEAT_CODES = (0, 255)
+EDGE_SEQUENCE = (("latch_c0", 0), ("repeat_c0", 0), ("latch_c255", 255)) + tuple(
+    (f"latch_c{code}", code) for code in WHOLE_CODES[2:]) + (("hold_c255", 255), ("repeat_c255", 255))
+
+
+def clock_edges(printed, names):
+    """The edges named, in the order given; they must be one clock period apart."""
+    edges = [printed[name] for name in names]
+    gaps = np.diff(edges)
+    if not (np.all(gaps > 0) and np.all(np.abs(gaps - gaps[0]) < 0.01 * gaps[0])):
+        raise MeasureError("the latch edges are not evenly spaced in the order of the run")
+    return edges
 
 
 def _whole(arguments):
     _levels(arguments)
     outp, outn, _ = whole_levels(arguments.log)
-    edges = figures_of(arguments.log, ["pattern"] + [f"latch_c{code}" for code in WHOLE_CODES]
-                       + [f"repeat_c{code}" for code in REPEAT_CODES])
+    names = [name for name, _ in EDGE_SEQUENCE]
+    edges = figures_of(arguments.log, ["pattern"] + names)
+    clock_edges(edges, names)
     waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
     time = waveform["time"]
     differential = waveform["v(outp)"] - waveform["v(outn)"]
 
-    # Full-scale step, against the level at the end of its two cycles. The window
-    # ends at the next falling edge, whose own disturbance is the capture excursion.
+    # Full-scale step, against the level of code 255 held where no code changes.
+    # The window ends at the next falling edge, which latches code 63; the rising
+    # edge halfway loads that code into the decoder and the latch masters.
     lsb_differential = ((outp[255] - outn[255]) - (outp[0] - outn[0])) / UNITS_FULL_SCALE
     if not lsb_differential > 0:
         raise MeasureError("levels do not rise with the code")
-    settle = settle_time(time, differential, edges["latch_c255"], outp[255] - outn[255], 0.5 * lsb_differential, edges["repeat_c255"])
-    residual = abs(sample(time, differential, edges["repeat_c255"] - CAPTURE_BEFORE) - (outp[255] - outn[255])) / lsb_differential
+    step, after = edges["latch_c255"], edges[names[names.index("latch_c255") + 1]]
+    settle = settle_time(time, differential, step, outp[255] - outn[255], 0.5 * lsb_differential, after)
+    residual = abs(sample(time, differential, after - CAPTURE_BEFORE) - (outp[255] - outn[255])) / lsb_differential
     print(f"fs_settle_ns = {settle * 1e9:.6g}")
     print(f"fs_residual_lsb = {residual:.6g}")
 
@@ -326,21 +341,20 @@ def _whole(arguments):
     if pattern != edges["pattern"] or not 0 <= pattern < order.PATTERNS:
         raise MeasureError(f"{arguments.log}: no pattern {edges['pattern']:g}")
     gates = read_wrdata(arguments.gates)
-    names = [name for unit in range(order.UNITS) for name in gate_names(unit)] + ["time", "dvss"]
-    missing = [name for name in names if name not in gates]
+    gate_nets = [name for unit in range(order.UNITS) for name in gate_names(unit)] + ["time", "dvss"]
+    missing = [name for name in gate_nets if name not in gates]
     if missing:
         raise MeasureError(f"{arguments.gates}: missing {len(missing)} nets, {missing[0]} first")
     errors = 0
-    for code in WHOLE_CODES:
-        latches = [edges[f"latch_c{code}"]] + ([edges[f"repeat_c{code}"]] if code in REPEAT_CODES else [])
-        for instant in (edge + GATES_AFTER_LATCH for edge in latches):
-            ground = sample(gates["time"], gates["dvss"], instant)
-            gp = [sample(gates["time"], gates[gate_names(unit)[0]], instant) - ground for unit in range(order.UNITS)]
-            gn = [sample(gates["time"], gates[gate_names(unit)[1]], instant) - ground for unit in range(order.UNITS)]
-            wrong = position_errors(pattern, code, states_from_gates(gp, gn))
-            if wrong:
-                print(f"code {code} at {instant * 1e9:.1f} ns: {wrong} units in the wrong state")
-            errors += wrong
+    for name, code in EDGE_SEQUENCE:
+        instant = edges[name] + GATES_AFTER_LATCH
+        ground = sample(gates["time"], gates["dvss"], instant)
+        gp = [sample(gates["time"], gates[gate_names(unit)[0]], instant) - ground for unit in range(order.UNITS)]
+        gn = [sample(gates["time"], gates[gate_names(unit)[1]], instant) - ground for unit in range(order.UNITS)]
+        wrong = position_errors(pattern, code, states_from_gates(gp, gn))
+        if wrong:
+            print(f"code {code} at {instant * 1e9:.1f} ns: {wrong} units in the wrong state")
+        errors += wrong
     print(f"position_errors = {errors}")
 
     # capture edges that latch an unchanged code
@@ -379,11 +393,19 @@ def static_level(time, value, end):
 
 
 def _settling(arguments):
-    printed = figures_of(arguments.log, ["edge_up", "hold_end_up", "edge_down", "probe_step"])
-    columns = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(xdut.vbp)", "v(xdut.vbc)"] + [f"i(vsense_{probe})" for probe in PROBES])
+    printed = figures_of(arguments.log, ["edge_up", "load_up", "edge_down", "load_down", "probe_step"])
+    columns = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)", "v(xdut.vbp)", "v(xdut.vbc)"]
+                         + [f"i(vsense_{probe})" for probe in PROBES])
     time = columns["time"]
-    steps = {"up": (printed["edge_up"], printed["hold_end_up"]), "down": (printed["edge_down"], float(time[-1]))}
+
+    # Each step is followed by one rising edge that loads a new code into the
+    # decoder and the latch masters inside the settling window; the clock then
+    # stays high, so the stepped code stays latched through its hold.
+    steps = {"up": (printed["edge_up"], printed["edge_down"]), "down": (printed["edge_down"], float(time[-1]))}
     for name, (edge, end) in steps.items():
+        load = printed[f"load_{name}"]
+        if not 0 < load - edge < SAMPLE_DELAY:
+            raise MeasureError(f"the {name} step loads no new code within {SAMPLE_DELAY * 1e9:.3g} ns")
         if not end - edge >= HOLD_MIN:
             raise MeasureError(f"the {name} step is held {(end - edge) * 1e6:.3g} us, less than five VBP time constants")
 
@@ -400,7 +422,7 @@ def _settling(arguments):
     # settling against the static level
     differential = columns["v(outp)"] - columns["v(outn)"]
     # The up step's window ends where its static window does, before the next code's edges.
-    up = settle_time(time, differential, printed["edge_up"], held["up"], 0.5 * lsb_differential, printed["hold_end_up"] - STATIC_GAP)
+    up = settle_time(time, differential, printed["edge_up"], held["up"], 0.5 * lsb_differential, printed["edge_down"] - STATIC_GAP)
     down = settle_time(time, differential, printed["edge_down"], held["down"], 0.5 * lsb_differential)
     print(f"settle_up_ns = {up * 1e9:.6g}")
     print(f"settle_down_ns = {down * 1e9:.6g}")
@@ -426,6 +448,11 @@ def _settling(arguments):
     print(f"vbp_kick_lsb = {kicks['vbp']:.6g}")
     print(f"vbc_kick_lsb = {kicks['vbc']:.6g}")
     print(f"bias_kick_lsb = {max(kicks.values()):.6g}")
+
+    # ground bounce around the steps, from just before the first
+    running = time >= printed["edge_up"] - CAPTURE_BEFORE
+    print(f"avss_bounce_mv = {np.max(np.abs(columns['v(avss)'][running])) * 1e3:.6g}")
+    print(f"dvss_bounce_mv = {np.max(np.abs(columns['v(dvss)'][running])) * 1e3:.6g}")
 
 
 # The decoder registers its pins at a rising edge of CLK: they are read 1 ns before

@@ -10,8 +10,8 @@ import pytest
 from model import measure
 
 EDGE_UP = 100.01005e-6
-HOLD_END_UP = 200.00005e-6
 EDGE_DOWN = 200.01005e-6
+LOAD_DELAY = 10e-9
 END = 300.03e-6
 VBP_TAU = 15.3e-6
 VBC_TAU = 0.44e-6
@@ -27,23 +27,33 @@ def exponential(time, start, tau):
     return np.where(time >= start, np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
 
 
+def pulse(time, centre, width=0.3e-9):
+    return np.exp(-(((time - centre) / width) ** 2))
+
+
 def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-2), kick_down=(-1e-4, -5e-3),
-              probes=(1.96e-6, 2.04e-6, 2.0004e-6, 1.9996e-6), hold_end=HOLD_END_UP, leave_out=None):
-    """A settling run: single-pole steps, an optional slow tail on OUTP after the up step, and bias kicks."""
+              probes=(1.96e-6, 2.04e-6, 2.0004e-6, 1.9996e-6), edge_down=EDGE_DOWN, loads=(LOAD_DELAY, LOAD_DELAY),
+              load_bump=0.0, bounce_up=(4e-3, 30e-3), bounce_down=(2e-3, 20e-3), leave_out=None):
+    """A settling run: single-pole steps, an optional slow tail on OUTP after the up step, bias kicks,
+    a bump on OUTP 12 ns after the up step where the next code loads, and ground bounce (AVSS, DVSS)
+    0.5 ns after each step."""
     time = np.unique(np.r_[
         np.linspace(0, END, 3001),
-        np.linspace(EDGE_UP, EDGE_UP + 300e-9, 6001), np.linspace(EDGE_DOWN, EDGE_DOWN + 300e-9, 6001),
-        np.linspace(hold_end - 300e-9, hold_end, 61), np.linspace(END - 300e-9, END, 61)])
-    up, down = exponential(time, EDGE_UP, tau_up), exponential(time, EDGE_DOWN, tau_down)
-    after_up, after_down = time >= EDGE_UP, time >= EDGE_DOWN
+        np.linspace(EDGE_UP, EDGE_UP + 300e-9, 6001), np.linspace(edge_down, edge_down + 300e-9, 6001),
+        np.linspace(edge_down - 300e-9, edge_down, 61), np.linspace(END - 300e-9, END, 61)])
+    up, down = exponential(time, EDGE_UP, tau_up), exponential(time, edge_down, tau_down)
+    after_up, after_down = time >= EDGE_UP, time >= edge_down
     columns = {}
     for name, levels in (("v(outp)", OUTP), ("v(outn)", OUTN)):
         value = np.where(after_up, levels[255] + (levels[0] - levels[255]) * up, levels[0])
         value = np.where(after_down, levels[0] + (levels[255] - levels[0]) * down, value)
         columns[name] = value
     columns["v(outp)"] = columns["v(outp)"] + tail * exponential(time, EDGE_UP, VBP_TAU) * ~after_down
-    columns["v(xdut.vbp)"] = 1.0 + kick_up[0] * exponential(time, EDGE_UP, VBP_TAU) * ~after_down + kick_down[0] * exponential(time, EDGE_DOWN, VBP_TAU)
-    columns["v(xdut.vbc)"] = 0.4 + kick_up[1] * exponential(time, EDGE_UP, VBC_TAU) * ~after_down + kick_down[1] * exponential(time, EDGE_DOWN, VBC_TAU)
+    columns["v(outp)"] = columns["v(outp)"] + load_bump * pulse(time, EDGE_UP + 12e-9, 0.5e-9)
+    columns["v(avss)"] = bounce_up[0] * pulse(time, EDGE_UP + 0.5e-9) + bounce_down[0] * pulse(time, edge_down + 0.5e-9)
+    columns["v(dvss)"] = bounce_up[1] * pulse(time, EDGE_UP + 0.5e-9) + bounce_down[1] * pulse(time, edge_down + 0.5e-9)
+    columns["v(xdut.vbp)"] = 1.0 + kick_up[0] * exponential(time, EDGE_UP, VBP_TAU) * ~after_down + kick_down[0] * exponential(time, edge_down, VBP_TAU)
+    columns["v(xdut.vbc)"] = 0.4 + kick_up[1] * exponential(time, EDGE_UP, VBC_TAU) * ~after_down + kick_down[1] * exponential(time, edge_down, VBC_TAU)
     for probe, current in zip(measure.PROBES, probes):
         columns[f"i(vsense_{probe})"] = np.full_like(time, current)
     columns.pop(leave_out, None)
@@ -51,7 +61,8 @@ def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-
     rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
     (folder / "settling.txt").write_text("\n".join(rows) + "\n")
     (folder / "run.log").write_text(
-        f"probe_step = {STEP}\nedge_up = {EDGE_UP!r}\nhold_end_up = {hold_end!r}\nedge_down = {EDGE_DOWN!r}\n")
+        f"probe_step = {STEP}\nedge_up = {EDGE_UP!r}\nload_up = {EDGE_UP + loads[0]!r}\n"
+        f"edge_down = {edge_down!r}\nload_down = {edge_down + loads[1]!r}\n")
 
 
 def run(folder, capsys):
@@ -84,8 +95,41 @@ def test_slow_tail_of_one_lsb_reads_unsettled(tmp_path, capsys):
 
 
 def test_short_hold_fails(tmp_path, capsys):
-    write_run(tmp_path, hold_end=EDGE_UP + 1e-6)
+    write_run(tmp_path, edge_down=EDGE_UP + 1e-6)
     assert run(tmp_path, capsys) is None
+
+
+def test_disturbance_where_the_next_code_loads_counts(tmp_path, capsys):
+    # 2 LSB on OUTP 12 ns after the up step, 0.5 ns wide. The step's own tail,
+    # 0.1 LSB below its level, offsets part of it, and the sum leaves the 0.5 LSB
+    # band 0.549 ns after the peak.
+    write_run(tmp_path, load_bump=2 * LSB)
+    assert run(tmp_path, capsys)["settle_up_ns"] == pytest.approx(12.549, abs=0.01)
+
+
+@pytest.mark.parametrize("loads", [(25e-9, LOAD_DELAY), (LOAD_DELAY, -10e-9), (0.0, LOAD_DELAY)])
+def test_step_without_a_new_code_in_its_window_fails(tmp_path, capsys, loads):
+    write_run(tmp_path, loads=loads)
+    assert run(tmp_path, capsys) is None
+
+
+def test_swapped_step_edges_fail(tmp_path, capsys):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("edge_up", "swap").replace("edge_down", "edge_up").replace("swap", "edge_down"))
+    assert run(tmp_path, capsys) is None
+
+
+# ------------------------------------------------------------------------------
+# Ground bounce
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bounce_up, bounce_down", [((4e-3, 30e-3), (2e-3, -20e-3)), ((2e-3, 20e-3), (-4e-3, -30e-3))])
+def test_larger_bounce_of_either_step_is_taken(tmp_path, capsys, bounce_up, bounce_down):
+    write_run(tmp_path, bounce_up=bounce_up, bounce_down=bounce_down)
+    printed = run(tmp_path, capsys)
+    assert printed["avss_bounce_mv"] == pytest.approx(4, rel=1e-3)
+    assert printed["dvss_bounce_mv"] == pytest.approx(30, rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -118,14 +162,22 @@ def test_probe_off_the_core_fails(tmp_path, capsys):
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("column", ["v(xdut.vbp)", "v(xdut.vbc)", "i(vsense_vbc_down)", "v(outn)"])
+@pytest.mark.parametrize("column", ["v(xdut.vbp)", "v(xdut.vbc)", "i(vsense_vbc_down)", "v(outn)", "v(avss)", "v(dvss)"])
 def test_missing_column_fails(tmp_path, capsys, column):
     write_run(tmp_path, leave_out=column)
     assert run(tmp_path, capsys) is None
 
 
-def test_missing_edge_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["edge_down", "load_up", "load_down"])
+def test_missing_edge_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text(log.read_text().replace("edge_down", "edge_dn"))
+    log.write_text(log.read_text().replace(f"{name} =", "unknown ="))
+    assert run(tmp_path, capsys) is None
+
+
+def test_garbled_waveform_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    waveform = tmp_path / "settling.txt"
+    waveform.write_text(waveform.read_text().replace("e-", "x-", 1))
     assert run(tmp_path, capsys) is None

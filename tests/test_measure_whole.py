@@ -12,50 +12,53 @@ from model import measure, order
 CODES = measure.WHOLE_CODES
 UNIT = 2e-3
 TAU = 1.6e-9
-END = 280e-9
+END = 290e-9
+PERIOD = 20e-9
 
-# falling edges that latch each code: code 0 from reset at 20 ns, 255 at 60 ns
-# and again at 80 ns, the rest one cycle each from 100 ns
-LATCH = dict(zip(CODES, [20.05e-9, 60.05e-9] + [100.05e-9 + 20e-9 * index for index in range(len(CODES) - 2)]))
-REPEAT = {0: 40.05e-9, 255: 80.05e-9}
-
-
-def move_edge(index):
-    return LATCH[CODES[index]]
+# falling edges of the run in order: 0 from reset at 20 ns, 0 again, the
+# full-scale step at 60 ns, 63 to 193 one cycle each, then 255 twice
+SEQUENCE = measure.EDGE_SEQUENCE
+EDGES = {name: 20.05e-9 + PERIOD * index for index, (name, _) in enumerate(SEQUENCE)}
+REPEAT = {0: EDGES["repeat_c0"], 255: EDGES["repeat_c255"]}
+STEP = EDGES["latch_c255"]
 
 
 def latched(time):
-    """Index of the code that the latches hold at each time."""
-    return np.clip(np.searchsorted([move_edge(index) for index in range(1, len(CODES))], time, side="right"), 0, len(CODES) - 1)
+    """Code that the latches hold at each time."""
+    index = np.searchsorted([EDGES[name] for name, _ in SEQUENCE], time, side="right") - 1
+    return np.array([SEQUENCE[max(i, 0)][1] for i in np.atleast_1d(index)])
 
 
-def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, leave_out=None, ruler=0.51 / 1.02):
-    """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, and gates."""
+def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, leave_out=None, ruler=0.51 / 1.02,
+              load_bump=0.0):
+    """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, a bump on
+    OUTP 12 ns after the full-scale step, where the next code is loaded, and gates."""
     bumps = bumps or {}
     gates_pattern = pattern if gates_pattern is None else gates_pattern
     time = np.round(np.arange(0, END + 1e-12, 0.05e-9), 15)
     outp, outn = np.zeros_like(time), np.full_like(time, 256 * UNIT)
-    for index, code in enumerate(CODES[1:], start=1):
-        rise = 1 - np.exp(-np.clip(time - move_edge(index), 0, None) / TAU)
-        before = CODES[index - 1]
-        outp = np.where(time >= move_edge(index), before * UNIT + (code - before) * UNIT * rise, outp)
-        outn = np.where(time >= move_edge(index), (256 - before) * UNIT - (code - before) * UNIT * rise, outn)
+    for index in range(1, len(SEQUENCE)):
+        (name, code), before = SEQUENCE[index], SEQUENCE[index - 1][1]
+        edge = EDGES[name]
+        rise = 1 - np.exp(-np.clip(time - edge, 0, None) / TAU)
+        outp = np.where(time >= edge, before * UNIT + (code - before) * UNIT * rise, outp)
+        outn = np.where(time >= edge, (256 - before) * UNIT - (code - before) * UNIT * rise, outn)
     for code, (bump_p, bump_n) in bumps.items():
-        edge = REPEAT[code]
-        shape = np.exp(-(((time - edge - 1e-9) / 0.4e-9) ** 2))
+        shape = np.exp(-(((time - REPEAT[code] - 1e-9) / 0.4e-9) ** 2))
         outp, outn = outp + bump_p * shape, outn + bump_n * shape
+    outp = outp + load_bump * np.exp(-(((time - STEP - 12e-9) / 0.5e-9) ** 2))
     dvss = 0.03 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
     avss = 0.004 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
     rows = ["time v(outp) v(outn) v(clk) v(avss) v(dvss)"] + [
         f"{t:.9e} {p:.9e} {n:.9e} 0 {a:.9e} {d:.9e}" for t, p, n, a, d in zip(time, outp, outn, avss, dvss)]
     (folder / "whole.txt").write_text("\n".join(rows) + "\n")
 
-    # gates, constant between move edges
-    instants = sorted({0.0, END} | {move_edge(index) + shift for index in range(1, len(CODES)) for shift in (-1e-11, 5e-10)})
+    # gates, constant between edges
+    instants = sorted({0.0, END} | {EDGES[name] + shift for name, _ in SEQUENCE[1:] for shift in (-1e-11, 5e-10)})
     names = [name for unit in range(order.UNITS) for name in measure.gate_names(unit)]
     lines = [" ".join(["time", "dvss"] + [name for name in names if name != leave_out])]
     for instant in instants:
-        code = CODES[int(latched(np.array([instant]))[0])]
+        code = int(latched(instant)[0])
         on = order.units_on(gates_pattern, code)
         values = []
         for unit in range(order.UNITS):
@@ -71,8 +74,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
 
     log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
     log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}"]
-    log += [f"latch_c{code} = {LATCH[code]!r}" for code in CODES]
-    log += [f"repeat_c{code} = {REPEAT[code]!r}" for code in REPEAT]
+    log += [f"{name} = {EDGES[name]!r}" for name, _ in SEQUENCE]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
@@ -119,9 +121,10 @@ def test_one_flipped_unit_counts_at_its_read(tmp_path, capsys):
     assert run(tmp_path, capsys)["position_errors"] == 1
 
 
-def test_one_flipped_unit_counts_at_both_reads_of_a_repeated_code(tmp_path, capsys):
+def test_one_flipped_unit_counts_at_every_read_of_a_repeated_code(tmp_path, capsys):
+    # code 255 is read after the step, after its second latch and at its repeat
     write_run(tmp_path, flipped=(255, 77))
-    assert run(tmp_path, capsys)["position_errors"] == 2
+    assert run(tmp_path, capsys)["position_errors"] == 3
 
 
 @pytest.mark.parametrize("bumps, single, double", [
@@ -129,8 +132,8 @@ def test_one_flipped_unit_counts_at_both_reads_of_a_repeated_code(tmp_path, caps
     ({0: (1e-3, 0.0), 255: (3e-3, 1e-3)}, 1.5, 0.5),
     ({255: (1e-3, -4e-3)}, 2.0, 1.25)])
 def test_capture_excursion_takes_the_worst_code_and_side(tmp_path, capsys, bumps, single, double):
-    # single-ended LSB 2 mV, differential LSB 4 mV; the full-scale step's tail
-    # still moves the output by about 0.001 LSB across the second edge of 255
+    # single-ended LSB 2 mV, differential LSB 4 mV; the step from 193 still moves
+    # the output by under 0.001 LSB across the repeat edge of 255
     write_run(tmp_path, bumps=bumps)
     printed = run(tmp_path, capsys)
     assert printed["capture_se_lsb"] == pytest.approx(single, abs=2e-3)
@@ -147,8 +150,8 @@ def test_slow_step_is_seen(tmp_path, capsys):
         if line:
             words = line.split()
             t = float(words[0])
-            if move_edge(1) <= t < move_edge(2):
-                words[1] = f"{float(words[1]) + 4 * UNIT * max(0.0, 1 - (t - move_edge(1)) / 25e-9):.9e}"
+            if STEP <= t < STEP + PERIOD:
+                words[1] = f"{float(words[1]) + 4 * UNIT * max(0.0, 1 - (t - STEP) / 25e-9):.9e}"
             line = " ".join(words)
         changed.append(line)
     waveform.write_text("\n".join(changed))
@@ -156,6 +159,21 @@ def test_slow_step_is_seen(tmp_path, capsys):
     assert printed["fs_settle_ns"] > 18
     # 8 mV left 19.5 ns into a 25 ns ramp, against a differential LSB of 4 mV
     assert printed["fs_residual_lsb"] == pytest.approx(2 * (1 - 19.5 / 25), abs=2e-3)
+
+
+def test_disturbance_where_the_next_code_loads_counts(tmp_path, capsys):
+    # 2 LSB on OUTP 12 ns after the step, 0.5 ns wide. The step's own tail, 0.1 LSB
+    # below its level, offsets part of it, and the sum leaves the 0.5 LSB band
+    # 0.549 ns after the peak.
+    write_run(tmp_path, load_bump=8e-3)
+    assert run(tmp_path, capsys)["fs_settle_ns"] == pytest.approx(12.549, abs=0.01)
+
+
+def test_step_ends_at_the_next_latch_edge(tmp_path, capsys):
+    # the move to code 63 20 ns after the step is not part of its settling
+    write_run(tmp_path)
+    printed = run(tmp_path, capsys)
+    assert printed["fs_settle_ns"] < 12
 
 
 # ------------------------------------------------------------------------------
@@ -167,7 +185,7 @@ def test_missing_gate_net_fails(tmp_path, capsys):
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("name", ["pattern", "latch_c255", "latch_c129", "repeat_c255"])
+@pytest.mark.parametrize("name", ["pattern", "latch_c255", "latch_c63", "latch_c129", "hold_c255", "repeat_c255"])
 def test_missing_log_entry_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     log = tmp_path / "run.log"
@@ -187,4 +205,20 @@ def test_garbled_waveform_fails(tmp_path, capsys):
     write_run(tmp_path)
     waveform = tmp_path / "whole.txt"
     waveform.write_text(waveform.read_text().replace("e-", "x-", 1))
+    assert run(tmp_path, capsys) is None
+
+
+@pytest.mark.parametrize("first, second", [("latch_c255", "latch_c63"), ("hold_c255", "repeat_c255"), ("latch_c0", "repeat_c0")])
+def test_swapped_edges_fail(tmp_path, capsys, first, second):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    text = log.read_text().replace(f"{first} =", "swap =").replace(f"{second} =", f"{first} =").replace("swap =", f"{second} =")
+    log.write_text(text)
+    assert run(tmp_path, capsys) is None
+
+
+def test_garbled_edge_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("latch_c63 = ", "latch_c63 = x"))
     assert run(tmp_path, capsys) is None
