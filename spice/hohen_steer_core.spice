@@ -95,6 +95,12 @@ Xsteer3 CLK
 Xload OUTP OUTN AVSS out_load
 
 * ------------------------------------------------------------------------------
+* Ground damper
+* ------------------------------------------------------------------------------
+
+Xdamper AVSS DVSS ground_damper
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
