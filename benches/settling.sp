@@ -88,10 +88,10 @@ Rgrid grid 0 1k
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
-save outp outn clk avss dvss xdut.vbp xdut.vbc
+save outp outn clk avss dvss avdd xdut.vbp xdut.vbc
 save vsense_vbp_up#branch vsense_vbp_down#branch vsense_vbc_up#branch vsense_vbc_down#branch
 run
-wrdata settling.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(xdut.vbp) v(xdut.vbc)
+wrdata settling.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(avdd) v(xdut.vbp) v(xdut.vbc)
 + i(vsense_vbp_up) i(vsense_vbp_down) i(vsense_vbc_up) i(vsense_vbc_down)
 
 * batch mode would run the analysis again after this block

@@ -394,9 +394,14 @@ def static_level(time, value, end):
 
 def _settling(arguments):
     printed = figures_of(arguments.log, ["edge_up", "load_up", "edge_down", "load_down", "probe_step"])
-    columns = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)", "v(xdut.vbp)", "v(xdut.vbc)"]
+    columns = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)", "v(avdd)", "v(xdut.vbp)", "v(xdut.vbc)"]
                          + [f"i(vsense_{probe})" for probe in PROBES])
     time = columns["time"]
+
+    # Both bias lines are decoupled to AVDD and ride with it, and the units see
+    # them from AVDD, so each is read against AVDD.
+    for gate in ("vbp", "vbc"):
+        columns[f"avdd-{gate}"] = columns["v(avdd)"] - columns[f"v(xdut.{gate})"]
 
     # Each step is followed by one rising edge that loads a new code into the
     # decoder and the latch masters inside the settling window; the clock then
@@ -442,7 +447,7 @@ def _settling(arguments):
         units = max(levels["v(outp)"] / lsb_p, levels["v(outn)"] / lsb_n)
         for gate in kicks:
             sensitivity = relative_sensitivity(levels[f"i(vsense_{gate}_up)"], levels[f"i(vsense_{gate}_down)"], printed["probe_step"])
-            moved = sample(time, columns[f"v(xdut.{gate})"], edge + SAMPLE_DELAY) - levels[f"v(xdut.{gate})"]
+            moved = sample(time, columns[f"avdd-{gate}"], edge + SAMPLE_DELAY) - levels[f"avdd-{gate}"]
             kicks[gate] = max(kicks[gate], kick_lsb(moved, sensitivity, units))
             print(f"{gate}_{name}_mv = {moved * 1e3:.6g}")
     print(f"vbp_kick_lsb = {kicks['vbp']:.6g}")

@@ -33,10 +33,12 @@ def pulse(time, centre, width=0.3e-9):
 
 def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-2), kick_down=(-1e-4, -5e-3),
               probes=(1.96e-6, 2.04e-6, 2.0004e-6, 1.9996e-6), edge_down=EDGE_DOWN, loads=(LOAD_DELAY, LOAD_DELAY),
-              load_bump=0.0, bounce_up=(4e-3, 30e-3), bounce_down=(2e-3, 20e-3), leave_out=None):
+              load_bump=0.0, bounce_up=(4e-3, 30e-3), bounce_down=(2e-3, 20e-3), supply_move=0.0, lines_ride=True,
+              leave_out=None):
     """A settling run: single-pole steps, an optional slow tail on OUTP after the up step, bias kicks,
-    a bump on OUTP 12 ns after the up step where the next code loads, and ground bounce (AVSS, DVSS)
-    0.5 ns after each step."""
+    a bump on OUTP 12 ns after the up step where the next code loads, ground bounce (AVSS, DVSS)
+    0.5 ns after each step, and an AVDD move over the up step's sampling instant that the bias lines
+    follow or not."""
     time = np.unique(np.r_[
         np.linspace(0, END, 3001),
         np.linspace(EDGE_UP, EDGE_UP + 300e-9, 6001), np.linspace(edge_down, edge_down + 300e-9, 6001),
@@ -54,6 +56,11 @@ def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-
     columns["v(dvss)"] = bounce_up[1] * pulse(time, EDGE_UP + 0.5e-9) + bounce_down[1] * pulse(time, edge_down + 0.5e-9)
     columns["v(xdut.vbp)"] = 1.0 + kick_up[0] * exponential(time, EDGE_UP, VBP_TAU) * ~after_down + kick_down[0] * exponential(time, edge_down, VBP_TAU)
     columns["v(xdut.vbc)"] = 0.4 + kick_up[1] * exponential(time, EDGE_UP, VBC_TAU) * ~after_down + kick_down[1] * exponential(time, edge_down, VBC_TAU)
+    move = supply_move * pulse(time, EDGE_UP + 18e-9, 2e-9)
+    columns["v(avdd)"] = 1.8 + move
+    if lines_ride:
+        columns["v(xdut.vbp)"] = columns["v(xdut.vbp)"] + move
+        columns["v(xdut.vbc)"] = columns["v(xdut.vbc)"] + move
     for probe, current in zip(measure.PROBES, probes):
         columns[f"i(vsense_{probe})"] = np.full_like(time, current)
     columns.pop(leave_out, None)
@@ -156,13 +163,25 @@ def test_larger_kick_of_either_step_is_taken(tmp_path, capsys, kick_up, kick_dow
     assert run(tmp_path, capsys)["vbp_kick_lsb"] == pytest.approx(expected * 4 * math.exp(-18e-9 / VBP_TAU), rel=3e-3)
 
 
+def test_lines_riding_with_avdd_give_no_kick(tmp_path, capsys):
+    # 5 mV on AVDD, which both lines follow, would read 5 LSB against ground
+    write_run(tmp_path, kick_up=(0.0, 0.0), kick_down=(0.0, 0.0), supply_move=5e-3)
+    assert run(tmp_path, capsys)["bias_kick_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_line_that_does_not_follow_avdd_gives_a_kick(tmp_path, capsys):
+    # VBP held while AVDD moves by 0.1 mV: 0.1 mV at -4 /V on 255 units
+    write_run(tmp_path, kick_up=(0.0, 0.0), kick_down=(0.0, 0.0), supply_move=1e-4, lines_ride=False)
+    assert run(tmp_path, capsys)["vbp_kick_lsb"] == pytest.approx(1e-4 * 4 * 255, rel=1e-3)
+
+
 def test_probe_off_the_core_fails(tmp_path, capsys):
     # a probe gate on a node of its own carries no unit current
     write_run(tmp_path, probes=(0.0, 2.04e-6, 2.0004e-6, 1.9996e-6))
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("column", ["v(xdut.vbp)", "v(xdut.vbc)", "i(vsense_vbc_down)", "v(outn)", "v(avss)", "v(dvss)"])
+@pytest.mark.parametrize("column", ["v(xdut.vbp)", "v(xdut.vbc)", "i(vsense_vbc_down)", "v(outn)", "v(avss)", "v(dvss)", "v(avdd)"])
 def test_missing_column_fails(tmp_path, capsys, column):
     write_run(tmp_path, leave_out=column)
     assert run(tmp_path, capsys) is None

@@ -238,3 +238,47 @@ At commit 1b83986 the gate_low bench at tt did not recover from the kick within
 2 mV before the load step (33.6 us), because the rail rested on DVSS and the
 servo worked open loop. The floor clamp of commit fb85820 ended that (design
 note "Charge kick on the gate rail").
+
+## 7. Operating conditions
+
+The IP is specified for a chip that holds an analog compute tile, with the IP placed beside the
+tile's logic. Each supply domain reaches its board supply through one package pin, and the chip's
+own decoupling on the domain sits at the pad end of its grid. The transient benches (whole,
+settling, power) model every domain this way (`benches/dut.spice`), and the figures of section 1
+hold for these conditions. The board sources are taken as ideal, which stands for a regulator with
+its own decoupling on a board ground plane.
+
+The table below gives the environment of each domain.
+
+| Domain | Grid, block to decoupling | Chip decoupling on the domain | Its series resistance | Package inductance | Package series resistance |
+|---|---|---|---|---|---|
+| AVDD | 0.2 Ohm | 500 pF to AVSS | 0.2 Ohm | 1.5 nH | 0.1 Ohm |
+| AVSS | 0.2 Ohm | the same 500 pF | | 1.5 nH | 0.1 Ohm |
+| DVDD | 0.2 Ohm | 1 nF to DVSS | 0.1 Ohm | 1.5 nH | 0.1 Ohm |
+| DVSS | 0.2 Ohm | both 1 nF | | 1.5 nH | 0.1 Ohm |
+| decoder output cells' supply | 0.2 Ohm | 1 nF to DVSS | 0.1 Ohm | 1.5 nH | 0.1 Ohm |
+
+The values are chosen as follows.
+
+1. Package. Each pin is one bond wire of about 1 mm of 25 um gold (1 nH) and one QFN lead with its
+   board via (about 0.5 nH). The series resistance is the loss near the domains' resonances (90 to
+   130 MHz), where the skin depth in gold is about 7 um and the wire loses about 0.06 Ohm, plus
+   about 0.04 Ohm of lead, solder and via. At 1.6 GHz the same wire loses about 0.2 Ohm. The lower
+   figure is taken because more loss would damp the rings that the IP must tolerate. No resistor
+   stands across a wire.
+2. Grid. About seven squares of met5 (a strap some 400 um long) lie between the block and the
+   decoupling of each domain, 0.2 Ohm.
+3. Analog decoupling. A chip of this kind places MOS and MIM decoupling along the analog straps of
+   the tile, and 500 pF (about 0.06 mm2 of thin-oxide gate) is taken, with 0.2 Ohm for the spread
+   of the capacitor and its straps.
+4. Logic decoupling. The tile's logic grid holds decap fill and the capacitance of its idle cells,
+   about 2 nF for some 1 mm2 of logic. The benches feed the IP's DVDD and the decoder's output cells
+   from separate pins so that their power can be read apart, and the 2 nF is split between them, 1
+   nF each with 0.1 Ohm. Both return through DVSS.
+
+With these values the analog domain resonates near 130 MHz and the logic domain near 90 MHz, each
+at a Q of about 6. The IP adds its own damped capacitance between AVSS and DVSS (`ground_damper`,
+20 pF of MIM in series with 8 Ohm of met1, 9,800 um2), because the two ground pins otherwise
+resonate near 2 to 3 GHz against the capacitance that the gate rail puts between the domains (design
+note "Ringing of the ground wires"). The tile's own switching current on the shared logic grid,
+the substrate between AVSS and DVSS, and a second pin for any domain are not modelled.

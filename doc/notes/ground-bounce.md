@@ -4,11 +4,14 @@
 
 The steering core has two ground pins. AVSS carries the output loads, the bias and
 the unit array, and DVSS carries the row clock buffers, the 256 latches and the
-decoder's output cells. The transient benches reach bench ground from each pin
-through 0.2 Ohm of grid and 1 nH of bond wire damped by 10 Ohm. The IP holds no
-decoupling between VDDD and DVSS, so every clock edge bounces DVSS. At a falling
-edge that latches an unchanged code the outputs must stay where they are, and the
-whole bench reads how far they move (`capture_se_lsb`, `capture_diff_lsb`).
+decoder's output cells. The transient benches model each domain as the README's
+operating conditions state it (package pin, the chip's decoupling and the grid),
+and `ground_damper` ties the two grounds through 20 pF and 8 Ohm. Sections 2 to 5
+describe the earlier model, in which each ground pin reached bench ground through
+0.2 Ohm of grid and 1 nH of bond wire damped by 10 Ohm, and the supplies had no
+inductance. At a falling edge that latches an unchanged code the outputs must stay
+where they are, and the whole bench reads how far they move (`capture_se_lsb`,
+`capture_diff_lsb`).
 
 ## 2. Cause
 
