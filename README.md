@@ -244,9 +244,10 @@ note "Charge kick on the gate rail").
 The IP is specified for a chip that holds an analog compute tile, with the IP placed beside the
 tile's logic. Each supply domain reaches its board supply through one package pin, and the chip's
 own decoupling on the domain sits at the pad end of its grid. The transient benches (whole,
-settling, power) model every domain this way (`benches/dut.spice`), and the figures of section 1
-hold for these conditions. The board sources are taken as ideal, which stands for a regulator with
-its own decoupling on a board ground plane.
+settling, power) model every domain this way (`benches/dut.spice`). The figures of section 1 come
+from the earlier model of the supplies, and the runs under these conditions are given at the end of
+this section. The board sources are taken as ideal, which stands for a regulator with its own
+decoupling on a board ground plane.
 
 The table below gives the environment of each domain.
 
@@ -282,3 +283,18 @@ at a Q of about 6. The IP adds its own damped capacitance between AVSS and DVSS 
 resonate near 2 to 3 GHz against the capacitance that the gate rail puts between the domains (design
 note "Ringing of the ground wires"). The tile's own switching current on the shared logic grid,
 the substrate between AVSS and DVSS, and a second pin for any domain are not modelled.
+
+The runs below were made under these conditions with `signoff sim` (schematic, unit array
+extracted), with the running code stream of the whole and settling benches. The bounce is the peak
+excursion of the IP's AVSS and DVSS pins, which the benches print and no row holds.
+
+| Bench | Corner | Commit | Rows | Bounce AVSS, DVSS | Wall, CPU, memory |
+|---|---|---|---|---|---|
+| whole, pattern 0 | tt | 91191d7 | function 0.081 LSB, fs_error 0.033 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.12 LSB | 119, 134 mV | 27.9 min, 1,676 s, 5.32 GB |
+| whole, pattern 1 | ff | 0257ba2 | function 0.180 LSB, fs_error 0.139 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.30 LSB | 140, 158 mV | 31.6 min, 1,901 s, 5.32 GB |
+| settling | ss | 0257ba2 | settling 12.07 ns, bias_kick 0.0125 LSB | 98, 114 mV | 17.8 min, 1,070 s, 5.28 GB |
+
+The bounce peaks for under 1 ns at the rising edges that load many changed units, and the whole
+runs take about four times as long as before (design notes "Ground bounce at the capture edge" and
+"Run time under the stated supply environment"). The power bench was not run under these
+conditions.

@@ -93,3 +93,33 @@ row, on the row's own rail, is the next step to try.
 Status. The project row capture_diff holds the differential figure at 2 LSB at
 every corner and pattern. The circuit at 9ba6421 misses it at tt (4.18 LSB) and
 at ff (5.4 LSB). The single-ended figure and the AVSS bounce have no row.
+
+## 6. Under the stated supply environment
+
+The runs below use the supply environment of the README's operating conditions, the ground damper
+and the running code stream (`signoff sim`, schematic except the extracted array). The bounce is
+the peak excursion of the IP's AVSS and DVSS pins against bench ground, printed by whole and
+settling (`avss_bounce_mv`, `dvss_bounce_mv`); no row holds it, because the specification states
+no limit for it.
+
+| Bench | Commit | Corner | Pattern | capture_se_lsb | capture_diff_lsb | dvss_bounce_mv | avss_bounce_mv | level_error_lsb | fs_settle_ns or settle_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| whole | 91191d7 | tt | 0 | 2.43 | 0.12 | 134.1 | 119.2 | 0.081 | 11.01 |
+| whole | 0257ba2 | ff | 1 | 3.17 | 0.30 | 158.3 | 140.2 | 0.180 | 11.01 |
+| settling | 0257ba2 | ss | | | | 113.6 | 98.1 | | 12.07 |
+
+The peaks now come at the rising edges that load a code which changes many units (0 to 255, and
+255 to 63), 0.37 ns after the edge, with AVSS and DVSS moving together. They are the whole chip
+ringing against the board near 5 GHz for about 1 ns (design note "Run time under the stated
+supply environment"). At the falling edges the two grounds move by 6 to 87 mV (whole at ff). From 5 ns after
+any edge AVSS stays within 0.7 mV and DVSS within 4 mV (whole at ff), and in the level windows
+AVSS moves by at most 0.27 mV and the outputs by at most 0.18 mV. The differential move at a
+repeat edge fell to 0.12 and 0.30 LSB, most likely because the chip's decoupling now supplies the
+latches' edge current close by, where the earlier model drove it through 10 Ohm.
+
+At ff the worst level error rose from 0.088 to 0.180 LSB (limit 0.5). The analog domain still
+rings at its 130 MHz resonance into the level windows at a few tenths of a millivolt. A damped
+decoupling of the IP's own across AVDD and AVSS would have to be a sizeable fraction of the chip's
+500 pF to move that resonance (some 200 pF of MOS gate, about 25,000 um2), and it was not tried.
+The load edge 10 ns into the full-scale step moves the differential output by about 1 LSB for
+under 1 ns, and that now sets fs_settle (11.0 ns at tt and ff).
