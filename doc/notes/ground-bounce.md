@@ -106,6 +106,7 @@ no limit for it.
 |---|---|---|---|---|---|---|---|---|---|
 | whole | 91191d7 | tt | 0 | 2.43 | 0.12 | 134.1 | 119.2 | 0.081 | 11.01 |
 | whole | 0257ba2 | ff | 1 | 3.17 | 0.30 | 158.3 | 140.2 | 0.180 | 11.01 |
+| whole | 0257ba2 | ss | 0 | 2.03 | 0.10 | 113.5 | 97.7 | 0.073 | 11.59 |
 | settling | 0257ba2 | ss | | | | 113.6 | 98.1 | | 12.07 |
 
 The peaks now come at the rising edges that load a code which changes many units (0 to 255, and
@@ -122,4 +123,4 @@ rings at its 130 MHz resonance into the level windows at a few tenths of a milli
 decoupling of the IP's own across AVDD and AVSS would have to be a sizeable fraction of the chip's
 500 pF to move that resonance (some 200 pF of MOS gate, about 25,000 um2), and it was not tried.
 The load edge 10 ns into the full-scale step moves the differential output by about 1 LSB for
-under 1 ns, and that now sets fs_settle (11.0 ns at tt and ff).
+under 1 ns, and that now sets fs_settle at tt and ff (11.0 ns).
