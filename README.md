@@ -277,8 +277,8 @@ The values are chosen as follows.
    from separate pins so that their power can be read apart, and the 2 nF is split between them, 1
    nF each with 0.1 Ohm. Both return through DVSS.
 
-With these values the analog domain resonates near 130 MHz and the logic domain near 90 MHz, each
-at a Q of about 6. The IP adds its own damped capacitance between AVSS and DVSS (`ground_damper`,
+By estimate from these values the analog domain resonates near 130 MHz and the logic domain near
+90 MHz, each at a Q of about 6. The IP adds its own damped capacitance between AVSS and DVSS (`ground_damper`,
 20 pF of MIM in series with 8 Ohm of met1, 9,800 um2), because the two ground pins otherwise
 resonate near 2 to 3 GHz against the capacitance that the gate rail puts between the domains (design
 note "Ringing of the ground wires"). The tile's own switching current on the shared logic grid,
