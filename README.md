@@ -293,6 +293,8 @@ excursion of the IP's AVSS and DVSS pins, which the benches print and no row hol
 | whole, pattern 0 | tt | 91191d7 | function 0.081 LSB, fs_error 0.033 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.12 LSB | 119, 134 mV | 27.9 min, 1,676 s, 5.32 GB |
 | whole, pattern 1 | ff | 0257ba2 | function 0.180 LSB, fs_error 0.139 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.30 LSB | 140, 158 mV | 31.6 min, 1,901 s, 5.32 GB |
 | whole, pattern 0 | ss | 0257ba2 | function 0.073 LSB, fs_error 0.022 %, fs_settle 11.59 ns, position_errors 0, capture_diff 0.10 LSB | 98, 113 mV | 30.1 min, 1,810 s, 5.32 GB |
+| whole, pattern 3 | ff | e768696 | function 0.180 LSB, fs_error 0.138 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.30 LSB | 140, 158 mV | 29.7 min, 1,787 s, 5.32 GB |
+| whole, pattern 1 | ss | e768696 | function 0.073 LSB, fs_error 0.022 %, fs_settle 11.59 ns, position_errors 0, capture_diff 0.10 LSB | 98, 114 mV | 28.1 min, 1,688 s, 5.32 GB |
 | settling | ss | 0257ba2 | settling 12.07 ns, bias_kick 0.0125 LSB | 98, 114 mV | 17.8 min, 1,070 s, 5.28 GB |
 
 The bounce peaks for under 1 ns at the rising edges that load many changed units, and the whole

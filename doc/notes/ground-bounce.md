@@ -107,6 +107,8 @@ no limit for it.
 | whole | 91191d7 | tt | 0 | 2.43 | 0.12 | 134.1 | 119.2 | 0.081 | 11.01 |
 | whole | 0257ba2 | ff | 1 | 3.17 | 0.30 | 158.3 | 140.2 | 0.180 | 11.01 |
 | whole | 0257ba2 | ss | 0 | 2.03 | 0.10 | 113.5 | 97.7 | 0.073 | 11.59 |
+| whole | e768696 | ff | 3 | 3.16 | 0.30 | 158.0 | 140.3 | 0.180 | 11.01 |
+| whole | e768696 | ss | 1 | 2.02 | 0.10 | 113.9 | 98.2 | 0.073 | 11.59 |
 | settling | 0257ba2 | ss | | | | 113.6 | 98.1 | | 12.07 |
 
 The peaks now come at the rising edges that load a code which changes many units (0 to 255, and

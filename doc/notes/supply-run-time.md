@@ -13,6 +13,8 @@ array, with one or two of these runs and up to three runs of other work sharing 
 | whole, pattern 0 | tt | 91191d7 | 27.9 min | 1,676 s | 5.32 GB |
 | whole, pattern 1 | ff | 0257ba2 | 31.6 min | 1,901 s | 5.32 GB |
 | whole, pattern 0 | ss | 0257ba2 | 30.1 min | 1,810 s | 5.32 GB |
+| whole, pattern 3 | ff | e768696 | 29.7 min | 1,787 s | 5.32 GB |
+| whole, pattern 1 | ss | e768696 | 28.1 min | 1,688 s | 5.32 GB |
 | settling | ss | 91191d7 | 16.7 min | 1,003 s | 5.28 GB |
 | settling | ss | 0257ba2 | 17.8 min | 1,070 s | 5.28 GB |
 
