@@ -4,6 +4,7 @@ hohen-steer supply power under pseudo-random codes
 * ------------------------------------------------------------------------------
 
 .include dut.spice
+.include supply_damped.spice
 
 .param psel=0
 

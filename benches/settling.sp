@@ -4,6 +4,7 @@ hohen-steer full-scale step settling
 * ------------------------------------------------------------------------------
 
 .include dut.spice
+.include supply_stated.spice
 
 .param psel=0
 .param probe_step=5m

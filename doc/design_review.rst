@@ -261,15 +261,30 @@ case and the run or test that now covers it.
        wire to a Q near 1, so the bounce died within 1.5 ns where a real one
        rings for several nanoseconds.
      - serious
-     - SUPPLY_FIX
-     - SUPPLY_COVER
+     - Each domain reaches its board supply through one package pin (1.5 nH,
+       0.1 Ohm), the chip's decoupling (500 pF analog, 1 nF logic, with their
+       series resistance) and 0.2 Ohm of grid, with no resistor across a wire
+       (README, operating conditions). The IP carries ``ground_damper``, 20 pF
+       with 8 Ohm between AVSS and DVSS, against a 2 to 3 GHz ring of the two
+       ground pins.
+     - settling at ss under the stated supplies in CI, printing the AVSS and
+       DVSS bounce. The whole bench under them is ``make environment``, outside
+       CI, because a run takes 28 to 32 min: five runs at tt, ss and ff met
+       every row. The whole and power benches of CI still run on the damped
+       ground model, listed as ``supply-environment`` in the pending list.
    * - 22
      - At 50 MS/s the next code is loaded 10 ns into every settling window,
        but the whole bench followed the full-scale step with the same code and
        the settling bench stopped the clock.
      - moderate
-     - STREAM_FIX
-     - STREAM_COVER
+     - The whole bench follows the full-scale step with code 63 at the next
+       rising edge and reads the levels of 0 and 255 where no code changes.
+       The settling bench loads the other code at the rising edge inside each
+       step's window before it stops the clock.
+     - fs_settle at every corner and pattern and settling at ss.
+       ``tests/test_measure_whole.py`` and ``tests/test_measure_settling.py``
+       count a disturbance where the next code loads against the settling
+       time.
    * - 23
      - At the whole bench's codes a quadrant holds 0, 1, 63 or 64 units on, so
        two units exchanged inside a quadrant, anywhere from the decoder's

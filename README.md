@@ -272,10 +272,13 @@ note "Charge kick on the gate rail").
 
 The IP is specified for a chip that holds an analog compute tile, with the IP placed beside the
 tile's logic. Each supply domain reaches its board supply through one package pin, and the chip's
-own decoupling on the domain sits at the pad end of its grid. The transient benches (whole,
-settling, power) model every domain this way (`benches/dut.spice`). The figures of section 1 come
-from the earlier model of the supplies, and the runs under these conditions are given at the end of
-this section. The board sources are taken as ideal, which stands for a regulator with its own
+own decoupling on the domain sits at the pad end of its grid (`benches/supply_stated.spice`). The
+settling bench, which holds the specification's settling row, runs under these conditions in CI.
+The whole and power benches of CI still run on the earlier supply model, with 10 Ohm across each
+ground wire (`benches/supply_damped.spice`), because a whole run under these conditions takes 28 to
+32 min and CI cannot hold the twelve that the function rows ask for. That item stands open in
+`signoff/pending`. The whole bench under these conditions is `make environment`, and its runs are
+given at the end of this section. The board sources are taken as ideal, which stands for a regulator with its own
 decoupling on a board ground plane.
 
 The table below gives the environment of each domain.

@@ -43,4 +43,31 @@ was not found.
 ## 3. Consequence
 
 Twelve whole runs at 28 to 32 min each, four at a time, take about 90 min, against CI's 45 min on
-8 cores. No limit was eased and the environment was not damped to shorten the run.
+8 cores, and with settling and power CI would come near its 120 min limit.
+
+## 4. Attempts
+
+Each attempt below ran the first 80 ns of the whole deck at ff, pattern 1 (reset, code 0 and the
+step to 255), in plain ngspice with the `signoff` start-up file, on the circuit of commit 45f657b,
+two at a time. The unchanged deck took 432 s of CPU for 1,871 time points.
+
+| Change | CPU for 80 ns | Result |
+|---|---|---|
+| none | 432 s | |
+| the next stage's 1 pF a side returned to AVSS, not to bench ground | 472 s | no gain |
+| 20 pF with 8 Ohm across AVDD and AVSS and across VDDD and DVSS, beside the ground damper | stopped at 424 s, short of the end | no gain seen |
+| the same with 20 Ohm | stopped at 424 s, short of the end | no gain seen |
+| every decoder output level stood on DVSS by a controlled source, so the output cells' input charge returns on the chip (tt, pattern 0, circuit of commit 0257ba2) | over 1,070 s, stopped | slower |
+
+A time point costs about 0.23 s here. In a quiet window (195 to 215 ns) of the ff run above, AVSS
+still rings by about 25 mV at 1 to 2 GHz, so the step stays near 10 ps through the whole run. The
+resonator of that ring is not found.
+
+## 5. Decision
+
+CI runs the settling bench, which holds the specification's settling row, under the stated
+supplies (about 18 min, one run). The whole and power benches of CI keep the earlier supply model
+with 10 Ohm across each ground wire (`benches/supply_damped.spice`), so that the twelve whole runs
+fit in CI's time. This is the damping of a run that the operating conditions rule out, and it is
+listed as open in `signoff/pending`. The whole bench under the stated supplies is
+`make environment`, outside CI, and its five runs above met every row.
