@@ -71,3 +71,13 @@ with 10 Ohm across each ground wire (`benches/supply_damped.spice`), so that the
 fit in CI's time. This is the damping of a run that the operating conditions rule out, and it is
 listed as open in `signoff/pending`. The whole bench under the stated supplies is
 `make environment`, outside CI, and its five runs above met every row.
+
+## 6. Whole runs on the damped model
+
+On the damped model a whole run also grew, from 7.4 to 8.1 min (CI run at 66f48d4, four at a time)
+to about 14 min: whole at tt, ss and ff, pattern 0, three at a time beside up to three loop-bench
+runs (`signoff sim`, commit c39da34, 13.6 to 14.0 min wall). Between those commits the bench gained
+one cycle and the running code stream, and the core gained the ground damper, the four-unit replica
+and the four-copy VBC branch. Which of them costs the time was not isolated. All rows of the three
+runs were met: function 0.093 LSB at worst (ff), fs_settle 11.82 ns (ss), capture_diff 1.28 LSB (ff),
+position_errors 0.
