@@ -55,56 +55,58 @@ only), and every other block stays schematic with estimated wire loads.
 
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
-schematic. The figures come from one run of `.ci/run` on a fresh clone at commit 66f48d4, with
-`../shared` beside it and an empty HOME, which took 38.0 min (2,278 s) on 8 cores, exited 0 and
-ended SIGNOFF OPEN. Each run of `signoff` writes its full table to
-`build/signoff/hohen_steer/spec/table.md` and `values.csv`.
+schematic. The figures come from one run of `.ci/run` on a fresh clone at commit c39da34, with
+`../shared` beside it and an empty HOME, which took 53.4 min on 8 cores, exited 0 and ended SIGNOFF
+OPEN on the model, power, reset and flow rows alone. The whole and power benches ran on the damped
+ground model and settling under the stated supplies (section 7). Each run of `signoff` writes its
+full table to `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero | at most 0.5 LSB | 0.079 LSB | tt, pattern 1 |
-| function: the same at every corner | at most 0.5 LSB | 0.088 LSB | ff, pattern 1 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.112 % | ff, pattern 3 |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB | at most 18 ns | 11.72 ns | ss, pattern 1 |
+| function_tt: level error against lines through zero | at most 0.5 LSB | 0.082 LSB | tt, pattern 1 |
+| function: the same at every corner | at most 0.5 LSB | 0.093 LSB | ff, pattern 0 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.125 % | ff, pattern 0 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.82 ns | ss, pattern 1 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 1.34 LSB | ff, pattern 3 |
-| settling: full-scale steps against the static level | at most 18 ns | 11.86 ns | ss |
-| bias_kick: VBP or VBC excursion 18 ns after a step | at most 0.05 LSB | 0.00030 LSB | ss |
-| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00020 LSB | ss |
-| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 9.7e-6 LSB | ss |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.97 % | tt, seed 2 |
-| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 48.7 dB | ss, seed 2 |
-| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.3 dB | ss, seed 1 |
-| headroom: source and cascode above saturation | at least 50 mV | 125.6 mV | ss |
-| switch_margin: on switch at the top of the swing | at least 25 mV | 100.0 mV | ff |
-| gate_low_startup: rail after power-up | at most 5 mV | 0.018 mV | tt |
-| gate_low_stability: rail ring-back after a load step | at most 20 % | 2.6 % | ff |
-| gate_low_kick: rail back within 2 mV after a full-scale kick | at most 10 ns | 6.3 ns | ss |
+| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 1.28 LSB | ff, pattern 0 |
+| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.07 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.012 LSB | ss |
+| inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00024 LSB | ss |
+| dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.2e-5 LSB | ss |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.83 % | tt, seed 1 |
+| psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 50.3 dB | ss, seed 2 |
+| psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss, seed 2 |
+| headroom: source and cascode above saturation, 5 seeds | at least 50 mV | 82.0 mV | tt, seed 1 |
+| switch_margin: on switch at the top of the swing, 5 seeds | at least 25 mV | 177.9 mV | tt, seed 1 |
+| gate_low_startup: rail after power-up | at most 5 mV | 0.013 mV | tt |
+| gate_low_stability: ring-back after a 10 uA load step | at most 20 % | 2.6 % | ff |
+| gate_low_kick: rail back within 2 mV after the 1.75 pC kick | at most 10 ns | 6.6 ns | ss |
+| gate_low_follower_phase: follower's phase margin, 3 seeds | at least 45 degrees | 61.3 degrees | tt, seed 3 |
+| gate_low_follower_gain: follower's gain margin, 3 seeds | at least 10 dB | 46.7 dB | tt, seed 2 |
+| gate_low_servo_clamped: servo on its clamp where no margin row holds it | 0 | 0 | tt, ss, ff |
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
+
+In that run the headroom, switch_margin and follower rows took their samples at tt alone. They now
+take them at tt, ss and ff (commit after c39da34), and `signoff sim` of headroom and gate_low_loop on
+those rows gave 59.9 mV (ss), 83.7 mV (ff), 52.6 degrees (ss) and 45.2 dB (ss), all met; CI did not
+run again after that change.
 
 In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: zero DRC errors in both
 decks, an LVS match, the u-net load against 20 fF, and the planted cascode-gate fault caught by LVS.
 Both planted faults of the DAC configuration were caught (the reversed rotation by the decoder bench,
-the VBP decoupling on AVSS by psrr_se). The power bench printed 1.10 mW on AVDD, 0.50 mW on the core's
-DVDD and 0.13 mW in the decoder's output cells at tt. At a capture edge that latches code 0 or 255
-unchanged, the outputs moved by up to 3.0 LSB single-ended at tt, 4.3 LSB at ff and 1.4 LSB at ss,
-and the differential figure is the row capture_diff. AVSS bounced by up to 80 mV at tt and 92 mV at
-ff at the edges that switch many gates (design note "Ground bounce at the capture edge"); no row
-holds the single-ended figure or the bounce.
+the VBP decoupling on AVSS by psrr_se). pytest passed 465 tests. The power bench was not read for
+this table (its figures are printed per supply and no row reads them yet).
 
 The static sweep under each of the four patterns at tt (`make static-patterns`, `signoff sim` of
 static, extracted array, commit fb85820) gave an INL of 9.95e-5 LSB and a DNL of 4.8e-6 LSB under
 every pattern: with identical units and no resistance in the extraction the pattern cannot move the
 systematic transfer.
 
-Against the CI run at 37a0eee, the function row's worst figure fell from 0.184 to 0.088 LSB and the
-differential move at a capture edge from 4.8 to 1.34 LSB, psrr rose from 46.0 to 48.7 dB, and the
-settling row moved from 11.61 to 11.86 ns. Psrr stays below the 52.8 dB of the run at a31686e, and the cause of that drop is
-open (design note "Charge kick on the gate rail"). Rows
-that are not met or not built yet stand in `signoff/pending` with their reasons, and `make test`
-prints it: the model rows, the power total, the decoder's reset test and flow, and the unit-area
-fault are not built yet.
+Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
+test` prints it: the model rows, the power total, the decoder's reset test and flow, and the
+unit-area fault are not built yet, and the whole and power benches of CI do not run under the stated
+supplies.
 
 ## 2. Sign-off
 
@@ -125,6 +127,7 @@ The following commands are provided.
 | `make layout` | draws the unit array into `build/gds/unit_array.gds` |
 | `make crossings` | runs the short benches at the crossings of the ranges (section 6), outside CI |
 | `make static-patterns` | static sweep under each of the four patterns at tt |
+| `make environment` | whole circuit under the stated supplies at tt, ss and ff, pattern 0, outside CI (about 30 min a run) |
 
 Both `make demo` and `make test` set up the venv from `requirements.txt` themselves. `.ci/run`
 installs the system packages that the build uses (make, g++, patch, python3-venv), checks for each
@@ -143,24 +146,15 @@ ground through separate AVSS and DVSS pins, each with its own grid, bond wire an
 
 ## 4. Run times
 
-The CI run at 66f48d4 took 38.0 min on 8 cores with four simulations at a time, within the 45 min
-aim. The times below are each run's wall time in that CI run, from its deck to its log, with four
-runs sharing the machine.
-
-| Bench | Time a run | Runs in CI |
-|---|---|---|
-| whole (280 ns transient, about 7,800 transistors, 5.3 GB) | 7.4 to 8.1 min | 12 |
-| power (200 ns transient, whole circuit) | 6.2 min | 1 |
-| static (two passes, 256-point DC sweep, 1.6 GB) | 5.9 to 8.7 min | 3 |
-| settling (300 us transient with holds, whole circuit) | 5.2 min | 1 |
-| unit_mc, psrr, headroom, gate_low | under 0.3 min | 4, 9, 3, 3 |
-| decoder (Verilator build and run) | about 11 s | 1 |
-
-ngspice holds the kit's binned model cards for every transistor instance, 0.36 to 0.84 MB each by
-device type, so `make test` lets `signoff run` use four cores (design note "Memory and length of a
-whole-circuit run"). The twelve whole-circuit runs take three rounds of about 8 min. The static sweep
-still falls back to gmin stepping at nearly every code and misses its 2 min aim (design note "Run
-time of the static sweep").
+The CI run at c39da34 took 53.4 min on 8 cores with four simulations at a time, over the 45 min aim
+(listed as `ci-time` in `signoff/pending`). A whole run on the damped ground model takes about
+14 min (13.6 to 14.0 min, three at a time, `signoff sim` at c39da34), against 7.4 to 8.1 min at
+66f48d4, and the cause of that growth is not isolated. Under the stated supplies a whole run takes 28
+to 32 min and the settling run about 18 min (design note "Run time under the stated supply
+environment"). One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB
+(design note "Run time of the static sweep"). ngspice holds the kit's binned model cards for every
+transistor instance, so a whole run holds about 5.3 GB and `make test` lets `signoff run` use four
+cores (design note "Memory and length of a whole-circuit run").
 
 ## 5. Layout of the repository
 
