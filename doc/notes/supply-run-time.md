@@ -63,7 +63,62 @@ A time point costs about 0.23 s here. In a quiet window (195 to 215 ns) of the f
 still rings by about 25 mV at 1 to 2 GHz, so the step stays near 10 ps through the whole run. The
 resonator of that ring is not found.
 
-## 5. Decision
+## 5. Cause found
+
+An `.ac` run of the whole deck at tt under the stated supplies (plain ngspice, operating point in
+reset, 1 A injected at AVSS, DVSS or VDDD in turn) shows one sharp peak of the supply impedance,
+70 to 100 Ohm at 5.3 GHz, on every node of the chip alike. No peak stands at 1 to 2 GHz: the
+analog domain's mode near 1.1 GHz peaks at 5.8 Ohm with a Q under 1. The 5.3 GHz peak is the whole
+chip moving against the board on its five pins in parallel (0.3 nH) with about 3 pF, which is the
+next stage's 1 pF a side and the reference pin's 1 pF. The point counts of the full whole run at ff
+(pattern 1) confirm it: the points crowd into the first 2 to 3 ns after each clock edge, where
+AVSS, DVSS, AVDD and VDDD ring together at 5.3 GHz by up to 50 mV, and between the edges the step
+reaches its limit. The earlier reading of a 25 mV ring at 1 to 2 GHz in a quiet window was this
+ring counted across a clock edge.
+
+A mode of the whole chip against the board is driven only by current that crosses between them
+outside the pins. The benches drew such current at every edge: the clock and code sources stood on
+bench ground, the decoder's bridges held the 256 `on` nets against bench ground, and the next
+stage's 1 pF returned to bench ground. In the product all of these are on the chip.
+
+The table below gives 80 ns copies of the whole deck at tt, pattern 0 (plain ngspice with the
+`signoff` start-up file, circuit of commit 7742730, up to five runs at once).
+
+| Bench change | Accepted points | Transient analysis time |
+|---|---|---|
+| none (stated supplies) | 1,783 | 435 s |
+| clock, reset, pattern and code sources on DVSS | 1,325 | 339 s |
+| the same, with the next stage's 1 pF on AVSS | 1,488 | 391 s |
+| sources on DVSS and the decoder's output levels on DVSS | 858 | 258 s |
+| the same, with the next stage's 1 pF on AVSS | 834 | 260 s |
+| the same, with xtrtol 20 instead of 7 | 586 | 154 s |
+| the same, with xtrtol 50 | 442 | 123 s |
+| earlier damped model, for comparison (first 80 ns of a full run) | 775 | |
+
+Against xtrtol 7, xtrtol 20 moved the settled levels by at most 24 uV (0.012 LSB) and the settling
+of the step at 60 ns by 0.09 ns, and xtrtol 50 moved the levels by up to 138 uV. Device bypass
+(`bypass=1`) saved 8 % of the time but moved the levels by up to 0.2 mV, and was not taken.
+
+## 6. Fix
+
+The benches now stand the tile's clock, reset, pattern and code sources on DVSS, set the decoder's
+output levels above DVSS (an E source on each bridge, through 2 kOhm for the on-resistance of the
+decoder's last gate), and return the next stage's 1 pF to AVSS. Only the reference pin faces the
+board. The damped supply model (`supply_damped.spice`) and the separate `whole_stated` bench are
+removed, and whole, settling and power run under the stated supplies in CI. The decoder's levels
+first stood on DVSS with no resistor, and the settling bench at ss then failed its first time point
+(a plain ngspice copy of 60 ns); 100 Ohm in series passed it. `xtrtol` is 20, which with reltol at
+1e-4 still bounds the truncation error tighter than ngspice's defaults.
+
+The whole bench at ff under pattern 1 (`signoff sim`, decoder levels without their resistor,
+xtrtol 7) met every row with 3,358 accepted points in 18 min wall, four runs sharing the machine:
+function 0.183 LSB, fs_error 0.151 %, fs_settle 9.33 ns, position_errors 0, capture_diff 0.30
+LSB. The power bench at tt took 22 min wall with the same settings. CI time with the fix is given
+in the README.
+
+## 7. Earlier decision
+
+This section held until the fix of section 6.
 
 CI runs the settling bench, which holds the specification's settling row, under the stated
 supplies (about 18 min, one run). The whole and power benches of CI keep the earlier supply model
@@ -72,7 +127,7 @@ fit in CI's time. This is the damping of a run that the operating conditions rul
 listed as open in `signoff/pending`. The whole bench under the stated supplies is
 `make environment`, outside CI, and its five runs above met every row.
 
-## 6. Whole runs on the damped model
+## 8. Whole runs on the damped model
 
 On the damped model a whole run also grew, from 7.4 to 8.1 min (CI run at 66f48d4, four at a time)
 to about 14 min: whole at tt, ss and ff, pattern 0, three at a time beside up to three loop-bench
