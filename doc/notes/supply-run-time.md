@@ -113,8 +113,14 @@ first stood on DVSS with no resistor, and the settling bench at ss then failed i
 The whole bench at ff under pattern 1 (`signoff sim`, decoder levels without their resistor,
 xtrtol 7) met every row with 3,358 accepted points in 18 min wall, four runs sharing the machine:
 function 0.183 LSB, fs_error 0.151 %, fs_settle 9.33 ns, position_errors 0, capture_diff 0.30
-LSB. The power bench at tt took 22 min wall with the same settings. CI time with the fix is given
-in the README.
+LSB. The power bench at tt took 22 min wall with the same settings.
+
+In a CI run on a fresh clone of fd5623d, which had not finished when this was written, the four
+whole runs at tt (patterns 0 to 3) met every row (function 0.077 LSB at worst, fs_settle 10.58 ns,
+capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS bounce 28 mV) with 2,128 to
+2,160 time points each, against 2,723 on the damped model. They still took 13.5 to 16 min wall each,
+four at a time, about 0.4 s a time point, against about 0.2 s a point in the 80 ns copies above.
+That cost is not explained, and CI stays over its 45 min aim (`ci-time` in `signoff/pending`).
 
 ## 7. Earlier decision
 
