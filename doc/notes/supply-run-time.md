@@ -99,32 +99,26 @@ Against xtrtol 7, xtrtol 20 moved the settled levels by at most 24 uV (0.012 LSB
 of the step at 60 ns by 0.09 ns, and xtrtol 50 moved the levels by up to 138 uV. Device bypass
 (`bypass=1`) saved 8 % of the time but moved the levels by up to 0.2 mV, and was not taken.
 
-## 6. Fix
+## 6. Attempted fix, not taken
 
-The benches now stand the tile's clock, reset, pattern and code sources on DVSS, set the decoder's
-output levels above DVSS (an E source on each bridge, through 2 kOhm for the on-resistance of the
-decoder's last gate), and return the next stage's 1 pF to AVSS. Only the reference pin faces the
-board. The damped supply model (`supply_damped.spice`) and the separate `whole_stated` bench are
-removed, and whole, settling and power run under the stated supplies in CI. The decoder's levels
-first stood on DVSS with no resistor, and the settling bench at ss then failed its first time point
-(a plain ngspice copy of 60 ns); 100 Ohm in series passed it. `xtrtol` is 20, which with reltol at
-1e-4 still bounds the truncation error tighter than ngspice's defaults.
+Commit fd5623d (kept on the branch `signals-on-chip`) stood the tile's clock, reset, pattern and
+code sources on DVSS, set the decoder's output levels above DVSS (an E source on each bridge,
+through 2 kOhm), returned the next stage's 1 pF to AVSS, set xtrtol to 20 and ran whole, settling
+and power under the stated supplies. The decoder's levels first stood on DVSS with no resistor, and
+the settling bench at ss then failed its first time point (a plain ngspice copy of 60 ns); 100 Ohm
+in series passed it.
 
-The whole bench at ff under pattern 1 (`signoff sim`, decoder levels without their resistor,
-xtrtol 7) met every row with 3,358 accepted points in 18 min wall, four runs sharing the machine:
-function 0.183 LSB, fs_error 0.151 %, fs_settle 9.33 ns, position_errors 0, capture_diff 0.30
-LSB. The power bench at tt took 22 min wall with the same settings.
+In a CI run on a fresh clone of fd5623d the four whole runs at tt met every row (function 0.077 LSB
+at worst, fs_settle 10.58 ns, capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS
+bounce 28 mV) with 2,128 to 2,160 time points each, against 2,723 on the damped model, and whole at
+ss under pattern 3 met them too. They still took 13.5 to 16 min wall each, four at a time, about
+0.4 s a time point, against about 0.2 s in the 80 ns copies above. Whole at ss under patterns 1 and
+2 stopped at 130 ns with "Timestep too small", so the change would have left CI red and main was
+returned to the damped model. The cause of that failure is not found. The next attempt should
+start from the failing run (ss, pattern 1, a step at 130 ns) and from a driver model of the decoder
+levels with a real gate, not a controlled source.
 
-In a CI run on a fresh clone of fd5623d, which had not finished when this was written, the four
-whole runs at tt (patterns 0 to 3) met every row (function 0.077 LSB at worst, fs_settle 10.58 ns,
-capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS bounce 28 mV) with 2,128 to
-2,160 time points each, against 2,723 on the damped model. They still took 13.5 to 16 min wall each,
-four at a time, about 0.4 s a time point, against about 0.2 s a point in the 80 ns copies above.
-That cost is not explained, and CI stays over its 45 min aim (`ci-time` in `signoff/pending`).
-
-## 7. Earlier decision
-
-This section held until the fix of section 6.
+## 7. Decision
 
 CI runs the settling bench, which holds the specification's settling row, under the stated
 supplies (about 18 min, one run). The whole and power benches of CI keep the earlier supply model
