@@ -108,10 +108,11 @@ and power under the stated supplies. The decoder's levels first stood on DVSS wi
 the settling bench at ss then failed its first time point (a plain ngspice copy of 60 ns); 100 Ohm
 in series passed it.
 
-In a CI run on a fresh clone of fd5623d the four whole runs at tt met every row (function 0.077 LSB
-at worst, fs_settle 10.58 ns, capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS
-bounce 28 mV) with 2,128 to 2,160 time points each, against 2,723 on the damped model, and whole at
-ss under pattern 3 met them too. They still took 13.5 to 16 min wall each, four at a time, about
+In a CI run on a fresh clone of fd5623d (schematic except the extracted array) the four whole runs
+at tt printed figures within every row (function 0.077 LSB at worst, fs_settle 10.58 ns,
+capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS bounce 28 mV) with 2,128 to 2,160
+time points each, against 2,723 on the damped model. Whole at ss under pattern 3 printed function
+0.076 LSB, fs_settle 11.64 ns and position_errors 0; the run was stopped before signoff judged it. They still took 13.5 to 16 min wall each, four at a time, about
 0.4 s a time point, against about 0.2 s in the 80 ns copies above. Whole at ss under patterns 1 and
 2 stopped at 130 ns with "Timestep too small", so the change would have left CI red and main was
 returned to the damped model. The cause of that failure is not found. The next attempt should
