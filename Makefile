@@ -102,12 +102,6 @@ demo: build
 static-patterns: build
 	signoff sim signoff/hohen_steer.toml static --corner tt --at psel=0,1,2,3
 
-# whole circuit under the stated supply environment at tt, ss and ff, pattern 0,
-# about 30 min a run
-.PHONY: environment
-environment: build
-	signoff sim signoff/hohen_steer.toml whole_stated --corner tt,ss,ff --at psel=0 -j 3
-
 # short benches at the crossings of the specification's ranges, with corners
 # of their own; CI runs only the configurations in signoff/
 .PHONY: crossings

@@ -19,8 +19,11 @@
 .include decoder_outputs.spice
 .include decoder_cosim.spice
 
-* XSPICE bridges would otherwise cut trtol to 1 and the time step with it
-.option xtrtol=7
+* XSPICE bridges would otherwise cut trtol to 1 and the time step with it. With
+* reltol at 1e-4, 20 still bounds the truncation error tighter than ngspice's
+* own defaults (7 with 1e-3), and it takes about 30 % fewer time points than 7
+* (design note "Run time under the stated supply environment").
+.option xtrtol=20
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -35,11 +38,14 @@ Cref iref 0 1p
 * Pins driven through 50 Ohm
 * ------------------------------------------------------------------------------
 
+* The tile's logic drives the clock, reset, pattern and code pins from the same
+* die, so their sources stand on DVSS and their return current stays on the chip.
+
 Rclk clk_src clk 50
 Rrst rst_src rst_n 50
-Vpsel0 psel0_src 0 {dvdd*(psel-2*floor(psel/2))}
+Vpsel0 psel0_src dvss {dvdd*(psel-2*floor(psel/2))}
 Rpsel0 psel0_src psel0 50
-Vpsel1 psel1_src 0 {dvdd*floor(psel/2)}
+Vpsel1 psel1_src dvss {dvdd*floor(psel/2)}
 Rpsel1 psel1_src psel1 50
 Rd0 d0_src d0 50
 Rd1 d1_src d1 50
@@ -123,6 +129,6 @@ Xdut avdd avss vddd dvss clk iref outp outn
 + t367 t370 t371 t372 t373 t374 t375 t376 t377
 + hohen_steer_core
 
-* next stage, 1 pF a side
-Cloadp outp 0 1p
-Cloadn outn 0 1p
+* next stage, 1 pF a side, on the tile's analog ground
+Cloadp outp avss 1p
+Cloadn outn avss 1p

@@ -4,7 +4,7 @@ hohen-steer supply power under pseudo-random codes
 * ------------------------------------------------------------------------------
 
 .include dut.spice
-.include supply_damped.spice
+.include supply_stated.spice
 
 .param psel=0
 
@@ -12,19 +12,19 @@ hohen-steer supply power under pseudo-random codes
 * Clock, reset and codes
 * ------------------------------------------------------------------------------
 
-Vclk clk_src 0 PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
-Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
+Vclk clk_src dvss PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
+Vrst rst_src dvss PWL(0 0 15n 0 15.1n {dvdd})
 
 * 8 codes of an 8-bit LFSR (taps 8 6 5 4, seed 0xA5), one a cycle from 20 ns:
 * 165 74 149 42 84 169 83 167
-Vd0 d0_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd})
-Vd1 d1_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
-Vd2 d2_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
-Vd3 d3_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd})
-Vd4 d4_src 0 PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
-Vd5 d5_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
-Vd6 d6_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
-Vd7 d7_src 0 PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
+Vd0 d0_src dvss PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd})
+Vd1 d1_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
+Vd2 d2_src dvss PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
+Vd3 d3_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd})
+Vd4 d4_src dvss PWL(0 0 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
+Vd5 d5_src dvss PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 100n {1*dvdd} 100.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
+Vd6 d6_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 120n {1*dvdd} 120.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd} 160n {1*dvdd} 160.1n {0*dvdd})
+Vd7 d7_src dvss PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 60n {0*dvdd} 60.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd})
 
 * ------------------------------------------------------------------------------
 * Run and power over 8 whole cycles

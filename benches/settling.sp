@@ -19,18 +19,18 @@ hohen-steer full-scale step settling
 * running stream would. The clock then stops high for about 100 us, over six VBP
 * time constants, so the step's code stays latched and the level at the end of
 * each hold is the static level of its code.
-Vclk clk_src 0 PWL(0 0 10n 0 10.1n {dvdd} 20n {dvdd} 20.1n 0 30n 0 30.1n {dvdd} 40n {dvdd} 40.1n 0
+Vclk clk_src dvss PWL(0 0 10n 0 10.1n {dvdd} 20n {dvdd} 20.1n 0 30n 0 30.1n {dvdd} 40n {dvdd} 40.1n 0
 + 100u 0 100.0001u {dvdd} 100.01u {dvdd} 100.0101u 0 100.02u 0 100.0201u {dvdd}
 + 200.01u {dvdd} 200.0101u 0 200.02u 0 200.0201u {dvdd})
-Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
-Vd0 d0_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd1 d1_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd2 d2_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd3 d3_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd4 d4_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd5 d5_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd6 d6_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
-Vd7 d7_src 0 PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vrst rst_src dvss PWL(0 0 15n 0 15.1n {dvdd})
+Vd0 d0_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd1 d1_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd2 d2_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd3 d3_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd4 d4_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd5 d5_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd6 d6_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
+Vd7 d7_src dvss PWL(0 0 99.99u 0 99.9901u {dvdd} 100.01u {dvdd} 100.0101u 0 200.01u 0 200.0101u {dvdd})
 
 * ------------------------------------------------------------------------------
 * Bias sensitivity probes

@@ -4,7 +4,7 @@ hohen-steer whole circuit at one pattern
 * ------------------------------------------------------------------------------
 
 .include dut.spice
-.include supply_damped.spice
+.include supply_stated.spice
 .include whole_stimulus.spice
 
 .param psel=0

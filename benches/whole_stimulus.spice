@@ -7,8 +7,8 @@
 * Clock, reset and codes
 * ------------------------------------------------------------------------------
 
-Vclk clk_src 0 PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
-Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
+Vclk clk_src dvss PULSE(0 {dvdd} 10n 0.1n 0.1n 9.9n 20n)
+Vrst rst_src dvss PWL(0 0 15n 0 15.1n {dvdd})
 
 * Codes 0 0 255 63 64 65 127 128 129 191 192 193 255 255, each moved at a falling
 * edge so that it is steady at the next rising edge. The full-scale step is
@@ -16,14 +16,14 @@ Vrst rst_src 0 PWL(0 0 15n 0 15.1n {dvdd})
 * and the latch masters switch 10 ns into its settling window. Codes 0 and 255 are
 * held two cycles elsewhere, where their levels are read with no code change near
 * and their second capture edge latches an unchanged code.
-Vd0 d0_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd})
-Vd1 d1_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
-Vd2 d2_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
-Vd3 d3_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
-Vd4 d4_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
-Vd5 d5_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
-Vd6 d6_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd})
-Vd7 d7_src 0 PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
+Vd0 d0_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 100n {0*dvdd} 100.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 160n {0*dvdd} 160.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 220n {0*dvdd} 220.1n {1*dvdd})
+Vd1 d1_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
+Vd2 d2_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
+Vd3 d3_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
+Vd4 d4_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
+Vd5 d5_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 80n {1*dvdd} 80.1n {0*dvdd} 120n {0*dvdd} 120.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 180n {0*dvdd} 180.1n {1*dvdd} 200n {1*dvdd} 200.1n {0*dvdd} 240n {0*dvdd} 240.1n {1*dvdd})
+Vd6 d6_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 80n {0*dvdd} 80.1n {1*dvdd} 140n {1*dvdd} 140.1n {0*dvdd} 200n {0*dvdd} 200.1n {1*dvdd})
+Vd7 d7_src dvss PWL(0 0 40n {0*dvdd} 40.1n {1*dvdd} 60n {1*dvdd} 60.1n {0*dvdd} 140n {0*dvdd} 140.1n {1*dvdd})
 
 * ------------------------------------------------------------------------------
 * Full-scale ruler: a second load carrying a known 510 uA
