@@ -20,10 +20,12 @@
 .include decoder_cosim.spice
 
 * XSPICE bridges would otherwise cut trtol to 1 and the time step with it. With
-* reltol at 1e-4, 20 still bounds the truncation error tighter than ngspice's
-* own defaults (7 with 1e-3), and it takes about 30 % fewer time points than 7
-* (design note "Run time under the stated supply environment").
-.option xtrtol=20
+* reltol at 1e-4, 15 still bounds the truncation error tighter than ngspice's
+* own defaults (7 with 1e-3) and takes about a quarter fewer time points than 7.
+* 20 stopped the whole run at ss under patterns 1 and 2 with "Timestep too small"
+* at 130.1 ns, where 7 and 15 ran through (design note "Run time under the
+* stated supply environment").
+.option xtrtol=15
 
 * ------------------------------------------------------------------------------
 * Reference
