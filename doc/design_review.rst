@@ -267,11 +267,11 @@ case and the run or test that now covers it.
        (README, operating conditions). The IP carries ``ground_damper``, 20 pF
        with 8 Ohm between AVSS and DVSS, against a 2 to 3 GHz ring of the two
        ground pins.
-     - settling at ss under the stated supplies in CI, printing the AVSS and
-       DVSS bounce. The whole bench under them is ``make environment``, outside
-       CI, because a run takes 28 to 32 min: five runs at tt, ss and ff met
-       every row. The whole and power benches of CI still run on the damped
-       ground model, listed as ``supply-environment`` in the pending list.
+     - whole, settling and power under the stated supplies in CI, printing
+       the AVSS and DVSS bounce. The clock, code and decoder output levels
+       stand on DVSS and the next stage's 1 pF on AVSS, so that only the
+       reference pin faces the board (design note "Run time under the stated
+       supply environment").
    * - 22
      - At 50 MS/s the next code is loaded 10 ns into every settling window,
        but the whole bench followed the full-scale step with the same code and

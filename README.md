@@ -58,7 +58,9 @@ the row names, with the unit array extracted (capacitance only) and every other 
 schematic. The figures come from one run of `.ci/run` on a fresh clone at commit c39da34, with
 `../shared` beside it and an empty HOME, which took 53.4 min on 8 cores, exited 0 and ended SIGNOFF
 OPEN on the model, power, reset and flow rows alone. The whole and power benches ran on the damped
-ground model and settling under the stated supplies (section 7). Each run of `signoff` writes its
+ground model and settling under the stated supplies. Every transient bench now runs under the
+stated supplies with the tile's signals on the chip (section 7), and this table has not yet been
+refreshed from a CI run on that bench. Each run of `signoff` writes its
 full table to `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
@@ -105,8 +107,7 @@ systematic transfer.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
 test` prints it: the model rows, the power total, the decoder's reset test and flow, and the
-unit-area fault are not built yet, and the whole and power benches of CI do not run under the stated
-supplies.
+unit-area fault are not built yet, and CI takes longer than its 45 min aim.
 
 ## 2. Sign-off
 
@@ -127,7 +128,6 @@ The following commands are provided.
 | `make layout` | draws the unit array into `build/gds/unit_array.gds` |
 | `make crossings` | runs the short benches at the crossings of the ranges (section 6), outside CI |
 | `make static-patterns` | static sweep under each of the four patterns at tt |
-| `make environment` | whole circuit under the stated supplies at tt, ss and ff, pattern 0, outside CI (about 30 min a run) |
 
 Both `make demo` and `make test` set up the venv from `requirements.txt` themselves. `.ci/run`
 installs the system packages that the build uses (make, g++, patch, python3-venv), checks for each
@@ -147,11 +147,13 @@ ground through separate AVSS and DVSS pins, each with its own grid, bond wire an
 ## 4. Run times
 
 The CI run at c39da34 took 53.4 min on 8 cores with four simulations at a time, over the 45 min aim
-(listed as `ci-time` in `signoff/pending`). A whole run on the damped ground model takes about
-14 min (13.6 to 14.0 min, three at a time, `signoff sim` at c39da34), against 7.4 to 8.1 min at
-66f48d4, and the cause of that growth is not isolated. Under the stated supplies a whole run takes 28
-to 32 min and the settling run about 18 min (design note "Run time under the stated supply
-environment"). One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB
+(listed as `ci-time` in `signoff/pending`), with the whole and power benches on the earlier damped
+ground model. Since then every transient bench runs under the stated supplies, with the signal
+sources on the chip and xtrtol 15: a whole run takes about 2,150 time points and 13 to 17 min
+wall, four at a time (`signoff sim` of whole at ss, four patterns), against 28 to 32 min with the
+sources on bench ground (design note "Run time under the stated supply environment"). CI has not
+yet been timed on that bench.
+One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB
 (design note "Run time of the static sweep"). ngspice holds the kit's binned model cards for every
 transistor instance, so a whole run holds about 5.3 GB and `make test` lets `signoff run` use four
 cores (design note "Memory and length of a whole-circuit run").
@@ -267,13 +269,16 @@ note "Charge kick on the gate rail").
 The IP is specified for a chip that holds an analog compute tile, with the IP placed beside the
 tile's logic. Each supply domain reaches its board supply through one package pin, and the chip's
 own decoupling on the domain sits at the pad end of its grid (`benches/supply_stated.spice`). The
-settling bench, which holds the specification's settling row, runs under these conditions in CI.
-The whole and power benches of CI still run on the earlier supply model, with 10 Ohm across each
-ground wire (`benches/supply_damped.spice`), because a whole run under these conditions takes 28 to
-32 min and CI cannot hold the twelve that the function rows ask for. That item stands open in
-`signoff/pending`. The whole bench under these conditions is `make environment`, and its runs are
-given at the end of this section. The board sources are taken as ideal, which stands for a regulator with its own
-decoupling on a board ground plane.
+whole, settling and power benches of CI run under these conditions. The board sources are taken as
+ideal, which stands for a regulator with its own decoupling on a board ground plane.
+
+The IP's signals stay on the chip. The tile's logic drives CLK, RST_N, the pattern and the code
+from the logic grid through 50 Ohm with 100 ps edges, so the benches stand these sources on DVSS.
+The decoder's output levels are set above DVSS through 2 kOhm, and the next stage's 1 pF on each
+output returns to AVSS. Only the reference pin faces the board, with the tester's 2 uA sink and
+1 pF of pin. Where these sources stood on bench ground, their return current crossed the package
+and rang the whole chip against the board near 5.3 GHz at every edge (design note "Run time under
+the stated supply environment").
 
 The table below gives the environment of each domain.
 
@@ -310,20 +315,8 @@ resonate near 2 to 3 GHz against the capacitance that the gate rail puts between
 note "Ringing of the ground wires"). The tile's own switching current on the shared logic grid,
 the substrate between AVSS and DVSS, and a second pin for any domain are not modelled.
 
-The runs below were made under these conditions with `signoff sim` (schematic, unit array
-extracted), with the running code stream of the whole and settling benches. The bounce is the peak
-excursion of the IP's AVSS and DVSS pins, which the benches print and no row holds.
-
-| Bench | Corner | Commit | Rows | Bounce AVSS, DVSS | Wall, CPU, memory |
-|---|---|---|---|---|---|
-| whole, pattern 0 | tt | 91191d7 | function 0.081 LSB, fs_error 0.033 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.12 LSB | 119, 134 mV | 27.9 min, 1,676 s, 5.32 GB |
-| whole, pattern 1 | ff | 0257ba2 | function 0.180 LSB, fs_error 0.139 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.30 LSB | 140, 158 mV | 31.6 min, 1,901 s, 5.32 GB |
-| whole, pattern 0 | ss | 0257ba2 | function 0.073 LSB, fs_error 0.022 %, fs_settle 11.59 ns, position_errors 0, capture_diff 0.10 LSB | 98, 113 mV | 30.1 min, 1,810 s, 5.32 GB |
-| whole, pattern 3 | ff | e768696 | function 0.180 LSB, fs_error 0.138 %, fs_settle 11.01 ns, position_errors 0, capture_diff 0.30 LSB | 140, 158 mV | 29.7 min, 1,787 s, 5.32 GB |
-| whole, pattern 1 | ss | e768696 | function 0.073 LSB, fs_error 0.022 %, fs_settle 11.59 ns, position_errors 0, capture_diff 0.10 LSB | 98, 114 mV | 28.1 min, 1,688 s, 5.32 GB |
-| settling | ss | 0257ba2 | settling 12.07 ns, bias_kick 0.0125 LSB | 98, 114 mV | 17.8 min, 1,070 s, 5.28 GB |
-
-The bounce peaks for under 1 ns at the rising edges that load many changed units, and the whole
-runs take about four times as long as before (design notes "Ground bounce at the capture edge" and
-"Run time under the stated supply environment"). The power bench was not run under these
-conditions.
+Whole at ss under the four patterns (`signoff sim`, schematic except the extracted array, the
+benches as they stand) met every row under these conditions: function 0.076 LSB at worst, fs_error
+0.058 %, fs_settle 11.65 ns, position_errors 0 and capture_diff 0.066 LSB, with an AVSS bounce of
+45 mV and a DVSS bounce of 22 mV. The earlier runs, with the signal sources on bench ground, are
+given in the design note "Run time under the stated supply environment".

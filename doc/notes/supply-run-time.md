@@ -99,7 +99,7 @@ Against xtrtol 7, xtrtol 20 moved the settled levels by at most 24 uV (0.012 LSB
 of the step at 60 ns by 0.09 ns, and xtrtol 50 moved the levels by up to 138 uV. Device bypass
 (`bypass=1`) saved 8 % of the time but moved the levels by up to 0.2 mV, and was not taken.
 
-## 6. Attempted fix, not taken
+## 6. First attempt, stopped at ss
 
 Commit fd5623d (kept on the branch `signals-on-chip`) stood the tile's clock, reset, pattern and
 code sources on DVSS, set the decoder's output levels above DVSS (an E source on each bridge,
@@ -112,28 +112,80 @@ In a CI run on a fresh clone of fd5623d (schematic except the extracted array) t
 at tt printed figures within every row (function 0.077 LSB at worst, fs_settle 10.58 ns,
 capture_diff 0.11 LSB, position_errors 0, AVSS bounce 57 mV, DVSS bounce 28 mV) with 2,128 to 2,160
 time points each, against 2,723 on the damped model. Whole at ss under pattern 3 printed function
-0.076 LSB, fs_settle 11.64 ns and position_errors 0; the run was stopped before signoff judged it. They still took 13.5 to 16 min wall each, four at a time, about
-0.4 s a time point, against about 0.2 s in the 80 ns copies above. Whole at ss under patterns 1 and
-2 stopped at 130 ns with "Timestep too small", so the change would have left CI red and main was
-returned to the damped model. The cause of that failure is not found. The next attempt should
-start from the failing run (ss, pattern 1, a step at 130 ns) and from a driver model of the decoder
-levels with a real gate, not a controlled source.
+0.076 LSB, fs_settle 11.64 ns and position_errors 0; the run was stopped before signoff judged it.
+They took 13.5 to 16 min wall each, four at a time, about 0.4 s a time point, against about 0.2 s
+in the 80 ns copies above. Whole at ss under patterns 1 and 2 stopped at 130 ns with "Timestep too
+small", so main went back to the damped model until the failure was understood.
 
-## 7. Decision
+## 7. The failure at ss, and the fix
 
-CI runs the settling bench, which holds the specification's settling row, under the stated
-supplies (about 18 min, one run). The whole and power benches of CI keep the earlier supply model
-with 10 Ohm across each ground wire (`benches/supply_damped.spice`), so that the twelve whole runs
-fit in CI's time. This is the damping of a run that the operating conditions rule out, and it is
-listed as open in `signoff/pending`. The whole bench under the stated supplies is
-`make environment`, outside CI, and its five runs above met every row.
+The failing run was copied from that CI run (whole at ss, pattern 1, circuit of fd5623d, plain
+ngspice with the `signoff` start-up file) and stopped at 135 ns. Three copies ran at a time.
 
-## 8. Whole runs on the damped model
+| Copy | Result | Accepted points to 130 ns |
+|---|---|---|
+| as in the CI run (xtrtol 20) | "Timestep too small" at 130.1 ns, cause unrecorded | 904 |
+| the same with itl4 40 | the same failure at the same point | 904 |
+| xtrtol 15 | ran through 135 ns | 996 |
+| xtrtol 7 | ran through 135 ns | 1,297 |
+| decoder levels held by the E sources against bench ground, not DVSS | ran through 135 ns | 1,141 |
+| each bridge a differential output (`%vd`) between the level node and DVSS, no E source, 2 kOhm kept | "Timestep too small" at 1.25 ps, at node dvss_chip | |
 
-On the damped model a whole run also grew, from 7.4 to 8.1 min (CI run at 66f48d4, four at a time)
+130.1 ns is the end of the clock's rising ramp, a breakpoint of the clock source. The nodes there
+are quiet (clock 1.654 V, DVSS -0.1 mV, the `on` nets at their rails), and more Newton iterations
+did not move the failure, so the step was cut by the truncation error or by the event-driven
+side, not by a Newton failure; ngspice names no device. A looser truncation tolerance (20) let a
+step land where xtrtol 15 and 7 do not; the mechanism inside ngspice was not found. The benches
+take xtrtol 15, which the comment in `benches/dut.spice` records with this failure.
+
+`signoff sim` of whole at ss under all four patterns at that setting (commit after fd5623d with
+xtrtol 15, schematic except the extracted array, four at a time) met every row: function
+0.076 LSB at worst, fs_error 0.058 %, fs_settle 11.65 ns, position_errors 0, capture_diff
+0.066 LSB, AVSS bounce 45 mV and DVSS bounce 22 mV. The runs took 2,138 to 2,181 time points and
+12.8 to 17 min wall each.
+
+## 8. Decision
+
+Every transient bench of CI (whole, settling and power) runs under the stated supplies, with the
+tile's signals on the chip: the clock, reset, pattern and code sources on DVSS, the decoder's levels
+above DVSS through 2 kOhm, and the next stage's 1 pF on AVSS. Only the reference pin faces the
+board. The damped supply model and `make environment` are gone.
+
+## 9. Whole runs on the damped model (earlier)
+
+On the damped model a whole run had grown from 7.4 to 8.1 min (CI run at 66f48d4, four at a time)
 to about 14 min: whole at tt, ss and ff, pattern 0, three at a time beside up to three loop-bench
 runs (`signoff sim`, commit c39da34, 13.6 to 14.0 min wall). Between those commits the bench gained
 one cycle and the running code stream, and the core gained the ground damper, the four-unit replica
-and the four-copy VBC branch. Which of them costs the time was not isolated. All rows of the three
-runs were met: function 0.093 LSB at worst (ff), fs_settle 11.82 ns (ss), capture_diff 1.28 LSB (ff),
-position_errors 0.
+and the four-copy VBC branch. Which of them costs the time was not isolated.
+
+## 10. CI time
+
+CI's aim is 45 min on 8 cores. A whole run holds about 5.3 GB, so `make test` runs four
+simulations at a time, and the twelve whole runs that the function rows ask for (three corners,
+four patterns) fill three rounds of four slots. At about 2,150 time points and 13 to 17 min a run
+(section 7), those rounds alone take about 40 to 50 min, before settling (one run near 18 min),
+power (one run near 22 min on the branch) and the short benches. A time point costs about 0.2 s
+of CPU alone and 0.35 to 0.4 s with four runs sharing the machine: ngspice holds the kit's binned
+model cards for every instance (design note "Memory and length of a whole-circuit run"), and four
+runs share one 8 MB L3 cache and the memory bus. About 60 % of the transient time is device
+evaluation (matrix load), 20 % factoring, and each run spends about 2.8 min more reading and
+expanding the kit's subcircuits before its operating point.
+
+Attempts on the time of a whole run under the stated supplies, each on one copy or one
+`signoff sim` run:
+
+| Attempt | Points | Result |
+|---|---|---|
+| signal sources and decoder levels on the chip (section 6) | 2,138 to 2,181 against 6,400 to 6,900 | taken |
+| xtrtol 20 instead of 7 (section 5) | about 30 % fewer | failed at ss (section 7); 15 taken |
+| maximum step 2 ns instead of 0.5 ns (whole at ss, pattern 1, plain ngspice copy of the `signoff sim` deck, commit d57a6ee) | 2,151 against 2,138 | no gain: the step never reaches 0.5 ns for long, and the levels moved by at most 11 uV |
+| device bypass (section 5) | about 8 % less time | moved the levels by 0.2 mV, not taken |
+| xtrtol 50 (section 5) | about 25 % fewer than 20 | moved the levels by up to 138 uV, not taken |
+
+The points crowd at the clock edges: 55 to 85 in each 10 ns, and 120 to 150 in the windows where
+many units change, against 20 that the 0.5 ns step would need. The latches (22 transistors each,
+256 of them) switch their clocked nodes at every edge whatever the code, and they hold about two
+thirds of the transistors and of the memory. CI at 45 min would need the twelve whole runs in
+about 30 min, so a run near 9 min, or five runs at a time in less than 4.8 GB each; neither was
+reached, and `ci-time` stays in `signoff/pending` with the time of the last CI run.
