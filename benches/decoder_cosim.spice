@@ -138,518 +138,777 @@ Aoutputs0 [
 * logic grid, so each level is set above DVSS here, and the input charge of its
 * output cell returns through the chip's DVSS, not through the board. The 2 kOhm
 * is an estimate of the on-resistance of the decoder's last gate; without it
-* the first time point at ss fails in the settling bench.
+* the first time point at ss fails in the settling bench. The 1 MOhm loads each
+* bridge's own node, which the E source only senses: left floating, it kept the
+* settling bench at ss short of 20 us after 12 min of analysis, against 145 s
+* with the load (design note "Run time under the stated supply environment").
 Elevel_on000 on000_e DVSS on000_b 0 1
+Rbridge_on000 on000_b 0 1meg
 Rlevel_on000 on000_e on000 2k
 Elevel_on001 on001_e DVSS on001_b 0 1
+Rbridge_on001 on001_b 0 1meg
 Rlevel_on001 on001_e on001 2k
 Elevel_on002 on002_e DVSS on002_b 0 1
+Rbridge_on002 on002_b 0 1meg
 Rlevel_on002 on002_e on002 2k
 Elevel_on003 on003_e DVSS on003_b 0 1
+Rbridge_on003 on003_b 0 1meg
 Rlevel_on003 on003_e on003 2k
 Elevel_on004 on004_e DVSS on004_b 0 1
+Rbridge_on004 on004_b 0 1meg
 Rlevel_on004 on004_e on004 2k
 Elevel_on005 on005_e DVSS on005_b 0 1
+Rbridge_on005 on005_b 0 1meg
 Rlevel_on005 on005_e on005 2k
 Elevel_on006 on006_e DVSS on006_b 0 1
+Rbridge_on006 on006_b 0 1meg
 Rlevel_on006 on006_e on006 2k
 Elevel_on007 on007_e DVSS on007_b 0 1
+Rbridge_on007 on007_b 0 1meg
 Rlevel_on007 on007_e on007 2k
 Elevel_on010 on010_e DVSS on010_b 0 1
+Rbridge_on010 on010_b 0 1meg
 Rlevel_on010 on010_e on010 2k
 Elevel_on011 on011_e DVSS on011_b 0 1
+Rbridge_on011 on011_b 0 1meg
 Rlevel_on011 on011_e on011 2k
 Elevel_on012 on012_e DVSS on012_b 0 1
+Rbridge_on012 on012_b 0 1meg
 Rlevel_on012 on012_e on012 2k
 Elevel_on013 on013_e DVSS on013_b 0 1
+Rbridge_on013 on013_b 0 1meg
 Rlevel_on013 on013_e on013 2k
 Elevel_on014 on014_e DVSS on014_b 0 1
+Rbridge_on014 on014_b 0 1meg
 Rlevel_on014 on014_e on014 2k
 Elevel_on015 on015_e DVSS on015_b 0 1
+Rbridge_on015 on015_b 0 1meg
 Rlevel_on015 on015_e on015 2k
 Elevel_on016 on016_e DVSS on016_b 0 1
+Rbridge_on016 on016_b 0 1meg
 Rlevel_on016 on016_e on016 2k
 Elevel_on017 on017_e DVSS on017_b 0 1
+Rbridge_on017 on017_b 0 1meg
 Rlevel_on017 on017_e on017 2k
 Elevel_on020 on020_e DVSS on020_b 0 1
+Rbridge_on020 on020_b 0 1meg
 Rlevel_on020 on020_e on020 2k
 Elevel_on021 on021_e DVSS on021_b 0 1
+Rbridge_on021 on021_b 0 1meg
 Rlevel_on021 on021_e on021 2k
 Elevel_on022 on022_e DVSS on022_b 0 1
+Rbridge_on022 on022_b 0 1meg
 Rlevel_on022 on022_e on022 2k
 Elevel_on023 on023_e DVSS on023_b 0 1
+Rbridge_on023 on023_b 0 1meg
 Rlevel_on023 on023_e on023 2k
 Elevel_on024 on024_e DVSS on024_b 0 1
+Rbridge_on024 on024_b 0 1meg
 Rlevel_on024 on024_e on024 2k
 Elevel_on025 on025_e DVSS on025_b 0 1
+Rbridge_on025 on025_b 0 1meg
 Rlevel_on025 on025_e on025 2k
 Elevel_on026 on026_e DVSS on026_b 0 1
+Rbridge_on026 on026_b 0 1meg
 Rlevel_on026 on026_e on026 2k
 Elevel_on027 on027_e DVSS on027_b 0 1
+Rbridge_on027 on027_b 0 1meg
 Rlevel_on027 on027_e on027 2k
 Elevel_on030 on030_e DVSS on030_b 0 1
+Rbridge_on030 on030_b 0 1meg
 Rlevel_on030 on030_e on030 2k
 Elevel_on031 on031_e DVSS on031_b 0 1
+Rbridge_on031 on031_b 0 1meg
 Rlevel_on031 on031_e on031 2k
 Elevel_on032 on032_e DVSS on032_b 0 1
+Rbridge_on032 on032_b 0 1meg
 Rlevel_on032 on032_e on032 2k
 Elevel_on033 on033_e DVSS on033_b 0 1
+Rbridge_on033 on033_b 0 1meg
 Rlevel_on033 on033_e on033 2k
 Elevel_on034 on034_e DVSS on034_b 0 1
+Rbridge_on034 on034_b 0 1meg
 Rlevel_on034 on034_e on034 2k
 Elevel_on035 on035_e DVSS on035_b 0 1
+Rbridge_on035 on035_b 0 1meg
 Rlevel_on035 on035_e on035 2k
 Elevel_on036 on036_e DVSS on036_b 0 1
+Rbridge_on036 on036_b 0 1meg
 Rlevel_on036 on036_e on036 2k
 Elevel_on037 on037_e DVSS on037_b 0 1
+Rbridge_on037 on037_b 0 1meg
 Rlevel_on037 on037_e on037 2k
 Elevel_on040 on040_e DVSS on040_b 0 1
+Rbridge_on040 on040_b 0 1meg
 Rlevel_on040 on040_e on040 2k
 Elevel_on041 on041_e DVSS on041_b 0 1
+Rbridge_on041 on041_b 0 1meg
 Rlevel_on041 on041_e on041 2k
 Elevel_on042 on042_e DVSS on042_b 0 1
+Rbridge_on042 on042_b 0 1meg
 Rlevel_on042 on042_e on042 2k
 Elevel_on043 on043_e DVSS on043_b 0 1
+Rbridge_on043 on043_b 0 1meg
 Rlevel_on043 on043_e on043 2k
 Elevel_on044 on044_e DVSS on044_b 0 1
+Rbridge_on044 on044_b 0 1meg
 Rlevel_on044 on044_e on044 2k
 Elevel_on045 on045_e DVSS on045_b 0 1
+Rbridge_on045 on045_b 0 1meg
 Rlevel_on045 on045_e on045 2k
 Elevel_on046 on046_e DVSS on046_b 0 1
+Rbridge_on046 on046_b 0 1meg
 Rlevel_on046 on046_e on046 2k
 Elevel_on047 on047_e DVSS on047_b 0 1
+Rbridge_on047 on047_b 0 1meg
 Rlevel_on047 on047_e on047 2k
 Elevel_on050 on050_e DVSS on050_b 0 1
+Rbridge_on050 on050_b 0 1meg
 Rlevel_on050 on050_e on050 2k
 Elevel_on051 on051_e DVSS on051_b 0 1
+Rbridge_on051 on051_b 0 1meg
 Rlevel_on051 on051_e on051 2k
 Elevel_on052 on052_e DVSS on052_b 0 1
+Rbridge_on052 on052_b 0 1meg
 Rlevel_on052 on052_e on052 2k
 Elevel_on053 on053_e DVSS on053_b 0 1
+Rbridge_on053 on053_b 0 1meg
 Rlevel_on053 on053_e on053 2k
 Elevel_on054 on054_e DVSS on054_b 0 1
+Rbridge_on054 on054_b 0 1meg
 Rlevel_on054 on054_e on054 2k
 Elevel_on055 on055_e DVSS on055_b 0 1
+Rbridge_on055 on055_b 0 1meg
 Rlevel_on055 on055_e on055 2k
 Elevel_on056 on056_e DVSS on056_b 0 1
+Rbridge_on056 on056_b 0 1meg
 Rlevel_on056 on056_e on056 2k
 Elevel_on057 on057_e DVSS on057_b 0 1
+Rbridge_on057 on057_b 0 1meg
 Rlevel_on057 on057_e on057 2k
 Elevel_on060 on060_e DVSS on060_b 0 1
+Rbridge_on060 on060_b 0 1meg
 Rlevel_on060 on060_e on060 2k
 Elevel_on061 on061_e DVSS on061_b 0 1
+Rbridge_on061 on061_b 0 1meg
 Rlevel_on061 on061_e on061 2k
 Elevel_on062 on062_e DVSS on062_b 0 1
+Rbridge_on062 on062_b 0 1meg
 Rlevel_on062 on062_e on062 2k
 Elevel_on063 on063_e DVSS on063_b 0 1
+Rbridge_on063 on063_b 0 1meg
 Rlevel_on063 on063_e on063 2k
 Elevel_on064 on064_e DVSS on064_b 0 1
+Rbridge_on064 on064_b 0 1meg
 Rlevel_on064 on064_e on064 2k
 Elevel_on065 on065_e DVSS on065_b 0 1
+Rbridge_on065 on065_b 0 1meg
 Rlevel_on065 on065_e on065 2k
 Elevel_on066 on066_e DVSS on066_b 0 1
+Rbridge_on066 on066_b 0 1meg
 Rlevel_on066 on066_e on066 2k
 Elevel_on067 on067_e DVSS on067_b 0 1
+Rbridge_on067 on067_b 0 1meg
 Rlevel_on067 on067_e on067 2k
 Elevel_on070 on070_e DVSS on070_b 0 1
+Rbridge_on070 on070_b 0 1meg
 Rlevel_on070 on070_e on070 2k
 Elevel_on071 on071_e DVSS on071_b 0 1
+Rbridge_on071 on071_b 0 1meg
 Rlevel_on071 on071_e on071 2k
 Elevel_on072 on072_e DVSS on072_b 0 1
+Rbridge_on072 on072_b 0 1meg
 Rlevel_on072 on072_e on072 2k
 Elevel_on073 on073_e DVSS on073_b 0 1
+Rbridge_on073 on073_b 0 1meg
 Rlevel_on073 on073_e on073 2k
 Elevel_on074 on074_e DVSS on074_b 0 1
+Rbridge_on074 on074_b 0 1meg
 Rlevel_on074 on074_e on074 2k
 Elevel_on075 on075_e DVSS on075_b 0 1
+Rbridge_on075 on075_b 0 1meg
 Rlevel_on075 on075_e on075 2k
 Elevel_on076 on076_e DVSS on076_b 0 1
+Rbridge_on076 on076_b 0 1meg
 Rlevel_on076 on076_e on076 2k
 Elevel_on077 on077_e DVSS on077_b 0 1
+Rbridge_on077 on077_b 0 1meg
 Rlevel_on077 on077_e on077 2k
 Elevel_on100 on100_e DVSS on100_b 0 1
+Rbridge_on100 on100_b 0 1meg
 Rlevel_on100 on100_e on100 2k
 Elevel_on101 on101_e DVSS on101_b 0 1
+Rbridge_on101 on101_b 0 1meg
 Rlevel_on101 on101_e on101 2k
 Elevel_on102 on102_e DVSS on102_b 0 1
+Rbridge_on102 on102_b 0 1meg
 Rlevel_on102 on102_e on102 2k
 Elevel_on103 on103_e DVSS on103_b 0 1
+Rbridge_on103 on103_b 0 1meg
 Rlevel_on103 on103_e on103 2k
 Elevel_on104 on104_e DVSS on104_b 0 1
+Rbridge_on104 on104_b 0 1meg
 Rlevel_on104 on104_e on104 2k
 Elevel_on105 on105_e DVSS on105_b 0 1
+Rbridge_on105 on105_b 0 1meg
 Rlevel_on105 on105_e on105 2k
 Elevel_on106 on106_e DVSS on106_b 0 1
+Rbridge_on106 on106_b 0 1meg
 Rlevel_on106 on106_e on106 2k
 Elevel_on107 on107_e DVSS on107_b 0 1
+Rbridge_on107 on107_b 0 1meg
 Rlevel_on107 on107_e on107 2k
 Elevel_on110 on110_e DVSS on110_b 0 1
+Rbridge_on110 on110_b 0 1meg
 Rlevel_on110 on110_e on110 2k
 Elevel_on111 on111_e DVSS on111_b 0 1
+Rbridge_on111 on111_b 0 1meg
 Rlevel_on111 on111_e on111 2k
 Elevel_on112 on112_e DVSS on112_b 0 1
+Rbridge_on112 on112_b 0 1meg
 Rlevel_on112 on112_e on112 2k
 Elevel_on113 on113_e DVSS on113_b 0 1
+Rbridge_on113 on113_b 0 1meg
 Rlevel_on113 on113_e on113 2k
 Elevel_on114 on114_e DVSS on114_b 0 1
+Rbridge_on114 on114_b 0 1meg
 Rlevel_on114 on114_e on114 2k
 Elevel_on115 on115_e DVSS on115_b 0 1
+Rbridge_on115 on115_b 0 1meg
 Rlevel_on115 on115_e on115 2k
 Elevel_on116 on116_e DVSS on116_b 0 1
+Rbridge_on116 on116_b 0 1meg
 Rlevel_on116 on116_e on116 2k
 Elevel_on117 on117_e DVSS on117_b 0 1
+Rbridge_on117 on117_b 0 1meg
 Rlevel_on117 on117_e on117 2k
 Elevel_on120 on120_e DVSS on120_b 0 1
+Rbridge_on120 on120_b 0 1meg
 Rlevel_on120 on120_e on120 2k
 Elevel_on121 on121_e DVSS on121_b 0 1
+Rbridge_on121 on121_b 0 1meg
 Rlevel_on121 on121_e on121 2k
 Elevel_on122 on122_e DVSS on122_b 0 1
+Rbridge_on122 on122_b 0 1meg
 Rlevel_on122 on122_e on122 2k
 Elevel_on123 on123_e DVSS on123_b 0 1
+Rbridge_on123 on123_b 0 1meg
 Rlevel_on123 on123_e on123 2k
 Elevel_on124 on124_e DVSS on124_b 0 1
+Rbridge_on124 on124_b 0 1meg
 Rlevel_on124 on124_e on124 2k
 Elevel_on125 on125_e DVSS on125_b 0 1
+Rbridge_on125 on125_b 0 1meg
 Rlevel_on125 on125_e on125 2k
 Elevel_on126 on126_e DVSS on126_b 0 1
+Rbridge_on126 on126_b 0 1meg
 Rlevel_on126 on126_e on126 2k
 Elevel_on127 on127_e DVSS on127_b 0 1
+Rbridge_on127 on127_b 0 1meg
 Rlevel_on127 on127_e on127 2k
 Elevel_on130 on130_e DVSS on130_b 0 1
+Rbridge_on130 on130_b 0 1meg
 Rlevel_on130 on130_e on130 2k
 Elevel_on131 on131_e DVSS on131_b 0 1
+Rbridge_on131 on131_b 0 1meg
 Rlevel_on131 on131_e on131 2k
 Elevel_on132 on132_e DVSS on132_b 0 1
+Rbridge_on132 on132_b 0 1meg
 Rlevel_on132 on132_e on132 2k
 Elevel_on133 on133_e DVSS on133_b 0 1
+Rbridge_on133 on133_b 0 1meg
 Rlevel_on133 on133_e on133 2k
 Elevel_on134 on134_e DVSS on134_b 0 1
+Rbridge_on134 on134_b 0 1meg
 Rlevel_on134 on134_e on134 2k
 Elevel_on135 on135_e DVSS on135_b 0 1
+Rbridge_on135 on135_b 0 1meg
 Rlevel_on135 on135_e on135 2k
 Elevel_on136 on136_e DVSS on136_b 0 1
+Rbridge_on136 on136_b 0 1meg
 Rlevel_on136 on136_e on136 2k
 Elevel_on137 on137_e DVSS on137_b 0 1
+Rbridge_on137 on137_b 0 1meg
 Rlevel_on137 on137_e on137 2k
 Elevel_on140 on140_e DVSS on140_b 0 1
+Rbridge_on140 on140_b 0 1meg
 Rlevel_on140 on140_e on140 2k
 Elevel_on141 on141_e DVSS on141_b 0 1
+Rbridge_on141 on141_b 0 1meg
 Rlevel_on141 on141_e on141 2k
 Elevel_on142 on142_e DVSS on142_b 0 1
+Rbridge_on142 on142_b 0 1meg
 Rlevel_on142 on142_e on142 2k
 Elevel_on143 on143_e DVSS on143_b 0 1
+Rbridge_on143 on143_b 0 1meg
 Rlevel_on143 on143_e on143 2k
 Elevel_on144 on144_e DVSS on144_b 0 1
+Rbridge_on144 on144_b 0 1meg
 Rlevel_on144 on144_e on144 2k
 Elevel_on145 on145_e DVSS on145_b 0 1
+Rbridge_on145 on145_b 0 1meg
 Rlevel_on145 on145_e on145 2k
 Elevel_on146 on146_e DVSS on146_b 0 1
+Rbridge_on146 on146_b 0 1meg
 Rlevel_on146 on146_e on146 2k
 Elevel_on147 on147_e DVSS on147_b 0 1
+Rbridge_on147 on147_b 0 1meg
 Rlevel_on147 on147_e on147 2k
 Elevel_on150 on150_e DVSS on150_b 0 1
+Rbridge_on150 on150_b 0 1meg
 Rlevel_on150 on150_e on150 2k
 Elevel_on151 on151_e DVSS on151_b 0 1
+Rbridge_on151 on151_b 0 1meg
 Rlevel_on151 on151_e on151 2k
 Elevel_on152 on152_e DVSS on152_b 0 1
+Rbridge_on152 on152_b 0 1meg
 Rlevel_on152 on152_e on152 2k
 Elevel_on153 on153_e DVSS on153_b 0 1
+Rbridge_on153 on153_b 0 1meg
 Rlevel_on153 on153_e on153 2k
 Elevel_on154 on154_e DVSS on154_b 0 1
+Rbridge_on154 on154_b 0 1meg
 Rlevel_on154 on154_e on154 2k
 Elevel_on155 on155_e DVSS on155_b 0 1
+Rbridge_on155 on155_b 0 1meg
 Rlevel_on155 on155_e on155 2k
 Elevel_on156 on156_e DVSS on156_b 0 1
+Rbridge_on156 on156_b 0 1meg
 Rlevel_on156 on156_e on156 2k
 Elevel_on157 on157_e DVSS on157_b 0 1
+Rbridge_on157 on157_b 0 1meg
 Rlevel_on157 on157_e on157 2k
 Elevel_on160 on160_e DVSS on160_b 0 1
+Rbridge_on160 on160_b 0 1meg
 Rlevel_on160 on160_e on160 2k
 Elevel_on161 on161_e DVSS on161_b 0 1
+Rbridge_on161 on161_b 0 1meg
 Rlevel_on161 on161_e on161 2k
 Elevel_on162 on162_e DVSS on162_b 0 1
+Rbridge_on162 on162_b 0 1meg
 Rlevel_on162 on162_e on162 2k
 Elevel_on163 on163_e DVSS on163_b 0 1
+Rbridge_on163 on163_b 0 1meg
 Rlevel_on163 on163_e on163 2k
 Elevel_on164 on164_e DVSS on164_b 0 1
+Rbridge_on164 on164_b 0 1meg
 Rlevel_on164 on164_e on164 2k
 Elevel_on165 on165_e DVSS on165_b 0 1
+Rbridge_on165 on165_b 0 1meg
 Rlevel_on165 on165_e on165 2k
 Elevel_on166 on166_e DVSS on166_b 0 1
+Rbridge_on166 on166_b 0 1meg
 Rlevel_on166 on166_e on166 2k
 Elevel_on167 on167_e DVSS on167_b 0 1
+Rbridge_on167 on167_b 0 1meg
 Rlevel_on167 on167_e on167 2k
 Elevel_on170 on170_e DVSS on170_b 0 1
+Rbridge_on170 on170_b 0 1meg
 Rlevel_on170 on170_e on170 2k
 Elevel_on171 on171_e DVSS on171_b 0 1
+Rbridge_on171 on171_b 0 1meg
 Rlevel_on171 on171_e on171 2k
 Elevel_on172 on172_e DVSS on172_b 0 1
+Rbridge_on172 on172_b 0 1meg
 Rlevel_on172 on172_e on172 2k
 Elevel_on173 on173_e DVSS on173_b 0 1
+Rbridge_on173 on173_b 0 1meg
 Rlevel_on173 on173_e on173 2k
 Elevel_on174 on174_e DVSS on174_b 0 1
+Rbridge_on174 on174_b 0 1meg
 Rlevel_on174 on174_e on174 2k
 Elevel_on175 on175_e DVSS on175_b 0 1
+Rbridge_on175 on175_b 0 1meg
 Rlevel_on175 on175_e on175 2k
 Elevel_on176 on176_e DVSS on176_b 0 1
+Rbridge_on176 on176_b 0 1meg
 Rlevel_on176 on176_e on176 2k
 Elevel_on177 on177_e DVSS on177_b 0 1
+Rbridge_on177 on177_b 0 1meg
 Rlevel_on177 on177_e on177 2k
 Elevel_on200 on200_e DVSS on200_b 0 1
+Rbridge_on200 on200_b 0 1meg
 Rlevel_on200 on200_e on200 2k
 Elevel_on201 on201_e DVSS on201_b 0 1
+Rbridge_on201 on201_b 0 1meg
 Rlevel_on201 on201_e on201 2k
 Elevel_on202 on202_e DVSS on202_b 0 1
+Rbridge_on202 on202_b 0 1meg
 Rlevel_on202 on202_e on202 2k
 Elevel_on203 on203_e DVSS on203_b 0 1
+Rbridge_on203 on203_b 0 1meg
 Rlevel_on203 on203_e on203 2k
 Elevel_on204 on204_e DVSS on204_b 0 1
+Rbridge_on204 on204_b 0 1meg
 Rlevel_on204 on204_e on204 2k
 Elevel_on205 on205_e DVSS on205_b 0 1
+Rbridge_on205 on205_b 0 1meg
 Rlevel_on205 on205_e on205 2k
 Elevel_on206 on206_e DVSS on206_b 0 1
+Rbridge_on206 on206_b 0 1meg
 Rlevel_on206 on206_e on206 2k
 Elevel_on207 on207_e DVSS on207_b 0 1
+Rbridge_on207 on207_b 0 1meg
 Rlevel_on207 on207_e on207 2k
 Elevel_on210 on210_e DVSS on210_b 0 1
+Rbridge_on210 on210_b 0 1meg
 Rlevel_on210 on210_e on210 2k
 Elevel_on211 on211_e DVSS on211_b 0 1
+Rbridge_on211 on211_b 0 1meg
 Rlevel_on211 on211_e on211 2k
 Elevel_on212 on212_e DVSS on212_b 0 1
+Rbridge_on212 on212_b 0 1meg
 Rlevel_on212 on212_e on212 2k
 Elevel_on213 on213_e DVSS on213_b 0 1
+Rbridge_on213 on213_b 0 1meg
 Rlevel_on213 on213_e on213 2k
 Elevel_on214 on214_e DVSS on214_b 0 1
+Rbridge_on214 on214_b 0 1meg
 Rlevel_on214 on214_e on214 2k
 Elevel_on215 on215_e DVSS on215_b 0 1
+Rbridge_on215 on215_b 0 1meg
 Rlevel_on215 on215_e on215 2k
 Elevel_on216 on216_e DVSS on216_b 0 1
+Rbridge_on216 on216_b 0 1meg
 Rlevel_on216 on216_e on216 2k
 Elevel_on217 on217_e DVSS on217_b 0 1
+Rbridge_on217 on217_b 0 1meg
 Rlevel_on217 on217_e on217 2k
 Elevel_on220 on220_e DVSS on220_b 0 1
+Rbridge_on220 on220_b 0 1meg
 Rlevel_on220 on220_e on220 2k
 Elevel_on221 on221_e DVSS on221_b 0 1
+Rbridge_on221 on221_b 0 1meg
 Rlevel_on221 on221_e on221 2k
 Elevel_on222 on222_e DVSS on222_b 0 1
+Rbridge_on222 on222_b 0 1meg
 Rlevel_on222 on222_e on222 2k
 Elevel_on223 on223_e DVSS on223_b 0 1
+Rbridge_on223 on223_b 0 1meg
 Rlevel_on223 on223_e on223 2k
 Elevel_on224 on224_e DVSS on224_b 0 1
+Rbridge_on224 on224_b 0 1meg
 Rlevel_on224 on224_e on224 2k
 Elevel_on225 on225_e DVSS on225_b 0 1
+Rbridge_on225 on225_b 0 1meg
 Rlevel_on225 on225_e on225 2k
 Elevel_on226 on226_e DVSS on226_b 0 1
+Rbridge_on226 on226_b 0 1meg
 Rlevel_on226 on226_e on226 2k
 Elevel_on227 on227_e DVSS on227_b 0 1
+Rbridge_on227 on227_b 0 1meg
 Rlevel_on227 on227_e on227 2k
 Elevel_on230 on230_e DVSS on230_b 0 1
+Rbridge_on230 on230_b 0 1meg
 Rlevel_on230 on230_e on230 2k
 Elevel_on231 on231_e DVSS on231_b 0 1
+Rbridge_on231 on231_b 0 1meg
 Rlevel_on231 on231_e on231 2k
 Elevel_on232 on232_e DVSS on232_b 0 1
+Rbridge_on232 on232_b 0 1meg
 Rlevel_on232 on232_e on232 2k
 Elevel_on233 on233_e DVSS on233_b 0 1
+Rbridge_on233 on233_b 0 1meg
 Rlevel_on233 on233_e on233 2k
 Elevel_on234 on234_e DVSS on234_b 0 1
+Rbridge_on234 on234_b 0 1meg
 Rlevel_on234 on234_e on234 2k
 Elevel_on235 on235_e DVSS on235_b 0 1
+Rbridge_on235 on235_b 0 1meg
 Rlevel_on235 on235_e on235 2k
 Elevel_on236 on236_e DVSS on236_b 0 1
+Rbridge_on236 on236_b 0 1meg
 Rlevel_on236 on236_e on236 2k
 Elevel_on237 on237_e DVSS on237_b 0 1
+Rbridge_on237 on237_b 0 1meg
 Rlevel_on237 on237_e on237 2k
 Elevel_on240 on240_e DVSS on240_b 0 1
+Rbridge_on240 on240_b 0 1meg
 Rlevel_on240 on240_e on240 2k
 Elevel_on241 on241_e DVSS on241_b 0 1
+Rbridge_on241 on241_b 0 1meg
 Rlevel_on241 on241_e on241 2k
 Elevel_on242 on242_e DVSS on242_b 0 1
+Rbridge_on242 on242_b 0 1meg
 Rlevel_on242 on242_e on242 2k
 Elevel_on243 on243_e DVSS on243_b 0 1
+Rbridge_on243 on243_b 0 1meg
 Rlevel_on243 on243_e on243 2k
 Elevel_on244 on244_e DVSS on244_b 0 1
+Rbridge_on244 on244_b 0 1meg
 Rlevel_on244 on244_e on244 2k
 Elevel_on245 on245_e DVSS on245_b 0 1
+Rbridge_on245 on245_b 0 1meg
 Rlevel_on245 on245_e on245 2k
 Elevel_on246 on246_e DVSS on246_b 0 1
+Rbridge_on246 on246_b 0 1meg
 Rlevel_on246 on246_e on246 2k
 Elevel_on247 on247_e DVSS on247_b 0 1
+Rbridge_on247 on247_b 0 1meg
 Rlevel_on247 on247_e on247 2k
 Elevel_on250 on250_e DVSS on250_b 0 1
+Rbridge_on250 on250_b 0 1meg
 Rlevel_on250 on250_e on250 2k
 Elevel_on251 on251_e DVSS on251_b 0 1
+Rbridge_on251 on251_b 0 1meg
 Rlevel_on251 on251_e on251 2k
 Elevel_on252 on252_e DVSS on252_b 0 1
+Rbridge_on252 on252_b 0 1meg
 Rlevel_on252 on252_e on252 2k
 Elevel_on253 on253_e DVSS on253_b 0 1
+Rbridge_on253 on253_b 0 1meg
 Rlevel_on253 on253_e on253 2k
 Elevel_on254 on254_e DVSS on254_b 0 1
+Rbridge_on254 on254_b 0 1meg
 Rlevel_on254 on254_e on254 2k
 Elevel_on255 on255_e DVSS on255_b 0 1
+Rbridge_on255 on255_b 0 1meg
 Rlevel_on255 on255_e on255 2k
 Elevel_on256 on256_e DVSS on256_b 0 1
+Rbridge_on256 on256_b 0 1meg
 Rlevel_on256 on256_e on256 2k
 Elevel_on257 on257_e DVSS on257_b 0 1
+Rbridge_on257 on257_b 0 1meg
 Rlevel_on257 on257_e on257 2k
 Elevel_on260 on260_e DVSS on260_b 0 1
+Rbridge_on260 on260_b 0 1meg
 Rlevel_on260 on260_e on260 2k
 Elevel_on261 on261_e DVSS on261_b 0 1
+Rbridge_on261 on261_b 0 1meg
 Rlevel_on261 on261_e on261 2k
 Elevel_on262 on262_e DVSS on262_b 0 1
+Rbridge_on262 on262_b 0 1meg
 Rlevel_on262 on262_e on262 2k
 Elevel_on263 on263_e DVSS on263_b 0 1
+Rbridge_on263 on263_b 0 1meg
 Rlevel_on263 on263_e on263 2k
 Elevel_on264 on264_e DVSS on264_b 0 1
+Rbridge_on264 on264_b 0 1meg
 Rlevel_on264 on264_e on264 2k
 Elevel_on265 on265_e DVSS on265_b 0 1
+Rbridge_on265 on265_b 0 1meg
 Rlevel_on265 on265_e on265 2k
 Elevel_on266 on266_e DVSS on266_b 0 1
+Rbridge_on266 on266_b 0 1meg
 Rlevel_on266 on266_e on266 2k
 Elevel_on267 on267_e DVSS on267_b 0 1
+Rbridge_on267 on267_b 0 1meg
 Rlevel_on267 on267_e on267 2k
 Elevel_on270 on270_e DVSS on270_b 0 1
+Rbridge_on270 on270_b 0 1meg
 Rlevel_on270 on270_e on270 2k
 Elevel_on271 on271_e DVSS on271_b 0 1
+Rbridge_on271 on271_b 0 1meg
 Rlevel_on271 on271_e on271 2k
 Elevel_on272 on272_e DVSS on272_b 0 1
+Rbridge_on272 on272_b 0 1meg
 Rlevel_on272 on272_e on272 2k
 Elevel_on273 on273_e DVSS on273_b 0 1
+Rbridge_on273 on273_b 0 1meg
 Rlevel_on273 on273_e on273 2k
 Elevel_on274 on274_e DVSS on274_b 0 1
+Rbridge_on274 on274_b 0 1meg
 Rlevel_on274 on274_e on274 2k
 Elevel_on275 on275_e DVSS on275_b 0 1
+Rbridge_on275 on275_b 0 1meg
 Rlevel_on275 on275_e on275 2k
 Elevel_on276 on276_e DVSS on276_b 0 1
+Rbridge_on276 on276_b 0 1meg
 Rlevel_on276 on276_e on276 2k
 Elevel_on277 on277_e DVSS on277_b 0 1
+Rbridge_on277 on277_b 0 1meg
 Rlevel_on277 on277_e on277 2k
 Elevel_on300 on300_e DVSS on300_b 0 1
+Rbridge_on300 on300_b 0 1meg
 Rlevel_on300 on300_e on300 2k
 Elevel_on301 on301_e DVSS on301_b 0 1
+Rbridge_on301 on301_b 0 1meg
 Rlevel_on301 on301_e on301 2k
 Elevel_on302 on302_e DVSS on302_b 0 1
+Rbridge_on302 on302_b 0 1meg
 Rlevel_on302 on302_e on302 2k
 Elevel_on303 on303_e DVSS on303_b 0 1
+Rbridge_on303 on303_b 0 1meg
 Rlevel_on303 on303_e on303 2k
 Elevel_on304 on304_e DVSS on304_b 0 1
+Rbridge_on304 on304_b 0 1meg
 Rlevel_on304 on304_e on304 2k
 Elevel_on305 on305_e DVSS on305_b 0 1
+Rbridge_on305 on305_b 0 1meg
 Rlevel_on305 on305_e on305 2k
 Elevel_on306 on306_e DVSS on306_b 0 1
+Rbridge_on306 on306_b 0 1meg
 Rlevel_on306 on306_e on306 2k
 Elevel_on307 on307_e DVSS on307_b 0 1
+Rbridge_on307 on307_b 0 1meg
 Rlevel_on307 on307_e on307 2k
 Elevel_on310 on310_e DVSS on310_b 0 1
+Rbridge_on310 on310_b 0 1meg
 Rlevel_on310 on310_e on310 2k
 Elevel_on311 on311_e DVSS on311_b 0 1
+Rbridge_on311 on311_b 0 1meg
 Rlevel_on311 on311_e on311 2k
 Elevel_on312 on312_e DVSS on312_b 0 1
+Rbridge_on312 on312_b 0 1meg
 Rlevel_on312 on312_e on312 2k
 Elevel_on313 on313_e DVSS on313_b 0 1
+Rbridge_on313 on313_b 0 1meg
 Rlevel_on313 on313_e on313 2k
 Elevel_on314 on314_e DVSS on314_b 0 1
+Rbridge_on314 on314_b 0 1meg
 Rlevel_on314 on314_e on314 2k
 Elevel_on315 on315_e DVSS on315_b 0 1
+Rbridge_on315 on315_b 0 1meg
 Rlevel_on315 on315_e on315 2k
 Elevel_on316 on316_e DVSS on316_b 0 1
+Rbridge_on316 on316_b 0 1meg
 Rlevel_on316 on316_e on316 2k
 Elevel_on317 on317_e DVSS on317_b 0 1
+Rbridge_on317 on317_b 0 1meg
 Rlevel_on317 on317_e on317 2k
 Elevel_on320 on320_e DVSS on320_b 0 1
+Rbridge_on320 on320_b 0 1meg
 Rlevel_on320 on320_e on320 2k
 Elevel_on321 on321_e DVSS on321_b 0 1
+Rbridge_on321 on321_b 0 1meg
 Rlevel_on321 on321_e on321 2k
 Elevel_on322 on322_e DVSS on322_b 0 1
+Rbridge_on322 on322_b 0 1meg
 Rlevel_on322 on322_e on322 2k
 Elevel_on323 on323_e DVSS on323_b 0 1
+Rbridge_on323 on323_b 0 1meg
 Rlevel_on323 on323_e on323 2k
 Elevel_on324 on324_e DVSS on324_b 0 1
+Rbridge_on324 on324_b 0 1meg
 Rlevel_on324 on324_e on324 2k
 Elevel_on325 on325_e DVSS on325_b 0 1
+Rbridge_on325 on325_b 0 1meg
 Rlevel_on325 on325_e on325 2k
 Elevel_on326 on326_e DVSS on326_b 0 1
+Rbridge_on326 on326_b 0 1meg
 Rlevel_on326 on326_e on326 2k
 Elevel_on327 on327_e DVSS on327_b 0 1
+Rbridge_on327 on327_b 0 1meg
 Rlevel_on327 on327_e on327 2k
 Elevel_on330 on330_e DVSS on330_b 0 1
+Rbridge_on330 on330_b 0 1meg
 Rlevel_on330 on330_e on330 2k
 Elevel_on331 on331_e DVSS on331_b 0 1
+Rbridge_on331 on331_b 0 1meg
 Rlevel_on331 on331_e on331 2k
 Elevel_on332 on332_e DVSS on332_b 0 1
+Rbridge_on332 on332_b 0 1meg
 Rlevel_on332 on332_e on332 2k
 Elevel_on333 on333_e DVSS on333_b 0 1
+Rbridge_on333 on333_b 0 1meg
 Rlevel_on333 on333_e on333 2k
 Elevel_on334 on334_e DVSS on334_b 0 1
+Rbridge_on334 on334_b 0 1meg
 Rlevel_on334 on334_e on334 2k
 Elevel_on335 on335_e DVSS on335_b 0 1
+Rbridge_on335 on335_b 0 1meg
 Rlevel_on335 on335_e on335 2k
 Elevel_on336 on336_e DVSS on336_b 0 1
+Rbridge_on336 on336_b 0 1meg
 Rlevel_on336 on336_e on336 2k
 Elevel_on337 on337_e DVSS on337_b 0 1
+Rbridge_on337 on337_b 0 1meg
 Rlevel_on337 on337_e on337 2k
 Elevel_on340 on340_e DVSS on340_b 0 1
+Rbridge_on340 on340_b 0 1meg
 Rlevel_on340 on340_e on340 2k
 Elevel_on341 on341_e DVSS on341_b 0 1
+Rbridge_on341 on341_b 0 1meg
 Rlevel_on341 on341_e on341 2k
 Elevel_on342 on342_e DVSS on342_b 0 1
+Rbridge_on342 on342_b 0 1meg
 Rlevel_on342 on342_e on342 2k
 Elevel_on343 on343_e DVSS on343_b 0 1
+Rbridge_on343 on343_b 0 1meg
 Rlevel_on343 on343_e on343 2k
 Elevel_on344 on344_e DVSS on344_b 0 1
+Rbridge_on344 on344_b 0 1meg
 Rlevel_on344 on344_e on344 2k
 Elevel_on345 on345_e DVSS on345_b 0 1
+Rbridge_on345 on345_b 0 1meg
 Rlevel_on345 on345_e on345 2k
 Elevel_on346 on346_e DVSS on346_b 0 1
+Rbridge_on346 on346_b 0 1meg
 Rlevel_on346 on346_e on346 2k
 Elevel_on347 on347_e DVSS on347_b 0 1
+Rbridge_on347 on347_b 0 1meg
 Rlevel_on347 on347_e on347 2k
 Elevel_on350 on350_e DVSS on350_b 0 1
+Rbridge_on350 on350_b 0 1meg
 Rlevel_on350 on350_e on350 2k
 Elevel_on351 on351_e DVSS on351_b 0 1
+Rbridge_on351 on351_b 0 1meg
 Rlevel_on351 on351_e on351 2k
 Elevel_on352 on352_e DVSS on352_b 0 1
+Rbridge_on352 on352_b 0 1meg
 Rlevel_on352 on352_e on352 2k
 Elevel_on353 on353_e DVSS on353_b 0 1
+Rbridge_on353 on353_b 0 1meg
 Rlevel_on353 on353_e on353 2k
 Elevel_on354 on354_e DVSS on354_b 0 1
+Rbridge_on354 on354_b 0 1meg
 Rlevel_on354 on354_e on354 2k
 Elevel_on355 on355_e DVSS on355_b 0 1
+Rbridge_on355 on355_b 0 1meg
 Rlevel_on355 on355_e on355 2k
 Elevel_on356 on356_e DVSS on356_b 0 1
+Rbridge_on356 on356_b 0 1meg
 Rlevel_on356 on356_e on356 2k
 Elevel_on357 on357_e DVSS on357_b 0 1
+Rbridge_on357 on357_b 0 1meg
 Rlevel_on357 on357_e on357 2k
 Elevel_on360 on360_e DVSS on360_b 0 1
+Rbridge_on360 on360_b 0 1meg
 Rlevel_on360 on360_e on360 2k
 Elevel_on361 on361_e DVSS on361_b 0 1
+Rbridge_on361 on361_b 0 1meg
 Rlevel_on361 on361_e on361 2k
 Elevel_on362 on362_e DVSS on362_b 0 1
+Rbridge_on362 on362_b 0 1meg
 Rlevel_on362 on362_e on362 2k
 Elevel_on363 on363_e DVSS on363_b 0 1
+Rbridge_on363 on363_b 0 1meg
 Rlevel_on363 on363_e on363 2k
 Elevel_on364 on364_e DVSS on364_b 0 1
+Rbridge_on364 on364_b 0 1meg
 Rlevel_on364 on364_e on364 2k
 Elevel_on365 on365_e DVSS on365_b 0 1
+Rbridge_on365 on365_b 0 1meg
 Rlevel_on365 on365_e on365 2k
 Elevel_on366 on366_e DVSS on366_b 0 1
+Rbridge_on366 on366_b 0 1meg
 Rlevel_on366 on366_e on366 2k
 Elevel_on367 on367_e DVSS on367_b 0 1
+Rbridge_on367 on367_b 0 1meg
 Rlevel_on367 on367_e on367 2k
 Elevel_on370 on370_e DVSS on370_b 0 1
+Rbridge_on370 on370_b 0 1meg
 Rlevel_on370 on370_e on370 2k
 Elevel_on371 on371_e DVSS on371_b 0 1
+Rbridge_on371 on371_b 0 1meg
 Rlevel_on371 on371_e on371 2k
 Elevel_on372 on372_e DVSS on372_b 0 1
+Rbridge_on372 on372_b 0 1meg
 Rlevel_on372 on372_e on372 2k
 Elevel_on373 on373_e DVSS on373_b 0 1
+Rbridge_on373 on373_b 0 1meg
 Rlevel_on373 on373_e on373 2k
 Elevel_on374 on374_e DVSS on374_b 0 1
+Rbridge_on374 on374_b 0 1meg
 Rlevel_on374 on374_e on374 2k
 Elevel_on375 on375_e DVSS on375_b 0 1
+Rbridge_on375 on375_b 0 1meg
 Rlevel_on375 on375_e on375 2k
 Elevel_on376 on376_e DVSS on376_b 0 1
+Rbridge_on376 on376_b 0 1meg
 Rlevel_on376 on376_e on376 2k
 Elevel_on377 on377_e DVSS on377_b 0 1
+Rbridge_on377 on377_b 0 1meg
 Rlevel_on377 on377_e on377 2k
 
 .ends decoder_cosim
