@@ -138,18 +138,36 @@ side, not by a Newton failure; ngspice names no device. A looser truncation tole
 step land where xtrtol 15 and 7 do not; the mechanism inside ngspice was not found. The benches
 take xtrtol 15, which the comment in `benches/dut.spice` records with this failure.
 
-`signoff sim` of whole at ss under all four patterns at that setting (commit after fd5623d with
-xtrtol 15, schematic except the extracted array, four at a time) met every row: function
+`signoff sim` of whole at ss under all four patterns at that setting (commit d57a6ee, xtrtol 15, schematic except the extracted array, four at a time) met every row: function
 0.076 LSB at worst, fs_error 0.058 %, fs_settle 11.65 ns, position_errors 0, capture_diff
 0.066 LSB, AVSS bounce 45 mV and DVSS bounce 22 mV. The runs took 2,138 to 2,181 time points and
 12.8 to 17 min wall each.
+
+### The settling bench at xtrtol 15
+
+`signoff sim` of settling at ss on commit d57a6ee stopped at its 45 min time-out with no result.
+Copies of that deck stopped at 20 us (plain ngspice, four at a time) showed the cause:
+
+| Copy | To 20 us |
+|---|---|
+| as run | not reached after 12 min of analysis; the first 1 us alone took 568 points, 341 s and about 7 Newton iterations a point |
+| the same with the clock, reset and code sources on bench ground | not reached after 12 min |
+| the same with xtrtol 7 | not reached after 12 min |
+| the E sources of the decoder levels against bench ground instead of DVSS | not reached after 9 min |
+| no E sources: the bridges drive the `on` nets directly, against bench ground | 598 points, 173 s |
+| E sources on DVSS as run, with 1 MOhm from each bridge's own node to bench ground | 560 points, 145 s |
+
+Each bridge drove a node that only the E source sensed, so nothing but the bridge's output held
+it; with that node loaded the holds of the settling bench take long steps again. The benches carry
+the 1 MOhm load on each bridge node (commit e84125e). The current it draws stays in the loop of
+the bridge and bench ground and does not cross the chip.
 
 ## 8. Decision
 
 Every transient bench of CI (whole, settling and power) runs under the stated supplies, with the
 tile's signals on the chip: the clock, reset, pattern and code sources on DVSS, the decoder's levels
-above DVSS through 2 kOhm, and the next stage's 1 pF on AVSS. Only the reference pin faces the
-board. The damped supply model and `make environment` are gone.
+above DVSS through 2 kOhm with 1 MOhm on each bridge node, and the next stage's 1 pF on AVSS.
+Only the reference pin faces the board. The damped supply model and `make environment` are gone.
 
 ## 9. Whole runs on the damped model (earlier)
 
