@@ -271,7 +271,9 @@ case and the run or test that now covers it.
        the AVSS and DVSS bounce. The clock, code and decoder output levels
        stand on DVSS and the next stage's 1 pF on AVSS, so that only the
        reference pin faces the board (design note "Run time under the stated
-       supply environment").
+       supply environment"). In the CI run at 3fd6323 every whole and settling
+       row was met with an AVSS bounce up to 76 mV and a DVSS bounce up to
+       37 mV (ff).
    * - 22
      - At 50 MS/s the next code is loaded 10 ns into every settling window,
        but the whole bench followed the full-scale step with the same code and

@@ -55,50 +55,47 @@ only), and every other block stays schematic with estimated wire loads.
 
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
-schematic. The figures come from one run of `.ci/run` on a fresh clone at commit c39da34, with
-`../shared` beside it and an empty HOME, which took 53.4 min on 8 cores, exited 0 and ended SIGNOFF
-OPEN on the model, power, reset and flow rows alone. The whole and power benches ran on the damped
-ground model and settling under the stated supplies. Every transient bench now runs under the
-stated supplies with the tile's signals on the chip (section 7), and this table has not yet been
-refreshed from a CI run on that bench. Each run of `signoff` writes its
-full table to `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
+schematic. The figures come from one run of `.ci/run` on a fresh clone at commit 3fd6323, with
+`../shared` beside it and an empty HOME, which took 57.2 min on 8 cores, exited 0 and ended SIGNOFF
+OPEN on the model, power, reset and flow rows alone. Every transient bench (whole, settling, power)
+ran under the stated supplies with the tile's signals on the chip (section 7). Each run of
+`signoff` writes its full table to `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero | at most 0.5 LSB | 0.082 LSB | tt, pattern 1 |
-| function: the same at every corner | at most 0.5 LSB | 0.093 LSB | ff, pattern 0 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.125 % | ff, pattern 0 |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.82 ns | ss, pattern 1 |
+| function_tt: level error against lines through zero | at most 0.5 LSB | 0.100 LSB | tt, pattern 0 |
+| function: the same at every corner | at most 0.5 LSB | 0.187 LSB | ff, pattern 2 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.137 % | ff, pattern 0 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.65 ns | ss, pattern 3 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 1.28 LSB | ff, pattern 0 |
-| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.07 ns | ss |
-| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.012 LSB | ss |
+| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.30 LSB | ff, pattern 0 |
+| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.00 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.011 LSB | ss |
 | inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00024 LSB | ss |
 | dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.2e-5 LSB | ss |
 | unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.83 % | tt, seed 1 |
 | psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 50.3 dB | ss, seed 2 |
 | psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss, seed 2 |
-| headroom: source and cascode above saturation, 5 seeds | at least 50 mV | 82.0 mV | tt, seed 1 |
-| switch_margin: on switch at the top of the swing, 5 seeds | at least 25 mV | 177.9 mV | tt, seed 1 |
+| headroom: source and cascode above saturation, 5 seeds a corner | at least 50 mV | 59.9 mV | ss, seed 1 |
+| switch_margin: on switch at the top of the swing, 5 seeds a corner | at least 25 mV | 83.7 mV | ff, seed 4 |
 | gate_low_startup: rail after power-up | at most 5 mV | 0.013 mV | tt |
 | gate_low_stability: ring-back after a 10 uA load step | at most 20 % | 2.6 % | ff |
 | gate_low_kick: rail back within 2 mV after the 1.75 pC kick | at most 10 ns | 6.6 ns | ss |
-| gate_low_follower_phase: follower's phase margin, 3 seeds | at least 45 degrees | 61.3 degrees | tt, seed 3 |
-| gate_low_follower_gain: follower's gain margin, 3 seeds | at least 10 dB | 46.7 dB | tt, seed 2 |
+| gate_low_follower_phase: follower's phase margin, 3 seeds a corner | at least 45 degrees | 52.6 degrees | ss, seed 3 |
+| gate_low_follower_gain: follower's gain margin, 3 seeds a corner | at least 10 dB | 45.2 dB | ss, seed 2 |
 | gate_low_servo_clamped: servo on its clamp where no margin row holds it | 0 | 0 | tt, ss, ff |
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 
-In that run the headroom, switch_margin and follower rows took their samples at tt alone. They now
-take them at tt, ss and ff (commit after c39da34), and `signoff sim` of headroom and gate_low_loop on
-those rows gave 59.9 mV (ss), 83.7 mV (ff), 52.6 degrees (ss) and 45.2 dB (ss), all met; CI did not
-run again after that change.
+In the same run the whole bench printed an AVSS bounce of 45 to 76 mV and a DVSS bounce of 22 to
+37 mV (ss to ff), and the settling bench 45 mV and 22 mV; no row holds them. The power bench at tt
+printed 1.131 mW from AVDD and 0.492 mW from the IP's DVDD, with 0.111 mW in the bench's stand-in
+output cells; no row reads these, because the power row waits for the decoder's own power.
 
-In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: zero DRC errors in both
-decks, an LVS match, the u-net load against 20 fF, and the planted cascode-gate fault caught by LVS.
-Both planted faults of the DAC configuration were caught (the reversed rotation by the decoder bench,
-the VBP decoupling on AVSS by psrr_se). pytest passed 465 tests. The power bench was not read for
-this table (its figures are printed per supply and no row reads them yet).
+In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: its DRC, LVS, extraction,
+u-net load and planted cascode-gate fault checks passed. Both planted faults of the DAC configuration
+were caught (the reversed rotation by the decoder bench, the VBP decoupling on AVSS by psrr_se).
+pytest passed 465 tests. The bench row_step was not run, because no row reads it.
 
 The static sweep under each of the four patterns at tt (`make static-patterns`, `signoff sim` of
 static, extracted array, commit fb85820) gave an INL of 9.95e-5 LSB and a DNL of 4.8e-6 LSB under
@@ -146,13 +143,12 @@ ground through separate AVSS and DVSS pins, each with its own grid, bond wire an
 
 ## 4. Run times
 
-The CI run at c39da34 took 53.4 min on 8 cores with four simulations at a time, over the 45 min aim
-(listed as `ci-time` in `signoff/pending`), with the whole and power benches on the earlier damped
-ground model. Since then every transient bench runs under the stated supplies, with the signal
-sources on the chip and xtrtol 15: a whole run takes about 2,150 time points and 13 to 17 min
-wall, four at a time (`signoff sim` of whole at ss, four patterns), against 28 to 32 min with the
-sources on bench ground (design note "Run time under the stated supply environment"). CI has not
-yet been timed on that bench.
+The CI run at 3fd6323 took 57.2 min on 8 cores with four simulations at a time, over the 45 min aim
+(listed as `ci-time` in `signoff/pending`). Its twelve whole runs took 2,112 to 2,616 time points
+and 9.8 to 15.1 min each (ss fastest, ff slowest), settling 12.2 min and power 11.2 min, all under
+the stated supplies with the tile's signals on the chip and xtrtol 15; with the signal sources on
+bench ground a whole run had taken 28 to 32 min (design note "Run time under the stated supply
+environment", which also gives the attempts on the run time).
 One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB
 (design note "Run time of the static sweep"). ngspice holds the kit's binned model cards for every
 transistor instance, so a whole run holds about 5.3 GB and `make test` lets `signoff run` use four
@@ -315,8 +311,7 @@ resonate near 2 to 3 GHz against the capacitance that the gate rail puts between
 note "Ringing of the ground wires"). The tile's own switching current on the shared logic grid,
 the substrate between AVSS and DVSS, and a second pin for any domain are not modelled.
 
-Whole at ss under the four patterns (`signoff sim`, schematic except the extracted array, the
-benches as they stand) met every row under these conditions: function 0.076 LSB at worst, fs_error
-0.058 %, fs_settle 11.65 ns, position_errors 0 and capture_diff 0.066 LSB, with an AVSS bounce of
-45 mV and a DVSS bounce of 22 mV. The earlier runs, with the signal sources on bench ground, are
+In the CI run at 3fd6323 every whole and settling run met its rows under these conditions
+(section 1), and the power run printed its supply figures, with an AVSS bounce of 45 to 76 mV and a DVSS bounce of 22 to 37 mV. The earlier runs,
+with the signal sources on bench ground, are
 given in the design note "Run time under the stated supply environment".

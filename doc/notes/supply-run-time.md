@@ -207,3 +207,8 @@ many units change, against 20 that the 0.5 ns step would need. The latches (22 t
 thirds of the transistors and of the memory. CI at 45 min would need the twelve whole runs in
 about 30 min, so a run near 9 min, or five runs at a time in less than 4.8 GB each; neither was
 reached, and `ci-time` stays in `signoff/pending` with the time of the last CI run.
+
+The CI run at 3fd6323 (fresh clone, `../shared` beside it, empty HOME, schematic except the
+extracted array) took 57.2 min and exited 0. Its whole runs took 2,112 to 2,128 time points and
+9.8 to 10.7 min at ss, 2,278 to 2,398 points and 13.5 to 14.1 min at tt, and 2,611 to 2,616
+points and 14.9 to 15.1 min at ff, four at a time; settling took 12.2 min and power 11.2 min.
