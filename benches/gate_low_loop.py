@@ -21,8 +21,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from measure import loop  # noqa: E402
+from measure.figures import MeasureError  # noqa: E402
 
 BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver",
           "unit_source", "unit_row", "unit_quadrant", "unit_array"]

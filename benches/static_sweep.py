@@ -93,7 +93,7 @@ def main():
     times = os.times()
     print(f"cpu_s = {times.children_user + times.children_system:.1f}")
 
-    result = subprocess.run([sys.executable, "-m", "model.measure", "static", str(folder / "static.txt")], cwd=ROOT)
+    result = subprocess.run([sys.executable, "-m", "measure", "static", str(folder / "static.txt")], cwd=ROOT)
     sys.exit(result.returncode)
 
 

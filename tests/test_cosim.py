@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 
-from model import measure
+from measure import figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -34,12 +34,12 @@ def smoke(folder, subcircuit, library=LIBRARY):
         shutil.copy(CASES / name, folder / name)
     run = subprocess.run([tool("ngspice"), "-b", "cosim_smoke.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    figures = folder / "figures.txt"
-    with figures.open("w") as handle:
-        subprocess.run([sys.executable, "-m", "model.measure", "cosim", str(folder / "cosim_smoke.txt")],
+    printout = folder / "figures.txt"
+    with printout.open("w") as handle:
+        subprocess.run([sys.executable, "-m", "measure", "cosim", str(folder / "cosim_smoke.txt")],
                        cwd=ROOT, stdout=handle, check=True, timeout=300)
-    printed = measure.read_printed(figures, r"edges_checked|position_errors")
-    assert set(printed) == {"edges_checked", "position_errors"}, figures.read_text()
+    printed = figures.read_printed(printout, r"edges_checked|position_errors")
+    assert set(printed) == {"edges_checked", "position_errors"}, printout.read_text()
     return printed
 
 

@@ -9,8 +9,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import loop
-from model.measure import MeasureError
+from measure import loop
+from measure.figures import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREQUENCY = np.logspace(1, 10, 181)

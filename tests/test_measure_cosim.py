@@ -4,7 +4,8 @@
 
 import pytest
 
-from model import measure, order
+from measure import figures
+from model import order
 
 SUPPLY = 1.8
 PINS = ["rst_n", "psel1", "psel0"] + [f"d{bit}" for bit in range(7, -1, -1)]
@@ -30,7 +31,7 @@ def write_smoke(path, steps=STEPS, decoder=lambda pattern, code: order.units_on(
 
 
 def run(path, capsys):
-    status = measure.main(["cosim", str(path)])
+    status = figures.main(["cosim", str(path)])
     printed = capsys.readouterr().out
     if status:
         return None

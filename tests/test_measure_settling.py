@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from measure import figures
 
 EDGE_UP = 100.01005e-6
 EDGE_DOWN = 200.01005e-6
@@ -61,7 +61,7 @@ def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-
     if lines_ride:
         columns["v(xdut.vbp)"] = columns["v(xdut.vbp)"] + move
         columns["v(xdut.vbc)"] = columns["v(xdut.vbc)"] + move
-    for probe, current in zip(measure.PROBES, probes):
+    for probe, current in zip(figures.PROBES, probes):
         columns[f"i(vsense_{probe})"] = np.full_like(time, current)
     columns.pop(leave_out, None)
     names = ["time"] + list(columns)
@@ -73,7 +73,7 @@ def write_run(folder, tau_up=1.6e-9, tau_down=1e-9, tail=0.0, kick_up=(2e-4, 1e-
 
 
 def run(folder, capsys):
-    status = measure.main(["settling", str(folder / "run.log"), str(folder / "settling.txt")])
+    status = figures.main(["settling", str(folder / "run.log"), str(folder / "settling.txt")])
     printed = capsys.readouterr().out
     if status:
         return None

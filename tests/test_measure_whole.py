@@ -7,9 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from model import measure, order
+from measure import figures
+from model import order
 
-CODES = measure.WHOLE_CODES
+CODES = figures.WHOLE_CODES
 UNIT = 2e-3
 TAU = 1.6e-9
 END = 290e-9
@@ -17,7 +18,7 @@ PERIOD = 20e-9
 
 # falling edges of the run in order: 0 from reset at 20 ns, 0 again, the
 # full-scale step at 60 ns, 63 to 193 one cycle each, then 255 twice
-SEQUENCE = measure.EDGE_SEQUENCE
+SEQUENCE = figures.EDGE_SEQUENCE
 EDGES = {name: 20.05e-9 + PERIOD * index for index, (name, _) in enumerate(SEQUENCE)}
 REPEAT = {0: EDGES["repeat_c0"], 255: EDGES["repeat_c255"]}
 STEP = EDGES["latch_c255"]
@@ -55,7 +56,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
 
     # gates, constant between edges
     instants = sorted({0.0, END} | {EDGES[name] + shift for name, _ in SEQUENCE[1:] for shift in (-1e-11, 5e-10)})
-    names = [name for unit in range(order.UNITS) for name in measure.gate_names(unit)]
+    names = [name for unit in range(order.UNITS) for name in figures.gate_names(unit)]
     lines = [" ".join(["time", "dvss"] + [name for name in names if name != leave_out])]
     for instant in instants:
         code = int(latched(instant)[0])
@@ -66,7 +67,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
             if flipped == (code, unit):
                 state = not state
             gp, gn = (0.0, 1.1) if state else (1.1, 0.0)
-            for name, value in zip(measure.gate_names(unit), (gp, gn)):
+            for name, value in zip(figures.gate_names(unit), (gp, gn)):
                 if name != leave_out:
                     values.append(value)
         lines.append(" ".join(f"{value:.6e}" for value in [instant, 0.0] + values))
@@ -79,7 +80,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
 
 
 def run(folder, capsys):
-    status = measure.main(["whole", str(folder / "run.log"), str(folder / "whole.txt"), str(folder / "gates.txt"),
+    status = figures.main(["whole", str(folder / "run.log"), str(folder / "whole.txt"), str(folder / "gates.txt"),
                            "--ruler-current", "510e-6"])
     printed = capsys.readouterr().out
     if status:

@@ -4,7 +4,7 @@ hohen-steer decoder through d_cosim, smoke test
 * ------------------------------------------------------------------------------
 * tests/test_cosim.py runs this deck in a folder that also holds
 * cosim_smoke.vec and a copy of benches/decoder_cosim.spice with $ROOT filled in,
-* and judges its output with python3 -m model.measure cosim.
+* and judges its output with python3 -m measure cosim.
 
 .param dvdd = 1.8
 .include decoder_cosim.spice

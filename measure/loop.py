@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from model.measure import MeasureError, _finite, read_wrdata
+from measure.figures import MeasureError, _finite, read_wrdata
 
 
 def loop_gain(frequency, injected_re, injected_im, returned_re, returned_im):

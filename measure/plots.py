@@ -10,11 +10,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model import measure  # noqa: E402
+from measure import figures  # noqa: E402
 
 
 def outputs(waveform, picture, title):
-    columns = measure.read_wrdata(waveform)
+    columns = figures.read_wrdata(waveform)
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot(columns["time"] * 1e9, columns["v(outp)"], label="OUTP")
     axes.plot(columns["time"] * 1e9, columns["v(outn)"], label="OUTN")

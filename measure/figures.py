@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py : figures from bench results
+# figures.py : figures from bench results
 # ------------------------------------------------------------------------------
 
 import argparse

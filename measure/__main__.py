@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# __main__.py : figures from bench results, as python3 -m measure
+# ------------------------------------------------------------------------------
+
+import sys
+
+from measure import figures
+
+sys.exit(figures.main())

@@ -162,7 +162,8 @@ cores (design note "Memory and length of a whole-circuit run").
 | `layout/` | unit array drawing, its picture, u-net load and AVDD drop readers |
 | `rtl/` | decoder and its d_cosim wrapper |
 | `benches/` | ngspice decks and the parts they share |
-| `model/` | unit order table, measurement functions, plots |
+| `model/` | behavioural model and unit order table |
+| `measure/` | figures from bench results, loop margins, plots |
 | `signoff/` | configurations of the DAC and the drawn array, locked limits, pending list |
 | `crossings/` | configuration of the crossings, outside CI |
 | `tests/` | pytest tests, the decoder testbench, test cases |

@@ -20,7 +20,7 @@ injects the test signal. The loop gain is -v(return) / v(injection) from 10 Hz
 to 10 GHz. The rail carries its loads in use: the 256 drivers and switches on
 the stand-in drive at code 255 (design note "Stand-in gate drive"), the array,
 the output load, and the four quadrant trunks of 5.5 Ohm in parallel. The
-margins are read by `model/loop.py`, whose tests use two- and three-pole loops
+margins are read by `measure/loop.py`, whose tests use two- and three-pole loops
 with known margins.
 
 The servo counts as closed where its loop gain at 10 Hz exceeds unity. Where

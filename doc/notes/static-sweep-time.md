@@ -86,7 +86,7 @@ own pass, rail held by sources, a cold operating point at every code) with the
 seed added. It took 740.1 s of CPU and fell back at 214 codes. The new sweep at
 commit 32aeb6b with `STATIC_SEED=1` took 70.5 s and fell back at 3 points.
 Both give an INL of 0.40477 LSB and a DNL of 0.08877 LSB for this array.
-`python3 -m model.measure static-compare` gives the largest difference at any
+`python3 -m measure static-compare` gives the largest difference at any
 code as follows.
 
 | Figure | Largest difference |
