@@ -26,6 +26,7 @@
 * at 130.1 ns, where 7 and 15 ran through (design note "Run time under the
 * stated supply environment").
 .option xtrtol=15
+.options klu
 
 * ------------------------------------------------------------------------------
 * Reference

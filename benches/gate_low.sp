@@ -3,6 +3,8 @@ hohen-steer gate rail start-up, charge kick and load step
 * gate_low.sp : gate rail start-up, kick and load step
 * ------------------------------------------------------------------------------
 
+.options klu
+
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------

@@ -3,6 +3,8 @@ hohen-steer headroom of the unit stack at full scale
 * headroom.sp : unit stack headroom at full scale
 * ------------------------------------------------------------------------------
 
+.options klu
+
 .include $ROOT/build/order/thresholds.spice
 .param psel = 0
 

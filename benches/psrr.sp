@@ -3,6 +3,8 @@ hohen-steer analog supply rejection at code 128
 * psrr.sp : analog supply rejection at code 128
 * ------------------------------------------------------------------------------
 
+.options klu
+
 .include $ROOT/build/order/thresholds.spice
 .param psel = 0
 .param mc_mm_switch = 1

@@ -3,6 +3,8 @@ hohen-steer full-scale step of one steering row on the real gate rail
 * row_step.sp : one-row full-scale step on the gate rail
 * ------------------------------------------------------------------------------
 
+.options klu
+
 .include $ROOT/spice/unit_source.spice
 .include $ROOT/spice/steer_row.spice
 

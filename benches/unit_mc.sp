@@ -3,6 +3,8 @@ hohen-steer unit current mismatch at code 128
 * unit_mc.sp : unit current mismatch over one array
 * ------------------------------------------------------------------------------
 
+.options klu
+
 .include $ROOT/build/order/thresholds.spice
 .param psel = 0
 .param mc_mm_switch = 1
