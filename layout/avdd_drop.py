@@ -13,6 +13,7 @@ import numpy as np
 STRAP_LAYERS = {"met4": (71, 20), "met5": (72, 20)}
 VIA_LAYERS = {"via3": (70, 44), "via4": (71, 44)}
 LABEL_LAYER = (72, 5)
+PIN_LABEL_LAYER = (70, 5)
 MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
 
 UNIT_CELL = "unit_array_unit"
@@ -74,7 +75,12 @@ def kit_resistances(tech_path):
 # ------------------------------------------------------------------------------
 
 def solve(straps, vias, taps, feeds, sheet):
-    """Worst drop in volts at the taps.
+    """Worst drop in volts at the taps, from tap_drops."""
+    return tap_drops(straps, vias, taps, feeds, sheet).max()
+
+
+def tap_drops(straps, vias, taps, feeds, sheet):
+    """Drop in volts at each tap, in the order of taps.
 
     straps: Strap list. vias: (x, y, ohms) joining the met4 and met5 straps
     that hold the point. taps: (x, y, amps) drawn from the met4 strap there.
@@ -132,7 +138,7 @@ def solve(straps, vias, taps, feeds, sheet):
     free = [index for index in range(size) if index not in set(held)]
     voltage = np.zeros(size)
     voltage[free] = np.linalg.solve(conductance[np.ix_(free, free)], current[free])
-    return max(-voltage[index] for index, _ in sinks)
+    return np.array([-voltage[index] for index, _ in sinks])
 
 
 # ------------------------------------------------------------------------------
@@ -140,6 +146,16 @@ def solve(straps, vias, taps, feeds, sheet):
 # ------------------------------------------------------------------------------
 
 def read_layout(gds_path, unit_cell=UNIT_CELL):
+    return read_network(gds_path, unit_cell, keyed=False)[:4]
+
+
+def read_units(gds_path, unit_cell=UNIT_CELL):
+    """read_layout's network, and the unit number of each tap from the u pin
+    label that the drawing places inside each unit's slot."""
+    return read_network(gds_path, unit_cell, keyed=True)
+
+
+def read_network(gds_path, unit_cell, keyed):
     import klayout.db as db
 
     layout = db.Layout()
@@ -171,12 +187,14 @@ def read_layout(gds_path, unit_cell=UNIT_CELL):
     if not unit_taps:
         raise ValueError(f"cell {unit_cell} has no via3 tap")
     taps = []
+    origins = []
     count = 0
     for instance in top.each_inst():
         if instance.cell_index != unit.cell_index():
             continue
         count += instance.size()
         for trans in instance.cell_inst.each_trans():
+            origins.append((trans.disp.x * scale, trans.disp.y * scale))
             for x, y in unit_taps:
                 point = trans * db.Point(round(x / scale), round(y / scale))
                 taps.append((point.x * scale, point.y * scale, UNIT_CURRENT / len(unit_taps)))
@@ -191,7 +209,42 @@ def read_layout(gds_path, unit_cell=UNIT_CELL):
                 feeds.append((shape.text_pos.x * scale, shape.text_pos.y * scale))
     if not feeds:
         raise ValueError(f"{gds_path} has no AVDD label on met5")
-    return straps, vias, taps, feeds
+    if not keyed:
+        return straps, vias, taps, feeds, None
+
+    # each unit's slot runs one pitch right and up from its origin
+    columns = sorted({x for x, _ in origins})
+    rows = sorted({y for _, y in origins})
+    if len(columns) < 2 or len(rows) < 2:
+        raise ValueError(f"{gds_path}: the units do not form a grid")
+    pitch_x, pitch_y = columns[1] - columns[0], rows[1] - rows[0]
+    labels = []
+    index = layout.find_layer(*PIN_LABEL_LAYER)
+    if index is not None:
+        for shape in top.shapes(index).each():
+            found = re.fullmatch(r"u([0-3])([0-7])([0-7])", shape.text_string) if shape.is_text() else None
+            if found:
+                quadrant, row, column = (int(digit) for digit in found.groups())
+                labels.append((64 * quadrant + 8 * row + column, shape.text_pos.x * scale, shape.text_pos.y * scale))
+    owners = []
+    for x0, y0 in origins:
+        inside = [unit for unit, x, y in labels if x0 <= x < x0 + pitch_x and y0 <= y < y0 + pitch_y]
+        if len(inside) != 1:
+            raise ValueError(f"{gds_path}: the unit at ({x0:.2f}, {y0:.2f}) holds {len(inside)} u pin labels")
+        owners.append(inside[0])
+    if sorted(owners) != list(range(UNIT_COUNT)):
+        raise ValueError(f"{gds_path}: the u pin labels do not name each unit once")
+    tap_units = [owner for owner in owners for _ in unit_taps]
+    return straps, vias, taps, feeds, tap_units
+
+
+def unit_drops(gds_path, tech_path):
+    """{unit: drop in volts} at each unit's taps, the mean where it has several."""
+    sheet = kit_resistances(tech_path)
+    straps, vias, taps, feeds, tap_units = read_units(gds_path)
+    drops = tap_drops(straps, [(x, y, sheet["via4"]) for x, y in vias], taps, feeds, sheet)
+    units = np.array(tap_units)
+    return {unit: float(drops[units == unit].mean()) for unit in range(UNIT_COUNT)}
 
 
 def drop_mv(gds_path, tech_path):
