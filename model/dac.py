@@ -38,8 +38,15 @@ class ModelError(ValueError):
 # Input checks
 # ------------------------------------------------------------------------------
 
+def as_floats(name, value):
+    try:
+        return np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be numbers") from None
+
+
 def _units(name, value):
-    array = np.asarray(value, dtype=float)
+    array = as_floats(name, value)
     if array.ndim == 0 or array.shape[-1] != UNITS:
         raise ModelError(f"{name} must hold {UNITS} units along its last axis, not shape {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -105,7 +112,7 @@ def positions():
 def linear_gradient(slope_x, slope_y):
     """Relative current error of each unit under a linear gradient, given per
     unit pitch, with zero mean over the 256 units."""
-    slopes = np.array([slope_x, slope_y], dtype=float)
+    slopes = as_floats("slopes", [slope_x, slope_y])
     if not np.all(np.isfinite(slopes)):
         raise ModelError(f"gradient slopes must be finite, not {slope_x!r}, {slope_y!r}")
     place = positions()
@@ -126,8 +133,8 @@ def drop_gradient(drop_v, sensitivity_per_v):
     drops = _units("drop_v", drop_v)
     if drops.ndim != 1:
         raise ModelError(f"drop_v must be one value a unit, not shape {drops.shape}")
-    sensitivity = float(sensitivity_per_v)
-    if not np.isfinite(sensitivity) or sensitivity < 0:
+    sensitivity = as_floats("sensitivity_per_v", sensitivity_per_v)
+    if sensitivity.ndim != 0 or not np.isfinite(sensitivity) or sensitivity < 0:
         raise ModelError(f"sensitivity_per_v must be finite and not negative, not {sensitivity_per_v!r}")
     return -sensitivity * drops
 
@@ -136,12 +143,12 @@ def draw_errors(arrays, sigma, seed):
     """Random relative errors e, shape (arrays, 256), from a fixed seed."""
     if isinstance(arrays, bool) or not isinstance(arrays, (int, np.integer)) or arrays < 1:
         raise ModelError(f"arrays must be a positive integer, not {arrays!r}")
-    sigma = float(sigma)
-    if not np.isfinite(sigma) or sigma < 0:
+    sigma = as_floats("sigma", sigma)
+    if sigma.ndim != 0 or not np.isfinite(sigma) or sigma < 0:
         raise ModelError(f"sigma must be finite and not negative, not {sigma!r}")
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
         raise ModelError(f"seed must be an integer, not {seed!r}")
-    return np.random.default_rng(seed).normal(0.0, sigma, (int(arrays), UNITS))
+    return np.random.default_rng(seed).normal(0.0, float(sigma), (int(arrays), UNITS))
 
 
 def sources(errors, gradient=None, unit_current=UNIT_CURRENT):
@@ -157,7 +164,7 @@ def sources_from_currents(currents, drain_voltage, impedance_ohm):
     """I_u (1 + e + g) of each unit from currents measured with its drain at
     drain_voltage (a scalar or one a unit)."""
     currents = _units("currents", currents)
-    drain = np.asarray(drain_voltage, dtype=float)
+    drain = as_floats("drain_voltage", drain_voltage)
     if not np.all(np.isfinite(drain)):
         raise ModelError("drain_voltage holds a value that is not finite")
     if drain.ndim > 0 and drain.shape[-1] != UNITS:
@@ -196,7 +203,7 @@ def transfer(sources, pattern, load_ohm, impedance_ohm):
 
 
 def _lsb(levels):
-    levels = np.asarray(levels, dtype=float)
+    levels = as_floats("levels", levels)
     if levels.ndim == 0 or levels.shape[-1] != CODES:
         raise ModelError(f"levels must hold {CODES} codes along the last axis, not shape {levels.shape}")
     if not np.all(np.isfinite(levels)):
@@ -243,7 +250,7 @@ def best_pattern(sources, load_ohm, impedance_ohm, patterns=PATTERNS):
 
 def yield_pct(max_inl_lsb, limit=INL_LIMIT):
     """Share of arrays whose max |INL| is under the limit, in percent."""
-    values = np.asarray(max_inl_lsb, dtype=float)
+    values = as_floats("max_inl_lsb", max_inl_lsb)
     if values.size == 0:
         raise ModelError("no array to take a yield of")
     if not np.all(np.isfinite(values)) or np.any(values < 0):

@@ -12,15 +12,13 @@ Nyquist band and added as a seeded Gaussian sequence.
 
 import numpy as np
 
+from model.dac import ModelError, as_floats
+
 RATE = 50e6
 RECORD = 4096
 CYCLES = 67                     # prime, so every code phase is visited once
 HARMONICS = 5                   # harmonics 2 to 5 are left out of the noise
 BATCH = 250
-
-
-class SpectrumError(ValueError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -35,24 +33,24 @@ def sine_codes(codes=256):
 
 
 def noise_sigma(noise_density):
-    density = float(noise_density)
-    if not np.isfinite(density) or density < 0:
-        raise SpectrumError(f"noise_density must be finite and not negative, not {noise_density!r}")
-    return density * np.sqrt(RATE / 2)
+    density = as_floats("noise_density", noise_density)
+    if density.ndim != 0 or not np.isfinite(density) or density < 0:
+        raise ModelError(f"noise_density must be finite and not negative, not {noise_density!r}")
+    return float(density) * np.sqrt(RATE / 2)
 
 
 def waveforms(levels, noise_density=0.0, rng=None):
     """Output samples of the sine through each transfer, over leading axes."""
-    levels = np.asarray(levels, dtype=float)
+    levels = as_floats("levels", levels)
     if levels.ndim == 0 or levels.shape[-1] < 2:
-        raise SpectrumError(f"levels must hold the codes along the last axis, not shape {levels.shape}")
+        raise ModelError(f"levels must hold the codes along the last axis, not shape {levels.shape}")
     if not np.all(np.isfinite(levels)):
-        raise SpectrumError("levels hold a value that is not finite")
+        raise ModelError("levels hold a value that is not finite")
     samples = levels[..., sine_codes(levels.shape[-1])]
     sigma = noise_sigma(noise_density)
     if sigma > 0:
         if rng is None:
-            raise SpectrumError("noise needs a seeded generator")
+            raise ModelError("noise needs a seeded generator")
         samples = samples + rng.normal(0.0, sigma, samples.shape)
     return samples
 
@@ -63,9 +61,9 @@ def waveforms(levels, noise_density=0.0, rng=None):
 
 def power(samples):
     """Power in each bin 0 to RECORD / 2, any scale."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.shape[-1] != RECORD:
-        raise SpectrumError(f"a record holds {RECORD} samples, not {samples.shape[-1]}")
+    samples = as_floats("samples", samples)
+    if samples.ndim == 0 or samples.shape[-1] != RECORD:
+        raise ModelError(f"a record holds {RECORD} samples, not {samples.shape[-1]}")
     return np.abs(np.fft.rfft(samples, axis=-1)) ** 2
 
 
@@ -110,9 +108,9 @@ def snr_db(samples):
 def figures(levels, noise_density, seed):
     """levels: (arrays, patterns, codes). The best pattern of an array is the
     one of highest SFDR, and its SNR is taken with it."""
-    levels = np.asarray(levels, dtype=float)
+    levels = as_floats("levels", levels)
     if levels.ndim != 3:
-        raise SpectrumError(f"levels must be (arrays, patterns, codes), not shape {levels.shape}")
+        raise ModelError(f"levels must be (arrays, patterns, codes), not shape {levels.shape}")
     rng = np.random.default_rng(seed)
     sfdr = np.empty(levels.shape[:2])
     snr = np.empty(levels.shape[:2])

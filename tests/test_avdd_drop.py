@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from layout import avdd_drop
-from layout.avdd_drop import Strap, solve
+from layout.avdd_drop import Strap, solve, tap_drops
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "unit_array.gds"
@@ -45,6 +45,16 @@ def test_worst_tap_is_taken_whichever_order():
     expected = 0.047 / 4 * (19.5 * 2e-4 + 60 * 1e-4)
     assert forward == pytest.approx(expected, rel=1e-6)
     assert backward == pytest.approx(expected, rel=1e-6)
+
+
+def test_each_tap_gets_its_own_drop_in_tap_order():
+    straps = [Strap("met5", 0, 0, 100, 2), Strap("met4", 0, -1, 100, 3)]
+    vias = [(0.5, 1, 1e-9)]
+    taps = [(20, 1, 1e-4), (80, 1, 1e-4)]
+    near = 0.047 / 4 * 19.5 * 2e-4
+    far = near + 0.047 / 4 * 60 * 1e-4
+    assert list(tap_drops(straps, vias, taps, [(0.5, 1)], SHEET)) == pytest.approx([near, far], rel=1e-6)
+    assert list(tap_drops(straps, vias, taps[::-1], [(0.5, 1)], SHEET)) == pytest.approx([far, near], rel=1e-6)
 
 
 def test_tap_off_every_strap_fails():
@@ -145,3 +155,64 @@ def test_layout_with_a_unit_missing_fails(drawn, tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(Exception):
         avdd_drop.drop_mv(str(tmp_path / "absent.gds"), str(TECH))
+
+
+# ------------------------------------------------------------------------------
+# Drop at each unit
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def unit_drops():
+    if not GDS.exists():
+        pytest.fail(f"{GDS} is missing; make layout writes it")
+    return avdd_drop.unit_drops(str(GDS), str(TECH))
+
+
+def test_every_unit_has_a_drop(unit_drops):
+    assert sorted(unit_drops) == list(range(256))
+    assert all(drop > 0 for drop in unit_drops.values())
+    assert 1000 * max(unit_drops.values()) == pytest.approx(avdd_drop.drop_mv(str(GDS), str(TECH)), rel=1e-12)
+
+
+def test_drop_is_largest_away_from_the_fed_sides(unit_drops):
+    # the met5 rows are fed from the bars on the left and right edges
+    for quadrant in range(4):
+        for row in range(8):
+            base = 64 * quadrant + 8 * row
+            edge, inner = (base, base + 7) if quadrant % 2 == 0 else (base + 7, base)
+            assert unit_drops[inner] > 1.2 * unit_drops[edge], f"quadrant {quadrant} row {row}"
+
+
+def relabelled(drawn, path, change):
+    copy = drawn.dup()
+    index = copy.find_layer(70, 5)
+    texts = {shape.text_string: shape for shape in copy.top_cell().shapes(index).each() if shape.is_text()}
+    change(texts)
+    copy.write(str(path))
+    return str(path)
+
+
+def test_drops_follow_the_pin_labels(drawn, unit_drops, tmp_path):
+    def swap(texts):
+        texts["u000"].text_string, texts["u007"].text_string = "u007", "u000"
+
+    swapped = avdd_drop.unit_drops(relabelled(drawn, tmp_path / "swapped.gds", swap), str(TECH))
+    assert swapped[0] == pytest.approx(unit_drops[7], rel=1e-12)
+    assert swapped[7] == pytest.approx(unit_drops[0], rel=1e-12)
+    assert unit_drops[7] > 1.2 * unit_drops[0]
+
+
+def test_unit_without_its_label_fails(drawn, tmp_path):
+    def remove(texts):
+        texts["u123"].delete()
+
+    with pytest.raises(ValueError, match="0 u pin labels"):
+        avdd_drop.unit_drops(relabelled(drawn, tmp_path / "unlabelled.gds", remove), str(TECH))
+
+
+def test_unit_with_a_doubled_label_fails(drawn, tmp_path):
+    def double(texts):
+        texts["u123"].text_string = "u124"
+
+    with pytest.raises(ValueError, match="each unit once"):
+        avdd_drop.unit_drops(relabelled(drawn, tmp_path / "doubled.gds", double), str(TECH))
