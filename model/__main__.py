@@ -3,28 +3,36 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 import time
 
 import numpy as np
 
+from layout import avdd_drop
 from model import dac
 
-BOLTZMANN = 1.380649e-23
+BOLTZMANN   = 1.380649e-23
 ROOM_KELVIN = 300.15
+
+# least of the schematic unit's DC output impedance at tt, ss and ff (design
+# note "Unit output impedance at the slow corner")
+IMPEDANCE_OHM = 310e6
 
 # "Linearity Enhancement in Digital-to-Analog Converters Using a Modified
 # Decoding Architecture", section IV: 1000 arrays at a unit sigma of 3.5 %.
 # Its four orderings are drawn at random; the four patterns here are a cyclic
 # Latin square, so the best-of-four yields compare two different choices.
-PUBLISHED_SIGMA_PCT = 3.5
+PUBLISHED_SIGMA_PCT    = 3.5
 PUBLISHED_CONVENTIONAL = 665
-PUBLISHED_FOUR_PCT = 89
+PUBLISHED_FOUR_PCT     = 89
 
 
-def load_noise(load_ohm):
+def load_noise(loads):
     """Differential thermal noise of the two loads at 27 C, in V/sqrt(Hz)."""
-    return float(np.sqrt(2 * 4 * BOLTZMANN * ROOM_KELVIN * load_ohm))
+    if min(loads) <= 0:
+        raise dac.ModelError(f"load_ohm must be positive, not {loads}")
+    return float(np.sqrt(4 * BOLTZMANN * ROOM_KELVIN * sum(loads)))
 
 
 def gradient(options):
@@ -32,10 +40,6 @@ def gradient(options):
     if options.gds:
         if options.drop_sensitivity is None:
             raise dac.ModelError("--gds needs --drop-sensitivity, the source's gm / I in 1/V")
-        import os
-
-        from layout import avdd_drop
-
         tech = options.tech or os.path.join(os.environ.get("PDK_ROOT", ""), avdd_drop.MAGIC_TECH)
         total = total + dac.drop_gradient(avdd_drop.unit_drops(options.gds, tech), options.drop_sensitivity)
     return total
@@ -44,7 +48,7 @@ def gradient(options):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="INL yield and SFDR of the behavioural model")
     parser.add_argument("--sigma-pct", type=float, default=PUBLISHED_SIGMA_PCT, help="unit current sigma, %%")
-    parser.add_argument("--impedance-ohm", type=float, default=200e6, help="unit output impedance Z_u")
+    parser.add_argument("--impedance-ohm", type=float, default=IMPEDANCE_OHM, help="unit output impedance Z_u")
     parser.add_argument("--load-ohm", type=float, nargs="+", default=[dac.LOAD_OHM],
                         help="load of each side, or of OUTP then OUTN")
     parser.add_argument("--noise-density", type=float, default=None,
@@ -59,13 +63,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     start = time.perf_counter()
-    load = options.load_ohm[0] if len(options.load_ohm) == 1 else options.load_ohm
     if len(options.load_ohm) > 2:
         parser.error("--load-ohm takes one or two values")
+    loads = options.load_ohm if len(options.load_ohm) == 2 else 2 * options.load_ohm
+    load = loads[0] if loads[0] == loads[1] else loads
     noise = options.noise_density
-    if noise is None:
-        noise = load_noise(max(options.load_ohm))
     try:
+        if noise is None:
+            noise = load_noise(loads)
         result = dac.figures(options.sigma_pct / 100, options.impedance_ohm, load, noise, gradient(options),
                              options.arrays, options.seed)
     except ValueError as error:
@@ -76,8 +81,8 @@ def main(argv=None):
     lines = [
         ("sigma_pct",                          f"{options.sigma_pct:g}"),
         ("impedance_ohm",                      f"{options.impedance_ohm:g}"),
-        ("load_p_ohm",                         f"{options.load_ohm[0]:g}"),
-        ("load_n_ohm",                         f"{options.load_ohm[-1]:g}"),
+        ("load_p_ohm",                         f"{loads[0]:g}"),
+        ("load_n_ohm",                         f"{loads[1]:g}"),
         ("noise_density",                      f"{noise:.4g}"),
         ("arrays",                             f"{result['arrays']}"),
         ("seed",                               f"{options.seed}"),

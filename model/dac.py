@@ -17,13 +17,13 @@ import numpy as np
 
 from model import order
 
-UNITS = order.UNITS
-CODES = order.CODES
-PATTERNS = tuple(range(order.PATTERNS))
+UNITS        = order.UNITS
+CODES        = order.CODES
+PATTERNS     = tuple(range(order.PATTERNS))
 UNIT_CURRENT = 2e-6
-LOAD_OHM = 1000.0
-INL_LIMIT = 0.5
-SEED = 1
+LOAD_OHM     = 1000.0
+INL_LIMIT    = 0.5
+SEED         = 1
 
 # by_threshold[p, t] is the unit whose threshold is t under pattern p
 BY_THRESHOLD = np.array([[unit for _, unit in sorted((order.threshold(p, unit), unit) for unit in range(UNITS))]

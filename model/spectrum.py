@@ -14,11 +14,11 @@ import numpy as np
 
 from model.dac import ModelError, as_floats
 
-RATE = 50e6
-RECORD = 4096
-CYCLES = 67                     # prime, so every code phase is visited once
+RATE      = 50e6
+RECORD    = 4096
+CYCLES    = 67                  # prime, so every code phase is visited once
 HARMONICS = 5                   # harmonics 2 to 5 are left out of the noise
-BATCH = 250
+BATCH     = 250
 
 
 # ------------------------------------------------------------------------------

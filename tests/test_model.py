@@ -4,6 +4,7 @@
 
 import math
 import os
+import pathlib
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
@@ -34,6 +35,11 @@ def one_high(unit, excess):
 # ------------------------------------------------------------------------------
 # Identical units
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pattern", dac.PATTERNS)
+def test_units_are_taken_in_threshold_order(pattern):
+    assert [order.threshold(pattern, unit) for unit in dac.BY_THRESHOLD[pattern]] == list(range(256))
+
 
 @pytest.mark.parametrize("pattern", dac.PATTERNS)
 def test_identical_units_have_no_inl(pattern):
@@ -320,16 +326,17 @@ def test_errors_are_drawn_at_sigma():
     assert (dac.draw_errors(3, 0.035, 2) == errors[:3]).all()
 
 
+def printed(capsys):
+    lines = capsys.readouterr().out.strip().split("\n")
+    return {name.strip(): float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
 def test_command_prints_numbers(capsys):
     assert command.main(["--arrays", "40", "--impedance-ohm", "1e8"]) == 0
-    lines = capsys.readouterr().out.strip().split("\n")
-    printed = dict(line.split(" = ") for line in lines)
-    names = [name.strip() for name in printed]
+    figures = printed(capsys)
     for name in ("single_pattern_count", "published_conventional_count", "inl_yield_pct",
                  "published_four_random_orderings_pct", "sfdr_median_db", "snr_median_db", "wall_time_s"):
-        assert name in names
-    for value in printed.values():
-        float(value)
+        assert name in figures
 
 
 # ------------------------------------------------------------------------------
@@ -382,6 +389,19 @@ def test_bad_input_fails(name):
 def test_command_fails_on_a_bad_option(capsys):
     assert command.main(["--arrays", "10", "--load-ohm", "0"]) == 1
     assert "load_ohm" in capsys.readouterr().err
+
+
+def test_command_takes_the_drop_of_the_drawn_array(capsys):
+    # a sensitivity far above gm / I turns the few microvolts of drop into a
+    # gradient of about 10 %, which must move the yield
+    gds = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "unit_array.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} is missing; make layout writes it")
+    counts = []
+    for extra in ([], ["--gds", str(gds), "--drop-sensitivity", "1e4"]):
+        assert command.main(["--arrays", "100"] + extra) == 0
+        counts.append(printed(capsys)["single_pattern_count"])
+    assert counts[1] < counts[0] - 10
 
 
 def test_drop_needs_its_sensitivity(capsys):
