@@ -93,6 +93,7 @@ def _patterns(patterns):
 def positions():
     """x, y of each unit in unit pitches, x to the right and y up as drawn,
     the lower left working unit at (0, 0)."""
+    # the drawing script needs klayout.db, so it is imported only here
     from layout import unit_array
 
     found = np.full((UNITS, 2), np.nan)
@@ -268,12 +269,13 @@ def figures(sigma, impedance_ohm, load_ohm=LOAD_OHM, noise_density=0.0, gradient
 
     noise_density is the differential output noise in V/sqrt(Hz), white over
     the Nyquist band, and gradient the relative error g of each unit."""
+    # spectrum imports this module, so it is imported here
     from model import spectrum
 
     errors = draw_errors(arrays, sigma, seed)
     currents = sources(errors, gradient, unit_current)
-    worst = max_inl(currents, load_ohm, impedance_ohm)
     levels = np.stack([transfer(currents, pattern, load_ohm, impedance_ohm) for pattern in PATTERNS], axis=1)
+    worst = np.abs(inl(levels)).max(axis=-1)
     tones = spectrum.figures(levels, noise_density, seed)
     return {
         "arrays":                   int(arrays),

@@ -14,11 +14,12 @@ import numpy as np
 
 from model.dac import ModelError, as_floats
 
-RATE      = 50e6
-RECORD    = 4096
-CYCLES    = 67                  # prime, so every code phase is visited once
-HARMONICS = 5                   # harmonics 2 to 5 are left out of the noise
-BATCH     = 250
+RATE         = 50e6
+RECORD       = 4096
+CYCLES       = 67               # prime, so every code phase is visited once
+HARMONICS    = 5                # harmonics 2 to 5 are left out of the noise
+BATCH        = 250
+NOISE_STREAM = 1
 
 
 # ------------------------------------------------------------------------------
@@ -109,9 +110,12 @@ def figures(levels, noise_density, seed):
     """levels: (arrays, patterns, codes). The best pattern of an array is the
     one of highest SFDR, and its SNR is taken with it."""
     levels = as_floats("levels", levels)
-    if levels.ndim != 3:
+    if levels.ndim != 3 or levels.shape[0] < 1 or levels.shape[1] < 1:
         raise ModelError(f"levels must be (arrays, patterns, codes), not shape {levels.shape}")
-    rng = np.random.default_rng(seed)
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise ModelError(f"seed must be an integer of at least 0, not {seed!r}")
+    # own stream, so that the noise does not repeat the seed's unit errors
+    rng = np.random.default_rng([NOISE_STREAM, seed])
     sfdr = np.empty(levels.shape[:2])
     snr = np.empty(levels.shape[:2])
     for start in range(0, levels.shape[0], BATCH):

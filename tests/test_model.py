@@ -376,6 +376,8 @@ BAD_CALLS = {
     "short record":           lambda: spectrum.sfdr_db(np.zeros(1000)),
     "NaN level in a sine":    lambda: spectrum.waveforms(np.full(256, math.nan)),
     "levels without patterns": lambda: spectrum.figures(np.zeros((10, 256)), 0.0, 1),
+    "no arrays of levels":    lambda: spectrum.figures(np.zeros((0, 4, 256)), 0.0, 1),
+    "negative noise seed":    lambda: spectrum.figures(np.zeros((2, 4, 256)), 0.0, -1),
     "figures at zero load":   lambda: dac.figures(0.035, 1e8, 0.0, 0.0, None, arrays=10),
 }
 
