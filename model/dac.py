@@ -107,7 +107,7 @@ def positions():
             found[64 * quadrant + 8 * row + column] = (x / unit_array.PITCH_X - 1, y / unit_array.PITCH_Y - 1)
     if np.isnan(found).any():
         raise ModelError("the drawing leaves a unit without a slot")
-    return found
+    return np.round(found, 9)
 
 
 def linear_gradient(slope_x, slope_y):

@@ -110,6 +110,28 @@ def test_positions_follow_the_drawing():
     assert len({tuple(point) for point in place}) == 256
 
 
+def test_positions_match_the_drawn_pin_labels():
+    import klayout.db as db
+
+    from layout import unit_array
+
+    gds = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "unit_array.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} is missing; make layout writes it")
+    layout = db.Layout()
+    layout.read(str(gds))
+    place = dac.positions()
+    seen = 0
+    for shape in layout.top_cell().shapes(layout.find_layer(70, 5)).each():
+        if shape.is_text() and shape.text_string.startswith("u"):
+            quadrant, row, column = (int(digit) for digit in shape.text_string[1:])
+            x = math.floor(shape.text_pos.x * layout.dbu / unit_array.PITCH_X) - 1
+            y = math.floor(shape.text_pos.y * layout.dbu / unit_array.PITCH_Y) - 1
+            assert tuple(place[64 * quadrant + 8 * row + column]) == (x, y), shape.text_string
+            seen += 1
+    assert seen == 256
+
+
 def test_linear_gradient_has_zero_mean():
     slope = dac.linear_gradient(1e-3, -2e-3)
     assert slope.mean() == pytest.approx(0, abs=1e-15)
@@ -250,6 +272,12 @@ def test_sine_spans_full_scale_and_visits_each_code():
     assert len(set(codes)) == 256
     assert spectrum.RECORD & (spectrum.RECORD - 1) == 0
     assert all(spectrum.CYCLES % factor for factor in range(2, int(spectrum.CYCLES ** 0.5) + 1))
+
+
+def test_harmonics_fold_into_the_first_nyquist_band():
+    assert spectrum.harmonic_bin(2) == 134
+    assert spectrum.harmonic_bin(31) == 4096 - 31 * 67
+    assert spectrum.harmonic_bin(61) == 61 * 67 - 4096
 
 
 def bowed(hd2):
