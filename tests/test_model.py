@@ -277,7 +277,7 @@ def test_sine_spans_full_scale_and_visits_each_code():
 def test_harmonics_fold_into_the_first_nyquist_band():
     assert spectrum.harmonic_bin(2) == 134
     assert spectrum.harmonic_bin(31) == 4096 - 31 * 67
-    assert spectrum.harmonic_bin(61) == 61 * 67 - 4096
+    assert spectrum.harmonic_bin(62) == 62 * 67 - 4096
 
 
 def bowed(hd2):
