@@ -1,36 +1,53 @@
 # ------------------------------------------------------------------------------
-# test_static_sweep.py : deck of the static bench
+# test_static_sweep.py : decks of the array benches
 # ------------------------------------------------------------------------------
 
 import importlib.util
 import pathlib
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture
 def bench(monkeypatch):
-    spec = importlib.util.spec_from_file_location("static_sweep", ROOT / "benches" / "static_sweep.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     for name in ("STATIC_SEED", "SIGNOFF_SEED", "SIGNOFF_PSEL"):
         monkeypatch.delenv(name, raising=False)
-    return module
+    return load("static_sweep")
+
+
+@pytest.fixture
+def decks(bench):
+    return load("array_deck")
 
 
 def lines(text):
     return text.split("\n")
 
 
+# ------------------------------------------------------------------------------
+# Static sweep
+# ------------------------------------------------------------------------------
+
 def test_nominal_deck_draws_no_mismatch(bench):
     text = bench.deck(["op"])
     assert "seed" not in text
     assert "mc_mm_switch" not in text
     assert "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen" in lines(text)
+    assert ".options klu bypass=1" in lines(text)
+    assert ".save v(outp) v(outn)" in lines(text)
 
 
 def test_seed_goes_ahead_of_header(bench, monkeypatch):
@@ -55,3 +72,59 @@ def test_generator_follows_slices(bench):
     deck = lines(bench.deck(["op"]))
     slices = deck.index(f".include {ROOT / 'benches' / 'steer_slices.spice'}")
     assert slices < deck.index("Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen")
+
+
+def test_pattern_reaches_deck(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PSEL", "2")
+    assert ".param psel = 2" in lines(bench.deck(["op"]))
+
+
+# ------------------------------------------------------------------------------
+# Shared parts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("seed, pattern", [("1", 0), ("2", 1), ("4", 3), ("5", 0), ("10003", 2)])
+def test_sample_sets_pattern(decks, monkeypatch, seed, pattern):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setenv("SIGNOFF_PSEL", "3")
+    assert decks.sample_pattern() == pattern
+
+
+def test_pattern_without_sample(decks, monkeypatch):
+    assert decks.sample_pattern() == 0
+    monkeypatch.setenv("SIGNOFF_PSEL", "2")
+    assert decks.sample_pattern() == 2
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_SEED", "x1"), ("SIGNOFF_SEED", "0"), ("SIGNOFF_PSEL", "4")])
+def test_garbled_sample_fails(decks, monkeypatch, name, value):
+    monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit):
+        decks.sample_pattern()
+
+
+def test_ammeters_in_unit_order(decks):
+    assert len(decks.AMMETERS) == 256
+    assert decks.AMMETERS[:2] == ["i(vu000)", "i(vu001)"]
+    assert decks.AMMETERS[64 + 8 * 2 + 3] == "i(vu123)"
+    assert decks.AMMETERS[-1] == "i(vu377)"
+
+
+def test_saves_continue_eight_to_a_line(decks):
+    deck = lines(decks.array_deck(["op"], "title", saves=["v(outp)", "v(outn)", *decks.AMMETERS]))
+    first = deck.index(".save v(outp) v(outn) i(vu000) i(vu001) i(vu002) i(vu003) i(vu004) i(vu005)")
+    assert deck[first + 1] == "+ i(vu006) i(vu007) i(vu010) i(vu011) i(vu012) i(vu013) i(vu014) i(vu015)"
+    assert deck[first + 32] == "+ i(vu376) i(vu377)"
+
+
+def test_noise_deck_leaves_klu_out(decks):
+    text = decks.array_deck(["op"], "title", options="")
+    assert "klu" not in text.lower()
+
+
+def test_unit_deck_holds_one_unit(decks):
+    deck = lines(decks.unit_deck(["op"], "title"))
+    assert deck[0] == "title"
+    assert sum(line.startswith("Xunit") for line in deck) == 1
+    assert "Xunit    avddu vbp vbc u  unit_source" in deck
+    assert "klu" not in "\n".join(deck).lower()

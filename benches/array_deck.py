@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# array_deck.py : decks and runs of the array benches
+# ------------------------------------------------------------------------------
+"""Decks of the command benches that simulate the whole array on the stand-in drive.
+
+Every deck includes the header and netlist that signoff supplies, so that a
+sampled run draws the sample's mismatch. ngspice draws mismatch in instance
+order, so the array deck keeps one instance order for every bench, and parts
+that only some benches need come after the rail generator.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import order  # noqa: E402
+
+BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen"]
+UNIT_BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen", "unit_source"]
+AMMETERS = [f"i(vu{order.unit_name(unit)})" for unit in range(order.UNITS)]
+
+# Bypass skips the model of every device whose voltages have not moved, which
+# from one code to the next is nearly all of them.
+SWEEP_OPTIONS = ".options klu bypass=1"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Samples and seeds
+# ------------------------------------------------------------------------------
+
+def fixed_seed(variable):
+    """A seed of the form N from the environment, or None."""
+    seed = os.environ.get(variable)
+    if not seed:
+        return None
+    if not seed.isdigit():
+        sys.exit(f"seed {seed!r} is no whole number")
+    return int(seed)
+
+
+def sample_pattern():
+    """Pattern of a sampled run: the sample's number mod 4, else SIGNOFF_PSEL, else 0.
+
+    signoff numbers its seeds from 1 upwards, one a sample, and a draw of other
+    samples adds a multiple of 10,000, so seed - 1 gives the sample mod 4.
+    """
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed:
+        if not seed.isdigit() or int(seed) < 1:
+            sys.exit(f"sample seed {seed!r} is no whole number above 0")
+        return (int(seed) - 1) % order.PATTERNS
+    pattern = os.environ.get("SIGNOFF_PSEL", "0")
+    if pattern not in {str(number) for number in range(order.PATTERNS)}:
+        sys.exit(f"pattern {pattern!r} is none of 0 to 3")
+    return int(pattern)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def continued(command, vectors, width=8):
+    """A control line over many vectors, eight to a continuation line."""
+    groups = [" ".join(vectors[start:start + width]) for start in range(0, len(vectors), width)] or [""]
+    return [f"{command} {groups[0]}".rstrip()] + [f"+ {group}" for group in groups[1:]]
+
+
+def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, saves=("v(outp)", "v(outn)")):
+    """Bias, array, load, stand-in slices and rail generator under one pattern.
+
+    seed draws fixed-seed mismatch outside a sampled run. ngspice keeps the
+    first seed option of a deck, so it goes ahead of the header's.
+    """
+    environment = os.environ
+    first, switch = ([f".option seed = {seed}"], [".param mc_mm_switch = 1"]) if seed else ([], [])
+    return "\n".join([
+        title,
+        *first,
+        f".include {environment['SIGNOFF_HEADER']}",
+        *switch,
+        f".include {environment['SIGNOFF_NETLIST']}",
+        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS),
+        f".include {ROOT / 'build' / 'order' / 'thresholds.spice'}",
+        f".param psel = {pattern}",
+        f".include {ROOT / 'benches' / 'static_circuit.spice'}",
+        f".include {ROOT / 'benches' / 'steer_slices.spice'}",
+        # The rail generator comes last, so that the array and the slices draw
+        # the same mismatch as in a deck without it.
+        "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen",
+        *([options] if options else []),
+        *continued(".save", list(saves)),
+        ".control", *control, "quit", ".endc", ".end", "",
+    ])
+
+
+def unit_deck(control, title, options=""):
+    """One unit source with its on switch on the stand-in drive, into the kit load.
+
+    A bench current of 127 units into OUTP holds the output near its level at
+    code 128. The unit's source has an AVDD of its own (avddu), so that its
+    current can be read against a drop at its tap, and the ammeter Vu reads its
+    current.
+    """
+    environment = os.environ
+    return "\n".join([
+        title,
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in UNIT_BLOCKS),
+        "",
+        "VAVDD   avdd   0  {vdd}",
+        "VAVDDU  avddu  0  {vdd}",
+        "VDVDD   vddd   0  {dvdd}",
+        "IREF    iref   0  2u",
+        "RIREF   iref   0  1g",
+        "CIREF   iref   0  2p",
+        "Xbias   avdd 0 iref vbp vbc  bias_gen",
+        "Xlow    avdd 0 0 vbp vbc vlow vbn  gate_low_gen",
+        "",
+        "Xunit    avddu vbp vbc u  unit_source",
+        "Vu       u  s  0",
+        "Xswitch  s gp gn outp outn avdd  switch_pair",
+        "",
+        "* stand-in drive, unit on",
+        "VQ      qs   0  {dvdd}",
+        "VQB     qbs  0  0",
+        "RQ      qs   q   10k",
+        "RQB     qbs  qb  10k",
+        "Xdrive  q qb qb gp gn vddd 0 vlow vbn  rs_driver",
+        "",
+        "* output held near its level in the array through the kit load",
+        "Xload   outp outn 0  out_load",
+        "IHOLD   0  outp  254u",
+        "CLOADP  outp  0  1p",
+        "CLOADN  outn  0  1p",
+        "",
+        *([options] if options else []),
+        ".control", *control, "quit", ".endc", ".end", "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def warm_start(folder):
+    """Control lines that clear the compatibility mode before an analysis.
+
+    signoff parses the deck in the HSPICE compatibility mode, in which .dc
+    solves every point from a cold operating point. set_compat_mode() runs
+    whenever ngspice reads a file, so sourcing an empty script after unsetting
+    ngbehavior clears the mode for the analyses that follow.
+    """
+    (pathlib.Path(folder) / "clear_mode.cir").write_text("*ng_script\n* clears the compatibility mode\n")
+    return ["unset ngbehavior", "source clear_mode.cir"]
+
+
+def run(folder, name, text):
+    """Run one deck in the folder; its log, or RunError."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if done.returncode != 0 or re.search(r"(?mi)^error", output):
+        raise RunError(f"ngspice failed in {log}")
+    return output
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
