@@ -254,6 +254,113 @@ def sigma_pct(currents):
 
 
 # ------------------------------------------------------------------------------
+# Model inputs
+# ------------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def table_order(pattern):
+    """Units in the order in which rising codes steer them to OUTP, the spare left out."""
+    if pattern not in range(order.PATTERNS):
+        raise MeasureError(f"no pattern {pattern!r}")
+    units = sorted(range(order.UNITS), key=lambda unit: order.threshold(pattern, unit))
+    return units[:CODES - 1]
+
+
+def step_error_pct(levels, currents, pattern):
+    """Worst difference between the differential code steps of a sweep and the
+    unit currents taken in the order of the table, each over its own mean, in
+    percent of a unit."""
+    levels = _finite(levels, "transfer")
+    currents = _finite(currents, "unit currents")
+    if levels.size != CODES or currents.size != order.UNITS:
+        raise MeasureError(f"need {CODES} levels and {order.UNITS} unit currents, not {levels.size} and {currents.size}")
+    steps = np.diff(levels)
+    ordered = currents[table_order(pattern)]
+    if not (np.mean(steps) > 0 and np.mean(ordered) > 0):
+        raise MeasureError("the sweep does not rise or the unit currents are not positive")
+    return float(np.max(np.abs(steps / np.mean(steps) - ordered / np.mean(ordered))) * 100)
+
+
+def sweep_point(columns, names, code, scale="v-sweep"):
+    """Values of the named columns at one code of a .dc sweep of the code."""
+    if scale not in columns:
+        raise MeasureError(f"the sweep has no {scale} column")
+    found = np.nonzero(np.abs(columns[scale] - code) < 1e-6)[0]
+    if found.size != 1:
+        raise MeasureError(f"the sweep holds code {code} {found.size} times, not once")
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"the sweep misses {len(missing)} columns, {missing[0]} first")
+    return np.array([columns[name][found[0]] for name in names])
+
+
+def drain_voltages(pattern, code, outp, outn):
+    """Voltage of the output that each unit is steered to at a code."""
+    on = order.units_on(pattern, code)
+    return np.array([outp if unit in on else outn for unit in range(order.UNITS)])
+
+
+def load_resistances(pattern, code, currents, outp, outn):
+    """Each load's resistance at an operating point, from its voltage and the unit currents it carries."""
+    currents = _finite(currents, "unit currents")
+    if currents.size != order.UNITS:
+        raise MeasureError(f"need {order.UNITS} unit currents, not {currents.size}")
+    on = np.zeros(order.UNITS, dtype=bool)
+    on[list(order.units_on(pattern, code))] = True
+    carried = currents[on].sum(), currents[~on].sum()
+    if not (carried[0] > 0 and carried[1] > 0 and outp > 0 and outn > 0):
+        raise MeasureError("both loads need a positive current and voltage")
+    return outp / carried[0], outn / carried[1]
+
+
+def output_impedance(v_out, i_unit):
+    """Unit output impedance from an AC current into its output: the output's
+    voltage over the fall of the unit current, which falls as its drain rises."""
+    if not (v_out > 0 and i_unit < 0) or not math.isfinite(v_out / i_unit):
+        raise MeasureError(f"output {v_out!r} V and unit current {i_unit!r} A do not show a finite source")
+    return -v_out / i_unit
+
+
+def load_from_ac(v_out, impedance_ohm, injected=1.0):
+    """Load resistance from the AC voltage that a current into the output
+    raises across the load in parallel with the unit."""
+    if not (v_out > 0 and impedance_ohm > 0 and injected > 0) or v_out / injected >= impedance_ohm:
+        raise MeasureError(f"{v_out!r} V from {injected!r} A beside {impedance_ohm!r} Ohm gives no load")
+    return 1 / (injected / v_out - 1 / impedance_ohm)
+
+
+def supply_sensitivity(i_change, current, volts=1.0):
+    """Relative change of a unit current per volt of its own AVDD; a source's current rises with it."""
+    if not (current > 0 and volts > 0 and i_change > 0):
+        raise MeasureError(f"a change of {i_change!r} A on {current!r} A is no source's rise with its supply")
+    return i_change / volts / current
+
+
+def band_density(total_rms, start, stop):
+    """Flat density that holds the integrated noise of a band, in V/sqrt(Hz)."""
+    if not (0 <= start < stop and total_rms > 0 and math.isfinite(total_rms)):
+        raise MeasureError(f"integrated noise {total_rms!r} V over {start!r} to {stop!r} Hz")
+    return total_rms / math.sqrt(stop - start)
+
+
+def load_noise_ratio(frequency, spectra, resistance_ohm, temperature_c, at=1e6):
+    """Output noise power density of the load's own resistors at one frequency, over 4kTR."""
+    frequency = _finite(frequency, "frequency")
+    spectra = [_finite(spectrum, "load noise") for spectrum in spectra]
+    if not spectra or any(spectrum.size != frequency.size for spectrum in spectra):
+        raise MeasureError("no load noise, or spectra of another length than the frequencies")
+    if not (frequency[0] <= at <= frequency[-1] and np.all(np.diff(frequency) > 0)):
+        raise MeasureError(f"{at:g} Hz lies outside the noise run")
+    if not resistance_ohm > 0:
+        raise MeasureError(f"load of {resistance_ohm!r} Ohm")
+    power = sum(np.interp(np.log(at), np.log(frequency), spectrum ** 2) for spectrum in spectra)
+    return float(power / (4 * BOLTZMANN * (temperature_c + KELVIN) * resistance_ohm))
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
