@@ -18,6 +18,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import figures  # noqa: E402
 from model import order  # noqa: E402
 
 BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver", "gate_low_gen"]
@@ -74,11 +75,13 @@ def continued(command, vectors, width=8):
     return [f"{command} {groups[0]}".rstrip()] + [f"+ {group}" for group in groups[1:]]
 
 
-def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, saves=("v(outp)", "v(outn)")):
+def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, saves=("v(outp)", "v(outn)"), extra=()):
     """Bias, array, load, stand-in slices and rail generator under one pattern.
 
     seed draws fixed-seed mismatch outside a sampled run. ngspice keeps the
-    first seed option of a deck, so it goes ahead of the header's.
+    first seed option of a deck, so it goes ahead of the header's. extra lines
+    follow the rail generator. With no saves every vector is kept, which .noise
+    needs.
     """
     environment = os.environ
     first, switch = ([f".option seed = {seed}"], [".param mc_mm_switch = 1"]) if seed else ([], [])
@@ -96,8 +99,9 @@ def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, save
         # The rail generator comes last, so that the array and the slices draw
         # the same mismatch as in a deck without it.
         "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen",
+        *extra,
         *([options] if options else []),
-        *continued(".save", list(saves)),
+        *(continued(".save", list(saves)) if saves else []),
         ".control", *control, "quit", ".endc", ".end", "",
     ])
 
@@ -111,11 +115,14 @@ def unit_deck(control, title, options=""):
     current.
     """
     environment = os.environ
+    # A schematic netlist of the array already holds unit_source.
+    netlist = pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text()
+    blocks = [block for block in UNIT_BLOCKS if not re.search(rf"(?im)^\.subckt\s+{block}\s", netlist)]
     return "\n".join([
         title,
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
-        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in UNIT_BLOCKS),
+        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in blocks),
         "",
         "VAVDD   avdd   0  {vdd}",
         "VAVDDU  avddu  0  {vdd}",
@@ -181,3 +188,41 @@ def run(folder, name, text):
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
+
+
+# ------------------------------------------------------------------------------
+# Unit bench
+# ------------------------------------------------------------------------------
+
+def unit_figures(folder):
+    """Z_u, load, unit current and AVDD sensitivity from the unit deck.
+
+    A 1 A AC current into OUTP reads Z_u from the fall of the unit current and
+    the load from the output voltage. A 1 V AC source on the unit's own AVDD
+    reads its sensitivity, with VBP and VBC held by the bias generator as the
+    array's edge holds them against a drop at a tap.
+    """
+    control = [
+        "op",
+        "let unit_amps = i(vu)",
+        "print unit_amps",
+        "alter @ihold[acmag] = 1",
+        "ac lin 1 1 1",
+        "let hold_volts = real(v(outp))",
+        "let hold_amps = real(i(vu))",
+        "print hold_volts hold_amps",
+        "alter @ihold[acmag] = 0",
+        "alter @vavddu[acmag] = 1",
+        "ac lin 1 1 1",
+        "let supply_amps = real(i(vu))",
+        "print supply_amps",
+    ]
+    run(folder, "unit", unit_deck(control, "hohen-steer unit output impedance, load and supply sensitivity"))
+    printed = figures.figures_of(pathlib.Path(folder) / "unit.log", ["unit_amps", "hold_volts", "hold_amps", "supply_amps"])
+    impedance = figures.output_impedance(printed["hold_volts"], printed["hold_amps"])
+    return {
+        "impedance_ohm": impedance,
+        "load_ohm":      figures.load_from_ac(printed["hold_volts"], impedance),
+        "unit_amps":     printed["unit_amps"],
+        "sensitivity":   figures.supply_sensitivity(printed["supply_amps"], printed["unit_amps"]),
+    }

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 
 def load(name):
@@ -122,9 +122,26 @@ def test_noise_deck_leaves_klu_out(decks):
     assert "klu" not in text.lower()
 
 
-def test_unit_deck_holds_one_unit(decks):
+def test_unit_deck_holds_one_unit(decks, monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt unit_array AVDD VBP VBC u000\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     deck = lines(decks.unit_deck(["op"], "title"))
     assert deck[0] == "title"
     assert sum(line.startswith("Xunit") for line in deck) == 1
     assert "Xunit    avddu vbp vbc u  unit_source" in deck
+    assert f".include {ROOT / 'spice' / 'unit_source.spice'}" in deck
     assert "klu" not in "\n".join(deck).lower()
+
+
+def test_unit_deck_takes_a_schematic_unit_from_the_netlist(decks, monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT unit_source AVDD VBP VBC U\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert f".include {ROOT / 'spice' / 'unit_source.spice'}" not in lines(decks.unit_deck(["op"], "title"))
+
+
+def test_extra_lines_follow_the_generator(decks):
+    deck = lines(decks.array_deck(["op"], "title", saves=(), extra=["VNOISE nin 0 0 ac 1"]))
+    assert deck.index("VNOISE nin 0 0 ac 1") == deck.index("Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen") + 1
+    assert not any(line.startswith(".save") for line in deck)

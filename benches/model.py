@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# model.py : model yield and SFDR from measured unit figures
+# ------------------------------------------------------------------------------
+"""Model figures at one corner and mismatch sample, as a signoff command bench.
+
+Two ngspice runs give the model its inputs. The array deck at code 128 reads
+the 256 unit currents of the sample's array and the differential output noise;
+it runs without KLU, which breaks .noise. The unit deck (array_deck.unit_figures)
+gives the output impedance of a unit with its on switch, the load resistance
+and the unit current's sensitivity to its own AVDD, which turns the drawn
+array's AVDD drop into a gradient. MODEL_NOISE_KLU=1 puts KLU on the noise run, for a record of
+the failure that the load noise check must show.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+import array_deck
+from layout import avdd_drop
+from measure import figures
+from model import dac
+
+CODE = 128
+NOISE_START = 2.5e3
+NOISE_STOP = 25e6
+LOAD_NOISE_AT = 1e6
+LOAD_NOISE = ["onoise_r.xload.xrp.rbody", "onoise_r.xload.xrp.rhead",
+              "onoise_r.xload.xrn.rbody", "onoise_r.xload.xrn.rhead"]
+ARRAYS = 1000
+GDS = array_deck.ROOT / "build" / "gds" / "unit_array.gds"
+
+
+# ------------------------------------------------------------------------------
+# Array at code 128
+# ------------------------------------------------------------------------------
+
+def array_figures(folder, klu):
+    control = [
+        f"alter VCODE dc = {CODE}",
+        "op",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *array_deck.continued("wrdata currents.txt v(outp) v(outn)", array_deck.AMMETERS),
+        f"noise v(outp,outn) VNOISE dec 10 {NOISE_START:g} {NOISE_STOP:g} 1",
+        "setplot noise1",
+        *array_deck.continued("wrdata noise.txt onoise_spectrum", LOAD_NOISE),
+        "setplot noise2",
+        "print onoise_total",
+    ]
+    # The noise analysis needs an input with an AC value, and VNOISE drives nothing.
+    array_deck.run(folder, "array", array_deck.array_deck(
+        control, "hohen-steer unit currents and output noise at code 128",
+        options=".options klu" if klu else "", saves=(), extra=["VNOISE  nin  0  0  ac 1"]))
+    folder = pathlib.Path(folder)
+
+    columns = figures.columns_of(folder / "currents.txt", ["v(outp)", "v(outn)", *array_deck.AMMETERS])
+    if columns["v(outp)"].size != 1:
+        raise figures.MeasureError("currents.txt holds more than one operating point")
+    currents = np.array([columns[name][0] for name in array_deck.AMMETERS])
+    outp, outn = columns["v(outp)"][0], columns["v(outn)"][0]
+    loads = figures.load_resistances(0, CODE, currents, outp, outn)
+
+    noise = figures.columns_of(folder / "noise.txt", ["frequency", "onoise_spectrum", *LOAD_NOISE])
+    total = figures.figures_of(folder / "array.log", ["onoise_total"])["onoise_total"]
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return {
+        "sigma_pct":        figures.sigma_pct(currents),
+        "unit_current_ua":  float(np.mean(currents) * 1e6),
+        "noise_density":    figures.band_density(total, NOISE_START, NOISE_STOP),
+        "load_noise_ratio": figures.load_noise_ratio(noise["frequency"], [noise[name] for name in LOAD_NOISE],
+                                                     sum(loads), temperature, at=LOAD_NOISE_AT),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    try:
+        array = array_figures(folder, os.environ.get("MODEL_NOISE_KLU") == "1")
+        unit = array_deck.unit_figures(folder)
+        tech = pathlib.Path(os.environ["PDK_ROOT"]) / avdd_drop.MAGIC_TECH
+        drops = avdd_drop.unit_drops(str(GDS), str(tech))
+        gradient = dac.drop_gradient(drops, unit["sensitivity"])
+        result = dac.figures(array["sigma_pct"] / 100, unit["impedance_ohm"], unit["load_ohm"],
+                             array["noise_density"], gradient, arrays=ARRAYS, seed=dac.SEED)
+    except (array_deck.RunError, ValueError, OSError) as error:
+        sys.exit(f"model bench: {error}")
+
+    lines = [
+        ("inl_yield_pct",             f"{result['inl_yield_pct']:.1f}"),
+        ("single_pattern_yield_pct",  f"{result['single_pattern_yield_pct']:.1f}"),
+        ("inl_median_lsb",            f"{result['inl_median_lsb']:.4f}"),
+        ("sfdr_median_db",            f"{result['sfdr_median_db']:.2f}"),
+        ("snr_median_db",             f"{result['snr_median_db']:.2f}"),
+        ("sigma_pct",                 f"{array['sigma_pct']:.4f}"),
+        ("unit_current_ua",           f"{array['unit_current_ua']:.5f}"),
+        ("impedance_mohm",            f"{unit['impedance_ohm'] / 1e6:.1f}"),
+        ("load_ohm",                  f"{unit['load_ohm']:.2f}"),
+        ("supply_sensitivity_per_v",  f"{unit['sensitivity']:.4f}"),
+        ("drop_max_mv",               f"{max(drops.values()) * 1000:.5f}"),
+        ("noise_density_nv",          f"{array['noise_density'] * 1e9:.3f}"),
+        ("load_noise_ratio",          f"{array['load_noise_ratio']:.4f}"),
+        ("arrays",                    f"{result['arrays']}"),
+        ("cpu_s",                     f"{array_deck.cpu_seconds():.1f}"),
+    ]
+    width = max(len(name) for name, _ in lines)
+    for name, value in lines:
+        print(f"{name:<{width}} = {value}")
+
+
+if __name__ == "__main__":
+    main()
