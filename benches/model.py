@@ -30,6 +30,7 @@ LOAD_NOISE_AT = 1e6
 LOAD_NOISE = ["onoise_r.xload.xrp.rbody", "onoise_r.xload.xrp.rhead",
               "onoise_r.xload.xrn.rbody", "onoise_r.xload.xrn.rhead"]
 ARRAYS = 1000
+LOAD_AGREEMENT = 0.05
 GDS = array_deck.ROOT / "build" / "gds" / "unit_array.gds"
 
 
@@ -67,6 +68,7 @@ def array_figures(folder, klu):
     total = figures.figures_of(folder / "array.log", ["onoise_total"])["onoise_total"]
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     return {
+        "loads":            loads,
         "sigma_pct":        figures.sigma_pct(currents),
         "unit_current_ua":  float(np.mean(currents) * 1e6),
         "noise_density":    figures.band_density(total, NOISE_START, NOISE_STOP),
@@ -86,6 +88,9 @@ def main():
         unit = array_deck.unit_figures(folder)
         tech = pathlib.Path(os.environ["PDK_ROOT"]) / avdd_drop.MAGIC_TECH
         drops = avdd_drop.unit_drops(str(GDS), str(tech))
+        # an operating point off the working state shows as loads unlike the unit bench's
+        if abs(sum(array["loads"]) / 2 / unit["load_ohm"] - 1) > LOAD_AGREEMENT:
+            raise figures.MeasureError(f"array loads {array['loads']} Ohm against {unit['load_ohm']:.1f} Ohm in the unit bench")
         gradient = dac.drop_gradient(drops, unit["sensitivity"])
         result = dac.figures(array["sigma_pct"] / 100, unit["impedance_ohm"], unit["load_ohm"],
                              array["noise_density"], gradient, arrays=ARRAYS, seed=dac.SEED)

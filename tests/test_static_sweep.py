@@ -68,6 +68,10 @@ def test_garbled_seed_fails(bench, monkeypatch):
         bench.deck(["op"])
 
 
+def test_rail_starts_near_its_level(bench):
+    assert ".nodeset v(vlow) = 0.1 v(vbn) = 0.6" in lines(bench.deck(["op"]))
+
+
 def test_generator_follows_slices(bench):
     deck = lines(bench.deck(["op"]))
     slices = deck.index(f".include {ROOT / 'benches' / 'steer_slices.spice'}")
@@ -143,5 +147,5 @@ def test_unit_deck_takes_a_schematic_unit_from_the_netlist(decks, monkeypatch, t
 
 def test_extra_lines_follow_the_generator(decks):
     deck = lines(decks.array_deck(["op"], "title", saves=(), extra=["VNOISE nin 0 0 ac 1"]))
-    assert deck.index("VNOISE nin 0 0 ac 1") == deck.index("Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen") + 1
+    assert deck.index("VNOISE nin 0 0 ac 1") > deck.index("Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen")
     assert not any(line.startswith(".save") for line in deck)
