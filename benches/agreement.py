@@ -16,6 +16,7 @@ To analyse runs already made, without ngspice:
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -29,11 +30,14 @@ VECTORS = ["v(outp)", "v(outn)", *array_deck.AMMETERS]
 
 
 def sweep(folder, pattern):
+    # The sweep runs down from code 255. A cold operating point at code 0 can
+    # settle with the gate rail near DVSS and every switch on, and code 0 is
+    # then reached from code 1 instead (design note "Agreement bench").
     control = [
         *array_deck.warm_start(folder),
         "set wr_singlescale",
         "set wr_vecnames",
-        "dc VCODE 0 255 1",
+        "dc VCODE 255 0 -1",
         *array_deck.continued("wrdata sweep.txt", VECTORS),
     ]
     output = array_deck.run(folder, "sweep", array_deck.array_deck(
@@ -42,10 +46,12 @@ def sweep(folder, pattern):
 
 
 def read_sweep(folder):
+    """Columns of the sweep in rising code order."""
     columns = figures.columns_of(pathlib.Path(folder) / "sweep.txt", ["v-sweep", *VECTORS])
-    if columns["v-sweep"].size != dac.CODES:
-        raise figures.MeasureError(f"{folder}: the sweep holds {columns['v-sweep'].size} codes")
-    return columns
+    rising = np.argsort(columns["v-sweep"])
+    if not np.array_equal(columns["v-sweep"][rising], np.arange(dac.CODES)):
+        raise figures.MeasureError(f"{folder}: the sweep does not hold codes 0 to 255 once each")
+    return {name: values[rising] for name, values in columns.items()}
 
 
 def compare(columns, currents_columns, pattern, impedance_ohm):
@@ -118,10 +124,10 @@ def offline(argv):
     try:
         pattern = options.pattern
         if pattern is None:
-            found = figures.read_printed(options.sweep / "sweep.sp", "psel")
-            if "psel" not in found:
+            found = re.search(r"(?m)^\.param psel = ([0-3])$", (options.sweep / "sweep.sp").read_text())
+            if not found:
                 raise figures.MeasureError(f"{options.sweep}/sweep.sp sets no pattern")
-            pattern = int(found["psel"])
+            pattern = int(found.group(1))
         log = options.sweep / "unit.log"
         printed = figures.figures_of(log, ["hold_volts", "hold_amps"])
         impedance = figures.output_impedance(printed["hold_volts"], printed["hold_amps"])

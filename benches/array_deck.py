@@ -99,10 +99,6 @@ def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, save
         # The rail generator comes last, so that the array and the slices draw
         # the same mismatch as in a deck without it.
         "Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen",
-        # A cold operating point at code 0 can settle with the gate rail near
-        # DVSS and every switch on (design note "Agreement bench"), so the
-        # first point is started near the rail's working levels.
-        ".nodeset v(vlow) = 0.1 v(vbn) = 0.6",
         *extra,
         *([options] if options else []),
         *(continued(".save", list(saves)) if saves else []),

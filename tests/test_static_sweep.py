@@ -68,10 +68,6 @@ def test_garbled_seed_fails(bench, monkeypatch):
         bench.deck(["op"])
 
 
-def test_rail_starts_near_its_level(bench):
-    assert ".nodeset v(vlow) = 0.1 v(vbn) = 0.6" in lines(bench.deck(["op"]))
-
-
 def test_generator_follows_slices(bench):
     deck = lines(bench.deck(["op"]))
     slices = deck.index(f".include {ROOT / 'benches' / 'steer_slices.spice'}")
