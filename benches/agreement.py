@@ -30,14 +30,11 @@ VECTORS = ["v(outp)", "v(outn)", *array_deck.AMMETERS]
 
 
 def sweep(folder, pattern):
-    # The sweep runs down from code 255. A cold operating point at code 0 can
-    # settle with the gate rail near DVSS and every switch on, and code 0 is
-    # then reached from code 1 instead (design note "Agreement bench").
     control = [
         *array_deck.warm_start(folder),
         "set wr_singlescale",
         "set wr_vecnames",
-        "dc VCODE 255 0 -1",
+        *array_deck.sweep_down(dac.CODES - 1),
         *array_deck.continued("wrdata sweep.txt", VECTORS),
     ]
     output = array_deck.run(folder, "sweep", array_deck.array_deck(
@@ -46,9 +43,10 @@ def sweep(folder, pattern):
 
 
 def read_sweep(folder):
-    """Columns of the sweep in rising code order."""
+    """Columns of codes 0 to 255 of the sweep, in rising order; the point above starts the sweep."""
     columns = figures.columns_of(pathlib.Path(folder) / "sweep.txt", ["v-sweep", *VECTORS])
-    rising = np.argsort(columns["v-sweep"])
+    inside = np.nonzero(columns["v-sweep"] < dac.CODES - 0.5)[0]
+    rising = inside[np.argsort(columns["v-sweep"][inside])]
     if not np.array_equal(columns["v-sweep"][rising], np.arange(dac.CODES)):
         raise figures.MeasureError(f"{folder}: the sweep does not hold codes 0 to 255 once each")
     return {name: values[rising] for name, values in columns.items()}

@@ -171,6 +171,19 @@ def warm_start(folder):
     return ["unset ngbehavior", "source clear_mode.cir"]
 
 
+def sweep_down(top, bottom=0):
+    """Control lines of a .dc of the code from one above top down to bottom.
+
+    A cold operating point of a mismatched array can settle with the gate rail
+    near DVSS, every switch on and the outputs near AVDD (design note
+    "Agreement bench"). The first point is therefore taken from a 200 us
+    transient from rest, as the circuit powers up, and is one code above the
+    range, because a transient's last point still carries capacitor currents.
+    Newton then solves each code of the range from the one above.
+    """
+    return ["optran 0 0 0 1u 200u 0", f"dc VCODE {top + 1} {bottom} -1"]
+
+
 def run(folder, name, text):
     """Run one deck in the folder; its log, or RunError."""
     folder = pathlib.Path(folder)

@@ -40,11 +40,11 @@ GDS = array_deck.ROOT / "build" / "gds" / "unit_array.gds"
 
 def array_figures(folder, klu):
     control = [
-        f"alter VCODE dc = {CODE}",
-        "op",
         "set wr_singlescale",
         "set wr_vecnames",
+        *array_deck.sweep_down(CODE, CODE),
         *array_deck.continued("wrdata currents.txt v(outp) v(outn)", array_deck.AMMETERS),
+        f"alter VCODE dc = {CODE}",
         f"noise v(outp,outn) VNOISE dec 10 {NOISE_START:g} {NOISE_STOP:g} 1",
         "setplot noise1",
         *array_deck.continued("wrdata noise.txt onoise_spectrum", LOAD_NOISE),
@@ -57,11 +57,9 @@ def array_figures(folder, klu):
         options=".options klu" if klu else "", saves=(), extra=["VNOISE  nin  0  0  ac 1"]))
     folder = pathlib.Path(folder)
 
-    columns = figures.columns_of(folder / "currents.txt", ["v(outp)", "v(outn)", *array_deck.AMMETERS])
-    if columns["v(outp)"].size != 1:
-        raise figures.MeasureError("currents.txt holds more than one operating point")
-    currents = np.array([columns[name][0] for name in array_deck.AMMETERS])
-    outp, outn = columns["v(outp)"][0], columns["v(outn)"][0]
+    columns = figures.read_wrdata(folder / "currents.txt")
+    currents = figures.sweep_point(columns, array_deck.AMMETERS, CODE)
+    outp, outn = figures.sweep_point(columns, ["v(outp)", "v(outn)"], CODE)
     loads = figures.load_resistances(0, CODE, currents, outp, outn)
 
     noise = figures.columns_of(folder / "noise.txt", ["frequency", "onoise_spectrum", *LOAD_NOISE])

@@ -81,9 +81,12 @@ def test_short_sweep_fails(bench, tmp_path):
 def test_falling_sweep_reads_in_rising_order(bench, tmp_path):
     columns = columns_of(array(5), 2)
     names = list(columns)
-    rows = [" ".join(names)] + [" ".join(f"{columns[name][code]:.12e}" for name in names) for code in range(255, -1, -1)]
+    # the sweep's first point, one code above the range, is left out
+    rows = [" ".join(names), " ".join(["256"] + ["9.9"] * (len(names) - 1))]
+    rows += [" ".join(f"{columns[name][code]:.12e}" for name in names) for code in range(255, -1, -1)]
     (tmp_path / "sweep.txt").write_text("\n".join(rows) + "\n")
     read = bench.read_sweep(tmp_path)
+    assert read["v-sweep"].size == 256
     assert list(read["v-sweep"][:3]) == [0.0, 1.0, 2.0]
     assert read["v(outp)"][255] == pytest.approx(columns["v(outp)"][255], rel=1e-9)
     assert bench.compare(read, read, 2, IMPEDANCE)["step_error_pct"] < 0.05

@@ -145,3 +145,8 @@ def test_extra_lines_follow_the_generator(decks):
     deck = lines(decks.array_deck(["op"], "title", saves=(), extra=["VNOISE nin 0 0 ac 1"]))
     assert deck.index("VNOISE nin 0 0 ac 1") > deck.index("Xlow  avdd 0 0 vbp vbc vlow vbn  gate_low_gen")
     assert not any(line.startswith(".save") for line in deck)
+
+
+def test_sweep_down_starts_one_code_above_from_a_transient(decks):
+    assert decks.sweep_down(255) == ["optran 0 0 0 1u 200u 0", "dc VCODE 256 0 -1"]
+    assert decks.sweep_down(128, 128)[-1] == "dc VCODE 129 128 -1"
