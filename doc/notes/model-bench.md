@@ -52,9 +52,9 @@ sample.
 | f39521e, `MODEL_NOISE_KLU=1` | yes | none | none | ngspice refused the analysis, the bench exited 1 in both samples, and yield, sfdr and load_noise were not measured |
 | 4cc85f7 | no | 0.9999, 0.9999 | 9.109, 9.159 | yield, sfdr and load_noise met |
 
-The output density falls from 68 nV/sqrt(Hz) at 1 kHz to 9.1 nV/sqrt(Hz) above
-1 MHz. Its flicker part comes from the unit sources, and the loads give 5.7
-nV/sqrt(Hz).
+In a scratch copy of the array deck without mismatch (commit bd5acae) the output
+density fell from 68 nV/sqrt(Hz) at 1 kHz to 9.1 nV/sqrt(Hz) above 1 MHz. Its
+flicker part comes from the unit sources, and the loads gave 5.7 nV/sqrt(Hz).
 
 The table below gives the model's figures at commit 4cc85f7. Both samples are
 model figures at the measured sigma, with 1000 arrays drawn from seed 1.
