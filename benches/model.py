@@ -3,13 +3,11 @@
 # ------------------------------------------------------------------------------
 """Model figures at one corner and mismatch sample, as a signoff command bench.
 
-Two ngspice runs give the model its inputs. The array deck at code 128 reads
-the 256 unit currents of the sample's array and the differential output noise;
-it runs without KLU, which breaks .noise. The unit deck (array_deck.unit_figures)
-gives the output impedance of a unit with its on switch, the load resistance
-and the unit current's sensitivity to its own AVDD, which turns the drawn
-array's AVDD drop into a gradient. MODEL_NOISE_KLU=1 puts KLU on the noise run, for a record of
-the failure that the load noise check must show.
+The array deck at code 128 gives the sample's 256 unit currents and the output
+noise, without KLU, which breaks .noise. The unit deck gives Z_u, the load and
+the unit current's sensitivity to its own AVDD, which turns the drawn array's
+AVDD drop into a gradient. MODEL_NOISE_KLU=1 puts KLU on the noise run, for a
+record of the failure.
 """
 
 import os
