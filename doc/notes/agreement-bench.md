@@ -81,6 +81,26 @@ unit and CPU time is that of the ngspice processes.
 The rows agreement (worst 0.00024 LSB against 0.1) and step_check (worst
 0.0036 % against 0.5) are met. The run took 3 min 51 s on two cores.
 
+The specification asks for schematic arrays. The same bench with `--schematic`
+(commit 4cc85f7, 2 min 58 s on two cores) draws other arrays, because the
+schematic lists the array's transistors in another order, and gives the
+following table.
+
+| Sample | Pattern | Sigma, % | INL, transistors | INL, model | inl_error_lsb | Largest code difference | step_error_pct | Sweep CPU, s | Bench CPU, s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0 | 2.612 | 0.34742 | 0.34760 | 0.00019 | 0.00026 | 0.0034 | 34.8 | 35.5 |
+| 2 | 1 | 2.872 | 0.41342 | 0.41341 | 0.00002 | 0.00019 | 0.0026 | 37.0 | 37.5 |
+| 3 | 2 | 2.666 | 0.32909 | 0.32913 | 0.00004 | 0.00027 | 0.0027 | 37.2 | 37.8 |
+| 4 | 3 | 2.774 | 0.36910 | 0.36914 | 0.00004 | 0.00017 | 0.0022 | 32.9 | 33.3 |
+| 5 | 0 | 3.008 | 0.37108 | 0.37104 | 0.00004 | 0.00019 | 0.0030 | 40.9 | 41.3 |
+| 6 | 1 | 2.942 | 0.40838 | 0.40832 | 0.00006 | 0.00016 | 0.0029 | 36.0 | 36.5 |
+| 7 | 2 | 3.157 | 0.64105 | 0.64108 | 0.00003 | 0.00012 | 0.0023 | 33.3 | 33.7 |
+| 8 | 3 | 2.893 | 0.27498 | 0.27517 | 0.00019 | 0.00023 | 0.0032 | 31.4 | 31.8 |
+| 9 | 0 | 2.701 | 0.40976 | 0.40958 | 0.00019 | 0.00025 | 0.0029 | 31.7 | 32.2 |
+| 10 | 1 | 2.962 | 0.45020 | 0.45017 | 0.00003 | 0.00016 | 0.0029 | 31.5 | 32.0 |
+
+Both rows are met on the schematic as well (worst 0.00019 LSB and 0.0034 %).
+
 ## 3. Currents of another array
 
 The sweeps of that run were analysed again with the currents of another sample
