@@ -62,7 +62,7 @@ def array_figures(folder, klu):
 
     noise = figures.columns_of(folder / "noise.txt", ["frequency", "onoise_spectrum", *LOAD_NOISE])
     total = figures.figures_of(folder / "array.log", ["onoise_total"])["onoise_total"]
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     return {
         "loads":            loads,
         "sigma_pct":        figures.sigma_pct(currents),
@@ -90,7 +90,7 @@ def main():
         gradient = dac.drop_gradient(drops, unit["sensitivity"])
         result = dac.figures(array["sigma_pct"] / 100, unit["impedance_ohm"], unit["load_ohm"],
                              array["noise_density"], gradient, arrays=ARRAYS, seed=dac.SEED)
-    except (array_deck.RunError, ValueError, OSError) as error:
+    except (array_deck.RunError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model bench: {error}")
 
     lines = [
