@@ -315,3 +315,82 @@ case and the run or test that now covers it.
        473 s against 50, 46 and 55 s), and INL and DNL of one seeded array
        equal to the cold sweep's within 4.4e-7 LSB (design note "Run time of
        the static sweep", ``measure static-compare``).
+
+4. Review of the repairs
+========================
+
+The repaired design was reviewed the same way, from its netlists, benches and
+configuration, the waveforms of a fresh-clone CI run with the running code stream
+under the stated supplies, and short runs at crossings. The table below gives each
+case and the run or test that covers it. Rows whose cover is not built yet stand
+in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 25
+     - The headroom and switch_margin rows read one schematic probe unit a
+       mismatch sample, never the least of the array. A deck that read all
+       256 units of the headroom bench's own five samples at code 255 found a
+       source margin of 44.0 mV at ss, 0 C, 1.7 V against the probe's 78.5 mV
+       and the 50 mV row.
+     - serious
+     - The headroom bench reads every unit of a mismatched schematic array,
+       and the rows hold the least margin. Where a row then misses, the stack
+       is resized and settling, rejection and sigma are run again.
+     - Not built yet (``least-unit-margins``).
+   * - 26
+     - ``unit_mc.sp`` places its instances in another order than the static
+       deck, and ngspice draws mismatch in instance order, so the agreement
+       row would have fed the model one array and swept another.
+     - serious
+     - One deck reads the 256 unit currents with its own ammeters and sweeps
+       every code in the same run, under pattern (sample mod 4), and the model
+       is fed those currents.
+     - Rows agreement and step_check over ten samples at tt. The step check
+       holds each differential code step against the unit current that the
+       table turns on there. Fed another sample's currents, four sweeps
+       passed agreement (0.060 to 0.083 LSB) but failed step_check (11.4 to
+       13.2 %), so the step check is the row that sees a swapped array
+       (design note "Agreement bench", ``tests/test_measure_agreement.py``).
+   * - 27
+     - The configuration put KLU on every simulation, and KLU breaks
+       ``.noise``.
+     - moderate
+     - KLU is set in each deck that wants it, and the model's noise run has
+       none.
+     - Project row load_noise: the loads' own density at 1 MHz over 4kTR,
+       between 0.9 and 1.1 at tt. With KLU set, ngspice refuses the noise
+       analysis and the model bench fails (design note "Model bench").
+   * - 28
+     - ROW28
+   * - 29
+     - With the code held, the output moves every cycle in step with the
+       gate rail's ring after each clock edge, 1.0 mV peak-to-peak on OUTN
+       with code 0 held at ff (0.28 LSB differential).
+     - moderate
+     - A row on the differential held-code move over a whole cycle at codes
+       0 and 255, and a shorter path from the clock edge to VLOW.
+     - Not built yet (``held-code-move``).
+   * - 30
+     - At ff the servo closes in 2 of 5 mismatch samples, but its margin rows
+       hold only at the crossings, and gate_low_servo_clamped holds a state
+       rather than a margin.
+     - moderate
+     - The loop bench prints the servo's margins in every sample where it
+       closes, and rows hold them at every corner.
+     - Not built yet (``servo-margins``).
+   * - 31
+     - d_cosim draws no supply current, so the decoder's switching charge,
+       which lands 10 ns into every settling window, is absent from every
+       transient bench.
+     - moderate
+     - The transient benches draw the synthesized decoder's charge per clock
+       edge on its supply pins.
+     - Not built yet (``decoder-current``).
