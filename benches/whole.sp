@@ -25,7 +25,7 @@ end
 save outp outn ruler_p clk avss dvss avdd vddd xdut.vbp xdut.vbc xdut.vlow0
 
 run
-wrdata whole.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(avdd) v(vddd) v(xdut.vbp) v(xdut.vbc) v(xdut.vlow0)
+wrdata whole.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(avdd) v(vddd) v(ruler_p) v(xdut.vbp) v(xdut.vbc) v(xdut.vlow0)
 wrdata gates.txt all
 
 * batch mode would run the analysis again after this block

@@ -70,6 +70,18 @@ def sample(time, value, instant):
     return float(np.interp(instant, time, value))
 
 
+def window_mean(time, value, start, end):
+    """Mean of a waveform over a window inside the run, by the trapezoidal rule."""
+    time = _finite(time, "time")
+    value = _finite(value, "waveform")
+    if time.size != value.size or not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {end:.6g} s lies outside the run")
+    inside = (time > start) & (time < end)
+    instants = np.r_[start, time[inside], end]
+    values = np.r_[np.interp(start, time, value), value[inside], np.interp(end, time, value)]
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(instants)) / 2 / (end - start))
+
+
 def columns_of(path, names):
     columns = read_wrdata(path)
     missing = [name for name in names if name not in columns]
@@ -300,28 +312,40 @@ def _sigma(arguments):
     print(f"unit_current_ua = {np.mean(currents) * 1e6:.6g}")
 
 
-def whole_levels(log):
-    """OUTP and OUTN levels of the whole bench's codes, and the ruler, from its log."""
-    names = [f"{side}_c{code}" for code in WHOLE_CODES for side in ("outp", "outn")] + ["ruler_v"]
-    printed = figures_of(log, names)
-    outp = {code: printed[f"outp_c{code}"] for code in WHOLE_CODES}
-    outn = {code: printed[f"outn_c{code}"] for code in WHOLE_CODES}
-    return outp, outn, printed["ruler_v"]
+# Each level is read against AVSS, where the loads and the next stage's
+# capacitors return, over the last 1.75 ns before the next falling edge. The
+# ruler's load stands on bench ground.
+LEVEL_START = 18e-9
+LEVEL_END = 19.75e-9
 
 
-def _levels(arguments):
-    outp, outn, ruler = whole_levels(arguments.log)
-    print(f"level_error_lsb = {level_error_lsb(WHOLE_CODES, [outp[k] for k in WHOLE_CODES], [outn[k] for k in WHOLE_CODES]):.6g}")
-    print(f"fs_error_pct = {full_scale_error_pct(outp[255], ruler, arguments.ruler_current):.6g}")
+def whole_levels(waveform, edges):
+    """OUTP and OUTN levels against AVSS and the ruler, each read after the edge that LEVEL_EDGES names."""
+    outp, outn, ruler = {}, {}, None
+    for code, name in LEVEL_EDGES.items():
+        start, end = edges[name] + LEVEL_START, edges[name] + LEVEL_END
+        ground = window_mean(waveform["time"], waveform["v(avss)"], start, end)
+        outp[code] = window_mean(waveform["time"], waveform["v(outp)"], start, end) - ground
+        outn[code] = window_mean(waveform["time"], waveform["v(outn)"], start, end) - ground
+        if code == CODES - 1:
+            ruler = window_mean(waveform["time"], waveform["v(ruler_p)"], start, end)
+    return outp, outn, ruler
 
 
-# The run latches 0, 0, 255, 63 ... 193, 255, 255, one code a falling edge. Each
-# code's gates are read 9 ns after every edge that latches it, before the next
-# rising edge loads a new code.
+# The run holds code 0 from reset for START_EDGES falling edges, so that the
+# latches have left the half-steered state of the operating point and the gate
+# rail and grounds have settled, then latches 0, 0, 255, 63 ... 193, 255, 255,
+# one code a falling edge. Each code's gates are read 9 ns after every edge
+# that latches it, before the next rising edge loads a new code.
+START_EDGES = 4
 GATES_AFTER_LATCH = 9e-9
 REPEAT_CODES = (0, 255)
 EDGE_SEQUENCE = (("latch_c0", 0), ("repeat_c0", 0), ("latch_c255", 255)) + tuple(
     (f"latch_c{code}", code) for code in WHOLE_CODES[2:]) + (("hold_c255", 255), ("repeat_c255", 255))
+
+# Both anchors are read in a cycle whose next code is the same, so no new code
+# is loaded inside their windows.
+LEVEL_EDGES = {code: "hold_c255" if code == CODES - 1 else f"latch_c{code}" for code in WHOLE_CODES}
 
 
 def clock_edges(printed, names):
@@ -334,14 +358,18 @@ def clock_edges(printed, names):
 
 
 def _whole(arguments):
-    _levels(arguments)
-    outp, outn, _ = whole_levels(arguments.log)
     names = [name for name, _ in EDGE_SEQUENCE]
     edges = figures_of(arguments.log, ["pattern"] + names)
     clock_edges(edges, names)
-    waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)"])
+    waveform = columns_of(arguments.waveform, ["time", "v(outp)", "v(outn)", "v(avss)", "v(dvss)", "v(ruler_p)"])
     time = waveform["time"]
     differential = waveform["v(outp)"] - waveform["v(outn)"]
+
+    # levels and full scale
+    outp, outn, ruler = whole_levels(waveform, edges)
+    error = level_error_lsb(WHOLE_CODES, [outp[code] for code in WHOLE_CODES], [outn[code] for code in WHOLE_CODES])
+    print(f"level_error_lsb = {error:.6g}")
+    print(f"fs_error_pct = {full_scale_error_pct(outp[CODES - 1], ruler, arguments.ruler_current):.6g}")
 
     # Full-scale step, against the level of code 255 held where no code changes.
     # The window ends at the next falling edge, which latches code 63; the rising
@@ -541,9 +569,6 @@ def main(argv=None):
     compare.add_argument("--within", type=float, default=0.01, help="largest difference allowed, in LSB")
     sigma = commands.add_parser("sigma", help="relative sigma of the 256 unit currents of one array")
     sigma.add_argument("file", type=pathlib.Path)
-    levels = commands.add_parser("levels", help="level error and full-scale error from a whole-circuit log")
-    levels.add_argument("log", type=pathlib.Path)
-    levels.add_argument("--ruler-current", type=float, required=True)
     whole = commands.add_parser("whole", help="levels, full-scale settling, unit positions and capture edges of a whole-circuit run")
     whole.add_argument("log", type=pathlib.Path)
     whole.add_argument("waveform", type=pathlib.Path)
@@ -556,7 +581,7 @@ def main(argv=None):
     settling.add_argument("waveform", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
-        {"static": _static, "static-compare": _static_compare, "sigma": _sigma, "levels": _levels, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
+        {"static": _static, "static-compare": _static_compare, "sigma": _sigma, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -20,3 +20,10 @@ def test_smoke_vectors_match_generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "tests" / "cases" / "cosim_smoke.vec").read_text() == module.text()
+
+
+def test_whole_stimulus_matches_generator():
+    spec = importlib.util.spec_from_file_location("make_whole_stimulus", ROOT / "benches" / "make_whole_stimulus.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "whole_stimulus.spice").read_text() == module.text()

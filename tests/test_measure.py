@@ -175,23 +175,6 @@ def test_static_command_fails_on_garbled_file(tmp_path):
     assert figures.main(["static", str(tmp_path / "absent.txt")]) == 1
 
 
-def test_levels_command(tmp_path, capsys):
-    log = tmp_path / "run.log"
-    outp, outn = levels(SAMPLED)
-    lines = [f"outp_c{k} = {p:.9e}\noutn_c{k} = {n:.9e}" for k, p, n in zip(SAMPLED, outp, outn)]
-    log.write_text("\n".join(lines) + f"\nruler_v = {0.5 / 1.02:.9e}\n")
-    assert figures.main(["levels", str(log), "--ruler-current", "500e-6"]) == 0
-    printed = printed_figures(capsys.readouterr().out)
-    assert printed["level_error_lsb"] == pytest.approx(0, abs=1e-6)
-    assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-4)
-
-
-def test_levels_command_fails_without_ruler(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("outp_c0 = 0\noutn_c0 = 0.512\noutp_c255 = 0.51\noutn_c255 = 0.002\n")
-    assert figures.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
-
-
 def test_settling_window_ends_before_next_step():
     time = np.linspace(0, 40e-9, 4001)
     value = np.where(time < 20e-9, 1.0, 0.0)
@@ -257,30 +240,6 @@ def test_compare_command_fails_on_missing_or_short_sweep(tmp_path):
     assert figures.main(["static-compare", str(tmp_path / "absent.txt"), reference]) == 1
     assert figures.main(["static-compare", str(short), reference]) == 1
     assert figures.main(["static-compare", reference, str(short)]) == 1
-
-
-# ------------------------------------------------------------------------------
-# Whole-bench levels need every code
-# ------------------------------------------------------------------------------
-
-def write_levels(log, codes, ruler=0.5 / 1.02):
-    outp, outn = levels(codes)
-    lines = [f"outp_c{k} = {p:.9e}\noutn_c{k} = {n:.9e}" for k, p, n in zip(codes, outp, outn)]
-    log.write_text("\n".join(lines) + f"\nruler_v = {ruler:.9e}\n")
-
-
-@pytest.mark.parametrize("left_out", figures.WHOLE_CODES)
-def test_levels_command_refuses_a_missing_code(tmp_path, left_out):
-    log = tmp_path / "run.log"
-    write_levels(log, [code for code in figures.WHOLE_CODES if code != left_out])
-    assert figures.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
-
-
-def test_levels_command_refuses_a_garbled_level(tmp_path):
-    log = tmp_path / "run.log"
-    write_levels(log, figures.WHOLE_CODES)
-    log.write_text(log.read_text().replace("outp_c128 = ", "outp_c128 = x"))
-    assert figures.main(["levels", str(log), "--ruler-current", "500e-6"]) == 1
 
 
 # ------------------------------------------------------------------------------

@@ -13,15 +13,18 @@ from model import order
 CODES = figures.WHOLE_CODES
 UNIT = 2e-3
 TAU = 1.6e-9
-END = 290e-9
 PERIOD = 20e-9
+FIRST = 20.05e-9
 
-# falling edges of the run in order: 0 from reset at 20 ns, 0 again, the
-# full-scale step at 60 ns, 63 to 193 one cycle each, then 255 twice
+# falling edges of the run in order after the start-up edges of code 0: 0, 0
+# again, the full-scale step, 63 to 193 one cycle each, then 255 twice
 SEQUENCE = figures.EDGE_SEQUENCE
-EDGES = {name: 20.05e-9 + PERIOD * index for index, (name, _) in enumerate(SEQUENCE)}
+START = figures.START_EDGES
+EDGES = {name: FIRST + PERIOD * (START + index) for index, (name, _) in enumerate(SEQUENCE)}
+END = EDGES["repeat_c255"] + 10e-9
 REPEAT = {0: EDGES["repeat_c0"], 255: EDGES["repeat_c255"]}
 STEP = EDGES["latch_c255"]
+ANCHOR = {0: EDGES["latch_c0"], 255: EDGES["hold_c255"]}
 
 
 def latched(time):
@@ -31,9 +34,10 @@ def latched(time):
 
 
 def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, leave_out=None, ruler=0.51 / 1.02,
-              load_bump=0.0):
+              load_bump=0.0, ground=None, avss_extra=None, outn_extra=None):
     """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, a bump on
-    OUTP 12 ns after the full-scale step, where the next code is loaded, and gates."""
+    OUTP 12 ns after the full-scale step, where the next code is loaded, and gates. ground(time) is added
+    to AVSS and both outputs, avss_extra(time) to AVSS alone and outn_extra(time) to OUTN alone."""
     bumps = bumps or {}
     gates_pattern = pattern if gates_pattern is None else gates_pattern
     time = np.round(np.arange(0, END + 1e-12, 0.05e-9), 15)
@@ -48,10 +52,17 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
         shape = np.exp(-(((time - REPEAT[code] - 1e-9) / 0.4e-9) ** 2))
         outp, outn = outp + bump_p * shape, outn + bump_n * shape
     outp = outp + load_bump * np.exp(-(((time - STEP - 12e-9) / 0.5e-9) ** 2))
-    dvss = 0.03 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
-    avss = 0.004 * np.exp(-(((time - 100.05e-9) / 0.2e-9) ** 2))
-    rows = ["time v(outp) v(outn) v(clk) v(avss) v(dvss)"] + [
-        f"{t:.9e} {p:.9e} {n:.9e} 0 {a:.9e} {d:.9e}" for t, p, n, a, d in zip(time, outp, outn, avss, dvss)]
+    bounce = EDGES["latch_c64"] + 5e-9
+    dvss = 0.03 * np.exp(-(((time - bounce) / 0.2e-9) ** 2))
+    avss = 0.004 * np.exp(-(((time - bounce) / 0.2e-9) ** 2))
+    if outn_extra is not None:
+        outn = outn + outn_extra(time)
+    if avss_extra is not None:
+        avss = avss + avss_extra(time)
+    if ground is not None:
+        avss, outp, outn = avss + ground(time), outp + ground(time), outn + ground(time)
+    rows = ["time v(outp) v(outn) v(clk) v(avss) v(dvss) v(ruler_p)"] + [
+        f"{t:.9e} {p:.9e} {n:.9e} 0 {a:.9e} {d:.9e} {ruler:.9e}" for t, p, n, a, d in zip(time, outp, outn, avss, dvss)]
     (folder / "whole.txt").write_text("\n".join(rows) + "\n")
 
     # gates, constant between edges
@@ -73,8 +84,7 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
         lines.append(" ".join(f"{value:.6e}" for value in [instant, 0.0] + values))
     (folder / "gates.txt").write_text("\n".join(lines) + "\n")
 
-    log = [f"outp_c{code} = {code * UNIT:.9e}\noutn_c{code} = {(256 - code) * UNIT:.9e}" for code in CODES]
-    log += [f"ruler_v = {ruler:.9e}", f"pattern = {pattern}"]
+    log = [f"pattern = {pattern}"]
     log += [f"{name} = {EDGES[name]!r}" for name, _ in SEQUENCE]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
@@ -95,14 +105,62 @@ def run(folder, capsys):
 def test_clean_run(tmp_path, capsys):
     write_run(tmp_path)
     printed = run(tmp_path, capsys)
-    assert printed["level_error_lsb"] == pytest.approx(0, abs=1e-6)
-    assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-4)
+    # the tail of the step from 255 to 63 leaves 0.0015 LSB at its read
+    assert printed["level_error_lsb"] == pytest.approx(0, abs=2e-3)
+    assert printed["fs_error_pct"] == pytest.approx(2, abs=1e-3)
     # to 0.5 LSB of a 255 LSB step takes ln(510) tau
     assert printed["fs_settle_ns"] == pytest.approx(TAU * math.log(510) * 1e9, rel=2e-3)
-    assert printed["fs_residual_lsb"] == pytest.approx(255 * math.exp(-19.5 / 1.6), rel=1e-2)
+    # against a level of 255 read 18 to 19.75 ns after the step from 193
+    tail = 62 * 1.6 / 1.75 * (math.exp(-18 / 1.6) - math.exp(-19.75 / 1.6))
+    assert printed["fs_residual_lsb"] == pytest.approx(255 * math.exp(-19.5 / 1.6) - tail, rel=1e-2)
     assert printed["position_errors"] == 0
     assert printed["dvss_bounce_mv"] == pytest.approx(30, rel=1e-3)
     assert printed["avss_bounce_mv"] == pytest.approx(4, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Levels against AVSS, after the start-up
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ground", [
+    lambda time: np.full_like(time, 5e-3),
+    lambda time: 3e-3 * np.sin(2 * np.pi * 80e6 * time)])
+def test_ground_offset_moves_no_figure(tmp_path, capsys, ground):
+    write_run(tmp_path)
+    clean = run(tmp_path, capsys)
+    write_run(tmp_path, ground=ground)
+    moved = run(tmp_path, capsys)
+    for name in ("level_error_lsb", "fs_error_pct", "fs_settle_ns", "capture_diff_lsb"):
+        assert moved[name] == pytest.approx(clean[name], abs=1e-5)
+
+
+def test_levels_are_read_against_avss(tmp_path, capsys):
+    # AVSS 1 mV low lifts both outputs by half an LSB against it, which code 0
+    # shows on OUTP: 1 mV against an LSB of 511 mV / 255
+    write_run(tmp_path, avss_extra=lambda time: np.full_like(time, -1e-3))
+    assert run(tmp_path, capsys)["level_error_lsb"] == pytest.approx(255 / 511, abs=2e-3)
+
+
+def startup(end):
+    """1 mV on OUTN from the start, falling linearly to nothing at end."""
+    return lambda time: 1e-3 * np.clip(1 - time / end, 0, None)
+
+
+def test_startup_before_the_anchors_moves_no_figure(tmp_path, capsys):
+    write_run(tmp_path)
+    clean = run(tmp_path, capsys)
+    write_run(tmp_path, outn_extra=startup(ANCHOR[0] + figures.LEVEL_START - 1e-9))
+    moved = run(tmp_path, capsys)
+    for name in ("level_error_lsb", "fs_error_pct", "fs_settle_ns", "capture_diff_lsb"):
+        assert moved[name] == pytest.approx(clean[name], abs=1e-9)
+
+
+def test_startup_reaching_the_anchor_counts(tmp_path, capsys):
+    # 1 mV on OUTN through the read of code 0 only: OUTN's LSB becomes 513 mV / 256,
+    # and code 63 reads 193 units against it, 193 / 513 LSB low
+    end = ANCHOR[0] + figures.LEVEL_END + 0.1e-9
+    write_run(tmp_path, outn_extra=lambda time: np.where(time < end, 1e-3, 0.0))
+    assert run(tmp_path, capsys)["level_error_lsb"] == pytest.approx(193 / 513, abs=3e-3)
 
 
 @pytest.mark.parametrize("pattern", [1, 2, 3])
@@ -181,12 +239,29 @@ def test_step_ends_at_the_next_latch_edge(tmp_path, capsys):
 # Missing or garbled input
 # ------------------------------------------------------------------------------
 
+@pytest.mark.parametrize("column", ["v(avss)", "v(ruler_p)"])
+def test_missing_waveform_column_fails(tmp_path, capsys, column):
+    write_run(tmp_path)
+    waveform = tmp_path / "whole.txt"
+    waveform.write_text(waveform.read_text().replace(column, "v(other)", 1))
+    assert run(tmp_path, capsys) is None
+
+
+def test_run_ending_before_the_last_read_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    waveform = tmp_path / "whole.txt"
+    lines = waveform.read_text().split("\n")
+    waveform.write_text("\n".join(line for line in lines if not line or line.startswith("time")
+                                  or float(line.split()[0]) < ANCHOR[255] + figures.LEVEL_END - 0.2e-9))
+    assert run(tmp_path, capsys) is None
+
+
 def test_missing_gate_net_fails(tmp_path, capsys):
     write_run(tmp_path, leave_out="xdut.xsteer2.xr5.gn3")
     assert run(tmp_path, capsys) is None
 
 
-@pytest.mark.parametrize("name", ["pattern", "latch_c255", "latch_c63", "latch_c129", "hold_c255", "repeat_c255"])
+@pytest.mark.parametrize("name", ["pattern"] + [name for name, _ in SEQUENCE])
 def test_missing_log_entry_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     log = tmp_path / "run.log"
