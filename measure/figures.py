@@ -313,8 +313,8 @@ def _sigma(arguments):
 
 
 # Each level is read against AVSS, where the loads and the next stage's
-# capacitors return, over the last 1.75 ns before the next falling edge. The
-# ruler's load stands on bench ground.
+# capacitors return, over 1.75 ns that end 0.25 ns before the next falling
+# edge. The ruler's load stands on bench ground.
 LEVEL_START = 18e-9
 LEVEL_END = 19.75e-9
 
@@ -332,11 +332,13 @@ def whole_levels(waveform, edges):
     return outp, outn, ruler
 
 
-# The run holds code 0 from reset for START_EDGES falling edges, so that the
-# latches have left the half-steered state of the operating point and the gate
-# rail and grounds have settled, then latches 0, 0, 255, 63 ... 193, 255, 255,
-# one code a falling edge. Each code's gates are read 9 ns after every edge
-# that latches it, before the next rising edge loads a new code.
+# The run holds code 0 from reset for START_EDGES falling edges, then latches
+# 0, 0, 255, 63 ... 193, 255, 255, one code a falling edge. At ff the latches
+# leave the half-steered operating point with two full-scale moves, and the
+# start-up edges let their ring die out and the gate rail come within about
+# 0.02 LSB of its level (design note "Level reference and start-up of the whole
+# bench"). Each code's gates are read 9 ns after every edge that latches it,
+# before the next rising edge loads a new code.
 START_EDGES = 4
 GATES_AFTER_LATCH = 9e-9
 REPEAT_CODES = (0, 255)
