@@ -55,7 +55,15 @@ Both anchors are read in the first of their two cycles, where no new code is
 loaded. The stimulus is written by `benches/make_whole_stimulus.py` from the
 sequence in `measure/figures.py`.
 
-Four start-up edges lengthen the run from 290 ns to 370 ns.
+Four start-up edges lengthen the run from 290 ns to 370 ns. Three would read
+code 0 after the fourth edge, 0.05 LSB low at ff in the run above.
+
+A start from the settled state of code 0 would need no start-up edges. A copy
+of the bench with `.nodeset` on the six storage nodes of every latch at the
+levels of code 0 (`signoff sim` of whole at ff and at tt, pattern 0) printed
+nothing past the choice of the linear solver in 19 min, where a whole run
+takes about 10 min, and was stopped. Where the operating point stood was not
+found.
 
 ## 4. Results
 
