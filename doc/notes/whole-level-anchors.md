@@ -4,9 +4,9 @@
 
 The whole bench judges each sampled level of OUTP and OUTN against a line
 through zero, anchored on code 255 for OUTP and on code 0 for OUTN (rows
-function and function_tt). Each level is the mean over the last 1.75 ns before
-the falling edge that follows the edge latching its code, 18 to 19.75 ns after
-that edge. The loads and the next stage's 1 pF return to AVSS, which reaches
+function and function_tt). Each level is the mean from 18 to 19.75 ns after
+the falling edge that latches its code, which ends 0.25 ns before the next
+falling edge. The loads and the next stage's 1 pF return to AVSS, which reaches
 bench ground through its grid and package.
 
 ## 2. Cause
@@ -50,8 +50,7 @@ V(OUTP) or V(OUTN) less V(AVSS) over its window. The ruler keeps bench ground,
 on which its load stands. The bench now holds code 0 from reset for four falling
 edges before the sequence 0, 0, 255, 63 ... 193, 255, 255 begins, so that code 0
 is read after the fifth edge (118 to 119.75 ns) and code 255 after the
-seventeenth.
-Both anchors are read in the first of their two cycles, where no new code is
+seventeenth. Both anchors are read in the first of their two cycles, where no new code is
 loaded. The stimulus is written by `benches/make_whole_stimulus.py` from the
 sequence in `measure/figures.py`.
 
@@ -79,10 +78,11 @@ function at tt, pattern 0, and 0.30 LSB for capture_diff at ff, pattern 0.
 | ff | after | 0.074 | 9.36 | 0.075 | 0 | 0.111 | 3,181 | 10.4 min |
 | tt | after | 0.065 | 10.60 | 0.070 | 0 | 0.009 | 2,807 | 9.4 min |
 
-Before the fix, OUTN's worst error against AVSS was -0.248 LSB at code 64. After
-it, the worst is +0.074 LSB on OUTN at code 63 at ff and +0.065 LSB at tt, read
-18 ns after the step from 255. Every output is within 0.02 LSB of its level
-from 18 ns after its edge to the end of its window. capture_diff at ff falls
-from 0.303 to 0.075 LSB because the second edge of code 0 no longer lies in the
-start-up ring. About 0.02 LSB of each OUTN error at ff remains from the rail's
-recovery at the anchor.
+Read against AVSS from the waveform of the run before the fix, OUTN's worst
+error was -0.248 LSB at code 64. After the fix the worst is +0.074 LSB on OUTN
+at code 63 at ff and +0.065 LSB at tt, read 18 ns after the step from 255.
+Every output is within 0.03 LSB of its level from 18 ns after its edge to the
+end of its window. capture_diff at ff falls from 0.303 to 0.075 LSB because the
+second edge of code 0 no longer lies in the start-up ring. At ff the anchor of
+code 0 stands about 0.024 LSB below its level later in the run, which adds up
+to 0.018 LSB to the OUTN errors (at code 63).
