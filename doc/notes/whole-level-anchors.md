@@ -66,17 +66,23 @@ found.
 
 ## 4. Results
 
-The figures below come from `signoff sim` of whole at pattern 0, schematic
+The figures below come from `signoff sim` of whole, schematic
 except the extracted array, with other runs sharing the machine. The run
 before the fix is at commit 99f2bbd, whose circuit, bench and options equal
 those of the CI run recorded at b009af0. That CI run gave 0.100 LSB for
-function at tt, pattern 0, and 0.30 LSB for capture_diff at ff, pattern 0.
+function at tt, pattern 0, its worst of 0.187 LSB for function at ff, pattern 2,
+and 0.30 LSB for capture_diff at ff, pattern 0. Its whole runs took 2,112 to
+2,128 time points at ss, 2,278 to 2,398 at tt and 2,611 to 2,616 at ff, so the
+four start-up edges add about 20 to 26 % of time points. The last row is at
+pattern 2.
 
 | Corner | Run | level_error_lsb | fs_settle_ns | capture_diff_lsb | position_errors | fs_error_pct | Time points | Wall |
 |---|---|---|---|---|---|---|---|---|
 | ff | before | 0.178 | 9.28 | 0.303 | 0 | 0.137 | 2,610 | 8.9 min |
 | ff | after | 0.074 | 9.36 | 0.075 | 0 | 0.111 | 3,181 | 10.4 min |
 | tt | after | 0.065 | 10.60 | 0.070 | 0 | 0.009 | 2,807 | 9.4 min |
+| ss | after | 0.071 | 11.64 | 0.067 | 0 | 0.079 | 2,674 | 8.8 min |
+| ff, pattern 2 | after | 0.076 | 9.36 | 0.076 | 0 | 0.112 | 3,150 | 10.2 min |
 
 Read against AVSS from the waveform of the run before the fix, OUTN's worst
 error was -0.248 LSB at code 64. After the fix the worst is +0.074 LSB on OUTN
