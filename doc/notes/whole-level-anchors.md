@@ -73,8 +73,8 @@ those of the CI run recorded at b009af0. That CI run gave 0.100 LSB for
 function at tt, pattern 0, its worst of 0.187 LSB for function at ff, pattern 2,
 and 0.30 LSB for capture_diff at ff, pattern 0. Its whole runs took 2,112 to
 2,128 time points at ss, 2,278 to 2,398 at tt and 2,611 to 2,616 at ff, so the
-four start-up edges add about 20 to 26 % of time points. The last row is at
-pattern 2.
+four start-up edges add about 20 to 26 % of time points. Every row is at
+pattern 0 but the last.
 
 | Corner | Run | level_error_lsb | fs_settle_ns | capture_diff_lsb | position_errors | fs_error_pct | Time points | Wall |
 |---|---|---|---|---|---|---|---|---|
