@@ -6,8 +6,7 @@
 The array deck at code 128 gives the sample's 256 unit currents and the output
 noise, without KLU, which breaks .noise. The unit deck gives Z_u, the load and
 the unit current's sensitivity to its own AVDD, which turns the drawn array's
-AVDD drop into a gradient. MODEL_NOISE_KLU=1 puts KLU on the noise run, for a
-record of the failure.
+AVDD drop into a gradient.
 """
 
 import os
@@ -36,7 +35,7 @@ GDS = array_deck.ROOT / "build" / "gds" / "unit_array.gds"
 # Array at code 128
 # ------------------------------------------------------------------------------
 
-def array_figures(folder, klu):
+def array_figures(folder):
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -52,7 +51,7 @@ def array_figures(folder, klu):
     # The noise analysis needs an input with an AC value, and VNOISE drives nothing.
     array_deck.run(folder, "array", array_deck.array_deck(
         control, "hohen-steer unit currents and output noise at code 128",
-        options=".options klu" if klu else "", saves=(), extra=["VNOISE  nin  0  0  ac 1"]))
+        options="", saves=(), extra=["VNOISE  nin  0  0  ac 1"]))
     folder = pathlib.Path(folder)
 
     columns = figures.read_wrdata(folder / "currents.txt")
@@ -80,7 +79,7 @@ def array_figures(folder, klu):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        array = array_figures(folder, os.environ.get("MODEL_NOISE_KLU") == "1")
+        array = array_figures(folder)
         unit = array_deck.unit_figures(folder)
         tech = pathlib.Path(os.environ["PDK_ROOT"]) / avdd_drop.MAGIC_TECH
         drops = avdd_drop.unit_drops(str(GDS), str(tech))

@@ -369,7 +369,21 @@ in ``signoff/pending`` under the key named.
        between 0.9 and 1.1 at tt. With KLU set, ngspice refuses the noise
        analysis and the model bench fails (design note "Model bench").
    * - 28
-     - ROW28
+     - The whole bench read its levels against bench ground and anchored
+       OUTN's line on code 0 read 18 ns after the first full-scale move from
+       the operating point's half-steered latches, while the gate rail still
+       recovered. Against AVSS, OUTN read -0.25 LSB at code 64 at ff under
+       every pattern.
+     - moderate
+     - Levels are read against AVSS from the saved waveform. The bench holds
+       code 0 for four start-up edges before its sequence, so both anchors are
+       read after the start-up ring, in cycles that load no new code.
+     - function and function_tt at every corner and pattern.
+       ``tests/test_measure_whole.py``: a ground offset or ring moves no
+       figure, and a start-up transient that lasts through the code-0 read
+       moves it. Before the change, whole at ff, pattern 0
+       gave 0.178 LSB, and 0.074 LSB after it (design note "Level reference
+       and start-up of the whole bench").
    * - 29
      - With the code held, the output moves every cycle in step with the
        gate rail's ring after each clock edge, 1.0 mV peak-to-peak on OUTN

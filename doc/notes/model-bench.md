@@ -33,7 +33,7 @@ on the header and netlist of a `signoff sim` run of static, commit bd5acae).
 |---|---|---|---|
 | `.noise` with IREF as input | "Too many iterations without convergence", noise aborted | the input source has no AC value; ngspice 45 returns that error and prints the message of another code | a bench source `VNOISE nin 0 0 ac 1` after the rail generator, which drives nothing and draws no mismatch |
 | `.save` of the outputs and ammeters | "no data saved for Noise analysis" | `.save` leaves the noise analysis no vector to keep | the noise deck has no `.save` line |
-| `.options klu` | "Noise simulation is not (yet) supported with 'option KLU'" | ngspice 45 refuses `.noise` under KLU | the noise deck sets no KLU; `MODEL_NOISE_KLU=1` puts it back for the record below |
+| `.options klu` | "Noise simulation is not (yet) supported with 'option KLU'" | ngspice 45 refuses `.noise` under KLU | the noise deck sets no KLU |
 
 Under KLU the noise run stops with the last message, so the earlier configuration,
 which put KLU on every simulation, would have failed the bench rather than given
@@ -49,8 +49,11 @@ sample.
 | Commit | KLU | load_noise_ratio | Density, nV/sqrt(Hz) | Rows |
 |---|---|---|---|---|
 | f39521e | no | 0.9999, 0.9999 | 9.109, 9.159 | yield, sfdr and load_noise met |
-| f39521e, `MODEL_NOISE_KLU=1` | yes | none | none | ngspice refused the analysis, the bench exited 1 in both samples, and yield, sfdr and load_noise were not measured |
+| f39521e, with a switch that put KLU on the noise run | yes | none | none | ngspice refused the analysis, the bench exited 1 in both samples, and yield, sfdr and load_noise were not measured |
 | 4cc85f7 | no | 0.9999, 0.9999 | 9.109, 9.159 | yield, sfdr and load_noise met |
+
+The switch of the second run was taken out of the bench afterwards, so the
+bench as committed has no setting that puts KLU on its noise run.
 
 In a scratch copy of the array deck without mismatch (commit bd5acae) the output
 density fell from 68 nV/sqrt(Hz) at 1 kHz to 9.1 nV/sqrt(Hz) above 1 MHz. Its
