@@ -89,9 +89,7 @@ def report(result, pattern, extra=()):
         ("load_n_ohm",         f"{result['load_n_ohm']:.2f}"),
         *extra,
     ]
-    width = max(len(name) for name, _ in lines)
-    for name, value in lines:
-        print(f"{name:<{width}} = {value}")
+    array_deck.print_figures(lines)
 
 
 def bench():

@@ -239,3 +239,10 @@ def unit_figures(folder):
         "unit_amps":     printed["unit_amps"],
         "sensitivity":   figures.supply_sensitivity(printed["supply_amps"], printed["unit_amps"]),
     }
+
+
+def print_figures(lines):
+    """Print (name, value) pairs as aligned "name = value" lines."""
+    width = max(len(name) for name, _ in lines)
+    for name, value in lines:
+        print(f"{name:<{width}} = {value}")

@@ -15,12 +15,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import array_deck  # noqa: E402
 from measure import loop  # noqa: E402
 from measure.figures import MeasureError  # noqa: E402
 
@@ -145,18 +145,6 @@ def deck(name, netlist, sub_name, sub_lines, internal):
     return "\n".join(lines)
 
 
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if done.returncode != 0 or re.search(r"(?mi)^error", output):
-        raise MeasureError(f"ngspice failed in {log}")
-    return output
-
-
 def printed(output, name):
     found = re.findall(rf"(?m)^{name} = (\S+)", output)
     if len(found) != 1:
@@ -189,7 +177,7 @@ def main():
     operating = None
     for name, (instance, pin, node, dummy) in LOOPS.items():
         sub_name, sub_lines, internal = broken(cell, instance, pin, node, dummy)
-        output = run(folder, name, deck(name, netlist, sub_name, sub_lines, internal))
+        output = array_deck.run(folder, name, deck(name, netlist, sub_name, sub_lines, internal))
         point = {key: printed(output, key) for key in ("vlow_op", "servo_error_mv", "clamp_na", "tail_na")}
         operating = operating or point
         wrdata = folder / f"{name}.txt"
@@ -216,5 +204,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, array_deck.RunError) as error:
         sys.exit(f"gate_low_loop: {error}")

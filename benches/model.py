@@ -109,9 +109,7 @@ def main():
         ("arrays",                    f"{result['arrays']}"),
         ("cpu_s",                     f"{array_deck.cpu_seconds():.1f}"),
     ]
-    width = max(len(name) for name, _ in lines)
-    for name, value in lines:
-        print(f"{name:<{width}} = {value}")
+    array_deck.print_figures(lines)
 
 
 if __name__ == "__main__":

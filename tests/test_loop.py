@@ -5,6 +5,7 @@
 import importlib.util
 import math
 import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -14,6 +15,7 @@ from measure.figures import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREQUENCY = np.logspace(1, 10, 181)
+sys.path.append(str(ROOT / "benches"))
 
 
 def bench():
