@@ -92,7 +92,7 @@ $(DECODER_BENCH): $(DECODER_RTL) tests/decoder_bench.sv
 demo: build
 	signoff sim signoff/hohen_steer.toml whole --corner tt --at psel=0
 	$(PYTHON) -m measure.plots $$(ls -t $$(find $(BUILD)/signoff -name whole.txt) | head -1) doc/plots/whole_tt.png \
-		--title "whole circuit, schematic, tt, pattern 0: codes 0 255 63 64 65 127 128 129 191 192 193"
+		--title "whole circuit, tt, pattern 0: 4 start-up cycles of code 0, then 0 255 63 ... 193 255"
 
 # ------------------------------------------------------------------------------
 # Longer sweeps, outside CI

@@ -44,6 +44,11 @@ with mismatch").
 Each gate's reduced-swing high level carries a sink of about 45 nA, so that it is defined at DC and equals
 the level within a cycle.
 
+A behavioural model (`model/`) turns the unit sigma, output impedance and noise that the benches
+measure at a corner into the INL yield over 1000 arrays, best of the four patterns, and into SFDR
+(section 2). A second bench sweeps every code of ten mismatched arrays and compares their maximum INL
+with the model fed each array's own unit currents.
+
 The unit array is drawn by `layout/unit_array.py` (klayout.db) as four 8 x 8 quadrants inside a
 ring of 68 dummy units, 18,836 um2 in all, with the u routes on met3 in the column channels and an
 AVDD mesh on met4 and met5 fed from both sides. The benches simulate it extracted (capacitance
@@ -55,25 +60,31 @@ only), and every other block stays schematic with estimated wire loads.
 
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
-schematic. The figures come from one run of `.ci/run` on a fresh clone at commit 3fd6323, with
-`../shared` beside it and an empty HOME, which took 57.2 min on 8 cores, exited 0 and ended SIGNOFF
-OPEN on the model, power, reset and flow rows alone. Every transient bench (whole, settling, power)
-ran under the stated supplies with the tile's signals on the chip (section 7). Each run of
-`signoff` writes its full table to `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
+schematic, and the model rows marked as model figures. The figures come from one run of `.ci/run` on
+a fresh clone at commit e427406, with `../shared` beside it, an empty HOME and nothing else running,
+which took 45.9 min on 8 cores, exited 0 and ended SIGNOFF OPEN on the power, reset and flow rows
+alone. Every transient bench (whole, settling, power) ran under the stated supplies with the tile's
+signals on the chip (section 8). Each run of `signoff` writes its full table to
+`build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero | at most 0.5 LSB | 0.100 LSB | tt, pattern 0 |
-| function: the same at every corner | at most 0.5 LSB | 0.187 LSB | ff, pattern 2 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.137 % | ff, pattern 0 |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.65 ns | ss, pattern 3 |
+| function_tt: level error against lines through zero, read against AVSS | at most 0.5 LSB | 0.065 LSB | tt, pattern 0 |
+| function: the same at every corner | at most 0.5 LSB | 0.076 LSB | ff, pattern 1 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.112 % | ff, pattern 1 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.66 ns | ss, pattern 3 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.30 LSB | ff, pattern 0 |
+| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.076 LSB | ff, pattern 2 |
 | settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.00 ns | ss |
 | bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.011 LSB | ss |
 | inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00024 LSB | ss |
 | dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.2e-5 LSB | ss |
 | unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.83 % | tt, seed 1 |
+| yield: model INL yield, best of four, 1000 arrays at the measured sigma (model) | at least 85 % | 98.7 % | tt, sample 1 |
+| sfdr: median model SFDR, best of four (model, stretch) | at least 60 dB | 64.77 dB | tt, sample 1 |
+| load_noise: loads' noise density in the model's noise run over 4kTR | 0.9 to 1.1 | 0.9999 | tt, both samples |
+| agreement: model against transistors on maximum INL, 10 arrays | at most 0.1 LSB | 0.00024 LSB | tt, sample 9 |
+| step_check: code steps of the swept array against the currents fed to the model | at most 0.5 % | 0.0036 % | tt, sample 8 |
 | psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 50.3 dB | ss, seed 2 |
 | psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss, seed 2 |
 | headroom: source and cascode above saturation, 5 seeds a corner | at least 50 mV | 59.9 mV | ss, seed 1 |
@@ -87,15 +98,25 @@ ran under the stated supplies with the tile's signals on the chip (section 7). E
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 
-In the same run the whole bench printed an AVSS bounce of 45 to 76 mV and a DVSS bounce of 22 to
-37 mV (ss to ff), and the settling bench 45 mV and 22 mV; no row holds them. The power bench at tt
+The model bench measured a unit sigma of 2.78 % and 2.76 % on the extracted array of its two samples,
+a Z_u of 16.9 and 18.1 GOhm for the unit with its on switch, and an output noise density of 9.1 nV/sqrt(Hz)
+(an estimate from `.noise`). At that sigma the model gives 98.7 % and 98.9 % best of four, 87.7 % and
+88.0 % for pattern 0 alone, and a median SNR of 49.8 dB. In the agreement bench the ten arrays' maximum
+INL ran from 0.218 to 0.426 LSB on the transistors and agreed with the model within 0.00024 LSB. CI runs
+it on the extracted array, which at DC is the schematic's circuit, and a run on the schematic array
+(`--schematic`, design note "Agreement bench") agreed within 0.00019 LSB.
+
+In the same run the whole bench printed an AVSS bounce of 45 to 77 mV and a DVSS bounce of 22 to
+36 mV (ss to ff), and the settling bench 45 mV and 22 mV; no row holds them. The power bench at tt
 printed 1.131 mW from AVDD and 0.492 mW from the IP's DVDD, with 0.111 mW in the bench's stand-in
 output cells; no row reads these, because the power row waits for the decoder's own power.
 
 In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS: its DRC, LVS, extraction,
-u-net load and planted cascode-gate fault checks passed. Both planted faults of the DAC configuration
-were caught (the reversed rotation by the decoder bench, the VBP decoupling on AVSS by psrr_se).
-pytest passed 465 tests. The bench row_step was not run, because no row reads it.
+u-net load and planted cascode-gate fault checks passed. All four planted fault entries of the DAC
+configuration were caught: the reversed rotation by the decoder bench, the VBP decoupling on AVSS by
+psrr_se, and the unit source at a quarter of its area by unit_sigma and by the model's yield. Run alone
+on a configuration of the model bench and the yield row (commit 5bd30a0), that fault took the yield to
+55.6 % and 56.7 %. pytest passed 634 tests. The bench row_step was not run, because no row reads it.
 
 The static sweep under each of the four patterns at tt (`make static-patterns`, `signoff sim` of
 static, extracted array, commit fb85820) gave an INL of 9.95e-5 LSB and a DNL of 4.8e-6 LSB under
@@ -103,10 +124,62 @@ every pattern: with identical units and no resistance in the extraction the patt
 systematic transfer.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
-test` prints it: the model rows, the power total, the decoder's reset test and flow, and the
-unit-area fault are not built yet, and CI takes longer than its 45 min aim.
+test` prints it: the power total, the decoder's reset test and flow, the least-unit margins, the
+held-code move, the servo's margins at ff and the decoder's supply current are not built yet, two
+findings of the model benches are open, and CI takes longer than the specification's 30 min aim.
 
-## 2. Sign-off
+## 2. Behavioural model
+
+The model (`model/dac.py`, `model/spectrum.py`) gives unit i the current
+
+    I_i(V) = I_u (1 + e_i + g_i) - V / Z_u
+
+where e_i is drawn at the unit sigma, g_i is the gradient and V is the voltage of the output that the
+unit is steered to. Each output is solved with its own load, V_s = R_s sum I_u (1 + e + g) / (1 + n_s
+R_s / Z_u) over the n_s units on that side, and the figure is V(OUTP) less V(OUTN). INL and DNL are
+taken against the endpoint line. The unit order of each pattern comes from the order table
+(`model/order.py`), so the spare stays on OUTN. The yield is the share of 1000 fixed-seed arrays whose
+best pattern keeps |INL| under 0.5 LSB. The SFDR is that of a coherent sine of 67 cycles in 4096 samples
+at 50 MS/s through each array's static transfer, with white noise of the measured output density over
+the Nyquist band added as a seeded sequence, and the figure is the median over the arrays of the best
+pattern's SFDR. ngspice has no periodic noise analysis and its devices are silent in a transient, so
+the noise is an estimate from `.noise` at code 128.
+
+The bench `model` takes the model's parameters from two ngspice runs at the row's corner and mismatch
+sample. The array run reads the 256 unit currents of the mismatched array (sigma), both loads and the
+differential output noise from `.noise`, without KLU, which ngspice refuses for a noise analysis. The
+unit run gives Z_u of one unit with its on switch, the load and the unit current's sensitivity to its
+own AVDD, which turns the AVDD drop of the drawn straps at each unit tap into the gradient. The loads'
+own noise density over 4kTR is printed and held by the project row load_noise (design note "Model
+bench").
+
+The bench `agreement` sweeps every code of one mismatched array a sample and reads its 256 unit currents
+with their own ammeters in the same ngspice run, under pattern (sample mod 4), because ngspice draws
+mismatch in instance order and two decks with one seed hold two different arrays. The model is fed those
+currents and Z_u, and the bench prints the difference of the two maximum INL figures (row agreement).
+The project row step_check holds each differential code step of the sweep against the unit current
+that the order table turns on there, which shows that the model was fed the swept array. Fed another
+sample's currents, four sweeps still passed agreement (0.060 to 0.083 LSB) and failed step_check (11.4
+to 13.2 %). Both benches take their first operating point from a 200 us power-up transient, because a
+cold operating point of a mismatched array can settle in a false state (design note "Agreement bench",
+and `rail-false-state` in `signoff/pending`).
+
+The table below compares the model with "Linearity Enhancement in Digital-to-Analog Converters Using a
+Modified Decoding Architecture", section IV, at its unit sigma of 3.5 %. The figures come from `python3
+-m model` at commit e427406 (model, 1000 arrays from seed 1, 1 kOhm loads, Z_u 310 MOhm, the loads'
+4kTR as noise), which took 0.9 s on one core. The paper draws its four orderings at random, while the
+four patterns here form a cyclic Latin square. Over seeds 1 to 20 the single-pattern count averaged 648
+of 1000 with a spread of 20 arrays.
+
+| Figure | Model | Published |
+|---|---|---|
+| Arrays of 1000 with \|INL\| < 0.5 LSB, one fixed pattern (conventional decoder) | 637 | 665 |
+| INL yield, best of four orderings | 89.3 % | 89 % |
+| Median SFDR, best of four | 62.7 dB | |
+
+At 3.0 % the same command gives 80.7 % for one pattern and 96.9 % best of four.
+
+## 3. Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine and is not part of
 this repository. It runs every bench of `signoff/hohen_steer.toml` at the corners and mismatch
@@ -114,17 +187,18 @@ samples that the locked rows of `signoff/hohen_steer.limits.toml` name, and judg
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list.
 
-## 3. Use
+## 4. Use
 
 The following commands are provided.
 
 | Command | Action |
 |---|---|
-| `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` |
+| `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` (the committed plot is from the CI run at e427406) |
 | `make test` | builds the venv, the order table, the d_cosim library and the array's GDS, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws the unit array into `build/gds/unit_array.gds` |
-| `make crossings` | runs the short benches at the crossings of the ranges (section 6), outside CI |
+| `make crossings` | runs the short benches at the crossings of the ranges (section 7), outside CI |
 | `make static-patterns` | static sweep under each of the four patterns at tt |
+| `python3 -m model` | model yield and SFDR at a given sigma, Z_u, loads and noise (`--help`), by default at the published 3.5 % |
 
 Both `make demo` and `make test` set up the venv from `requirements.txt` themselves. `.ci/run`
 installs the system packages that the build uses (make, g++, patch, python3-venv), checks for each
@@ -141,20 +215,30 @@ rail, run with ngspice's compatibility mode cleared once the deck is read, so th
 code from the one before (design note "Run time of the static sweep"). The transient benches (whole, settling, power) carry every latch, and reach
 ground through separate AVSS and DVSS pins, each with its own grid, bond wire and lead.
 
-## 4. Run times
+The whole bench reads each level against AVSS from its saved waveform, as the mean from 18 to 19.75 ns
+after the edge that latches the code. Its latches start half-steered from the operating point, so it
+holds code 0 for four falling edges before its code sequence, and both lines are anchored in cycles
+after that start-up ring (design note "Level reference and start-up of the whole bench"). Its stimulus
+is written by `benches/make_whole_stimulus.py` from the sequence in `measure/figures.py`.
 
-The CI run at 3fd6323 took 57.2 min on 8 cores with four simulations at a time, over the 45 min aim
-(listed as `ci-time` in `signoff/pending`). Its twelve whole runs took 2,112 to 2,616 time points
-and 9.8 to 15.1 min each (ss fastest, ff slowest), settling 12.2 min and power 11.2 min, all under
-the stated supplies with the tile's signals on the chip and xtrtol 15; with the signal sources on
-bench ground a whole run had taken 28 to 32 min (design note "Run time under the stated supply
-environment", which also gives the attempts on the run time).
-One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB
-(design note "Run time of the static sweep"). ngspice holds the kit's binned model cards for every
-transistor instance, so a whole run holds about 5.3 GB and `make test` lets `signoff run` use four
-cores (design note "Memory and length of a whole-circuit run").
+## 5. Run times
 
-## 5. Layout of the repository
+The CI run at e427406 took 45.9 min on 8 cores with nothing else running, four simulations at a time:
+about 1 min of build, 78 s of pytest, 40.9 min of the DAC configuration's rows and 3.0 min of its
+faults. The twelve whole runs, now 370 ns long with the four start-up cycles, ran in three rounds of
+four of about 10 min each (tt, ss, ff), and settling and power took about 11 min each after them. The
+model bench took 93 s of ngspice CPU a sample and the agreement bench 39 to 71 s a sample. CI stays
+over the specification's 30 min aim and the plan's 45 min bound (listed as `ci-time` in
+`signoff/pending`). With the signal sources on bench ground a whole run had taken 28 to 32 min (design
+note "Run time under the stated supply environment", which also gives the attempts on the run time).
+
+One static sweep takes 46 to 75 s of CPU at tt, ss and ff, one pass, about 1.7 GB (design note "Run
+time of the static sweep"). The model's 1000 arrays with SFDR under four patterns take about 1 s on one
+core. ngspice holds the kit's binned model cards for every transistor instance, so a whole run holds
+about 5.3 GB and `make test` lets `signoff run` use four cores (design note "Memory and length of a
+whole-circuit run").
+
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -169,7 +253,7 @@ cores (design note "Memory and length of a whole-circuit run").
 | `tests/` | pytest tests, the decoder testbench, test cases |
 | `doc/` | review table, design notes, plots |
 
-## 6. Crossings
+## 7. Crossings
 
 The short bench of each block was run once on the schematic at the crossings of
 the specification's ranges, from `crossings/hohen_steer_crossings.toml`. That
@@ -261,7 +345,7 @@ At commit 1b83986 the gate_low bench at tt did not recover from the kick within
 servo worked open loop. The floor clamp of commit fb85820 ended that (design
 note "Charge kick on the gate rail").
 
-## 7. Operating conditions
+## 8. Operating conditions
 
 The IP is specified for a chip that holds an analog compute tile, with the IP placed beside the
 tile's logic. Each supply domain reaches its board supply through one package pin, and the chip's
