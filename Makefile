@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 DECODER_RTL := rtl/hohen_steer_decoder.sv
 COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-.PHONY: all venv order cosim layout decoder-bench test demo static-patterns clean
+.PHONY: all venv order cosim layout decoder-bench test demo static-patterns plots clean
 
 all: build
 
@@ -101,6 +101,18 @@ demo: build
 # static transfer under each of the four patterns at tt
 static-patterns: build
 	signoff sim signoff/hohen_steer.toml static --corner tt --at psel=0,1,2,3
+
+# datasheet runs and plots, each bench in a run folder of its own; the PNGs
+# in doc/plots are drawn again from these folders by python3 -m measure.datasheet_plots
+PLOT_RUNS := $(BUILD)/signoff
+
+plots: build
+	signoff sim signoff/hohen_steer.toml static --corner tt --at psel=0,1,2,3 -j 2 --out $(PLOT_RUNS)/plots_static
+	signoff sim signoff/hohen_steer.toml settling --corner ss --out $(PLOT_RUNS)/plots_settling
+	signoff sim signoff/hohen_steer.toml psrr --corner tt,ss,ff -j 2 --out $(PLOT_RUNS)/plots_psrr
+	signoff sim signoff/hohen_steer.toml gate_low --corner tt,ss,ff -j 2 --out $(PLOT_RUNS)/plots_gate_low
+	signoff sim signoff/hohen_steer.toml model --corner tt --samples 2 -j 2 --out $(PLOT_RUNS)/plots_model
+	$(PYTHON) -m measure.datasheet_plots
 
 # short benches at the crossings of the specification's ranges, with corners
 # of their own; CI runs only the configurations in signoff/
