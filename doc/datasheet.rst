@@ -140,11 +140,11 @@ ss      ss        1.7 V   1.7 V   0 C          high
 ff      ff        1.9 V   1.9 V   100 C        low
 ======  ========  ======  ======  ===========  ================================
 
-The short bench of each block was also run once at the crossings of these ranges (slow and hot at
-low supply, fast and cold, fast and hot at low supply, resistors and capacitors against the
-transistors, and the two supplies apart). Every block met its rows there except the one-row
-settling aim of ``row_step`` at ss, 100 C and AVDD 1.7 V (design note "Record of runs",
-section 5).
+The short bench of each block was also run once on the schematic at the crossings of these ranges
+(slow and hot at low supply, fast and cold, fast and hot at low supply, resistors and capacitors
+against the transistors, and the two supplies apart), at the earlier commits that the design note
+"Record of runs" names in its section 5. Every block met its rows there except the one-row settling
+aim of ``row_step`` at ss, 100 C and AVDD 1.7 V.
 
 3.3 Supply environment
 ----------------------
@@ -548,8 +548,8 @@ least at ff. The rail VLOW is given in section 7.
 
 The supply power at tt under pseudo-random codes at 50 MS/s, from the power bench of the CI run, is
 given below. The decoder runs in d_cosim, which draws no supply current, so the IP's DVDD holds
-the latches, the row clock buffers and the gate rail's follower, and the bench's stand-in output
-cells are read on a supply of their own.
+the latches, their gate drivers and the row clock buffers, and the bench's stand-in output cells
+are read on a supply of their own.
 
 ===========================================  ==========  ==========  ==============
 Supply                                       Power       Unit        Source
@@ -627,7 +627,7 @@ the falling edge. The timing is given below.
 The benches move the code and pattern at a falling edge, half a cycle before the rising edge that
 samples them. The decoder in the benches runs in d_cosim with Verilator, so its own set-up and hold
 and the delay of its outputs come from the flow, which is not built yet. A code sampled at a rising
-edge is therefore settled within 22 ns of that edge at ss.
+edge is settled within 22 ns of that edge at ss, half a cycle of latency and 12.00 ns of settling.
 
 6. Power-up and reset
 =====================

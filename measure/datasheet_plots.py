@@ -16,6 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from layout import avdd_drop  # noqa: E402
 from measure import figures  # noqa: E402
 from model import dac, spectrum  # noqa: E402
 from model import __main__ as model_command  # noqa: E402
@@ -311,9 +312,6 @@ def yield_plot(runs, picture):
 
 
 def sfdr_plot(runs, picture, gds, tech):
-    # only the drop reader needs klayout, so it is imported here
-    from layout import avdd_drop
-
     folder, inputs = model_inputs(runs, 1)
     gradient = dac.drop_gradient(avdd_drop.unit_drops(str(gds), str(tech)), inputs["supply_sensitivity_per_v"])
     sources = dac.sources(dac.draw_errors(1000, inputs["sigma_pct"] / 100, dac.SEED), gradient)
@@ -361,7 +359,6 @@ def main(argv=None):
 
     tech = options.tech
     if tech is None and "PDK_ROOT" in os.environ:
-        from layout import avdd_drop
         tech = pathlib.Path(os.environ["PDK_ROOT"]) / avdd_drop.MAGIC_TECH
     steps = {
         "static":   lambda: static_plot(options.static, options.out / "static_tt.png"),
