@@ -109,7 +109,7 @@ The following commands are provided.
 | `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` (the committed plot is from the CI run at e427406) |
 | `make layout` | draws the unit array into `build/gds/unit_array.gds` |
 | `make static-patterns` | static sweep under each of the four patterns at tt |
-| `make plots` | the datasheet's runs (static, settling, psrr, gate_low, model) and its plots in `doc/plots/`, about 20 min on two cores |
+| `make plots` | the datasheet's runs (static, settling, psrr, gate_low, model) and its plots in `doc/plots/`, about 14 min on two cores |
 | `make crossings` | runs the short benches at the crossings of the ranges, outside CI |
 | `python3 -m model` | model yield and SFDR at a given sigma, Z_u, loads and noise (`--help`), by default at the published 3.5 % |
 
