@@ -55,9 +55,9 @@ other work sharing it (`signoff sim`, commit 6dd5fda).
 | `signoff sim signoff/hohen_steer.toml settling --corner ss` | 8.1 min |
 | `signoff sim signoff/hohen_steer.toml psrr --corner tt,ss,ff` | 2.0 min for nine samples |
 | `signoff sim signoff/hohen_steer.toml model --corner tt --samples 2` | 3.5 min, 94 and 107 s of CPU |
-| `signoff sim signoff/hohen_steer.toml whole --corner tt,ss,ff --at psel=0 -j 2` | 19.1 min, about 9 to 10 min a run |
+| `signoff sim signoff/hohen_steer.toml whole --corner tt,ss,ff --at psel=0 -j 2` | 19.1 min for three runs, two at a time |
 | `signoff sim signoff/hohen_steer.toml headroom gate_low gate_low_loop unit_mc static --corner tt,ss,ff -j 2` | 7.3 min |
-| `make plots`, the runs above but whole and the headroom group, then the plots | 13.4 min, of which the plots took 2.0 min |
+| `make plots`: static, settling, psrr, gate_low and model runs, then the plots | 13.4 min, of which the plots took 2.0 min |
 
 ## 4. Static sweep under the four patterns
 
