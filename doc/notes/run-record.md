@@ -47,7 +47,8 @@ about 5.3 GB and `make test` lets `signoff run` use four cores (design note
 "Memory and length of a whole-circuit run").
 
 The runs made for the datasheet took the times below on this machine, with
-other work sharing it (`signoff sim`, commit 6dd5fda).
+other work sharing it. Each ran at commit 6dd5fda but `make plots`, which ran at
+b1a1815 on the same circuit and drew the same plots to the byte.
 
 | Command | Wall time |
 |---|---|
