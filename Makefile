@@ -4,6 +4,8 @@
 
 HOST_PYTHON ?= python3
 VERILATOR   ?= verilator
+IVERILOG    ?= iverilog
+VVP         ?= vvp
 NGSPICE     ?= ngspice
 BUILD       := build
 
@@ -16,7 +18,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 DECODER_RTL := rtl/hohen_steer_decoder.sv
 COSIM_RTL   := rtl/hohen_steer_cosim.sv $(DECODER_RTL)
 
-.PHONY: all venv order cosim layout decoder-bench test demo static-patterns clean
+.PHONY: all venv order cosim layout decoder-bench reset-bench flow flow-bench test demo static-patterns clean
 
 all: build
 
@@ -86,6 +88,44 @@ $(DECODER_BENCH): $(DECODER_RTL) tests/decoder_bench.sv
 		|| { cat $(BUILD)/decoder/build.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Decoder reset test in Icarus
+# ------------------------------------------------------------------------------
+
+RESET_BENCH := $(BUILD)/reset/reset_bench.vvp
+
+reset-bench: $(RESET_BENCH)
+	$(VVP) -n $(RESET_BENCH)
+
+$(RESET_BENCH): $(DECODER_RTL) tests/reset_bench.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^ > $(BUILD)/reset/build.log 2>&1 \
+		|| { cat $(BUILD)/reset/build.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Decoder through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_WORK    := $(BUILD)/flow
+FLOW_ODB     := $(FLOW_WORK)/results/sky130hd/hohen_steer_decoder/base/6_final.odb
+FLOW_SOURCES := $(DECODER_RTL) flow/config.mk flow/hohen_steer_decoder.sdc flow/post_cts.tcl flow/io_pins.tcl
+
+flow: $(FLOW_ODB)
+
+# The flow's own make must not inherit this one's flags and command-line
+# variables, so it starts from a clean MAKEFLAGS.
+$(FLOW_ODB): $(FLOW_SOURCES)
+	test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS make -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) finish > flow.log 2>&1 \
+		|| { tail -40 flow.log; exit 1; }
+	test -f $@
+
+flow-bench: $(FLOW_ODB)
+	$(HOST_PYTHON) -m flow.figures $(FLOW_WORK)
+
+# ------------------------------------------------------------------------------
 # Demonstration: whole circuit at tt, pattern 0
 # ------------------------------------------------------------------------------
 
@@ -126,7 +166,7 @@ SIGNOFF_JOBS ?= 4
 
 .PHONY: build pytest signoff pending
 
-build: venv order cosim layout
+build: venv order cosim layout flow
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
