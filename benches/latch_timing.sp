@@ -86,7 +86,7 @@ save v(vddd) v(clk) v(t0) v(xrow.ckr) v(xrow.gp0) v(xrow.gn0) i(vamm)
 * vectors are destroyed, and the pass test reads the gate split with find-at
 * only, since a failed when-measure keeps the value of the run before.
 
-* ---- reference runs: 5 ns of setup, rising and falling -----------------------
+* Reference runs, 5 ns of setup
 
 set dcap_v = 0
 set tref_v = 0
@@ -118,7 +118,7 @@ foreach sign 1 -1
   destroy all
 end
 
-* ---- setup: the new level is kept and the gates cross within 1.1 tref -------
+* Setup: new level kept, gates crossed within 1.1 tref
 
 set setup_v = -1
 foreach sign 1 -1
@@ -162,7 +162,7 @@ foreach sign 1 -1
   destroy all
 end
 
-* ---- hold: level1 is kept while the control leaves it after the edge ---------
+* Hold: level1 kept while the control leaves after the edge
 
 set hold_v = -1
 foreach sign 1 -1

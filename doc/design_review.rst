@@ -206,7 +206,13 @@ each case and the run or test that now covers it.
      - The flow's constraints must time every unit_on output against the falling
        CLK edge with latch setup, skew and 5 ns of margin, and the real latch and
        wire load on each output.
-     - Not built yet: the flow comes later (``decoder-flow`` in the pending list).
+     - ``flow/hohen_steer_decoder.sdc`` refers every output to the falling
+       edge with 5.75 ns of output delay and 52.1 fF of load, taken from the
+       bench ``latch_timing`` at ss and the longest route of the floorplan. The
+       routed decoder meets it with 0.09 ns (bench ``flow``). A copy with four
+       delay gates on the control level (outputs at 12.0 ns) fails it by
+       7.7 ns in OpenSTA on the Yosys netlist and passes a full-period check by
+       2.3 ns (``tests/test_flow.py``).
 
 3. Review of the corners and the drawn array
 ============================================

@@ -2,9 +2,6 @@
 # timing.tcl : routed decoder slack at one Liberty corner
 # ------------------------------------------------------------------------------
 
-# Reads FLOW_ODB, FLOW_LIBERTY, FLOW_RC_RULES, FLOW_SPEF and DECODER_SDC, and
-# prints setup_slack_ns, hold_slack_ns and the counts that make a run invalid.
-
 proc fail {message} {
     puts stderr "timing.tcl: $message"
     exit 1
