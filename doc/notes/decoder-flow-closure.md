@@ -31,7 +31,7 @@ placement in the clock tree step failed (DPL-0036).
 
 Fix: a margin of 0.2 ns, ABC mapped against 2 ns instead of the clock's 20 ns
 period, and no mapping to the kit's half adders, which had been the slowest
-stage of the pattern sum (0.63 ns at ss). The routed design ends at 77 %
+stage of the pattern sum (0.63 ns at ss). The routed design ends at 73 %
 utilization with 0.09 ns of setup slack under the maximum RC rules.
 
 ## Extracted parasitics not annotated
