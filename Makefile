@@ -86,6 +86,62 @@ $(DECODER_BENCH): $(DECODER_RTL) tests/decoder_bench.sv
 		|| { cat $(BUILD)/decoder/build.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Decoder power
+# ------------------------------------------------------------------------------
+
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+STA      ?= sta
+
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY_TT   := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+POWER        := $(BUILD)/power
+FLOW_RESULTS ?= $(BUILD)/flow
+
+# routed: the flow's results with their SPEF; synthesized: a yosys stand-in
+# without wires
+POWER_SOURCE ?= synthesized
+
+ifeq ($(POWER_SOURCE),routed)
+POWER_NETLIST := $(FLOW_RESULTS)/6_final.v
+POWER_SDC     := $(FLOW_RESULTS)/6_final.sdc
+POWER_SPEF    := $(FLOW_RESULTS)/6_final.spef
+else ifeq ($(POWER_SOURCE),synthesized)
+POWER_NETLIST := $(POWER)/synthesized/hohen_steer_decoder.v
+POWER_SDC     := power/stand_in.sdc
+POWER_SPEF    := none
+else
+$(error POWER_SOURCE is routed or synthesized)
+endif
+
+.PHONY: power
+
+# The netlist is simulated at gate level so that OpenSTA reads every pin's
+# activity from the power bench's codes. The results are removed first, so
+# that a failed step leaves none for the power bench to read.
+power: $(if $(filter synthesized,$(POWER_SOURCE)),$(POWER_NETLIST))
+	rm -f $(POWER)/activity.vcd $(POWER)/summary.txt $(POWER)/design.json $(POWER)/outputs.json $(POWER)/annotation.txt
+	mkdir -p $(POWER)
+	for file in $(POWER_NETLIST) $(POWER_SDC) $(filter-out none,$(POWER_SPEF)); do \
+		test -f $$file || { echo "$$file is missing"; exit 1; }; done
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(POWER)/activity.vvp \
+		$(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v \
+		power/activity.sv $(POWER_NETLIST) > $(POWER)/iverilog.log 2>&1 || { cat $(POWER)/iverilog.log; exit 1; }
+	$(VVP) -n $(POWER)/activity.vvp +vcd=$(POWER)/activity.vcd > $(POWER)/vvp.log 2>&1 || { cat $(POWER)/vvp.log; exit 1; }
+	test -s $(POWER)/activity.vcd
+	POWER_LIBERTY=$(LIBERTY_TT) POWER_NETLIST=$(POWER_NETLIST) POWER_SDC=$(POWER_SDC) POWER_SPEF=$(POWER_SPEF) \
+		POWER_VCD=$(POWER)/activity.vcd POWER_SCOPE=power_activity/decoder POWER_SOURCE=$(POWER_SOURCE) \
+		POWER_OUT=$(POWER) $(STA) -no_splash -exit power/decoder_power.tcl > $(POWER)/sta.log 2>&1 \
+		|| { cat $(POWER)/sta.log; exit 1; }
+	test -s $(POWER)/summary.txt || { cat $(POWER)/sta.log; exit 1; }
+
+$(POWER)/synthesized/hohen_steer_decoder.v: $(DECODER_RTL) power/synth.tcl
+	mkdir -p $(@D)
+	POWER_LIBERTY=$(LIBERTY_TT) DECODER_RTL=$(DECODER_RTL) POWER_OUT=$(@D) \
+		$(YOSYS) -q -c power/synth.tcl > $(@D)/yosys.log 2>&1 || { cat $(@D)/yosys.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Demonstration: whole circuit at tt, pattern 0
 # ------------------------------------------------------------------------------
 
@@ -126,7 +182,7 @@ SIGNOFF_JOBS ?= 4
 
 .PHONY: build pytest signoff pending
 
-build: venv order cosim layout
+build: venv order cosim layout power
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
