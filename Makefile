@@ -97,11 +97,11 @@ STA      ?= sta
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY_TT   := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 POWER        := $(BUILD)/power
-FLOW_RESULTS ?= $(BUILD)/flow
+FLOW_RESULTS ?= $(BUILD)/flow/results/sky130hd/hohen_steer_decoder/base
 
 # routed: the flow's results with their SPEF; synthesized: a yosys stand-in
-# without wires
-POWER_SOURCE ?= synthesized
+# without wires, for a look before the flow has run
+POWER_SOURCE ?= routed
 
 ifeq ($(POWER_SOURCE),routed)
 POWER_NETLIST := $(FLOW_RESULTS)/6_final.v
@@ -120,7 +120,7 @@ endif
 # The netlist is simulated at gate level so that OpenSTA reads every pin's
 # activity from the power bench's codes. The results are removed first, so
 # that a failed step leaves none for the power bench to read.
-power: $(if $(filter synthesized,$(POWER_SOURCE)),$(POWER_NETLIST))
+power: $(if $(filter synthesized,$(POWER_SOURCE)),$(POWER_NETLIST),$(if $(wildcard flow/config.mk),flow))
 	rm -f $(POWER)/activity.vcd $(POWER)/summary.txt $(POWER)/design.json $(POWER)/outputs.json $(POWER)/annotation.txt
 	mkdir -p $(POWER)
 	for file in $(POWER_NETLIST) $(POWER_SDC) $(filter-out none,$(POWER_SPEF)); do \

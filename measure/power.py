@@ -193,7 +193,7 @@ def supply_parameters(decoder):
 def decoder_supply(arguments):
     decoder = decoder_power(arguments.folder)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
-    print(f"* OpenSTA on the {decoder.source} netlist at commit {commit or 'unknown'}, tt,")
-    print(f"* python3 -m measure decoder-supply {arguments.folder}")
+    print(f"* OpenSTA on the {decoder.source} netlist {decoder.netlist}, tt,")
+    print(f"* python3 -m measure decoder-supply {arguments.folder} at commit {commit or 'unknown'}")
     for name, value in supply_parameters(decoder).items():
         print(f".param {name:<12} = {value:.4e}")
