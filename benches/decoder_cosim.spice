@@ -55,9 +55,9 @@ Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 * is otherwise off by up to 5 %. The power bench reads the draw on Vsupply.
 
 * OpenSTA on the routed netlist of flow/config.mk (6_final.v and its SPEF,
-* flow run at 6dd5fda), tt, from python3 -m measure decoder-supply build/power
-.param decoder_ceff = 2.1550e-12
-.param decoder_edge = 2.2907e-10
+* flow run at b835cd6), tt, from python3 -m measure decoder-supply build/power
+.param decoder_ceff = 2.0917e-12
+.param decoder_edge = 1.5539e-10
 
 .model clock_late adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+decoder_edge} fall_delay={100p+decoder_edge})
 .model clock_end  adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+2*decoder_edge} fall_delay={100p+2*decoder_edge})

@@ -16,14 +16,24 @@ CAPACITANCE_FF_PER_UM = 0.215
 RESISTANCE_OHM_PER_UM = 0.893
 
 
-def longest_route_um():
+def route_um(slot_x):
     """Decoder right of the array at mid-height, slices at the u exits above and below."""
     width = unit_array.SLOTS * unit_array.PITCH_X
     height = unit_array.SLOTS * unit_array.PITCH_Y
     decoder_edge = width + 0.7 + unit_array.BAR_WIDTH
-    far_exit, _ = unit_array.slot_origin(1, 1)
-    far_exit += unit_array.TRACK_X0 + unit_array.TRACK_WIDTH / 2
-    return (decoder_edge - far_exit) + (height / 2 + 0.5)
+    exit_x, _ = unit_array.slot_origin(slot_x, 1)
+    exit_x += unit_array.TRACK_X0 + unit_array.TRACK_WIDTH / 2
+    return (decoder_edge - exit_x) + (height / 2 + 0.5)
+
+
+def unit_route_um(unit):
+    """Route to the slice of unit 64q + 8r + c, whose column sets the exit."""
+    quadrant, column = unit // 64, unit % 8
+    return route_um(1 + unit_array.QUADRANT * (quadrant % 2) + column)
+
+
+def longest_route_um():
+    return route_um(1)
 
 
 def main():
