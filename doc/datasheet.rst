@@ -599,18 +599,24 @@ the falling edge. The timing is given below.
      -
      - ns
      - benches
-   * - Set-up and hold of the decoder's input register
+   * - Setup slack of the routed decoder, inputs moved at the falling edge, slow and fast Liberty
+     - 0.09
      -
-     - not built
-     -
-     -
-     - pending
-   * - Slack of the unit controls to the falling CLK edge, with latch set-up and 5 ns of margin
-     -
-     - not built
      -
      - ns
-     - pending
+     - R9, routed
+   * - Hold slack of the routed decoder, slow and fast Liberty
+     - 9.13
+     -
+     -
+     - ns
+     - R9, routed
+   * - Latch set-up of the unit control to the falling CLK edge, ss
+     -
+     - 0.48
+     -
+     - ns
+     - R10, schematic
    * - Latency, rising CLK edge that samples a code to the falling edge that steers it
      -
      - 10
@@ -625,9 +631,15 @@ the falling edge. The timing is given below.
      - R3, extracted
 
 The benches move the code and pattern at a falling edge, half a cycle before the rising edge that
-samples them. The decoder in the benches runs in d_cosim with Verilator, so its own set-up and hold
-and the delay of its outputs come from the flow, which is not built yet. A code sampled at a rising
-edge is settled within 22 ns of that edge at ss, half a cycle of latency and 12.00 ns of settling.
+samples them. The decoder in the benches runs in d_cosim with Verilator, so its own timing comes
+from the flow (R9). Its constraints time the inputs from the falling edge, and every unit control
+against the falling edge with 5.75 ns of output delay: the latch's set-up at ss rounded up to
+0.50 ns, the row clock buffer's 0.25 ns, and 5 ns of margin. Each output carries the latch pin
+(3.5 fF) and the floorplan's longest route to a latch (226 um, 48.6 fF). The routed decoder meets
+these with 0.09 ns of setup slack at the slow Liberty corner (ss, 100 C, 1.60 V, maximum RC) and
+2.87 ns at the fast one, with 5 % derate, so its controls settle at least 5.09 ns before the
+latches capture. A code sampled at a rising edge is settled within 22 ns of that edge at ss, half a
+cycle of latency and 12.00 ns of settling.
 
 6. Power-up and reset
 =====================
@@ -645,7 +657,9 @@ bench takes time steps of up to 5 us there, so these times are good to a few mic
 
 At the operating point the latches are metastable, so the units stand half steered and the output
 is not defined. RST_N clears the decoder's register, and the first falling edge of CLK after reset
-latches code 0 into every unit, from which the output is defined. The step out of the half-steered
+latches code 0 into every unit, from which the output is defined. The reset test (R12, Icarus)
+starts the decoder with every input unknown, the clock included, and asserts RST_N. No unit control
+is unknown after reset, nor after the first rising edge with the code and pattern known. The step out of the half-steered
 state rings the grounds and the gate rail, so the first few levels read low or high. The error of
 OUTN at code 0 after each falling edge, at ff, pattern 0, against its reading after the fifteenth
 edge, is given below (design note "Level reference and start-up of the whole bench", an LSB of
@@ -875,7 +889,7 @@ Part                                              Area        Basis
 ``unit_array`` with its dummy ring                18,836 um2  drawn
 Gate rail MIM, 20 pF, two 70 x 70 um plates       9,800 um2   schematic sizes
 ``ground_damper`` MIM, 20 pF, and 8 Ohm of met1   9,800 um2   schematic sizes
-Decoder, cells and area                           not built   pending, from the decoder's flow
+Decoder, 755 cells, 73 % of a 130 x 60 um core   5,393 um2   routed, R9; die 150 x 80 um
 ================================================  ==========  ====================================
 
 Each MIM part takes about half the area of the drawn array.
@@ -957,6 +971,24 @@ on the schematic" (section 11), and the netlists named in section 4 are those th
        ``measure/datasheet_plots.py`` with the rail's waveform written
      - 6dd5fda
      - schematic
+   * - R9
+     - ``make flow`` and ``signoff sim signoff/hohen_steer.toml flow``: the decoder through the stock
+       OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners
+     - b835cd6
+     - routed, extracted RC
+   * - R10
+     - ``signoff sim signoff/hohen_steer.toml latch_timing --corner ss``
+     - 1810cae
+     - schematic
+   * - R11
+     - ``signoff sim signoff/hohen_steer.toml power --corner tt``, with the decoder's power from
+       OpenSTA (``make power``)
+     - 523235f
+     - extracted, decoder routed
+   * - R12
+     - ``signoff sim signoff/hohen_steer.toml reset``
+     - 1810cae
+     - RTL in Icarus
 
 ``make plots`` makes R2, R3, R4, R6 and R8 and the plots, and ``python3 -m measure.datasheet_plots`` draws the
 plots again from those runs. The runs' times are recorded in the design note "Record of runs".
@@ -972,15 +1004,6 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
 
    * - Item
      - Limit
-   * - ``spec:power``
-     - The power bench prints the AVDD, DVDD and stand-in output cell power only. The power row
-       waits for the decoder's own power from OpenSTA on its routed netlist (section 4.6).
-   * - ``spec:decoder_reset``
-     - The Icarus reset test of the decoder is not built yet.
-   * - ``spec:setup_slack``, ``spec:hold_slack``, ``spec:route_violations``, ``decoder-flow``
-     - The OpenROAD flow of the decoder is not built yet. Its constraints must time every unit_on
-       output against the falling CLK edge, with latch set-up, clock skew, 5 ns of margin and the
-       latch and wire load on each output (section 5).
    * - ``unit_array-netlist-label``
      - The tables that ``signoff`` writes call the rows of deck benches whose cell is unit_array
        (unit_sigma, settling, headroom) "met on the schematic", while unit_array was simulated
@@ -1001,10 +1024,6 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
    * - ``servo-margins``
      - The servo's phase and gain margins are held only at the crossings, while at ff it closes in
        some mismatch samples (section 7, design review row 30).
-   * - ``decoder-current``
-     - d_cosim draws no supply current, so no transient bench carries the decoder's switching
-       charge on its supply (design review row 31). The decoder's supply-current load is not
-       built yet.
    * - ``rail-false-state``
      - A cold operating point of a mismatched array can settle in a second DC state (section 6),
        in 4 of 10 agreement arrays rising from code 0 and 3 of 10 falling from 255. The model and

@@ -412,6 +412,12 @@ in ``signoff/pending`` under the key named.
        which lands 10 ns into every settling window, is absent from every
        transient bench.
      - moderate
-     - The transient benches draw the synthesized decoder's charge per clock
-       edge on its supply pins.
-     - Not built yet (``decoder-current``).
+     - The transient benches draw the routed decoder's logic charge per rising
+       CLK edge on its supply pins, and its output cells stand in the benches as
+       routed.
+     - ``benches/decoder_cosim.spice`` draws C_eff times DVDD (2.09 pF, from
+       OpenSTA on the routed netlist at tt) from VDDD into DVSS at each rising
+       edge, over the output transition time, and the output cells are buf_4
+       with each output's floorplan route. whole, settling and power print the
+       AVSS and DVSS bounce with it; ``tests/test_decoder_supply.py`` holds the
+       values to the OpenSTA result (design note "Decoder power").

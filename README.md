@@ -85,10 +85,9 @@ decoupling on AVSS by psrr_se, and the unit source at a quarter of its area by u
 model's yield. pytest passed 634 tests.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
-test` prints it: the power total, the decoder's reset test and flow, the least-unit margins, the
-held-code move, the servo's margins at ff and the decoder's supply current are not built yet, two
-findings of the model benches are open, and CI takes longer than the specification's 30 min aim.
-The datasheet's section 11 lists each of them.
+test` prints it: the least-unit margins, the held-code move and the servo's margins at ff are not
+built yet, two findings of the model benches are open, and CI takes longer than the
+specification's 30 min aim. The datasheet's section 11 lists each of them.
 
 ## 2. Sign-off
 
@@ -104,7 +103,9 @@ The following commands are provided.
 
 | Command | Action |
 |---|---|
-| `make build` | builds the venv, the order table, the d_cosim library and the array's GDS |
+| `make build` | builds the venv, the order table, the d_cosim library, the array's GDS, the decoder through the OpenROAD flow and its power from OpenSTA |
+| `make flow` | the decoder through the stock OpenROAD flow on sky130hd into `build/flow`, about 4.4 min on two cores |
+| `make power` | a gate-level Icarus run of the routed decoder under the power bench's codes, and OpenSTA's power at tt into `build/power` |
 | `make test` | builds, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` (the committed plot is from the CI run at e427406) |
 | `make layout` | draws the unit array into `build/gds/unit_array.gds` |
@@ -114,9 +115,10 @@ The following commands are provided.
 | `python3 -m model` | model yield and SFDR at a given sigma, Z_u, loads and noise (`--help`), by default at the published 3.5 % |
 
 Both `make demo` and `make test` set up the venv from `requirements.txt` themselves. `.ci/run`
-installs the system packages that the build uses (make, g++, patch, python3-venv), checks for each
-tool and calls `make test`. The build machine must hold ngspice 45 with Verilator support for
-d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module, Magic, Netgen and
+installs the system packages that the build uses (make, g++, patch, python3-venv, time), checks
+for each tool and calls `make test`. The build machine must hold ngspice 45 with Verilator support
+for d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, KLayout and its Python module, Magic, Netgen and
 `signoff`.
 
 ## 4. CI time
@@ -134,10 +136,12 @@ supply environment").
 | `spice/` | one hand-written subcircuit a block |
 | `layout/` | unit array drawing, its picture, u-net load and AVDD drop readers |
 | `rtl/` | decoder and its d_cosim wrapper |
+| `flow/` | the decoder's flow configuration, constraints and figures script |
+| `power/` | the decoder's activity bench and OpenSTA power script |
 | `benches/` | ngspice decks and the parts they share |
 | `model/` | behavioural model and unit order table |
 | `measure/` | figures from bench results, loop margins, datasheet plots |
 | `signoff/` | configurations of the DAC and the drawn array, locked limits, pending list |
 | `crossings/` | configuration of the crossings, outside CI |
-| `tests/` | pytest tests, the decoder testbench, test cases |
+| `tests/` | pytest tests, the decoder and reset testbenches, planted faults, test cases |
 | `doc/` | datasheet, review table, design notes, plots |

@@ -25,8 +25,8 @@ The power bench prints the figures below.
 
 The stand-in output cells draw the charge that OpenSTA counts in `decoder_outputs_mw`, so
 `dcells_mw` is printed and left out of the total. OpenSTA loads each output with the flow's
-longest route (48.6 fF) and the latch pin (3.5 fF), while the stand-in cells drive 15 fF of wire,
-so the total takes the larger of the two estimates.
+longest route (48.6 fF) and the latch pin (3.5 fF), while each stand-in cell drives its own
+output's route (15.1 to 48.6 fF, section 6), so the total takes the larger of the two estimates.
 
 Every transient bench (whole, settling, power) draws the logic's charge on VDDD and DVSS inside
 `decoder_cosim.spice`. At each rising edge of CLK a B source draws `decoder_ceff * dvdd`, as a
@@ -108,3 +108,31 @@ the step entered its 0.5 LSB band 0.15 ns later.
 | `bias_kick_lsb` | 0.0115 | 0.0121 |
 | `avss_bounce_mv` | 45.0 | 44.5 |
 | `dvss_bounce_mv` | 22.3 | 22.3 |
+
+## 6. Output cells as routed
+
+The stand-in output cells were buf_1 driving 15 fF, from an estimate of about 100 um of met1 made
+before the flow existed. The routed decoder drives every output with a buf_4, and the floorplan's
+routes from the decoder to the slices run 70 to 226 um (15.1 to 48.6 fF at the platform's met3
+capacitance). The cells are now buf_4, and `benches/make_decoder_outputs.py` writes each output's
+route from `flow/output_wire.py`. The supply load's two values were taken again from the flow as
+merged (2.0917 pF and 0.155 ns).
+
+The table below compares runs with the supply load, before (buf_1, 15 fF) and after (buf_4, each
+route), schematic except the extracted array.
+
+| Figure | Before | After |
+|---|---|---|
+| settling ss: `settle_ns` | 12.15 | 12.45 |
+| settling ss: `dvss_bounce_mv` | 22.3 | 23.0 |
+| whole ff, pattern 1: `level_error_lsb` | 0.076 (CI at e427406, no load) | 0.084 |
+| whole ff, pattern 1: `capture_diff_lsb` | | 0.089 |
+| whole ff, pattern 1: `dvss_bounce_mv` | | 40.8 |
+
+The settling bench loads the other full-scale code at the rising edge 10 ns after each step, so
+all 256 outputs switch there and move about 16 pC (9 pF of wire and latch pins at 1.8 V) through DVSS, besides the logic's
+3.8 pC. That charge returns through DVSS, on which the latches' low level and the gate rail stand,
+while the step's tail is still about 1 LSB out, and the tail enters its 0.5 LSB band 0.3 ns later.
+The path from DVSS to the outputs was not traced further in these runs. A running code stream that changes every
+control in one cycle does the same, so the figure is kept as it is. The whole bench's level error
+moved by 0.008 LSB, under the 0.05 LSB at which the charge's path would need a remedy.
