@@ -546,23 +546,28 @@ least at ff. The rail VLOW is given in section 7.
 4.6 Power
 ---------
 
-The supply power at tt under pseudo-random codes at 50 MS/s, from the power bench of the CI run, is
-given below. The decoder runs in d_cosim, which draws no supply current, so the IP's DVDD holds
-the latches, their gate drivers and the row clock buffers, and the bench's stand-in output cells
-are read on a supply of their own.
+The supply power at tt under pseudo-random codes at 50 MS/s is given below (R11). AVDD and the IP's
+DVDD (the latches, their gate drivers and the row clock buffers) are simulated. The decoder's power
+comes from OpenSTA on its routed netlist at the tt Liberty corner, with every pin's activity taken
+from a gate-level run of the power bench's codes, and with each output loaded by the floorplan's
+longest route and the latch pin. The benches' stand-in output cells draw the charge of the decoder's
+output share on a supply of their own, so that figure is printed as a check and not added.
 
-===========================================  ==========  ==========  ==============
+===========================================  ==========  ==========  ==========================
 Supply                                       Power       Unit        Source
-===========================================  ==========  ==========  ==============
-AVDD                                         1.131       mW          CI, extracted
-DVDD of the IP                               0.492       mW          CI, extracted
-Bench's stand-in decoder output cells        0.111       mW          CI, extracted
-Decoder, from OpenSTA on its routed netlist  not built               pending
-Total, decoder included                      not built               pending
-===========================================  ==========  ==========  ==============
+===========================================  ==========  ==========  ==========================
+AVDD                                         1.131       mW          R11, extracted
+DVDD of the IP                               0.481       mW          R11, extracted
+Decoder logic and clock tree                 0.339       mW          R11, routed, OpenSTA
+Decoder output cells and their loads         0.413       mW          R11, routed, OpenSTA
+Total, decoder included                      2.363       mW          R11
+Stand-in output cells, each route (check)    0.253       mW          R11, schematic
+===========================================  ==========  ==========  ==========================
 
-The specification's power row (at most 3 mW at tt, 50 MS/s) waits for the decoder's own power from
-OpenSTA on its routed netlist.
+The total meets the specification's 3 mW. The gate-level run has no delays, so glitches in the
+decoder are not counted. Every transient bench draws the decoder logic's charge, 2.09 pF times DVDD
+at each rising CLK edge, from the decoder's DVDD into DVSS over its 0.16 ns output transition time,
+and carries the stand-in output cells as routed (design note "Decoder power").
 
 5. Timing
 =========
