@@ -888,14 +888,14 @@ signoff/unit_array.toml`` ended SIGNOFF PASS, with its DRC, LVS, extraction, u-n
 cascode-gate fault checks passed. The other blocks are not drawn. Their areas are given below where
 they are known.
 
-================================================  ==========  ====================================
+================================================  ==========  ==========================================
 Part                                              Area        Basis
-================================================  ==========  ====================================
+================================================  ==========  ==========================================
 ``unit_array`` with its dummy ring                18,836 um2  drawn
 Gate rail MIM, 20 pF, two 70 x 70 um plates       9,800 um2   schematic sizes
 ``ground_damper`` MIM, 20 pF, and 8 Ohm of met1   9,800 um2   schematic sizes
-Decoder, 755 cells, 73 % of a 130 x 60 um core   5,393 um2   routed, R9; die 150 x 80 um
-================================================  ==========  ====================================
+Decoder, 755 cells                                5,393 um2   routed, R9; 73 % of a 130 x 60 um core
+================================================  ==========  ==========================================
 
 Each MIM part takes about half the area of the drawn array.
 
