@@ -227,8 +227,9 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A whole-circuit run holds about 5.3 GB, so four at a time fit in 24 GB.
-SIGNOFF_JOBS ?= 4
+# A whole-circuit run holds about 6.3 GB with the decoder's buf_4 output cells,
+# so three at a time fit in 24 GB; four were stopped by the kernel's OOM killer.
+SIGNOFF_JOBS ?= 3
 
 .PHONY: build pytest signoff pending
 
