@@ -26,8 +26,9 @@ small" (ngspice, timestep 6.25e-22 s). The table below gives where each run stop
 | ff, pattern 0 | 170.29 | rising, 170 ns |
 
 tt pattern 3 and ff patterns 1 to 3 ran through. An earlier CI run of the same circuit at aaa136c,
-four runs at a time, lost 11 of 12 whole runs to the kernel's OOM killer (design note "Memory and
-length of a whole-circuit run").
+four runs at a time, lost 11 of 12 whole runs to the kernel's OOM killer, because the buf_4 output
+cells raise a run to 6.3 GB; eb7f933 runs three at a time, and its copy of the design note "Memory
+and length of a whole-circuit run" records this.
 
 ## What is known of the cause
 
