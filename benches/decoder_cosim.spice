@@ -41,6 +41,36 @@ Cd7    D7    DVSS 5f
 Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 + [ clk_d rst_n_d psel1_d psel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ] adc_in
 
+* ------------------------------------------------------------------------------
+* Supply draw of the logic
+* ------------------------------------------------------------------------------
+
+* d_cosim draws no current, so the logic's switching charge, decoder_ceff times
+* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. The draw
+* is a triangle whose half-height width is the output transition time
+* (decoder_edge), cut from two ramps of the bridged clock, so that it follows an
+* irregular clock. The cells that drive the outputs are left out, because
+* decoder_outputs.spice draws their charge on a pin of its own. The third
+* bridge only places a time point where the triangle ends, because the charge
+* is otherwise off by up to 5 %. The power bench reads the draw on Vsupply.
+
+* OpenSTA on the routed netlist of flow/config.mk (6_final.v and its SPEF,
+* flow run at b835cd6), tt, from python3 -m measure decoder-supply build/power
+.param decoder_ceff = 2.0917e-12
+.param decoder_edge = 1.5539e-10
+
+.model clock_late adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+decoder_edge} fall_delay={100p+decoder_edge})
+.model clock_end  adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+2*decoder_edge} fall_delay={100p+2*decoder_edge})
+.model edge_ramp  dac_bridge (out_low=0 out_high=1 out_undef=0 t_rise={decoder_edge} t_fall={decoder_edge})
+Aclock_late [ CLK ] [ clk_late_d ] clock_late
+Aclock_end  [ CLK ] [ clk_end_d ] clock_end
+Aclock_ramp [ clk_d clk_late_d clk_end_d ] [ ramp_early ramp_late ramp_end ] edge_ramp
+Rramp_early ramp_early 0 1meg
+Rramp_late  ramp_late  0 1meg
+Rramp_end   ramp_end   0 1meg
+Vsupply VDDD supply_tap 0
+Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/decoder_edge} * max(v(ramp_early) - v(ramp_late), 0)
+
 * output words 7 to 0, unit 255 first
 Adecoder [ clk_d rst_n_d psel1_d psel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ]
 + [

@@ -30,15 +30,34 @@ Vd7 d7_src dvss PWL(0 0 20n {0*dvdd} 20.1n {1*dvdd} 40n {1*dvdd} 40.1n {0*dvdd} 
 * Run and power over 8 whole cycles
 * ------------------------------------------------------------------------------
 
-.save i(vavdd) i(vdvdd) i(vdcells)
+.save i(vavdd) i(vdvdd) i(vdcells) i(v.xdecoder.vsupply) v(clk) v(avss) v(dvss)
 .tran 0.5n 200n
 
-* The supply sources are ideal, so each power is its voltage times the mean current.
-.meas tran avdd_i    avg i(vavdd)   from=40n to=200n
-.meas tran dvdd_i    avg i(vdvdd)   from=40n to=200n
-.meas tran dcells_i  avg i(vdcells) from=40n to=200n
-.meas tran avdd_mw   param='-vdd*avdd_i*1e3'
-.meas tran dvdd_mw   param='-dvdd*dvdd_i*1e3'
-.meas tran dcells_mw param='-dvdd*dcells_i*1e3'
+* The supply sources are ideal, so each power is its voltage times the mean
+* current. VDDD also carries the decoder's supply load, which is read on its own
+* and taken out of the IP's DVDD figure.
+.meas tran avdd_i    avg i(vavdd)               from=40n to=200n
+.meas tran dvdd_i    avg i(vdvdd)               from=40n to=200n
+.meas tran dcells_i  avg i(vdcells)             from=40n to=200n
+.meas tran load_i    avg i(v.xdecoder.vsupply)  from=40n to=200n
+.meas tran avdd_mw         param='-vdd*avdd_i*1e3'
+.meas tran dvdd_mw         param='-dvdd*(dvdd_i+load_i)*1e3'
+.meas tran dcells_mw       param='-dvdd*dcells_i*1e3'
+.meas tran decoder_load_mw param='dvdd*load_i*1e3'
+
+* The post script adds the decoder's power from OpenSTA, which counts its
+* output cells with the wire and latch loads that they drive. dcells_mw is the
+* same charge drawn by the stand-in cells, so the total leaves it out.
+.meas tran clock_period    trig v(clk) val={dvdd/2} rise=2 targ v(clk) val={dvdd/2} rise=3
+.meas tran clock_period_ns param='clock_period*1e9'
+.meas tran bench_dvdd      param='dvdd'
+
+* ground bounce over the same cycles
+.meas tran avss_max  max v(avss) from=40n to=200n
+.meas tran avss_min  min v(avss) from=40n to=200n
+.meas tran dvss_max  max v(dvss) from=40n to=200n
+.meas tran dvss_min  min v(dvss) from=40n to=200n
+.meas tran avss_bounce_mv param='max(avss_max,-avss_min)*1e3'
+.meas tran dvss_bounce_mv param='max(dvss_max,-dvss_min)*1e3'
 
 .end

@@ -87,7 +87,7 @@ also listed in ``signoff/pending``.
        9ba6421 the driver shares the slave's inverter, each row makes the
        inverted clock once, and the latch PMOS are hvt, so a run holds about
        5.3 GB and CI runs four at a time.
-     - README, section on run times, and design note "Memory and length of a
+     - Design notes "Record of runs" (run times) and "Memory and length of a
        whole-circuit run".
    * - 9
      - The bias lines cannot recover from the kick of 255 cascodes within the
@@ -127,7 +127,7 @@ each case and the run or test that now covers it.
      - Project rows switch_margin (headroom, every corner) and fs_settle
        (whole, every corner and pattern), u_wire on the extracted array,
        settling at ss on the extracted array, the gate_low rows, and the
-       crossing table in the README. Since commit fb85820 a floor clamp keeps
+       crossing table in the design note "Record of runs". Since commit fb85820 a floor clamp keeps
        the rail's follower in regulation at tt and ss, and the kick row is met
        at every corner and crossing (gate_low, schematic).
    * - 11
@@ -162,7 +162,7 @@ each case and the run or test that now covers it.
        level within a cycle (0.938 V against 0.936 V at ss). The stepping that
        remained came from the simulator's compatibility mode (case 24).
      - Design note "Run time of the static sweep", and the static sweep's
-       CPU time in the README.
+       CPU time in the design note "Record of runs".
    * - 14
      - AVSS and DVSS were the ideal node 0 in every bench, while the on switch's
        gate sits on DVSS, so a DVSS bounce under the gates went unseen.
@@ -193,7 +193,7 @@ each case and the run or test that now covers it.
      - The DC and AC benches drive the gate driver from behavioural sources in
        place of the latch, which no document said.
      - moderate
-     - The stand-in is written down in the benches and the README, and a
+     - The stand-in is written down in the benches and the datasheet, and a
        transient of the real latch compares the gate levels.
      - ``row_step`` at tt, ss, ff and the crossings (design note
        "Stand-in gate drive"): the gate levels agree within 0.022 mV.
@@ -206,7 +206,13 @@ each case and the run or test that now covers it.
      - The flow's constraints must time every unit_on output against the falling
        CLK edge with latch setup, skew and 5 ns of margin, and the real latch and
        wire load on each output.
-     - Not built yet: the flow comes later (``decoder-flow`` in the pending list).
+     - ``flow/hohen_steer_decoder.sdc`` refers every output to the falling
+       edge with 5.75 ns of output delay and 52.1 fF of load, taken from the
+       bench ``latch_timing`` at ss and the longest route of the floorplan. The
+       routed decoder meets it with 0.09 ns (bench ``flow``). A copy with four
+       delay gates on the control level (outputs at 12.0 ns) fails it by
+       7.7 ns in OpenSTA on the Yosys netlist and passes a full-period check by
+       2.3 ns (``tests/test_flow.py``).
 
 3. Review of the corners and the drawn array
 ============================================
@@ -241,7 +247,7 @@ case and the run or test that now covers it.
        gate_low_follower_gain (at least 10 dB) over three samples a corner,
        and gate_low_servo_clamped at tt, ss and ff. The servo's margin rows
        hold at the three crossings where it closes (crossing table in the
-       README). Design note "Gate rail loops and margins with mismatch": a
+       design note "Record of runs"). Design note "Gate rail loops and margins with mismatch": a
        rail of 2 pF drops the follower to 30.6 degrees, and the servo without
        its 2 pF goes to -19.7 degrees.
    * - 20
@@ -254,7 +260,8 @@ case and the run or test that now covers it.
        100 C, 1.7 V (-16.9 mV), because VBC spread by 33 mV, so the VBC branch
        of ``bias_gen`` takes four unit copies through a 4:1 mirror.
      - Project rows headroom and switch_margin over five samples a corner, and
-       headroom at every crossing (crossing table in the README). Design note
+       headroom at every crossing (crossing table in the design note "Record
+       of runs"). Design note
        "VBC mismatch".
    * - 21
      - The ground model put 10 Ohm across each 1 nH bond wire, which damps the
@@ -264,7 +271,7 @@ case and the run or test that now covers it.
      - Each domain reaches its board supply through one package pin (1.5 nH,
        0.1 Ohm), the chip's decoupling (500 pF analog, 1 nF logic, with their
        series resistance) and 0.2 Ohm of grid, with no resistor across a wire
-       (README, operating conditions). The IP carries ``ground_damper``, 20 pF
+       (datasheet, supply environment). The IP carries ``ground_damper``, 20 pF
        with 8 Ohm between AVSS and DVSS, against a 2 to 3 GHz ring of the two
        ground pins.
      - whole, settling and power under the stated supplies in CI, printing
@@ -405,6 +412,12 @@ in ``signoff/pending`` under the key named.
        which lands 10 ns into every settling window, is absent from every
        transient bench.
      - moderate
-     - The transient benches draw the synthesized decoder's charge per clock
-       edge on its supply pins.
-     - Not built yet (``decoder-current``).
+     - The transient benches draw the routed decoder's logic charge per rising
+       CLK edge on its supply pins, and its output cells stand in the benches as
+       routed.
+     - ``benches/decoder_cosim.spice`` draws C_eff times DVDD (2.09 pF, from
+       OpenSTA on the routed netlist at tt) from VDDD into DVSS at each rising
+       edge, over the output transition time, and the output cells are buf_4
+       with each output's floorplan route. whole, settling and power print the
+       AVSS and DVSS bounce with it; ``tests/test_decoder_supply.py`` holds the
+       values to the OpenSTA result (design note "Decoder power").

@@ -688,9 +688,19 @@ def main(argv=None):
     settling = commands.add_parser("settling", help="full-scale steps against static levels, and the bias kick")
     settling.add_argument("log", type=pathlib.Path)
     settling.add_argument("waveform", type=pathlib.Path)
+    power_bench = commands.add_parser("power", help="supply power of the power bench with the decoder's own from OpenSTA")
+    power_bench.add_argument("log", type=pathlib.Path)
+    power_bench.add_argument("folder", type=pathlib.Path)
+    supply = commands.add_parser("decoder-supply", help="parameters of the decoder's supply load from OpenSTA")
+    supply.add_argument("folder", type=pathlib.Path)
     arguments = parser.parse_args(argv)
+
+    # power reads this module, so it is loaded here
+    from measure import power
+
     try:
-        {"static": _static, "static-compare": _static_compare, "sigma": _sigma, "whole": _whole, "cosim": _cosim, "settling": _settling}[arguments.command](arguments)
+        {"static": _static, "static-compare": _static_compare, "sigma": _sigma, "whole": _whole, "cosim": _cosim, "settling": _settling,
+         "power": power.power, "decoder-supply": power.decoder_supply}[arguments.command](arguments)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -27,3 +27,10 @@ def test_whole_stimulus_matches_generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "benches" / "whole_stimulus.spice").read_text() == module.text()
+
+
+def test_decoder_outputs_match_generator():
+    spec = importlib.util.spec_from_file_location("make_decoder_outputs", ROOT / "benches" / "make_decoder_outputs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "decoder_outputs.spice").read_text() == module.text()

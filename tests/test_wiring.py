@@ -16,7 +16,7 @@ LEAVES = {"rs_latch", "switch_pair", "unit_source"}
 
 BENCHES = netlist.SPICE.parent / "benches"
 BENCH_FILES = ["decoder_cosim.spice", "decoder_outputs.spice", "dut.spice"]
-OUTPUT_CELL = "sky130_fd_sc_hd__buf_1"
+OUTPUT_CELL = "sky130_fd_sc_hd__buf_4"
 SOURCE_PATH = re.compile(r"xdut\.xarray\.xquad(\d)\.xrow(\d)\.xunit(\d)")
 
 

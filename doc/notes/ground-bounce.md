@@ -4,7 +4,7 @@
 
 The steering core has two ground pins. AVSS carries the output loads, the bias and
 the unit array, and DVSS carries the row clock buffers, the 256 latches and the
-decoder's output cells. The transient benches model each domain as the README's
+decoder's output cells. The transient benches model each domain as the datasheet's
 operating conditions state it (package pin, the chip's decoupling and the grid),
 and `ground_damper` ties the two grounds through 20 pF and 8 Ohm. Sections 2 to 5
 describe the earlier model, in which each ground pin reached bench ground through
@@ -96,7 +96,7 @@ at ff (5.4 LSB). The single-ended figure and the AVSS bounce have no row.
 
 ## 6. Under the stated supply environment
 
-The runs below use the supply environment of the README's operating conditions, the ground damper
+The runs below use the supply environment of the datasheet, the ground damper
 and the running code stream (`signoff sim`, schematic except the extracted array). The bounce is
 the peak excursion of the IP's AVSS and DVSS pins against bench ground, printed by whole and
 settling (`avss_bounce_mv`, `dvss_bounce_mv`); no row holds it, because the specification states

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The transient benches model each supply domain as the README's operating conditions state it: one
+The transient benches model each supply domain as the datasheet's supply environment states it: one
 package pin of 1.5 nH and 0.1 Ohm, the chip's decoupling at the pad end of the grid, and 0.2 Ohm of
 grid to the block. No resistor stands across a wire. The IP carries `ground_damper`, 20 pF of MIM in
 series with 8 Ohm of met1 between AVSS and DVSS.

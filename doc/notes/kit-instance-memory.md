@@ -38,3 +38,14 @@ plain ngspice copies of the `signoff sim` deck): trtol=20 and itl4=40 each gave
 exactly the same 3,054 time points, 629 of them rejected, and 10,153 iterations
 as the deck as it stands, so the step is not set by the truncation error or by
 Newton failures. Gear integration took 4,069 time points.
+
+## Output cells as routed
+
+The decoder's stand-in output cells became the routed decoder's buf_4 (10 transistors a cell
+against 4 for buf_1), about 1,540 transistors more, and a whole-circuit run then held 6.3 GB. In
+the CI run at aaa136c four such runs at a time filled the 24 GB machine, and the kernel's OOM killer
+stopped 11 of the 12 whole runs (ngspice exit code -9) while the rest of the configuration passed.
+
+Fix: `make test` runs three benches at a time. A stand-in that merges each buf_4's four output
+fingers into one device with four fingers would bring the run back to about 5.3 GB, but it was not
+tried.

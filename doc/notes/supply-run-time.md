@@ -2,7 +2,7 @@
 
 ## 1. Finding
 
-With every domain on its package pin and the chip's decoupling (README, operating conditions), a
+With every domain on its package pin and the chip's decoupling (datasheet, supply environment), a
 whole-circuit run takes about four times as long as with 10 Ohm across the ground wires, and it
 accepts about 6,400 to 6,900 time points against about 2,400.
 The table below gives the runs of `signoff sim` on this machine, schematic except the extracted
