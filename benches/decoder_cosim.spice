@@ -46,30 +46,42 @@ Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 * ------------------------------------------------------------------------------
 
 * d_cosim draws no current, so the logic's switching charge, decoder_ceff times
-* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. The draw
-* is a triangle whose half-height width is the output transition time
-* (decoder_edge), cut from two ramps of the bridged clock, so that it follows an
-* irregular clock. The cells that drive the outputs are left out, because
-* decoder_outputs.spice draws their charge on a pin of its own. The third
-* bridge only places a time point where the triangle ends, because the charge
-* is otherwise off by up to 5 %. The power bench reads the draw on Vsupply.
+* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. A one-shot
+* of two copies of the bridged clock (the early one and not the late one, which
+* is delayed more on its rising edge only) is high after each rising edge and
+* never moves on a falling edge, since both copies fall together. The copies
+* switch at half DVDD, with no unknown state between two thresholds that would
+* cut the one-shot short. Its ramp p rises from 0 to 1 in decoder_edge, stays
+* at 1 for decoder_top and falls in decoder_edge. The draw is sin(pi*p/2)^2
+* scaled to a charge of decoder_ceff*dvdd: smooth at its start, top and end,
+* with a half-height width of decoder_edge (the output transition time) plus
+* decoder_top. decoder_top keeps the ramp's end and the one-shot's fall apart,
+* since whole runs whose draw turned where a ramp ended and an event began
+* stopped with a step of 6e-22 s (design note "Whole-circuit runs stopped by
+* the decoder's supply load"). The late copy's 1 ps less delay makes up for
+* the inverter's and the gate's. It follows an irregular clock. The cells that
+* drive the outputs are left out, because decoder_outputs.spice draws their
+* charge on a pin of its own. The power bench reads the draw on Vsupply.
 
 * OpenSTA on the routed netlist of flow/config.mk (6_final.v and its SPEF,
 * flow run at b835cd6), tt, from python3 -m measure decoder-supply build/power
 .param decoder_ceff = 2.0917e-12
 .param decoder_edge = 1.5539e-10
+.param decoder_top = 2e-12
 
-.model clock_late adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+decoder_edge} fall_delay={100p+decoder_edge})
-.model clock_end  adc_bridge (in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay={100p+2*decoder_edge} fall_delay={100p+2*decoder_edge})
+.model clock_early adc_bridge (in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
+.model clock_late  adc_bridge (in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay={100p+decoder_edge+decoder_top-1p} fall_delay=100p)
+.model shot_not   d_inverter (rise_delay=1p fall_delay=1p)
+.model shot_and   d_and (rise_delay=1p fall_delay=1p)
 .model edge_ramp  dac_bridge (out_low=0 out_high=1 out_undef=0 t_rise={decoder_edge} t_fall={decoder_edge})
+Aclock_early [ CLK ] [ clk_early_d ] clock_early
 Aclock_late [ CLK ] [ clk_late_d ] clock_late
-Aclock_end  [ CLK ] [ clk_end_d ] clock_end
-Aclock_ramp [ clk_d clk_late_d clk_end_d ] [ ramp_early ramp_late ramp_end ] edge_ramp
-Rramp_early ramp_early 0 1meg
-Rramp_late  ramp_late  0 1meg
-Rramp_end   ramp_end   0 1meg
+Ashot_not   clk_late_d clk_late_n shot_not
+Ashot_and   [ clk_early_d clk_late_n ] shot_d shot_and
+Aclock_ramp [ shot_d ] [ shot_ramp ] edge_ramp
+Rshot_ramp  shot_ramp 0 1meg
 Vsupply VDDD supply_tap 0
-Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/decoder_edge} * max(v(ramp_early) - v(ramp_late), 0)
+Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/(decoder_edge+decoder_top)} * (1 - cos(pi*v(shot_ramp))) / 2
 
 * output words 7 to 0, unit 255 first
 Adecoder [ clk_d rst_n_d psel1_d psel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ]

@@ -25,7 +25,7 @@ QUIET = ("charge_fall1", "charge_high", "charge_fall2", "charge_low", "charge_fa
 
 def parameters(text):
     found = dict(re.findall(r"(?m)^\.param\s+(decoder_\w+)\s*=\s*(\S+)\s*$", text))
-    assert set(found) == {"decoder_ceff", "decoder_edge"}, found
+    assert {"decoder_ceff", "decoder_edge"} <= set(found), found
     return {name: float(value) for name, value in found.items()}
 
 
@@ -64,7 +64,11 @@ def test_each_rising_edge_draws_ceff_times_dvdd(tmp_path, dvdd):
 
 def test_load_on_the_falling_edge_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    wrong = text.replace("max(v(ramp_early) - v(ramp_late), 0)", "max(v(ramp_late) - v(ramp_early), 0)")
+    # the one-shot built on the falling edge: the late copy delayed when it falls,
+    # and the shot taken while the early copy is low and the late one still high
+    wrong = text.replace("rise_delay={100p+decoder_edge+decoder_top-1p} fall_delay=100p", "rise_delay=100p fall_delay={100p+decoder_edge+decoder_top+1p}")
+    wrong = wrong.replace("Ashot_not   clk_late_d clk_late_n shot_not", "Ashot_not   clk_early_d clk_late_n shot_not")
+    wrong = wrong.replace("Ashot_and   [ clk_early_d clk_late_n ]", "Ashot_and   [ clk_late_n clk_late_d ]")
     assert wrong != text
     drawn = charges(tmp_path, wrong, 1.8)
     ceff = parameters(text)["decoder_ceff"]
@@ -74,7 +78,7 @@ def test_load_on_the_falling_edge_is_seen(tmp_path):
 
 def test_charge_that_ignores_dvdd_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    wrong = text.replace("{decoder_ceff*dvdd/decoder_edge}", "{decoder_ceff*1.8/decoder_edge}")
+    wrong = text.replace("{decoder_ceff*dvdd/(decoder_edge+decoder_top)}", "{decoder_ceff*1.8/(decoder_edge+decoder_top)}")
     assert wrong != text
     ceff = parameters(text)["decoder_ceff"]
     assert charges(tmp_path, wrong, 1.9)["charge_rise1"] != pytest.approx(ceff * 1.9, rel=0.002, abs=0)

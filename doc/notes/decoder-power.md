@@ -30,9 +30,10 @@ output's route (15.1 to 48.6 fF, section 6), so the total takes the larger of th
 
 Every transient bench (whole, settling, power) draws the logic's charge on VDDD and DVSS inside
 `decoder_cosim.spice`. At each rising edge of CLK a B source draws `decoder_ceff * dvdd`, as a
-triangle whose half-height width is the mean output transition time (`decoder_edge`). The
-triangle is the difference of two ramps of the bridged clock, the second one delayed by its own
-width, so that the draw follows the settling bench's irregular clock. The output cells are left
+smooth pulse (sin(pi*p/2)^2 of a ramp p) whose half-height width is the mean output transition
+time (`decoder_edge`) plus 2 ps. The ramp follows a digital one-shot of the bridged clock, so that
+the draw follows the settling bench's irregular clock. Section 4 and the design note
+"Whole-circuit runs stopped by the decoder's supply load" give the forms tried before it. The output cells are left
 out of this charge, because the stand-in cells already draw theirs on a pin of their own. The two
 parameters are committed beside the load, and a test holds them to the OpenSTA result in
 `build/power` within 0.1 %.
@@ -76,9 +77,13 @@ on a clock with a 70 ns stop, against 1.225 pC an edge.
 | a 1 pF capacitor on the ramp, its current copied | rings at 1.8 mA between edges | the trapezoidal rule rings on a capacitor driven by an ideal ramp, because the ramp's end is no breakpoint |
 | triangle of two ramps | 1.272 to 1.288 pC | the triangle's end fell inside a 0.32 ns step |
 
-The fix is a third bridge whose only task is a time point where the triangle ends. The same deck
-then draws 1.22533 pC at every rising edge and nothing on falling edges or while the clock stops,
-and the test holds it within 0.2 % at DVDD 1.7 and 1.9 V.
+The fix was a third bridge whose only task was a time point where the triangle ends. The same deck
+then drew 1.22533 pC at every rising edge and nothing on falling edges or while the clock stops,
+and the test holds it within 0.2 % at DVDD 1.7 and 1.9 V. That form stopped 8 of the 12 whole
+runs of a CI run; the design note "Whole-circuit runs stopped by the decoder's supply load" gives
+the cause and the one-shot form that replaced it. With the one-shot, the deck draws 3.76497 pC an
+edge at 1.8 V against 3.76506 pC (with a 10 ps largest step in the deck, since nothing else there
+limits the step).
 
 ## 5. Effect on the transient benches
 
