@@ -46,42 +46,38 @@ Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 * ------------------------------------------------------------------------------
 
 * d_cosim draws no current, so the logic's switching charge, decoder_ceff times
-* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. A one-shot
-* of two copies of the bridged clock (the early one and not the late one, which
-* is delayed more on its rising edge only) is high after each rising edge and
-* never moves on a falling edge, since both copies fall together. The copies
-* switch at half DVDD, with no unknown state between two thresholds that would
-* cut the one-shot short. Its ramp p rises from 0 to 1 in decoder_edge, stays
-* at 1 for decoder_top and falls in decoder_edge. The draw is sin(pi*p/2)^2
-* scaled to a charge of decoder_ceff*dvdd: smooth at its start, top and end,
-* with a half-height width of decoder_edge (the output transition time) plus
-* decoder_top. decoder_top keeps the ramp's end and the one-shot's fall apart,
-* since whole runs whose draw turned where a ramp ended and an event began
-* stopped with a step of 6e-22 s (design note "Whole-circuit runs stopped by
-* the decoder's supply load"). The late copy's 1 ps less delay makes up for
-* the inverter's and the gate's. It follows an irregular clock. The cells that
-* drive the outputs are left out, because decoder_outputs.spice draws their
-* charge on a pin of its own. The power bench reads the draw on Vsupply.
+* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. Two copies
+* of CLK against DVSS, delayed 100 ps (as the bridges are) and decoder_edge more
+* by matched lossless lines, each pass a smooth step S from 0 to 1 between 0.3
+* and 0.7 DVDD. The draw is S(early) * (1 - S(late)): it rises with the early
+* copy's edge, holds, and falls with the late copy's, so its half-height width
+* is decoder_edge (the output transition time) and its charge decoder_ceff*dvdd
+* whatever the edge's shape, as long as the edge is shorter than decoder_edge.
+* On a falling edge the early copy falls while the late one is still high, and
+* the draw stays zero. It follows an irregular clock. The draw reads only
+* analog nodes: a draw read from bridge ramps stopped whole runs with Timestep
+* too small (design note "Whole-circuit runs stopped by the decoder's supply
+* load"). The cells that drive the outputs are left out, because
+* decoder_outputs.spice draws their charge on a pin of its own. The power bench
+* reads the draw on Vsupply.
 
 * OpenSTA on the routed netlist of flow/config.mk (6_final.v and its SPEF,
 * flow run at b835cd6), tt, from python3 -m measure decoder-supply build/power
 .param decoder_ceff = 2.0917e-12
 .param decoder_edge = 1.5539e-10
-.param decoder_top = 2e-12
 
-.model clock_early adc_bridge (in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
-.model clock_late  adc_bridge (in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay={100p+decoder_edge+decoder_top-1p} fall_delay=100p)
-.model shot_not   d_inverter (rise_delay=1p fall_delay=1p)
-.model shot_and   d_and (rise_delay=1p fall_delay=1p)
-.model edge_ramp  dac_bridge (out_low=0 out_high=1 out_undef=0 t_rise={decoder_edge} t_fall={decoder_edge})
-Aclock_early [ CLK ] [ clk_early_d ] clock_early
-Aclock_late [ CLK ] [ clk_late_d ] clock_late
-Ashot_not   clk_late_d clk_late_n shot_not
-Ashot_and   [ clk_early_d clk_late_n ] shot_d shot_and
-Aclock_ramp [ shot_d ] [ shot_ramp ] edge_ramp
-Rshot_ramp  shot_ramp 0 1meg
+Eclock_copy  clock_copy  0 CLK DVSS 1
+Tclock_early clock_copy  0 clock_early 0 Z0=50 TD=100p
+Rclock_early clock_early 0 50
+Eclock_mid   clock_mid   0 clock_early 0 1
+Tclock_late  clock_mid   0 clock_late  0 Z0=50 TD={decoder_edge}
+Rclock_late  clock_late  0 50
+Bphase_early phase_early 0 V = min(max(v(clock_early)*{2.5/dvdd} - 0.75, 0), 1)
+Bphase_late  phase_late  0 V = min(max(v(clock_late)*{2.5/dvdd} - 0.75, 0), 1)
+Bstep_early  step_early  0 V = v(phase_early)*v(phase_early)*(3 - 2*v(phase_early))
+Bstep_late   step_late   0 V = v(phase_late)*v(phase_late)*(3 - 2*v(phase_late))
 Vsupply VDDD supply_tap 0
-Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/(decoder_edge+decoder_top)} * (1 - cos(pi*v(shot_ramp))) / 2
+Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/decoder_edge} * v(step_early) * (1 - v(step_late))
 
 * output words 7 to 0, unit 255 first
 Adecoder [ clk_d rst_n_d psel1_d psel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ]

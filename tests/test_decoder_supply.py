@@ -64,11 +64,8 @@ def test_each_rising_edge_draws_ceff_times_dvdd(tmp_path, dvdd):
 
 def test_load_on_the_falling_edge_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    # the one-shot built on the falling edge: the late copy delayed when it falls,
-    # and the shot taken while the early copy is low and the late one still high
-    wrong = text.replace("rise_delay={100p+decoder_edge+decoder_top-1p} fall_delay=100p", "rise_delay=100p fall_delay={100p+decoder_edge+decoder_top+1p}")
-    wrong = wrong.replace("Ashot_not   clk_late_d clk_late_n shot_not", "Ashot_not   clk_early_d clk_late_n shot_not")
-    wrong = wrong.replace("Ashot_and   [ clk_early_d clk_late_n ]", "Ashot_and   [ clk_late_n clk_late_d ]")
+    # the draw taken while the late copy is still high after the early one has fallen
+    wrong = text.replace("v(step_early) * (1 - v(step_late))", "(1 - v(step_early)) * v(step_late)")
     assert wrong != text
     drawn = charges(tmp_path, wrong, 1.8)
     ceff = parameters(text)["decoder_ceff"]
@@ -78,7 +75,7 @@ def test_load_on_the_falling_edge_is_seen(tmp_path):
 
 def test_charge_that_ignores_dvdd_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    wrong = text.replace("{decoder_ceff*dvdd/(decoder_edge+decoder_top)}", "{decoder_ceff*1.8/(decoder_edge+decoder_top)}")
+    wrong = text.replace("{decoder_ceff*dvdd/decoder_edge}", "{decoder_ceff*1.8/decoder_edge}")
     assert wrong != text
     ceff = parameters(text)["decoder_ceff"]
     assert charges(tmp_path, wrong, 1.9)["charge_rise1"] != pytest.approx(ceff * 1.9, rel=0.002, abs=0)

@@ -36,20 +36,22 @@ pattern, in the order they were made:
 | 1a. As 1, Bsupply taken out (plain ngspice on the run's deck with the sign-off's `.spiceinit`) | ss 1 | ran through |
 | 1b. As 1, `.option method=gear` (the same way) | ss 1 | stopped at 310.18 ns, in a rising edge's draw |
 | 2. One ramp: a digital one-shot (early copy of the clock and not the late copy, which is delayed on its rising edge only) ramped by one bridge, turning at the instant its ramp reached 1; a second port placing a time point at the end | ss 1, tt 1, tt 0 | tt 1 ran through; ss 1 stopped at 150.32 ns and tt 0 at 270.31 ns, both at the ramp's turn |
-| 3. As 2, with the one-shot 2 ps longer (decoder_top), so the ramp holds at 1 for 2 ps before it falls, and without the end-point port | ss 1, ss 2, tt 0, tt 1, ss 3 | see the table below |
+| 3. As 2, with the one-shot 2 ps longer (decoder_top), so the ramp holds at 1 for 2 ps before it falls, and without the end-point port | ss 1, ss 2, ss 3, tt 1, tt 0 | ss 1, ss 2, ss 3 and tt 1 ran through; tt 0 stopped at 290.32 ns, 8 ps after the ramp's turn |
+| 3a. As 3, Bsupply replaced by an independent PULSE current source of the same trapezoid at the clock's period (plain ngspice, as 1a) | tt 0 | ran through |
+| 3b. As 3, the ramp four times longer; and as 3, a linear G source on the ramp in place of Bsupply (as 1a) | tt 0 | stopped by hand unfinished, to free the cores for attempt 4 |
+| 4. No bridge in the draw: two copies of CLK against DVSS, delayed 100 ps and decoder_edge more by matched lossless lines, each through a smooth step between 0.3 and 0.7 DVDD; draw = S(early) * (1 - S(late)) | see below | see below |
 
-Attempt 1a shows that the stops need the B source's dependence on the ramps; attempt 2 shows that a
-stop follows the instant where a ramp ends and a new event starts the next one, not the sign or the
-corners of the draw. In attempts 1 and 2 two time points meet there that are computed apart: the
-end of one ramp (an event time plus the ramp time) and the next event (the clock's threshold
-crossing plus a bridge delay, or the end of another port's ramp). That two such points within
-rounding of each other leave the step of 6.25e-22 s is the reading that fits these runs; ngspice's
-log names no node, and its source was not read. Attempt 3 keeps them 2 ps apart. The draw's half-height width grows
-from decoder_edge to decoder_edge plus 2 ps (1.3 %), and its height is scaled down so that its
-charge stays decoder_ceff times DVDD; `tests/test_decoder_supply.py` holds the charge of each rising
-edge within 0.2 % at 1.7 and 1.9 V and sees a planted falling-edge one-shot.
+Attempts 1a and 3a show that the stops need a draw controlled from the bridges' outputs: the same
+current from an independent source, or no draw, ran through. Every stop fell where a bridge ramp
+of the draw ended or turned, or within 10 ps of it. ngspice's log names no node, and its source was
+not read, so which step of the mixed-mode solution fails is not known. Attempt 4 reads only analog
+nodes. Its half-height width is decoder_edge and its charge decoder_ceff times DVDD, whatever the
+clock edge's shape, as long as the edge (0.3 to 0.7 DVDD) is shorter than decoder_edge; its edges
+follow the clock's edge, about 40 ps, instead of decoder_edge. `tests/test_decoder_supply.py` holds
+the charge of each rising edge within 0.2 % at 1.7 and 1.9 V (3.76544 pC against 3.76506 pC at
+1.8 V) and sees a planted falling-edge draw.
 
-The attempt-3 runs gave these figures (function error, full-scale settling, capture difference):
+The attempt-3 runs that ran through gave these figures:
 
 | Run | function (LSB) | fs_settle (ns) | capture_diff (LSB) |
 |---|---|---|---|
@@ -58,5 +60,5 @@ The attempt-3 runs gave these figures (function error, full-scale settling, capt
 
 ## Fix
 
-`benches/decoder_cosim.spice` draws the load of attempt 3. The whole set of runs is CI's; the README
+`benches/decoder_cosim.spice` draws the load of attempt 4. The whole set of runs is CI's; the README
 names the CI run at which all twelve whole runs ran through.
