@@ -46,38 +46,34 @@ Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 * ------------------------------------------------------------------------------
 
 * d_cosim draws no current, so the logic's switching charge, decoder_ceff times
-* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. Two copies
-* of CLK against DVSS, delayed 100 ps (as the bridges are) and decoder_edge more
-* by matched lossless lines, each pass a smooth step S from 0 to 1 between 0.3
-* and 0.7 DVDD. The draw is S(early) * (1 - S(late)): it rises with the early
-* copy's edge, holds, and falls with the late copy's, so its half-height width
-* is decoder_edge (the output transition time) and its charge decoder_ceff*dvdd
-* whatever the edge's shape, as long as the edge is shorter than decoder_edge.
-* On a falling edge the early copy falls while the late one is still high, and
-* the draw stays zero. It follows an irregular clock. The draw reads only
-* analog nodes: a draw read from bridge ramps stopped whole runs with Timestep
-* too small (design note "Whole-circuit runs stopped by the decoder's supply
-* load"). The cells that drive the outputs are left out, because
-* decoder_outputs.spice draws their charge on a pin of its own. The power bench
-* reads the draw on Vsupply.
+* DVDD, is drawn here from VDDD into DVSS at every rising edge of CLK. CLK
+* against DVSS passes a smooth step s from 0 to 1 between 0.3 and 0.7 DVDD, and
+* x follows s through a first-order lag of time constant decoder_tau. The draw
+* is decoder_ceff*dvdd/decoder_tau times (s - x) where s leads, which is the
+* rate at which x rises: its charge over a rising edge is decoder_ceff*dvdd
+* whatever the edge's shape, since x rises from 0 to 1. On a falling edge s
+* falls first and the draw stays zero. decoder_tau is decoder_edge over ln 2,
+* so that the draw's half-height width is the output transition time. It
+* follows an irregular clock. The draw reads only analog nodes: a draw read
+* from bridge ramps stopped whole runs with Timestep too small (design note
+* "Whole-circuit runs stopped by the decoder's supply load"). The cells that
+* drive the outputs are left out, because decoder_outputs.spice draws their
+* charge on a pin of its own. The power bench reads the draw on Vsupply.
 
 * OpenSTA on the routed netlist of flow/config.mk (6_final.v and its SPEF,
 * flow run at b835cd6), tt, from python3 -m measure decoder-supply build/power
 .param decoder_ceff = 2.0917e-12
 .param decoder_edge = 1.5539e-10
 
-Eclock_copy  clock_copy  0 CLK DVSS 1
-Tclock_early clock_copy  0 clock_early 0 Z0=50 TD=100p
-Rclock_early clock_early 0 50
-Eclock_mid   clock_mid   0 clock_early 0 1
-Tclock_late  clock_mid   0 clock_late  0 Z0=50 TD={decoder_edge}
-Rclock_late  clock_late  0 50
-Bphase_early phase_early 0 V = min(max(v(clock_early)*{2.5/dvdd} - 0.75, 0), 1)
-Bphase_late  phase_late  0 V = min(max(v(clock_late)*{2.5/dvdd} - 0.75, 0), 1)
-Bstep_early  step_early  0 V = v(phase_early)*v(phase_early)*(3 - 2*v(phase_early))
-Bstep_late   step_late   0 V = v(phase_late)*v(phase_late)*(3 - 2*v(phase_late))
+.param decoder_tau = {decoder_edge/0.693147}
+
+* x is held by a 1 pF capacitor charged by (s - x) / decoder_tau times 1 pF
+Bclock_phase clock_phase 0 V = min(max((v(CLK) - v(DVSS))*{2.5/dvdd} - 0.75, 0), 1)
+Bclock_step  clock_step  0 V = v(clock_phase)*v(clock_phase)*(3 - 2*v(clock_phase))
+Gclock_lag   0 clock_lag clock_step clock_lag {1p/decoder_tau}
+Cclock_lag   clock_lag 0 1p
 Vsupply VDDD supply_tap 0
-Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/decoder_edge} * v(step_early) * (1 - v(step_late))
+Bsupply supply_tap DVSS I = {decoder_ceff*dvdd/decoder_tau} * max(v(clock_step) - v(clock_lag), 0)
 
 * output words 7 to 0, unit 255 first
 Adecoder [ clk_d rst_n_d psel1_d psel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d ]

@@ -24,8 +24,8 @@ QUIET = ("charge_fall1", "charge_high", "charge_fall2", "charge_low", "charge_fa
 
 
 def parameters(text):
-    found = dict(re.findall(r"(?m)^\.param\s+(decoder_\w+)\s*=\s*(\S+)\s*$", text))
-    assert {"decoder_ceff", "decoder_edge"} <= set(found), found
+    found = dict(re.findall(r"(?m)^\.param\s+(decoder_(?:ceff|edge))\s*=\s*(\S+)\s*$", text))
+    assert set(found) == {"decoder_ceff", "decoder_edge"}, found
     return {name: float(value) for name, value in found.items()}
 
 
@@ -64,8 +64,8 @@ def test_each_rising_edge_draws_ceff_times_dvdd(tmp_path, dvdd):
 
 def test_load_on_the_falling_edge_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    # the draw taken while the late copy is still high after the early one has fallen
-    wrong = text.replace("v(step_early) * (1 - v(step_late))", "(1 - v(step_early)) * v(step_late)")
+    # the draw taken where the lag leads, that is on the falling edge
+    wrong = text.replace("max(v(clock_step) - v(clock_lag), 0)", "max(v(clock_lag) - v(clock_step), 0)")
     assert wrong != text
     drawn = charges(tmp_path, wrong, 1.8)
     ceff = parameters(text)["decoder_ceff"]
@@ -75,7 +75,7 @@ def test_load_on_the_falling_edge_is_seen(tmp_path):
 
 def test_charge_that_ignores_dvdd_is_seen(tmp_path):
     text = SUBCIRCUIT.read_text()
-    wrong = text.replace("{decoder_ceff*dvdd/decoder_edge}", "{decoder_ceff*1.8/decoder_edge}")
+    wrong = text.replace("{decoder_ceff*dvdd/decoder_tau}", "{decoder_ceff*1.8/decoder_tau}")
     assert wrong != text
     ceff = parameters(text)["decoder_ceff"]
     assert charges(tmp_path, wrong, 1.9)["charge_rise1"] != pytest.approx(ceff * 1.9, rel=0.002, abs=0)

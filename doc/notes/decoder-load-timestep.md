@@ -39,26 +39,33 @@ pattern, in the order they were made:
 | 3. As 2, with the one-shot 2 ps longer (decoder_top), so the ramp holds at 1 for 2 ps before it falls, and without the end-point port | ss 1, ss 2, ss 3, tt 1, tt 0 | ss 1, ss 2, ss 3 and tt 1 ran through; tt 0 stopped at 290.32 ns, 8 ps after the ramp's turn |
 | 3a. As 3, Bsupply replaced by an independent PULSE current source of the same trapezoid at the clock's period (plain ngspice, as 1a) | tt 0 | ran through |
 | 3b. As 3, the ramp four times longer; and as 3, a linear G source on the ramp in place of Bsupply (as 1a) | tt 0 | stopped by hand unfinished, to free the cores for attempt 4 |
-| 4. No bridge in the draw: two copies of CLK against DVSS, delayed 100 ps and decoder_edge more by matched lossless lines, each through a smooth step between 0.3 and 0.7 DVDD; draw = S(early) * (1 - S(late)) | see below | see below |
+| 4. No bridge in the draw: two copies of CLK against DVSS, delayed 100 ps and decoder_edge more by matched lossless lines (T elements), each through a smooth step between 0.3 and 0.7 DVDD; draw = S(early) * (1 - S(late)) | tt 0, ff 0, ss 1 | tt 0 stopped at 1.25 ps and ff 0 at 0.287 ns ("trouble with node iref"); ss 1 stopped by hand |
+| 5. No bridge and no line: CLK against DVSS through the same smooth step s, and x following s through a first-order lag of time constant decoder_tau (decoder_edge over ln 2) held on a 1 pF capacitor; draw = decoder_ceff * DVDD / decoder_tau times (s - x) where s leads | tt 0, ss 1, ff 0 | all ran through; see the table below |
 
 Attempts 1a and 3a show that the stops need a draw controlled from the bridges' outputs: the same
 current from an independent source, or no draw, ran through. Every stop fell where a bridge ramp
 of the draw ended or turned, or within 10 ps of it. ngspice's log names no node, and its source was
-not read, so which step of the mixed-mode solution fails is not known. Attempt 4 reads only analog
-nodes. Its half-height width is decoder_edge and its charge decoder_ceff times DVDD, whatever the
-clock edge's shape, as long as the edge (0.3 to 0.7 DVDD) is shorter than decoder_edge; its edges
-follow the clock's edge, about 40 ps, instead of decoder_edge. `tests/test_decoder_supply.py` holds
-the charge of each rising edge within 0.2 % at 1.7 and 1.9 V (3.76544 pC against 3.76506 pC at
-1.8 V) and sees a planted falling-edge draw.
+not read, so which step of the mixed-mode solution fails is not known. The lines of attempt 4
+stopped the runs at their start, and why was not looked into.
 
-The attempt-3 runs that ran through gave these figures:
+Attempt 5 reads only analog nodes and has no delay element. Its draw is the rate at which x rises,
+so its charge over a rising edge is decoder_ceff times DVDD whatever the clock edge's shape, as
+long as x has settled since the edge before (10 ns is 45 time constants). On a falling edge s falls
+first and the draw stays zero. The draw rises with the clock's edge and decays with decoder_tau,
+so its half-height width is about decoder_edge and its peak about 14.5 mA at 1.8 V, against 24 mA
+for the triangle; it starts at the clock's edge rather than 0.1 ns after it. `tests/test_decoder_supply.py`
+holds the charge of each rising edge within 0.2 % at 1.7 and 1.9 V (3.76463 pC against 3.76506 pC
+at 1.8 V from the second edge on, 3.77117 pC at the first) and sees a planted falling-edge draw.
 
-| Run | function (LSB) | fs_settle (ns) | capture_diff (LSB) |
-|---|---|---|---|
-| ss, pattern 1 | 0.0832 | 11.63 | 0.0799 |
-| ss, pattern 2 | 0.0843 | 11.65 | 0.0801 |
+The runs of attempt 5 gave these figures:
+
+| Run | function (LSB) | fs_error (%) | fs_settle (ns) | capture_diff (LSB) |
+|---|---|---|---|---|
+| tt, pattern 0 | 0.0755 | 0.0125 | 10.79 | 0.0820 |
+| ss, pattern 1 | 0.0819 | 0.0807 | 11.62 | 0.0804 |
+| ff, pattern 0 | 0.0875 | 0.1169 | 9.08 | 0.0869 |
 
 ## Fix
 
-`benches/decoder_cosim.spice` draws the load of attempt 4. The whole set of runs is CI's; the README
+`benches/decoder_cosim.spice` draws the load of attempt 5. The whole set of runs is CI's; the README
 names the CI run at which all twelve whole runs ran through.

@@ -30,9 +30,9 @@ output's route (15.1 to 48.6 fF, section 6), so the total takes the larger of th
 
 Every transient bench (whole, settling, power) draws the logic's charge on VDDD and DVSS inside
 `decoder_cosim.spice`. At each rising edge of CLK a B source draws `decoder_ceff * dvdd`, as a
-pulse whose half-height width is the mean output transition time (`decoder_edge`). The pulse is
-cut from two copies of CLK, delayed by matched lossless lines, so that the draw follows the
-settling bench's irregular clock. Section 4 and the design note
+pulse whose half-height width is about the mean output transition time (`decoder_edge`): the rate
+at which a first-order lag of time constant decoder_edge over ln 2 follows a smooth step of CLK,
+so that the draw follows the settling bench's irregular clock. Section 4 and the design note
 "Whole-circuit runs stopped by the decoder's supply load" give the forms tried before it. The output cells are left
 out of this charge, because the stand-in cells already draw theirs on a pin of their own. The two
 parameters are committed beside the load, and a test holds them to the OpenSTA result in
@@ -82,7 +82,7 @@ then drew 1.22533 pC at every rising edge and nothing on falling edges or while 
 and the test holds it within 0.2 % at DVDD 1.7 and 1.9 V. That form stopped 8 of the 12 whole
 runs of a CI run; the design note "Whole-circuit runs stopped by the decoder's supply load" gives
 the cause and the form that replaced it, which reads only analog nodes. That form draws
-3.76544 pC an edge at 1.8 V in the deck against 3.76506 pC (with a 10 ps largest step in the deck,
+3.76463 pC an edge at 1.8 V in the deck against 3.76506 pC (3.77117 pC at the first edge) (with a 10 ps largest step in the deck,
 since nothing else there limits the step).
 
 ## 5. Effect on the transient benches
