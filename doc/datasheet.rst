@@ -274,11 +274,11 @@ The static characteristics are given below.
      -
    * - Full-scale error against 510 uA
      - no mismatch, pattern 0, read on a resistor ruler
-     - 0.009
-     - 0.009
-     - 0.111
+     - 0.013
+     - 0.013
+     - 0.117
      - %
-     - R5, extracted
+     - CI, extracted
    * - Mean unit current with mismatch
      - 256 units, 4 seeds a corner
      - 2.010
@@ -309,11 +309,11 @@ The static characteristics are given below.
      - R1, extracted
    * - Level error of each output against its line through zero
      - whole circuit, pattern 0, 11 codes
-     - 0.065
-     - 0.065
-     - 0.074
+     - 0.075
+     - 0.075
+     - 0.088
      - LSB
-     - R5, extracted
+     - CI, extracted
    * - Unit current sigma
      - 4 seeds a corner
      - 2.50
@@ -344,8 +344,8 @@ shows the transfer and its INL and DNL under each pattern (R6). The curves lie o
 
    Static transfer, INL and DNL at tt under each pattern, extracted array, no mismatch (R6).
 
-Over the CI run the worst level error was 0.065 LSB at tt (pattern 0) and 0.076 LSB at ff
-(pattern 1), and the worst full-scale error 0.112 % at ff (pattern 1). The full-scale error is held
+Over the CI run the worst level error was 0.077 LSB at tt (pattern 1) and 0.090 LSB at ff
+(pattern 2), and the worst full-scale error 0.117 % at ff (pattern 0). The full-scale error is held
 without mismatch. With mismatch the mean unit current runs about 5 % over 2 uA, so the full scale
 under mismatch is held by no row (section 11).
 
@@ -375,63 +375,69 @@ that moves the switches, and is judged against the static level of the code.
      - ss, settling bench, static reference
      -
      -
-     - 11.66
+     - 11.64
      - ns
-     - R3, extracted
+     - CI, extracted
    * - Full-scale settling to 0.5 LSB, 255 to 0
      - ss, settling bench, static reference
      -
      -
-     - 12.00
+     - 12.44
      - ns
-     - R3, extracted
+     - CI, extracted
    * - Full-scale settling to 0.5 LSB, 0 to 255, running code stream
      - whole circuit, pattern 0, code 63 loaded 10 ns in
-     - 9.36
-     - 10.60
-     - 11.64
+     - 9.08
+     - 10.79
+     - 11.65
      - ns
-     - R5, extracted
+     - CI, extracted
    * - Differential move at a falling edge that latches an unchanged code
      - whole circuit, pattern 0, codes 0 and 255
-     - 0.067
-     - 0.070
-     - 0.075
+     - 0.080
+     - 0.082
+     - 0.087
      - LSB
-     - R5, extracted
+     - CI, extracted
    * - Move of one output at a falling edge that latches an unchanged code
      - whole circuit, pattern 0, codes 0 and 255, LSB of one output
-     - 0.53
-     - 1.04
-     - 1.37
+     - 0.50
+     - 0.98
+     - 1.29
      - LSB
-     - R5, extracted
+     - CI, extracted
    * - Bias line kick 18 ns after a full-scale step, as output error
-     - ss, VBP (VBC 0.0006 LSB)
+     - ss, VBP (VBC 0.0009 LSB)
      -
      -
-     - 0.0115
+     - 0.0132
      - LSB
-     - R3, extracted
+     - CI, extracted
    * - AVSS bounce, peak
      - whole circuit, pattern 0
-     - 45.6
-     - 56.7
-     - 76.4
+     - 44.2
+     - 57.0
+     - 76.6
      - mV
-     - R5, extracted
+     - CI, extracted
    * - DVSS bounce, peak
      - whole circuit, pattern 0
-     - 21.9
-     - 28.2
-     - 35.4
+     - 22.8
+     - 33.7
+     - 40.5
      - mV
-     - R5, extracted
+     - CI, extracted
 
-Over the CI run the worst full-scale settling of the whole circuit was 11.66 ns at ss (pattern 3)
-and the worst capture move 0.076 LSB at ff (pattern 2). In that run the whole bench printed an AVSS
-bounce of 45 to 77 mV and a DVSS bounce of 22 to 36 mV from ss to ff, and the settling bench 45 mV
-and 22 mV, as R3 did (45.0 and 22.3 mV). No row holds the bounce or the move of one output, which the differential output cancels. The figure below shows both steps
+Over the CI run the worst full-scale settling of the whole circuit was 11.65 ns at ss (pattern 2)
+and the worst capture move 0.089 LSB at ff (pattern 1). In that run the whole bench printed an AVSS
+bounce of 44 to 77 mV and a DVSS bounce of 23 to 41 mV from ss to ff, and the settling bench 44 mV
+and 23 mV. Against R5 and R3 at 6dd5fda, the circuit before the decoder's supply load and the
+routed output cells, the level error under pattern 0 moved by at most 0.014 LSB and the capture
+move by at most 0.013 LSB, each under 0.05 LSB; the DVSS bounce rose by about 5 mV at tt and ff,
+where the load's 14.5 mA peak at each rising edge of CLK returns through DVSS, and the settling
+bench's 255 to 0 step took 0.44 ns longer. No row holds the
+bounce or the move of one output, which the differential output cancels. The figure below, from R3
+at 6dd5fda before the decoder's supply load, shows both steps
 of the settling bench against the 0.5 LSB band.
 
 .. figure:: plots/settling_ss.png
@@ -546,7 +552,7 @@ least at ff. The rail VLOW is given in section 7.
 4.6 Power
 ---------
 
-The supply power at tt under pseudo-random codes at 50 MS/s is given below (R11). AVDD and the IP's
+The supply power at tt under pseudo-random codes at 50 MS/s is given below (CI). AVDD and the IP's
 DVDD (the latches, their gate drivers and the row clock buffers) are simulated. The decoder's power
 comes from OpenSTA on its routed netlist at the tt Liberty corner, with every pin's activity taken
 from a gate-level run of the power bench's codes, and with each output loaded by the floorplan's
@@ -556,18 +562,20 @@ output share on a supply of their own, so that figure is printed as a check and 
 ===========================================  ==========  ==========  ==========================
 Supply                                       Power       Unit        Source
 ===========================================  ==========  ==========  ==========================
-AVDD                                         1.131       mW          R11, extracted
-DVDD of the IP                               0.481       mW          R11, extracted
-Decoder logic and clock tree                 0.339       mW          R11, routed, OpenSTA
-Decoder output cells and their loads         0.413       mW          R11, routed, OpenSTA
-Total, decoder included                      2.363       mW          R11
-Stand-in output cells, each route (check)    0.253       mW          R11, schematic
+AVDD                                         1.131       mW          CI, extracted
+DVDD of the IP                               0.480       mW          CI, extracted
+Decoder logic and clock tree                 0.339       mW          CI, routed, OpenSTA
+Decoder output cells and their loads         0.413       mW          CI, routed, OpenSTA
+Total, decoder included                      2.363       mW          CI
+Stand-in output cells, each route (check)    0.252       mW          CI, schematic
 ===========================================  ==========  ==========  ==========================
 
 The total meets the specification's 3 mW. The gate-level run has no delays, so glitches in the
 decoder are not counted. Every transient bench draws the decoder logic's charge, 2.09 pF times DVDD
-at each rising CLK edge, from the decoder's DVDD into DVSS over its 0.16 ns output transition time,
-and carries the stand-in output cells as routed (design note "Decoder power").
+at each rising CLK edge, from the decoder's DVDD into DVSS, as a pulse that rises with the clock's
+edge and decays with a time constant of its 0.16 ns output transition time over ln 2, and carries
+the stand-in output cells as routed (design notes "Decoder power" and "Whole-circuit runs stopped
+by the decoder's supply load").
 
 5. Timing
 =========
@@ -631,9 +639,9 @@ the falling edge. The timing is given below.
    * - Full-scale settling after that falling edge, ss
      -
      -
-     - 12.00
+     - 12.44
      - ns
-     - R3, extracted
+     - CI, extracted
 
 The benches move the code and pattern at a falling edge, half a cycle before the rising edge that
 samples them. The decoder in the benches runs in d_cosim with Verilator, so its own timing comes
@@ -644,7 +652,7 @@ against the falling edge with 5.75 ns of output delay: the latch's set-up at ss 
 these with 0.09 ns of setup slack at the slow Liberty corner (ss, 100 C, 1.60 V, maximum RC) and
 2.87 ns at the fast one, with 5 % derate, so its controls settle at least 5.09 ns before the
 latches capture. A code sampled at a rising edge is settled within 22 ns of that edge at ss, half a
-cycle of latency and 12.00 ns of settling.
+cycle of latency and 12.44 ns of settling.
 
 6. Power-up and reset
 =====================
@@ -922,8 +930,11 @@ sequence, and both lines are anchored in cycles after that start-up ring (design
 reference and start-up of the whole bench"). Its stimulus is written by
 ``benches/make_whole_stimulus.py`` from the sequence in ``measure/figures.py``.
 
-The figures of this datasheet come from the runs below. The runs at 6dd5fda simulate the circuit
-that the CI run at e427406 simulated. The ``signoff`` tables label rows of the extracted array "met
+The figures of this datasheet come from the runs below. The CI run at ae62f09 simulates the
+committed circuit. The runs at 6dd5fda simulate the circuit before the decoder's supply load and the
+routed decoder's output cells were added to the transient benches; their figures of the static,
+rejection, gate rail and model benches do not depend on those, and the transient figures that do
+are taken from the CI run, except the plots and where the text names R3 or R5. The ``signoff`` tables label rows of the extracted array "met
 on the schematic" (section 11), and the netlists named in section 4 are those that the runs held.
 
 .. list-table::
@@ -937,7 +948,7 @@ on the schematic" (section 11), and the netlists named in section 4 are those th
    * - CI
      - ``.ci/run`` on a fresh clone, every row at its corners, patterns and samples (design note
        "Record of runs", section 1)
-     - e427406
+     - ae62f09
      - extracted, schematic and model as each row
    * - R1
      - ``signoff sim signoff/hohen_steer.toml headroom gate_low gate_low_loop unit_mc static
@@ -1015,8 +1026,8 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
        extracted. This is a fault of the tool, and the run's own note lists only the other blocks
        as schematic.
    * - ``ci-time``
-     - CI took 45.9 min on 8 cores at e427406, against the specification's 30 min aim and the
-       plan's 45 min bound. Five attempts on the run time of a whole run are recorded, and none
+     - CI took 69.3 min on 8 cores at ae62f09, against the specification's 30 min aim and the
+       plan's 45 min bound. Its twelve whole runs ran three at a time as memory allows. Five attempts on the run time of a whole run are recorded, and none
        reaches what 30 min would need (design note "Run time under the stated supply
        environment", section 10).
    * - ``least-unit-margins``

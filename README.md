@@ -43,21 +43,21 @@ keeps the earlier runs and their times.
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
 schematic, and the model rows marked as model figures. The figures come from one run of `.ci/run` on
-a fresh clone at commit e427406, which ended SIGNOFF OPEN on the power, reset and flow rows alone.
+a fresh clone at commit ae62f09, which ended SIGNOFF PASS with all 36 rows met.
 Every transient bench (whole, settling, power) ran under the stated supplies with the tile's signals
 on the chip (datasheet, section 3.3). Each run of `signoff` writes its full table to
 `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero, read against AVSS | at most 0.5 LSB | 0.065 LSB | tt, pattern 0 |
-| function: the same at every corner | at most 0.5 LSB | 0.076 LSB | ff, pattern 1 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.112 % | ff, pattern 1 |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.66 ns | ss, pattern 3 |
+| function_tt: level error against lines through zero, read against AVSS | at most 0.5 LSB | 0.077 LSB | tt, pattern 1 |
+| function: the same at every corner | at most 0.5 LSB | 0.090 LSB | ff, pattern 2 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.117 % | ff, pattern 0 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.65 ns | ss, pattern 2 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.076 LSB | ff, pattern 2 |
-| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.00 ns | ss |
-| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.011 LSB | ss |
+| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.089 LSB | ff, pattern 1 |
+| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.44 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.013 LSB | ss |
 | inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00024 LSB | ss |
 | dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.2e-5 LSB | ss |
 | unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.83 % | tt, seed 1 |
@@ -78,11 +78,23 @@ on the chip (datasheet, section 3.3). Each run of `signoff` writes its full tabl
 | gate_low_servo_clamped: servo on its clamp where no margin row holds it | 0 | 0 | tt, ss, ff |
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
+| decoder_reset: decoder outputs unknown after reset, Icarus | 0 | 0 | |
+| setup_slack: routed decoder, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.091 ns | slow corner |
+| hold_slack: the same | at least 0 ns | 9.134 ns | |
+| route_violations: detailed-route DRC, antenna and unrouted nets | 0 | 0 | |
+| power: both supplies at 50 MS/s, decoder included | at most 3 mW | 2.363 mW | tt |
+| latch_setup: latch setup to the row clock's falling edge | at most 0.5 ns | 0.478 ns | ss |
+| latch_hold: latch hold after that edge | at most -0.2 ns | -0.241 ns | ss |
+| row_clock_buffer: row clock buffer delay with its eight latches | at most 0.25 ns | 0.219 ns | ss |
+| latch_load: charge into a transparent latch's input over DVDD | at most 3.5 fF | 3.38 fF | ss |
 
-In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS. All four planted fault
-entries of the DAC configuration were caught: the reversed rotation by the decoder bench, the VBP
-decoupling on AVSS by psrr_se, and the unit source at a quarter of its area by unit_sigma and by the
-model's yield. pytest passed 634 tests.
+In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS. All five planted fault
+entries of the DAC configuration were caught: the reversed rotation by the decoder bench, the reset
+that leaves the pattern register unassigned by the reset test, the VBP decoupling on AVSS by
+psrr_se, and the unit source at a quarter of its area by unit_sigma and by the model's yield. pytest
+passed 706 tests. The power bench printed 1.131 mW from AVDD, 0.480 mW from the IP's DVDD and
+0.751 mW for the decoder from OpenSTA (0.339 mW logic, 0.413 mW output cells), with an AVSS bounce
+of 36.9 mV and a DVSS bounce of 18.5 mV.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
 test` prints it: the least-unit margins, the held-code move and the servo's margins at ff are not
@@ -104,7 +116,7 @@ The following commands are provided.
 | Command | Action |
 |---|---|
 | `make build` | builds the venv, the order table, the d_cosim library, the array's GDS, the decoder through the OpenROAD flow and its power from OpenSTA |
-| `make flow` | the decoder through the stock OpenROAD flow on sky130hd into `build/flow`, about 4.4 min on two cores |
+| `make flow` | the decoder through the stock OpenROAD flow on sky130hd into `build/flow`: 755 cells, 5,393 um2 at 73 % of the core, 3.6 min on two cores in the CI run at ae62f09 |
 | `make power` | a gate-level Icarus run of the routed decoder under the power bench's codes, and OpenSTA's power at tt into `build/power` |
 | `make test` | builds, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make demo` | whole circuit at tt under pattern 0, and a plot of OUTP and OUTN in `doc/plots/whole_tt.png` (the committed plot is from the CI run at e427406) |
@@ -123,11 +135,11 @@ for d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-f
 
 ## 4. CI time
 
-The CI run at e427406 took 45.9 min on 8 cores with an empty HOME and nothing else running, and
-exited 0. That is over the specification's 30 min aim and the plan's 45 min bound, and it is listed
-as `ci-time` in `signoff/pending`. The twelve whole-circuit runs take most of it, four at a time as
-memory allows (design note "Record of runs", section 1, and design note "Run time under the stated
-supply environment").
+The CI run at ae62f09 took 69.3 min (4155 s) on 8 cores with an empty HOME and nothing else
+running, and exited 0. That is over the specification's 30 min aim and the plan's 45 min bound, and
+it is listed as `ci-time` in `signoff/pending`. The twelve whole-circuit runs take most of it, three
+at a time as memory allows (design note "Record of runs", section 1, and design note "Run time under
+the stated supply environment").
 
 ## 5. Layout of the repository
 

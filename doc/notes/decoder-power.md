@@ -141,3 +141,7 @@ while the step's tail is still about 1 LSB out, and the tail enters its 0.5 LSB 
 The path from DVSS to the outputs was not traced further in these runs. A running code stream that changes every
 control in one cycle does the same, so the figure is kept as it is. The whole bench's level error
 moved by 0.008 LSB, under the 0.05 LSB at which the charge's path would need a remedy.
+
+With the load as the rate of a first-order lag (design note "Whole-circuit runs stopped by the
+decoder's supply load"), the CI run at ae62f09 gave a level error of 0.0755 LSB, `fs_settle_ns` of
+10.79 ns and `capture_diff_lsb` of 0.082 at tt under pattern 0, with a DVSS bounce of 33.7 mV.

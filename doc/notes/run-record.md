@@ -4,26 +4,35 @@ The README gives the figures of the last full CI run and the datasheet gives
 the IP's characteristics. This note keeps the runs behind them, their times and
 the earlier records that the README used to hold.
 
-## 1. CI run at e427406
+## 1. CI run at ae62f09
 
-The run was `.ci/run` on a fresh clone at commit e427406, with the locked limits
-beside it, an empty HOME and nothing else running. It took 45.9 min on 8 cores,
-exited 0 and ended SIGNOFF OPEN on the power, reset and flow rows alone. Every
+The run was `.ci/run` on a fresh clone at commit ae62f09, with the locked limits
+beside it, an empty HOME and nothing else running. It took 69.3 min (4155 s) on
+8 cores, exited 0 and ended SIGNOFF PASS: all 36 rows met and all 5 planted
+faults caught; the unit array's configuration ended SIGNOFF PASS. Every
 transient bench (whole, settling, power) ran under the stated supplies with the
-tile's signals on the chip. The time was spent as follows.
+tile's signals on the chip, the decoder's supply load and the routed decoder's
+output cells. The time was spent as follows.
 
 | Step | Time |
 |---|---|
-| build | about 1 min |
-| pytest | 78 s |
-| rows of the DAC configuration | 40.9 min |
-| planted faults of the DAC configuration | 3.0 min |
+| packages and build, with the OpenROAD flow (218 s) and the decoder's power | about 4.4 min |
+| pytest, 706 tests | 125 s |
+| rows of the DAC configuration | 59.2 min |
+| planted faults of the DAC configuration | 3.3 min |
 
-The twelve whole runs, each 370 ns long with the four start-up cycles, ran in
-three rounds of four (tt, ss, ff) of about 10 min each, and settling and power
-took about 11 min each after them. The model bench took 93 s of ngspice CPU a
-sample and the agreement bench 39 to 71 s a sample. The bench row_step was not
-run, because no row reads it.
+The twelve whole runs, each 370 ns long with the four start-up cycles, ran
+three at a time as memory allows (6.3 GB each), 10 to 12 min each and 44 min
+in all, and settling and power took about 7 min each after them. The bench
+row_step was not run, because no row reads it.
+
+## 1a. CI run at e427406
+
+The CI run at e427406, before the decoder's sign-off, took 45.9 min, exited 0
+and ended SIGNOFF OPEN on the power, reset and flow rows alone: build about
+1 min, pytest 78 s, rows 40.9 min, faults 3.0 min, the whole runs four at a
+time in three rounds of about 10 min. The model bench took 93 s of ngspice CPU
+a sample and the agreement bench 39 to 71 s a sample.
 
 A configuration of the model bench and the yield row alone, run at commit
 5bd30a0 with the planted fault that draws the unit source at a quarter of its
@@ -43,8 +52,9 @@ One static sweep takes 46 to 75 s of CPU at tt, ss and ff in one pass and holds
 about 1.7 GB (design note "Run time of the static sweep"). The model's 1000
 arrays with SFDR under four patterns take about 1 s on one core. ngspice holds
 the kit's binned model cards for every transistor instance, so a whole run holds
-about 5.3 GB and `make test` lets `signoff run` use four cores (design note
-"Memory and length of a whole-circuit run").
+about 5.3 GB, 6.3 GB with the routed decoder's buf_4 output cells, and `make
+test` lets `signoff run` use three cores (design note "Memory and length of a
+whole-circuit run").
 
 The runs made for the datasheet took the times below on this machine, with
 other work sharing it. Each ran at commit 6dd5fda but `make plots`, which ran at
