@@ -53,7 +53,7 @@ Ainputs [ CLK RST_N PSEL1 PSEL0 D7 D6 D5 D4 D3 D2 D1 D0 ]
 * rate at which x rises: its charge over a rising edge is decoder_ceff*dvdd
 * whatever the edge's shape, since x rises from 0 to 1. On a falling edge s
 * falls first and the draw stays zero. decoder_tau is decoder_edge over ln 2,
-* so that the draw's half-height width is the output transition time. It
+* so that the draw's half-height width is about the output transition time. It
 * follows an irregular clock. The draw reads only analog nodes: a draw read
 * from bridge ramps stopped whole runs with Timestep too small (design note
 * "Whole-circuit runs stopped by the decoder's supply load"). The cells that

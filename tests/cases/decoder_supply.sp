@@ -49,9 +49,11 @@ Xdecoder clk 0 0 0 0 0 0 0 0 0 0 0 vddd 0
 * Charge in each window
 * ------------------------------------------------------------------------------
 
-* The draw lasts two decoder_edge, about 0.31 ns. With an ideal supply nothing
-* else here limits the time step, so a maximum step of 10 ps holds the
-* integration error of the measured charge below 0.01 %.
+* The draw rises with the clock's edge in about 40 ps and decays with a time
+* constant of about 0.22 ns. With an ideal supply nothing else here limits the
+* time step, so a maximum step of 10 ps is set; the measured charge is then
+* within 0.02 % of decoder_ceff*dvdd from the second edge on, and 0.17 % over
+* it at the first.
 .tran 0.5n 200n 0 10p
 
 .meas tran charge_rise1   integ i(vdvdd) from=5n   to=15n
