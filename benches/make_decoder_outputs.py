@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from flow import output_wire  # noqa: E402
+from model.order import unit_name  # noqa: E402
 
 RULE = "-" * 78
 UNITS = 256
@@ -20,16 +21,12 @@ PER_LINE = 19
 OUTPUT_CELL = "sky130_fd_sc_hd__buf_4"
 
 
-def unit_label(unit):
-    return f"{unit // 64}{unit // 8 % 8}{unit % 8}"
-
-
 def wire_ff(unit):
     return output_wire.unit_route_um(unit) * output_wire.CAPACITANCE_FF_PER_UM
 
 
 def port_lines(prefix):
-    names = [prefix + unit_label(unit) for unit in range(UNITS)]
+    names = [prefix + unit_name(unit) for unit in range(UNITS)]
     return ["+ " + " ".join(names[start:start + PER_LINE]) for start in range(0, UNITS, PER_LINE)]
 
 
@@ -52,11 +49,11 @@ def text():
         "",
     ]
     for unit in range(UNITS):
-        label = unit_label(unit)
+        label = unit_name(unit)
         lines.append(f"Xt{label} on{label} DVSS DVSS VDDD VDDD t{label} {OUTPUT_CELL}")
     lines.append("")
     for unit in range(UNITS):
-        label = unit_label(unit)
+        label = unit_name(unit)
         lines.append(f"Cw_t{label} t{label} DVSS {wire_ff(unit):.1f}f")
     lines += ["", ".ends decoder_outputs", ""]
     return "\n".join(lines)
