@@ -75,13 +75,16 @@ def continued(command, vectors, width=8):
     return [f"{command} {groups[0]}".rstrip()] + [f"+ {group}" for group in groups[1:]]
 
 
-def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, saves=("v(outp)", "v(outn)"), extra=()):
+def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, saves=("v(outp)", "v(outn)"), extra=(),
+               array=None, supplied=()):
     """Bias, array, load, stand-in slices and rail generator under one pattern.
 
     seed draws fixed-seed mismatch outside a sampled run. ngspice keeps the
     first seed option of a deck, so it goes ahead of the header's. extra lines
     follow the rail generator. With no saves every vector is kept, which .noise
-    needs.
+    needs. array lists the files that define unit_array, by default the netlist
+    that signoff supplies; supplied names the blocks that come in that netlist
+    instead of the project's schematics.
     """
     environment = os.environ
     first, switch = ([f".option seed = {seed}"], [".param mc_mm_switch = 1"]) if seed else ([], [])
@@ -90,8 +93,8 @@ def array_deck(control, title, pattern=0, seed=None, options=SWEEP_OPTIONS, save
         *first,
         f".include {environment['SIGNOFF_HEADER']}",
         *switch,
-        f".include {environment['SIGNOFF_NETLIST']}",
-        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS),
+        *(f".include {path}" for path in (array or [environment['SIGNOFF_NETLIST']])),
+        *(f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS if block not in supplied),
         f".include {ROOT / 'build' / 'order' / 'thresholds.spice'}",
         f".param psel = {pattern}",
         f".include {ROOT / 'benches' / 'static_circuit.spice'}",

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# headroom.py : stack margins of every unit of the array
+# ------------------------------------------------------------------------------
+"""Least source, cascode and switch margins of the 256 units, as a signoff command bench.
+
+python3 benches/headroom.py array   sources and cascodes of the netlist signoff supplies
+python3 benches/headroom.py switch  on switches, from the switch_pair netlist it supplies
+
+Each mode takes the other block from the project's schematics. The bias, rail
+generator, stand-in slices and load are those of the other array benches,
+under pattern (sample mod 4). Each code is the last point of a short .dc that
+starts from a power-up transient, because a cold operating point of a
+mismatched array can settle in its second state (design note "Agreement bench").
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import array_deck
+from measure import headroom
+
+TITLE = "hohen-steer headroom of every unit"
+SCHEMATIC = [array_deck.ROOT / "spice" / f"{block}.spice"
+             for block in ("unit_source", "unit_row", "unit_quadrant", "unit_array")]
+
+# full scale on each output, and the middle code
+CODES = (255, 128, 0)
+
+# mode: (kinds, blocks that signoff supplies)
+MODES = {
+    "array": ("source,cascode", ()),
+    "switch": ("switch", ("switch_pair",)),
+}
+
+
+def control(folder):
+    lines = [*array_deck.warm_start(folder), "optran 0 0 0 1u 200u 0", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        lines += [f"dc VCODE {code + 1} {code} -1", f"wrdata code{code}.txt all", "destroy all"]
+    return lines
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit(f"usage: headroom.py {'|'.join(MODES)}")
+    kinds, supplied = MODES[sys.argv[1]]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+
+    # the array's netlist names the devices to read
+    if supplied:
+        array = [*SCHEMATIC, netlist]
+        array_text = folder / "array.spice"
+        array_text.write_text("\n".join(path.read_text() for path in SCHEMATIC))
+    else:
+        array = [netlist]
+        array_text = netlist
+    try:
+        devices = headroom.array_devices(array_text.read_text())
+    except headroom.MeasureError as error:
+        sys.exit(f"headroom: {error}")
+
+    pattern = array_deck.sample_pattern()
+    deck = array_deck.array_deck(control(folder), TITLE, pattern=pattern, options=".options klu",
+                                 saves=headroom.saved_vectors(devices), array=array, supplied=supplied)
+    try:
+        array_deck.run(folder, "headroom", deck)
+    except array_deck.RunError as error:
+        sys.exit(str(error))
+    print(f"pattern = {pattern}")
+
+    points = [f"{code}={folder / f'code{code}.txt'}" for code in CODES]
+    result = subprocess.run([sys.executable, "-m", "measure.headroom", "--pattern", str(pattern),
+                             "--netlist", str(array_text), "--kinds", kinds, *points], cwd=array_deck.ROOT)
+    sys.exit(result.returncode)
+
+
+if __name__ == "__main__":
+    main()
