@@ -8,9 +8,10 @@ python3 benches/headroom.py switch  on switches, from the switch_pair netlist it
 
 Each mode takes the other block from the project's schematics. The bias, rail
 generator, stand-in slices and load are those of the other array benches,
-under pattern (sample mod 4). Each code is the last point of a short .dc that
-starts from a power-up transient, because a cold operating point of a
-mismatched array can settle in its second state (design note "Agreement bench").
+under pattern (sample mod 4). The codes are read from one .dc down from full
+scale that starts from a power-up transient, because a cold operating point of
+a mismatched array can settle in its second state (design note "Agreement
+bench").
 """
 
 import os
@@ -36,10 +37,8 @@ MODES = {
 
 
 def control(folder):
-    lines = [*array_deck.warm_start(folder), "optran 0 0 0 1u 200u 0", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
-        lines += [f"dc VCODE {code + 1} {code} -1", f"wrdata code{code}.txt all", "destroy all"]
-    return lines
+    return [*array_deck.warm_start(folder), *array_deck.sweep_down(max(CODES)),
+            "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt all"]
 
 
 def main():
@@ -71,9 +70,10 @@ def main():
         sys.exit(str(error))
     print(f"pattern = {pattern}")
 
-    points = [f"{code}={folder / f'code{code}.txt'}" for code in CODES]
-    result = subprocess.run([sys.executable, "-m", "measure.headroom", "--pattern", str(pattern),
-                             "--netlist", str(array_text), "--kinds", kinds, *points], cwd=array_deck.ROOT)
+    codes = ",".join(str(code) for code in CODES)
+    result = subprocess.run([sys.executable, "-m", "measure.headroom", "--pattern", str(pattern), "--netlist",
+                             str(array_text), "--kinds", kinds, "--codes", codes, str(folder / "sweep.txt")],
+                            cwd=array_deck.ROOT)
     sys.exit(result.returncode)
 
 

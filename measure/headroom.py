@@ -4,8 +4,8 @@
 """Margins of every unit's source, cascode and on switch from an operating point.
 
 A margin is |V_DS| less the V_DSAT that the BSIM4 model reports, in mV. The
-operating point is an ngspice wrdata file of a .dc whose last point is the code
-read, with the devices' parameters saved. The array's devices are found in its
+operating points are the rows of an ngspice wrdata file of a .dc of the code,
+with the devices' parameters saved. The array's devices are found in its
 netlist by what they connect to, because an extracted netlist renumbers them
 and may swap drain and source.
 """
@@ -128,16 +128,17 @@ def saved_vectors(devices):
 # Margins
 # ------------------------------------------------------------------------------
 
-def last_point(columns, name, code):
-    """Value of a vector at the sweep's last point, which must be the code."""
+def point(columns, name, code):
+    """Value of a vector at the sweep point of a code."""
     sweep = columns.get("v-sweep")
-    if sweep is None or not sweep.size or round(float(sweep[-1])) != code:
-        raise MeasureError(f"the operating point's last sweep point is not code {code}")
+    rows = [] if sweep is None else np.flatnonzero(np.round(sweep) == code)
+    if len(rows) != 1:
+        raise MeasureError(f"the operating point holds code {code} {len(rows)} times, not once")
     if name not in columns:
         raise MeasureError(f"no {name} in the operating point")
-    value = float(columns[name][-1])
+    value = float(columns[name][rows[0]])
     if not np.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
+        raise MeasureError(f"{name} is not finite at code {code}")
     return value
 
 
@@ -148,7 +149,7 @@ def margin_mv(at, vector):
 def unit_margins(columns, devices, pattern, code):
     """{kind: {unit: margin in mV}} for source, cascode and on switch at one code."""
     def at(name):
-        return last_point(columns, name, code)
+        return point(columns, name, code)
 
     on = order.units_on(pattern, code)
     margins = {"source": {}, "cascode": {}, "switch": {}}
@@ -174,17 +175,16 @@ def least(readings, kind):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(netlist, files, pattern, kinds):
-    """Print the least margins of the kinds over the files {code: path}, with their units."""
+def report(netlist, path, codes, pattern, kinds):
+    """Print the least margins of the kinds over the codes of a sweep, with their units."""
     devices = array_devices(pathlib.Path(netlist).read_text())
-    readings = {code: unit_margins(read_wrdata(path), devices, pattern, code) for code, path in files.items()}
+    columns = read_wrdata(path)
+    readings = {code: unit_margins(columns, devices, pattern, code) for code in codes}
     found = {kind: least(readings, kind) for kind in kinds}
     for kind, (value, unit, code) in found.items():
         print(f"least {kind} margin: unit {order.unit_name(unit)} (quadrant, row, column) at code {code}")
-    first, path = next(iter(files.items()))
-    columns = read_wrdata(path)
     for node in BIAS_NODES:
-        print(f"{node}_v = {last_point(columns, node, first):.6g}")
+        print(f"{node}_v = {point(columns, node, codes[0]):.6g}")
     for kind, (value, _, _) in found.items():
         print(f"{kind}_margin_mv = {value:.6g}")
     if {"source", "cascode"} <= set(found):
@@ -198,19 +198,18 @@ def main(argv=None):
     parser.add_argument("--pattern", type=int, required=True, choices=range(order.PATTERNS))
     parser.add_argument("--netlist", required=True, help="netlist that defines unit_array")
     parser.add_argument("--kinds", default="source,cascode,switch")
-    parser.add_argument("points", nargs="+", metavar="CODE=FILE")
+    parser.add_argument("--codes", default="255,128,0")
+    parser.add_argument("sweep", help="wrdata file of a .dc of the code")
     arguments = parser.parse_args(argv)
     kinds = arguments.kinds.split(",")
     if not kinds or not set(kinds) <= {"source", "cascode", "switch"}:
         parser.error(f"unknown kinds {arguments.kinds!r}")
-    files = {}
-    for point in arguments.points:
-        code, _, path = point.partition("=")
-        if not code.isdigit() or not path:
-            parser.error(f"{point!r} is not CODE=FILE")
-        files[int(code)] = path
+    words = arguments.codes.split(",")
+    if not all(word.isdigit() for word in words):
+        parser.error(f"codes {arguments.codes!r} are not whole numbers")
+    codes = [int(word) for word in words]
     try:
-        report(arguments.netlist, files, arguments.pattern, kinds)
+        report(arguments.netlist, arguments.sweep, codes, arguments.pattern, kinds)
     except (MeasureError, OSError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

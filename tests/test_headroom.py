@@ -25,12 +25,8 @@ VDSAT = 0.2
 # Synthetic operating points
 # ------------------------------------------------------------------------------
 
-def write_point(path, devices, low=None, code=CODE, garble=None):
-    """wrdata file of a two-point .dc ending at code, every margin typical but those in low.
-
-    low maps (kind, unit) to a margin in mV.
-    """
-    low = low or {}
+def row_values(devices, low, code):
+    """{vector: value} at one code, every margin typical but those in low ((kind, unit): mV)."""
     on = order.units_on(PATTERN, code)
     values = {}
     for unit, paths in sorted(devices.items()):
@@ -49,10 +45,17 @@ def write_point(path, devices, low=None, code=CODE, garble=None):
         values[headroom.switch_vector(unit, other, "vdsat")] = -VDSAT
         values[headroom.switch_vector(unit, other, "id")] = -1e-12
     values.update({node: 0.5 for node in headroom.BIAS_NODES})
-    names = ["v-sweep", *values]
+    return values
+
+
+def write_sweep(path, devices, lows=None, garble=None):
+    """wrdata file of a .dc down over the codes of lows {code: low}, as the bench writes it."""
+    lows = lows or {CODE: {}}
+    rows = [(code, row_values(devices, low, code)) for code, low in sorted(lows.items(), reverse=True)]
+    names = ["v-sweep", *rows[0][1]]
     assert names[1].endswith("[vds]")
-    rows = [[code + 1, *values.values()], [code, *values.values()]]
-    text = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    text = [" ".join(names)]
+    text += [" ".join(f"{value:.9e}" for value in [code, *(values[name] for name in names[1:])]) for code, values in rows]
     if garble:
         text[-1] = garble(text[-1])
     path.write_text("\n".join(text) + "\n")
@@ -100,7 +103,7 @@ def test_a_unit_without_its_cascode_fails(devices):
 @pytest.mark.parametrize("first, second", [(40.0, 60.0), (60.0, 40.0)])
 def test_the_least_of_two_low_units_is_taken_in_either_order(tmp_path, devices, kind, first, second):
     low = {(kind, 17): first, (kind, 200): second}
-    path = write_point(tmp_path / "point.txt", devices, low)
+    path = write_sweep(tmp_path / "sweep.txt", devices, {CODE: low})
     readings = {CODE: headroom.unit_margins(headroom.read_wrdata(path), devices, PATTERN, CODE)}
     value, unit, code = headroom.least(readings, kind)
     assert value == pytest.approx(40.0, abs=1e-6)
@@ -109,11 +112,9 @@ def test_the_least_of_two_low_units_is_taken_in_either_order(tmp_path, devices, 
 
 
 def test_the_least_over_codes_is_taken(tmp_path, devices):
-    files = {
-        255: write_point(tmp_path / "high.txt", devices, {("cascode", 3): 70.0}, code=255),
-        0: write_point(tmp_path / "low.txt", devices, {("cascode", 9): 55.0}, code=0),
-    }
-    found = headroom.report(_netlist(tmp_path), files, PATTERN, ["source", "cascode"])
+    lows = {255: {("cascode", 3): 70.0}, 128: {}, 0: {("cascode", 9): 55.0}}
+    path = write_sweep(tmp_path / "sweep.txt", devices, lows)
+    found = headroom.report(_netlist(tmp_path), path, [255, 128, 0], PATTERN, ["source", "cascode"])
     assert found["cascode"][1:] == (9, 0)
 
 
@@ -124,8 +125,8 @@ def _netlist(tmp_path):
 
 
 def test_the_report_prints_the_rows_figures(tmp_path, devices, capsys):
-    files = {CODE: write_point(tmp_path / "point.txt", devices, {("source", 100): 44.0})}
-    headroom.report(_netlist(tmp_path), files, PATTERN, ["source", "cascode"])
+    path = write_sweep(tmp_path / "sweep.txt", devices, {CODE: {("source", 100): 44.0}})
+    headroom.report(_netlist(tmp_path), path, [CODE], PATTERN, ["source", "cascode"])
     printed = capsys.readouterr().out
     assert "source_margin_mv = 44" in printed
     assert "margin_mv = 44" in printed
@@ -142,22 +143,22 @@ def test_the_report_prints_the_rows_figures(tmp_path, devices, capsys):
     lambda row: row.replace(row.split()[1], "nan", 1),
 ])
 def test_a_garbled_operating_point_fails(tmp_path, devices, garble):
-    path = write_point(tmp_path / "point.txt", devices, garble=garble)
+    path = write_sweep(tmp_path / "sweep.txt", devices, garble=garble)
     with pytest.raises(MeasureError):
         headroom.unit_margins(headroom.read_wrdata(path), devices, PATTERN, CODE)
 
 
-def test_a_point_at_another_code_fails(tmp_path, devices):
-    path = write_point(tmp_path / "point.txt", devices, code=128)
-    with pytest.raises(MeasureError, match="not code 255"):
+def test_a_sweep_without_the_code_fails(tmp_path, devices):
+    path = write_sweep(tmp_path / "sweep.txt", devices, {128: {}})
+    with pytest.raises(MeasureError, match="code 255 0 times"):
         headroom.unit_margins(headroom.read_wrdata(path), devices, PATTERN, CODE)
 
 
 def test_a_switch_that_is_not_on_fails(tmp_path, devices):
-    path = write_point(tmp_path / "point.txt", devices, code=CODE)
+    path = write_sweep(tmp_path / "sweep.txt", devices)
     with pytest.raises(MeasureError, match="is not on"):
         headroom.unit_margins(headroom.read_wrdata(path), devices, (PATTERN + 1) % order.PATTERNS, CODE)
 
 
 def test_the_command_fails_on_a_missing_file(tmp_path, devices):
-    assert headroom.main(["--pattern", "0", "--netlist", str(_netlist(tmp_path)), f"255={tmp_path / 'none.txt'}"]) == 1
+    assert headroom.main(["--pattern", "0", "--netlist", str(_netlist(tmp_path)), str(tmp_path / "none.txt")]) == 1
