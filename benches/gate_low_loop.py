@@ -11,12 +11,14 @@ has in use: the 256 drivers and switches at code 255 on the stand-in drive, the
 array and the output load, through the rail's wiring.
 
 The servo closes only where its target lies above the floor clamp, which at ff
-depends on the mismatch draw. A sampled run whose own draw leaves the servo on
-its clamp draws again under fixed seeds, up to SERVO_DRAWS in all, and prints
-the margins of the first draw that closes with that draw's seed. Where none
-closes, no servo margin is printed, so a row that holds one fails there.
+depends on the mismatch draw. With --servo the bench runs the servo alone, and a
+sampled run whose own draw leaves the servo on its clamp draws again under fixed
+seeds, up to SERVO_DRAWS in all. It prints the margins of the first draw that
+closes with that draw's seed. Where none closes, no servo margin is printed, so
+a row that holds one fails there.
 """
 
+import argparse
 import math
 import os
 import pathlib
@@ -39,10 +41,10 @@ WIRING_OHM = 5.5 / 4
 
 
 # Servo draws of one sample, its own seed first. signoff numbers the samples of
-# one draw N * 10,000 + 1 upwards, so a step of 1000 keeps the added seeds of
-# samples 1 to 999 apart from each other and from every sample's own seed.
-SERVO_DRAWS = 8
-SEED_STEP   = 1000
+# one draw N * 10,000 + 1 upwards, so a step of 100 keeps the added seeds of
+# samples 1 to 99 apart from each other and from every sample's own seed.
+SERVO_DRAWS = 20
+SEED_STEP   = 100
 SEED_BLOCK  = 10_000
 
 # loop name: (instances, as a pattern; pin of their gate; node broken; dummy gate load)
@@ -249,38 +251,43 @@ def margin_lines(name, frequency, gain):
 # Figures
 # ------------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser(description="gate rail loop gain")
+    parser.add_argument("--servo", action="store_true", help="the servo alone, drawn again while on its clamp")
+    servo_only = parser.parse_args(arguments).servo
+
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cell = subcircuit(netlist, "gate_low_gen")
-    seeds = draw_seeds(array_deck.fixed_seed("SIGNOFF_SEED"))
+    seed = array_deck.fixed_seed("SIGNOFF_SEED")
+    seeds = draw_seeds(seed) if servo_only else [seed]
+    outputs = []
 
-    def loop_run(name, seed=None):
+    def loop_run(name, seed):
         instance, pin, node, dummy = LOOPS[name]
         sub_name, sub_lines, internal = broken(cell, instance, pin, node, dummy)
         added = None if seed == seeds[0] else seed
         title = name if added is None else f"{name}_seed{added}"
-        output = array_deck.run(folder, title, deck(title, netlist, sub_name, sub_lines, internal, added))
-        frequency, gain = loop.gain_of(folder / f"{title}.txt")
-        return output, frequency, gain
+        outputs.append(array_deck.run(folder, title, deck(title, netlist, sub_name, sub_lines, internal, added)))
+        return loop.gain_of(folder / f"{title}.txt")
 
-    # inner loop and operating point
-    output, frequency, gain = loop_run("inner", seeds[0])
-    point = {key: printed(output, key) for key in ("vlow_op", "servo_error_mv", "clamp_na", "tail_na")}
+    lines = []
+    if not servo_only:
+        lines += margin_lines("inner", *loop_run("inner", seeds[0]))
+    lines += servo_report(servo_draws(seeds, lambda seed: loop_run("servo", seed)))
+
+    # operating point of the sample's own draw
+    point = {key: printed(outputs[0], key) for key in ("vlow_op", "servo_error_mv", "clamp_na", "tail_na")}
     print(f"vlow_v = {point['vlow_op']:.6g}")
     print(f"servo_error_mv = {point['servo_error_mv']:.6g}")
     print(f"clamp_na = {point['clamp_na']:.6g}")
     print(f"servo_tail_na = {point['tail_na']:.6g}")
-    for line in margin_lines("inner", frequency, gain):
-        print(line)
-
-    # servo, drawn again while on its clamp
-    for line in servo_report(servo_draws(seeds, lambda seed: loop_run("servo", seed)[1:])):
+    for line in lines:
         print(line)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, array_deck.RunError) as error:
         sys.exit(f"gate_low_loop: {error}")

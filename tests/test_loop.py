@@ -177,3 +177,138 @@ def test_servo_closed_reads_the_loop_gain_at_its_lowest_frequency():
     assert not module.servo_closed(FREQUENCY, two_pole(0.8, 1e3, 1e6))
     with pytest.raises(MeasureError):
         module.servo_closed(FREQUENCY[40:], two_pole(1.3, 1e3, 1e6)[40:])
+
+
+# ------------------------------------------------------------------------------
+# Servo draws
+# ------------------------------------------------------------------------------
+
+OPEN = two_pole(0.5, 1e3, 1e6)
+CLOSED = two_pole(1000, 1e3, 1e6)
+CLOSED_NARROW = two_pole(1000, 1e3, 0.2e6, 5e6)
+
+
+def figures(lines):
+    """Lines 'name = number' as signoff reads them."""
+    found = {}
+    for line in lines:
+        words = line.split(" = ")
+        if len(words) == 2 and words[0].isidentifier():
+            found[words[0]] = float(words[1])
+    return found
+
+
+class FakeDraws:
+    """Loop gains by seed, with the seeds asked for in order."""
+
+    def __init__(self, gains):
+        self.gains = gains
+        self.asked = []
+
+    def __call__(self, seed):
+        self.asked.append(seed)
+        return FREQUENCY, self.gains.get(seed, OPEN)
+
+
+def test_a_run_without_mismatch_has_one_draw():
+    assert bench().draw_seeds(None) == [None]
+
+
+def test_draws_start_from_the_samples_own_seed():
+    module = bench()
+    seeds = module.draw_seeds(3)
+    assert seeds[0] == 3 and len(seeds) == module.SERVO_DRAWS
+    assert seeds == [3 + 100 * draw for draw in range(module.SERVO_DRAWS)]
+
+
+def test_no_two_samples_share_a_seed():
+    module = bench()
+    for block in (0, 7):
+        own = [block * 10_000 + sample for sample in range(1, 100)]
+        every = [seed for sample in own for seed in module.draw_seeds(sample)]
+        assert len(every) == len(set(every))
+        assert all(block * 10_000 < seed < (block + 1) * 10_000 for seed in every)
+
+
+def test_a_sample_from_100_up_is_refused():
+    module = bench()
+    for seed in (100, 101, 10_000, 71_500):
+        with pytest.raises(MeasureError, match="another sample"):
+            module.draw_seeds(seed)
+    with pytest.raises(MeasureError):
+        module.draw_seeds(1, draws=101)
+
+
+def test_draws_stop_at_the_first_that_closes():
+    module = bench()
+    fake = FakeDraws({202: CLOSED, 302: CLOSED})
+    tried = module.servo_draws(module.draw_seeds(2), fake)
+    assert fake.asked == [2, 102, 202]
+    assert [seed for seed, _, _ in tried] == fake.asked
+
+
+def test_a_closed_own_draw_adds_none():
+    module = bench()
+    fake = FakeDraws({5: CLOSED})
+    module.servo_draws(module.draw_seeds(5), fake)
+    assert fake.asked == [5]
+
+
+def test_draws_end_at_the_count():
+    module = bench()
+    fake = FakeDraws({})
+    tried = module.servo_draws(module.draw_seeds(1), fake)
+    assert len(tried) == len(fake.asked) == module.SERVO_DRAWS
+
+
+def test_report_of_an_added_draw_names_its_seed_and_margins():
+    module = bench()
+    tried = module.servo_draws(module.draw_seeds(2), FakeDraws({202: CLOSED_NARROW}))
+    found = figures(module.servo_report(tried))
+    unity, phase, gain = loop.margins(FREQUENCY, CLOSED_NARROW)
+    assert found["servo_closed"] == 0 and found["servo_draws"] == 3 and found["servo_seed"] == 202
+    assert found["servo_dc_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert found["servo_phase_margin_deg"] == pytest.approx(phase, abs=1e-4)
+    assert found["servo_gain_margin_db"] == pytest.approx(gain, abs=1e-4)
+    assert found["servo_unity_mhz"] == pytest.approx(unity / 1e6, rel=1e-5)
+
+
+def test_report_when_no_draw_closes_prints_no_margin():
+    module = bench()
+    lines = module.servo_report(module.servo_draws(module.draw_seeds(1), FakeDraws({})))
+    found = figures(lines)
+    assert found == {"servo_dc_gain_db": pytest.approx(20 * math.log10(0.5), abs=1e-3),
+                     "servo_closed": 0, "servo_draws": module.SERVO_DRAWS}
+    assert not any("inf" in line.split(" = ")[-1] for line in lines)
+    assert f"on its clamp in all {module.SERVO_DRAWS} draws" in lines[-1]
+
+
+def test_report_without_mismatch_names_no_seed():
+    module = bench()
+    found = figures(module.servo_report(module.servo_draws([None], FakeDraws({None: CLOSED_NARROW}))))
+    assert found["servo_closed"] == 1 and found["servo_draws"] == 1 and "servo_seed" not in found
+
+
+def test_a_phase_that_never_reaches_180_degrees_gives_no_gain_margin():
+    lines = bench().margin_lines("servo", FREQUENCY, CLOSED)
+    assert set(figures(lines)) == {"servo_unity_mhz", "servo_phase_margin_deg"}
+    assert "no servo gain margin" in lines[-1]
+
+
+# the planted bug of tests/faults/servo_compensation.patch moves the servo's
+# second pole near its crossover; a synthetic loop of that shape must fall
+# under the 45 degree row
+def test_a_second_pole_near_crossover_falls_under_the_row():
+    found = figures(bench().margin_lines("servo", FREQUENCY, two_pole(1000, 1e3, 0.5e6, 2e6)))
+    assert found["servo_phase_margin_deg"] < 45
+
+
+def test_an_added_seed_goes_ahead_of_the_header(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    module = bench()
+    lines = module.deck("servo_seed1001", CELL, "cell_broken", ["* cell"], False, 1001).split("\n")
+    header = lines.index(".include /run/header.spice")
+    assert lines.index(".option seed = 1001") < header
+    own = module.deck("servo", CELL, "cell_broken", ["* cell"], False).split("\n")
+    assert not any(line.startswith(".option seed") for line in own)
