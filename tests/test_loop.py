@@ -295,12 +295,19 @@ def test_a_phase_that_never_reaches_180_degrees_gives_no_gain_margin():
     assert "no servo gain margin" in lines[-1]
 
 
-# the planted bug of tests/faults/servo_compensation.patch moves the servo's
-# second pole near its crossover; a synthetic loop of that shape must fall
-# under the 45 degree row
-def test_a_second_pole_near_crossover_falls_under_the_row():
-    found = figures(bench().margin_lines("servo", FREQUENCY, two_pole(1000, 1e3, 0.5e6, 2e6)))
-    assert found["servo_phase_margin_deg"] < 45
+# The servo's draws at ff close with 1 to 7 dB of loop gain at DC, so their
+# crossover lies near the dominant pole, and even without XCVIN the phase
+# margin stayed above 50 degrees (design note "Gate rail loops"). A synthetic
+# draw of that gain with a pair of Q 1 at 1 MHz stands in for a circuit that
+# fails the phase row.
+def test_a_poorly_damped_closed_draw_falls_under_both_rows():
+    s = 1j * FREQUENCY
+    resonant = 1.9 / (1 + s / 0.6e6) / (1 + s / 1e6 + (s / 1e6) ** 2)
+    module = bench()
+    found = figures(module.servo_report(module.servo_draws([7, 107], FakeDraws({107: resonant}))))
+    assert found["servo_seed"] == 107
+    assert found["servo_phase_margin_deg"] == pytest.approx(33.1, abs=0.5)
+    assert found["servo_gain_margin_db"] == pytest.approx(4.7, abs=0.2)
 
 
 def test_an_added_seed_goes_ahead_of_the_header(monkeypatch):
