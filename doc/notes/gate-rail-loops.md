@@ -4,9 +4,9 @@
 as a common-gate stage, fvf_x drives the shunt M2) holds VLOW against the gates'
 charge on 20 pF of MIM. The replica servo (pair XINR and XINU, 2 pF on VIN)
 sets M1's gate so that the replica's U equals REF, and it regulates only where
-that target lies above the floor clamp. Both loops are figures of the
-`gate_low_loop` bench, and the replica and reference are built to keep their
-mismatch from moving every U at once.
+that target lies above the floor clamp. Both loops are figures of
+`benches/gate_low_loop.py`, and the replica and reference are built to keep
+their mismatch from moving every U at once.
 
 ## 1. Loop gain bench
 
@@ -28,6 +28,36 @@ the clamp takes VIN over, it shunts the servo's output and the loop gain falls
 under unity. The bench prints the clamp's current beside it, and prints no
 servo margin where the servo is open.
 
+The script serves two bench entries. `gate_low_loop` breaks both loops in the
+sample's own draw and feeds the follower's rows. `gate_low_servo` runs it with
+`--servo`, breaks the servo alone and feeds the servo's rows. In a sampled run
+whose own draw leaves the servo on its clamp, it draws again under fixed seeds
+until the servo closes, up to 20 draws in all, and prints the margins of the
+first draw that closes. The seeds of a sample with seed S are S, S + 100, and
+so on to S + 1900. signoff numbers the samples of one draw N x 10,000 + 1
+upwards, so the added seeds of samples 1 to 99 never meet each other or a
+sample's own seed, and the bench refuses a sample from 100 up. The figures of
+`gate_low_servo` are listed below.
+
+| Figure | Meaning |
+|---|---|
+| servo_dc_gain_db | loop gain at 10 Hz of the sample's own draw |
+| servo_closed | 1 where the sample's own draw closes |
+| servo_draws | draws run, 1 to 20 |
+| servo_seed | seed of the draw whose margins follow |
+| servo_unity_mhz | unity-gain frequency of that draw |
+| servo_phase_margin_deg | phase margin of that draw |
+| servo_gain_margin_db | gain margin of that draw |
+
+Where no draw closes within the 20, the bench prints no seed and no margin and
+ends normally, and its log lists the loop gain of every draw. A row that holds
+a servo margin at that corner then fails, because signoff fails a row when one
+of its samples prints no line for its figure ("1 of 3 runs gave no value ...
+no line 'margin_deg = number' was printed" on a throw-away configuration with
+a command that left out one sample's figure). A printed `inf` is read as no
+value too, but the bench never prints one. It also leaves out a gain margin
+where the phase stays above -180 degrees over the whole sweep, for both loops.
+
 ## 2. Results
 
 The follower's inner loop is shown below at every corner and crossing
@@ -47,8 +77,8 @@ the project's configuration, the rest in the crossings configuration).
 | tt, AVDD 1.7 V, DVDD 1.9 V | 98 mV | 1266 nA | -11.7 dB | 121 MHz | 61.4 deg | 46.6 dB |
 | tt, AVDD 1.9 V, DVDD 1.7 V | 98 mV | 1540 nA | -16.4 dB | 123 MHz | 61.7 deg | 46.5 dB |
 
-The servo's tail carries 1.9 to 2.0 uA. The servo is closed at three crossings
-only, with the margins below (same runs).
+The servo's tail carries 1.9 to 2.0 uA. Without mismatch the servo is closed
+at three crossings only, with the margins below (same runs).
 
 | Crossing | Servo unity | Phase margin | Gain margin |
 |---|---|---|---|
@@ -56,14 +86,8 @@ only, with the margins below (same runs).
 | ff, 100 C, AVDD 1.7 V | 0.57 MHz | 139.5 deg | 43.6 dB |
 | ff, R and C high | 0.82 MHz | 87.2 deg | 40.9 dB |
 
-At ff the target lies 32 mV under the clamp's level, and the servo rests on the
-clamp. With mismatch it closes in two of five samples (`signoff sim` of
-gate_low_loop at ff, five samples, commit 0bcc648): loop gain at DC from -6.0
-to 5.4 dB, and where closed a phase margin of 166 and 119 degrees and a gain
-margin of 44.0 and 43.0 dB. The follower's phase margin over those samples
-spans 73.1 to 74.0 degrees. The project's row `gate_low_servo_clamped` holds the
-servo open at tt, ss and ff in the nominal circuit, and the crossings
-configuration holds the servo's margin rows where it closes.
+At ff the target lies 32 mV under the clamp's level, and without mismatch the
+servo rests on the clamp.
 
 The follower meets 45 degrees everywhere, least at ss with low resistors and
 capacitors (51.5 degrees), so its circuit is unchanged. Its rows take three
@@ -71,7 +95,45 @@ mismatch samples a corner. At ss they gave 52.0 to 52.6 degrees and 45.6 to
 46.1 dB, with the servo open in every sample (`signoff sim` of gate_low_loop,
 project configuration, commit 3b4799c).
 
-## 3. Wrong circuits
+## 3. Servo with mismatch
+
+Whether the servo closes depends on the draw at ff. The draws of
+`gate_low_servo` at each corner of the project are given below (`signoff sim`
+of gate_low_servo, three samples, schematic; ff at commit a5e060f, tt and ss
+at 2633e58, whose bench and configuration are the same).
+
+| Corner | Sample | Seeds drawn | Closed in | Loop gain at DC, closed draw | Servo unity | Phase margin | Gain margin |
+|---|---|---|---|---|---|---|---|
+| ff | 1 | 1 | seed 1 | 4.32 dB | 0.81 MHz | 124.5 deg | 43.1 dB |
+| ff | 2 | 2 | seed 2 | 5.52 dB | 0.84 MHz | 119.0 deg | 42.8 dB |
+| ff | 3 | 3, 103, 203 | seed 203 | 3.66 dB | 0.74 MHz | 128.3 deg | 43.3 dB |
+| tt | 1 to 3 | 20 each, 1 to 1903 | none | (open draws: -21.1 to -6.2 dB) | | | |
+| ss | 1 to 3 | 20 each, 1 to 1903 | none | (open draws: -27.7 to -8.1 dB) | | | |
+
+At ff the draws that do not close had -0.45 dB (seed 3) and -4.40 dB (seed
+103). The servo closes at ff only, so the rows `gate_low_servo_phase` (at
+least 45 degrees) and `gate_low_servo_gain` (at least 10 dB) take three
+samples at ff, and met there with 119.0 degrees and 42.8 dB at worst (seed 2).
+At tt and ss the servo rested on its clamp in all 60 draws, so no row holds a
+servo margin there. A design change that closes it at tt or ss needs rows
+there as well.
+
+The crossings configuration holds the same rows with three samples at the
+three crossings where the servo closes without mismatch. Every sample closed
+in its own draw there, as below (`signoff sim` of gate_low_servo, crossings
+configuration, three samples, schematic, commit bb54189).
+
+| Crossing | Loop gain at DC | Phase margin | Gain margin |
+|---|---|---|---|
+| ss, 100 C, AVDD 1.7 V | 15.0 to 24.0 dB | 90.8 to 97.3 deg | 42.9 to 43.3 dB |
+| ff, 100 C, AVDD 1.7 V | 4.0 to 11.2 dB | 102.5 to 126.2 deg | 41.9 to 43.2 dB |
+| ff, R and C high | 39.7 dB | 87.0 to 87.2 deg | 40.5 to 40.8 dB |
+
+The count of 20 comes from a first cut of the bench (commit f25d1db), whose 8
+draws a sample with a step of 1000 found no closing draw for sample 3 at ff
+(seeds 3 to 7003, -5.7 to -0.45 dB). Of those ten draws at ff, two closed.
+
+## 4. Wrong circuits
 
 Each figure was run once on a copy of the circuit with one fault (schematic,
 `signoff sim`, circuit of commit 05a0e35 with the change named, copies not
@@ -92,7 +154,36 @@ it catches an unstable servo but not a poorly damped follower. The gate_low
 bench carries no driver load, so its follower differs from the loop bench's. The
 phase margin row is the follower's guard.
 
-## 4. Load step and kick on the transient bench
+The servo's rows were tried at ff on wrong copies of its compensation, three
+samples each (`signoff sim` of gate_low_servo, schematic, circuit of commit
+a5e060f with the change named, copies not kept). The worst of the three closed
+draws is given. Every copy but the one without XCVIN draws the same mismatch as
+the circuit, so the same seeds close (1, 2 and 203). Without XCVIN the draws
+differ, and all three samples closed in their own draws.
+
+| Change | Servo unity | Phase margin | Gain margin | Phase row | Gain row |
+|---|---|---|---|---|---|
+| none | 0.74 to 0.84 MHz | 119.0 deg | 42.8 dB | met | met |
+| XCVIN cut to 4 x 4 um | 14.8 to 18.7 MHz | 88.6 deg | 12.4 dB | met | met |
+| XCVIN cut to 1 x 1 um | 20.1 to 32.5 MHz | 77.2 deg | 6.6 dB | met | missed |
+| XCVIN removed | 8.6 to 41.0 MHz | 51.5 deg | 5.2 dB | met | missed |
+| XCVIN on the mirror's gate | 0.99 to 36.9 MHz | 89.1 deg | 5.9 dB | met | missed |
+| XCVIN from VIN to VLOW | 3.5 to 3.9 MHz | 102.0 deg | 24.1 dB | met | met |
+
+The gain row catches a compensation cut to the parasitics of VIN. The phase
+row is not missed by any of these copies, because the draws that close at ff
+have only 1 to 7 dB of loop gain at DC, so the crossover lies close to the
+dominant pole and little phase is lost. Its figure is checked against a
+synthetic draw of that gain with a pair of Q 1 at 1 MHz, which gives 33 degrees
+(`tests/test_loop.py`).
+
+The cut to 1 x 1 um is the planted fault `tests/faults/servo_compensation.patch`,
+whose [[fault]] entry names `gate_low_servo_gain`. `signoff run --only faults`
+on a throw-away copy of commit 2633e58 holding that entry alone passed: the
+row met on the clean copy and missed on the patched one with 6.6 dB (seed 2).
+The patched run took 75 s.
+
+## 5. Load step and kick on the transient bench
 
 The load step of `benches/gate_low.sp` is 10 uA (14 % of the follower's bias),
 and the ring-back is read from the step's peak. The error control alone took
@@ -117,7 +208,7 @@ schematic, commit 05a0e35).
 | ss | 64.6 mV | 6.6 ns | 0.47 mV | 1.0 % |
 | ff | 80.2 mV | 5.8 ns | 0.75 mV | 2.7 % |
 
-## 5. Replica and reference with mismatch
+## 6. Replica and reference with mismatch
 
 REF and the replica were one unit each, so their draws moved every U. Each is
 now four written-out units (REF into four step strips and four TOP strips in
@@ -139,7 +230,7 @@ except the extracted array) it fell as follows, against the circuit of commit
 The samples of the two circuits are not paired, because the added instances
 shift the draws.
 
-## 6. Cascode headroom at ss, 100 C, AVDD 1.7 V
+## 7. Cascode headroom at ss, 100 C, AVDD 1.7 V
 
 Cause. The headroom row misses at this crossing with mismatch: -16.9 mV at
 worst, three samples of five under 50 mV, against 61 mV without mismatch. The
