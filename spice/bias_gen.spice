@@ -42,9 +42,11 @@ XMNREF   sink_gate  sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=16.0  l=8.
 XMNSINK  VBC        sink_gate  AVSS  AVSS  sky130_fd_pr__nfet_01v8  w=4.0   l=8.0  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * Weak lvt diode, whose V_SG exceeds the cascode's by the unit source's V_SD.
-* The width sets the split between source and cascode margins: 0.46 um leaves
-* both at least 59 mV over five mismatch samples at ss and at ss, 100 C, 1.7 V.
-XMDIODE  VBC  VBC  AVDD  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=0.46  l=2.5  ad=0.1334  as=0.1334  pd=1.5  ps=1.5
+* 11 um2, because its threshold mismatch moves VBC under every unit at once.
+* The width sets the split between the least unit's source margin at ss, 0 C
+* and its cascode margin at ss, 100 C, which 1.48 um leaves equal at about
+* 40 mV (design note "Least-unit headroom").
+XMDIODE  VBC  VBC  AVDD  AVDD  sky130_fd_pr__pfet_01v8_lvt  w=1.48  l=7.5  ad=0.4292  as=0.4292  pd=3.54  ps=3.54
 
 * ------------------------------------------------------------------------------
 * Decoupling
