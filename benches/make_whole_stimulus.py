@@ -56,8 +56,9 @@ def text():
         f"* settles, then {sequence},",
         "* each moved at a falling edge so that it is steady at the next rising edge.",
         "* The full-scale step is followed by code 63 at once, as in a running code",
-        "* stream. Codes 0 and 255 are each read in the first of two cycles, where no new",
-        "* code is loaded, and their second edge latches an unchanged code.",
+        "* stream. Codes 0 and 255 are each read in a cycle where no new code is loaded,",
+        "* and an edge after it latches the same code again. Each ends with at least",
+        "* three edges that latch it, so that its last cycle holds the code throughout.",
     ]
     lines += [bit_source(bit) for bit in range(BITS)]
     lines += [
@@ -78,7 +79,7 @@ def text():
         "",
         ".meas tran pattern param='psel'",
         "",
-        "* edges that latch each code, and the second edges of codes 0 and 255",
+        "* edges that latch each code, and the later edges of codes 0 and 255",
     ]
     width = max(len(name) for name, _ in EDGE_SEQUENCE)
     lines += [f".meas tran {name:<{width}} when v(clk)={{dvdd/2}} fall={START_EDGES + index + 1}"

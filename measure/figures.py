@@ -440,7 +440,7 @@ def whole_levels(waveform, edges):
 
 
 # The run holds code 0 from reset for START_EDGES falling edges, then latches
-# 0, 0, 255, 63 ... 193, 255, 255, one code a falling edge. At ff the latches
+# 0, 0, 255, 63 ... 193, 255, 255, 255, one code a falling edge. At ff the latches
 # leave the half-steered operating point with two full-scale moves, and the
 # start-up edges let their ring die out and the gate rail come within about
 # 0.02 LSB of its level (design note "Level reference and start-up of the whole
@@ -450,11 +450,43 @@ START_EDGES = 4
 GATES_AFTER_LATCH = 9e-9
 REPEAT_CODES = (0, 255)
 EDGE_SEQUENCE = (("latch_c0", 0), ("repeat_c0", 0), ("latch_c255", 255)) + tuple(
-    (f"latch_c{code}", code) for code in WHOLE_CODES[2:]) + (("hold_c255", 255), ("repeat_c255", 255))
+    (f"latch_c{code}", code) for code in WHOLE_CODES[2:]) + (("hold_c255", 255), ("repeat_c255", 255), ("final_c255", 255))
 
 # Both anchors are read in a cycle whose next code is the same, so no new code
 # is loaded inside their windows.
 LEVEL_EDGES = {code: "hold_c255" if code == CODES - 1 else f"latch_c{code}" for code in WHOLE_CODES}
+
+
+# A held code is read over the last whole cycle of its last hold, from one
+# falling edge that latches it to the next, after at least HELD_EDGES edges that
+# latch it. The cycle starts an edge after the step into the code, and its
+# mean is taken against the level window at its own end.
+HELD_EDGES = 3
+
+
+def held_cycle(codes, code):
+    """Index of the edge that starts the last whole cycle of a code's last hold, from the codes latched at each edge."""
+    held = [index for index, latched in enumerate(codes) if latched == code]
+    if not held:
+        raise MeasureError(f"code {code} is never latched")
+    last = first = held[-1]
+    while first > 0 and codes[first - 1] == code:
+        first -= 1
+    if last - first + 1 < HELD_EDGES:
+        raise MeasureError(f"code {code} ends with a hold of {last - first + 1} edges, fewer than {HELD_EDGES}")
+    return last - 1
+
+
+def held_move(time, value, start, end):
+    """Peak-to-peak of a waveform over a cycle, and its mean over the cycle against its level window."""
+    time = _finite(time, "time")
+    value = _finite(value, "waveform")
+    if time.size != value.size or not time[0] <= start < start + LEVEL_END <= end <= time[-1]:
+        raise MeasureError(f"held cycle {start:.6g} to {end:.6g} s lies outside the run or is short")
+    inside = (time > start) & (time < end)
+    values = np.r_[sample(time, value, start), value[inside], sample(time, value, end)]
+    level = window_mean(time, value, start + LEVEL_START, start + LEVEL_END)
+    return float(np.ptp(values)), window_mean(time, value, start, end) - level
 
 
 def clock_edges(printed, names):
@@ -523,6 +555,22 @@ def _whole(arguments):
     print(f"capture edge: worst single-ended at code {single[1]}, differential at code {double[1]}")
     print(f"capture_se_lsb = {single[0]:.6g}")
     print(f"capture_diff_lsb = {double[0]:.6g}")
+
+    # held codes
+    codes = [0] * START_EDGES + [code for _, code in EDGE_SEQUENCE]
+    moves, means = {}, {}
+    for code in REPEAT_CODES:
+        index = held_cycle(codes, code) - START_EDGES
+        if index < 0:
+            raise MeasureError(f"the held cycle of code {code} starts in the start-up")
+        start, end = edges[names[index]], edges[names[index + 1]]
+        move, mean = held_move(time, differential, start, end)
+        moves[code], means[code] = move / lsb_differential, mean / lsb_differential
+        print(f"held code {code}: {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+        print(f"held_move_c{code}_lsb = {moves[code]:.6g}")
+        print(f"held_mean_c{code}_lsb = {means[code]:.6g}")
+    print(f"held_move_lsb = {max(moves.values()):.6g}")
+    print(f"held_mean_lsb = {max(abs(mean) for mean in means.values()):.6g}")
 
     # Ground bounce from the first repeat edge on, after the latches have left
     # the state of the operating point.

@@ -17,14 +17,15 @@ PERIOD = 20e-9
 FIRST = 20.05e-9
 
 # falling edges of the run in order after the start-up edges of code 0: 0, 0
-# again, the full-scale step, 63 to 193 one cycle each, then 255 twice
+# again, the full-scale step, 63 to 193 one cycle each, then 255 three times
 SEQUENCE = figures.EDGE_SEQUENCE
 START = figures.START_EDGES
 EDGES = {name: FIRST + PERIOD * (START + index) for index, (name, _) in enumerate(SEQUENCE)}
-END = EDGES["repeat_c255"] + 10e-9
+END = EDGES["final_c255"] + 10e-9
 REPEAT = {0: EDGES["repeat_c0"], 255: EDGES["repeat_c255"]}
 STEP = EDGES["latch_c255"]
 ANCHOR = {0: EDGES["latch_c0"], 255: EDGES["hold_c255"]}
+HELD = {0: (EDGES["latch_c0"], EDGES["repeat_c0"]), 255: (EDGES["repeat_c255"], EDGES["final_c255"])}
 
 
 def latched(time):
@@ -34,10 +35,11 @@ def latched(time):
 
 
 def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, leave_out=None, ruler=0.51 / 1.02,
-              load_bump=0.0, ground=None, avss_extra=None, outn_extra=None):
+              load_bump=0.0, ground=None, avss_extra=None, outn_extra=None, outp_extra=None):
     """Outputs with single-pole steps, bumps (code: (OUTP volts, OUTN volts)) at repeat edges, a bump on
     OUTP 12 ns after the full-scale step, where the next code is loaded, and gates. ground(time) is added
-    to AVSS and both outputs, avss_extra(time) to AVSS alone and outn_extra(time) to OUTN alone."""
+    to AVSS and both outputs, avss_extra(time) to AVSS alone, and outp_extra(time) and outn_extra(time) to
+    one output each."""
     bumps = bumps or {}
     gates_pattern = pattern if gates_pattern is None else gates_pattern
     time = np.round(np.arange(0, END + 1e-12, 0.05e-9), 15)
@@ -57,6 +59,8 @@ def write_run(folder, pattern=0, gates_pattern=None, flipped=None, bumps=None, l
     avss = 0.004 * np.exp(-(((time - bounce) / 0.2e-9) ** 2))
     if outn_extra is not None:
         outn = outn + outn_extra(time)
+    if outp_extra is not None:
+        outp = outp + outp_extra(time)
     if avss_extra is not None:
         avss = avss + avss_extra(time)
     if ground is not None:
@@ -181,9 +185,9 @@ def test_one_flipped_unit_counts_at_its_read(tmp_path, capsys):
 
 
 def test_one_flipped_unit_counts_at_every_read_of_a_repeated_code(tmp_path, capsys):
-    # code 255 is read after the step, after its second latch and at its repeat
+    # code 255 is read after the step and after each of its three latches at the end
     write_run(tmp_path, flipped=(255, 77))
-    assert run(tmp_path, capsys)["position_errors"] == 3
+    assert run(tmp_path, capsys)["position_errors"] == 4
 
 
 @pytest.mark.parametrize("bumps, single, double", [
@@ -233,6 +237,104 @@ def test_step_ends_at_the_next_latch_edge(tmp_path, capsys):
     write_run(tmp_path)
     printed = run(tmp_path, capsys)
     assert printed["fs_settle_ns"] < 12
+
+
+# ------------------------------------------------------------------------------
+# Held codes
+# ------------------------------------------------------------------------------
+
+def bump(time, at, height, width=0.4e-9):
+    return height * np.exp(-(((time - at) / width) ** 2))
+
+
+def edge_ring(time):
+    """2 mV up 2 ns and 1 mV down 6 ns after every falling edge of the run."""
+    ring = np.zeros_like(time)
+    for edge in np.arange(FIRST, END, PERIOD):
+        ring += bump(time, edge + 2e-9, 2e-3) + bump(time, edge + 6e-9, -1e-3)
+    return ring
+
+
+def test_clean_run_holds_still(tmp_path, capsys):
+    # the step from 193 leaves 0.00023 LSB of its tail in the cycle of code 255
+    write_run(tmp_path)
+    printed = run(tmp_path, capsys)
+    for name in ("held_move_c0_lsb", "held_move_c255_lsb", "held_move_lsb", "held_mean_lsb"):
+        assert printed[name] == pytest.approx(0, abs=5e-4)
+
+
+def test_ring_after_every_edge_gives_its_move(tmp_path, capsys):
+    # 3 mV peak to peak against a differential LSB of 4 mV; the mean over the
+    # cycle holds 1 mV x 0.4 ns x sqrt(pi) more than the level window
+    write_run(tmp_path, outp_extra=edge_ring)
+    printed = run(tmp_path, capsys)
+    mean = 1e-3 * 0.4e-9 * math.sqrt(math.pi) / PERIOD / 4e-3
+    for code in (0, 255):
+        assert printed[f"held_move_c{code}_lsb"] == pytest.approx(0.75, abs=2e-3)
+        assert printed[f"held_mean_c{code}_lsb"] == pytest.approx(mean, abs=2e-4)
+    assert printed["held_move_lsb"] == pytest.approx(0.75, abs=2e-3)
+
+
+@pytest.mark.parametrize("code", [0, 255])
+def test_worst_code_is_the_figure(tmp_path, capsys, code):
+    start, _ = HELD[code]
+    write_run(tmp_path, outn_extra=lambda time: bump(time, start + 8e-9, 4e-3))
+    printed = run(tmp_path, capsys)
+    assert printed[f"held_move_c{code}_lsb"] == pytest.approx(1, abs=2e-3)
+    assert printed[f"held_move_c{255 - code}_lsb"] == pytest.approx(0, abs=5e-4)
+    assert printed["held_move_lsb"] == pytest.approx(1, abs=2e-3)
+
+
+def test_move_outside_the_held_cycle_does_not_count(tmp_path, capsys):
+    def outside(time):
+        moves = np.zeros_like(time)
+        for start, end in HELD.values():
+            moves += bump(time, start - 1.5e-9, 8e-3, 0.3e-9) + bump(time, end + 1.5e-9, 8e-3, 0.3e-9)
+        return moves
+    write_run(tmp_path, outp_extra=outside)
+    assert run(tmp_path, capsys)["held_move_lsb"] == pytest.approx(0, abs=5e-4)
+
+
+def test_slow_tail_of_the_step_into_the_code_counts(tmp_path, capsys):
+    # 4 mV decaying with 20 ns from the step to 255 falls from 4/e to 4/e^2 mV
+    # over the held cycle, which starts one period later
+    step = EDGES["hold_c255"]
+    write_run(tmp_path, outp_extra=lambda time: np.where(time >= step, 4e-3 * np.exp(-(time - step) / PERIOD), 0.0))
+    move = (math.exp(-1) - math.exp(-2)) + 0.00023
+    assert run(tmp_path, capsys)["held_move_c255_lsb"] == pytest.approx(move, abs=5e-4)
+
+
+@pytest.mark.parametrize("codes, code, start", [
+    ([0, 0, 0, 255], 0, 1),
+    ([0, 0, 255, 255, 255], 255, 3),
+    ([0, 0, 0, 0, 255, 255, 255, 63], 255, 5),
+    ([255, 255, 255, 0, 0, 0, 0, 255], 0, 5)])
+def test_held_cycle_is_the_last_of_the_last_hold(codes, code, start):
+    assert figures.held_cycle(codes, code) == start
+
+
+@pytest.mark.parametrize("codes, code", [
+    ([0, 0, 0, 255, 255], 255),
+    ([0, 0, 0, 255, 255, 255, 63, 255], 255),
+    ([255, 255, 255], 0)])
+def test_short_or_missing_hold_fails(codes, code):
+    with pytest.raises(figures.MeasureError):
+        figures.held_cycle(codes, code)
+
+
+def test_run_whose_last_hold_is_short_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(figures, "EDGE_SEQUENCE", SEQUENCE[:-1])
+    write_run(tmp_path)
+    assert run(tmp_path, capsys) is None
+
+
+def test_run_ending_inside_the_held_cycle_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    waveform = tmp_path / "whole.txt"
+    lines = waveform.read_text().split("\n")
+    waveform.write_text("\n".join(line for line in lines if not line or line.startswith("time")
+                                  or float(line.split()[0]) < HELD[255][1] - 0.2e-9))
+    assert run(tmp_path, capsys) is None
 
 
 # ------------------------------------------------------------------------------
