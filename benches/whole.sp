@@ -24,11 +24,8 @@ foreach q 0 1 2 3
 end
 save outp outn ruler_p clk avss dvss avdd vddd xdut.vbp xdut.vbc xdut.vlow0
 
-* Gate rail, its follower and the U of one working unit, for the held-code move
-save xdut.vlow xdut.xlow.vin xdut.xlow.fvf_x xdut.xsteer0.xr0.vlowr xdut.u000
-
 run
-wrdata whole.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(avdd) v(vddd) v(ruler_p) v(xdut.vbp) v(xdut.vbc) v(xdut.vlow0) v(xdut.vlow) v(xdut.xlow.vin) v(xdut.xlow.fvf_x) v(xdut.xsteer0.xr0.vlowr) v(xdut.u000)
+wrdata whole.txt v(outp) v(outn) v(clk) v(avss) v(dvss) v(avdd) v(vddd) v(ruler_p) v(xdut.vbp) v(xdut.vbc) v(xdut.vlow0)
 wrdata gates.txt all
 
 * batch mode would run the analysis again after this block

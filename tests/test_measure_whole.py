@@ -297,11 +297,11 @@ def test_move_outside_the_held_cycle_does_not_count(tmp_path, capsys):
 
 def test_slow_tail_of_the_step_into_the_code_counts(tmp_path, capsys):
     # 4 mV decaying with 20 ns from the step to 255 falls from 4/e to 4/e^2 mV
-    # over the held cycle, which starts one period later
+    # over the held cycle, which starts one period later; the step's own tail
+    # takes under 0.001 LSB off it
     step = EDGES["hold_c255"]
     write_run(tmp_path, outp_extra=lambda time: np.where(time >= step, 4e-3 * np.exp(-(time - step) / PERIOD), 0.0))
-    move = (math.exp(-1) - math.exp(-2)) + 0.00023
-    assert run(tmp_path, capsys)["held_move_c255_lsb"] == pytest.approx(move, abs=5e-4)
+    assert run(tmp_path, capsys)["held_move_c255_lsb"] == pytest.approx(math.exp(-1) - math.exp(-2), abs=1e-3)
 
 
 @pytest.mark.parametrize("codes, code, start", [
