@@ -459,8 +459,8 @@ LEVEL_EDGES = {code: "hold_c255" if code == CODES - 1 else f"latch_c{code}" for 
 
 # A held code is read over the last whole cycle of its last hold, from one
 # falling edge that latches it to the next, after at least HELD_EDGES edges that
-# latch it. The cycle starts an edge after the step into the code, and its
-# mean is taken against the level window at its own end.
+# latch it, so the cycle starts at least one edge after the step into the code.
+# Its mean is taken against the level window at its own end.
 HELD_EDGES = 3
 
 
@@ -726,7 +726,7 @@ def main(argv=None):
     compare.add_argument("--within", type=float, default=0.01, help="largest difference allowed, in LSB")
     sigma = commands.add_parser("sigma", help="relative sigma of the 256 unit currents of one array")
     sigma.add_argument("file", type=pathlib.Path)
-    whole = commands.add_parser("whole", help="levels, full-scale settling, unit positions and capture edges of a whole-circuit run")
+    whole = commands.add_parser("whole", help="levels, full-scale settling, unit positions, capture edges and held codes of a whole-circuit run")
     whole.add_argument("log", type=pathlib.Path)
     whole.add_argument("waveform", type=pathlib.Path)
     whole.add_argument("gates", type=pathlib.Path)
