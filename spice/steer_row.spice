@@ -51,19 +51,19 @@ CGN7 GN7 DVSS 2f
 * at 1 um width is taken as half, lumped at the row's input.
 RVLOW VLOW  VLOWR 5
 CVLOW VLOWR DVSS  16f
-
-* Row decoupling of the gate rail: 0.6 pF of MIM over the row, returned to
-* AVSS. Every clock edge puts charge from the slices' DVSS side on the rail,
-* and the on switches' U nodes follow the rail into the output even with the
-* code held. The plate sits on the row's own end of the rail wiring, so it
-* takes the charge where it enters (design note "Output move with the code
-* held").
-XCROW VLOWR AVSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 CVBN  VBN  DVSS 16f
 * Output trunks: the row's 80 um of met2 at 0.1 fF/um each. The trunks run
 * over an AVSS shield, not over the slices' DVSS, because every clock edge
 * bounces DVSS by up to 170 mV and the trunks would carry it to the outputs.
 COUTP OUTP AVSS 8f
 COUTN OUTN AVSS 8f
+
+* Gate rail decoupling
+* 0.6 pF of MIM over the row, returned to AVSS. Every clock edge puts charge
+* from the slices' DVSS side on the rail, and each on switch's U follows it into
+* the output even with the code held. The plate takes that charge at the row's
+* end of the rail wiring, where it enters (design note "Output move with the
+* code held").
+XCROW VLOWR AVSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 .ends steer_row
