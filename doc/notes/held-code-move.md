@@ -108,6 +108,8 @@ Commit 4ef6984 moves the plate's line within its file and keeps the netlist.
 
 | Corner | Pattern | Circuit | held_move_c0_lsb | held_move_c255_lsb | held_mean_lsb | level_error_lsb | fs_settle_ns | capture_diff_lsb | avss_bounce_mv |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | before | 0.243 | 0.175 | 0.022 | 0.075 | 10.79 | 0.082 | 57.0 |
+| tt | 0 | after | 0.175 | 0.109 | 0.028 | 0.100 | 9.58 | 0.069 | 62.8 |
 | ff | 0 | before | 0.222 | 0.187 | 0.031 | 0.088 | 9.08 | 0.087 | 76.6 |
 | ff | 0 | after | 0.170 | 0.117 | 0.030 | 0.117 | 7.97 | 0.068 | 85.5 |
 | ss | 2 | before | 0.243 | 0.148 | 0.022 | 0.084 | 11.65 | 0.080 | 44.5 |
@@ -158,7 +160,7 @@ What remains of the move is the on gates' own kick behind their pull-downs
 gate nets' wiring to DVSS) and the logic supply's ring near 100 MHz. A driver
 whose pull-down gate is kept quiet at the clock edge was not tried.
 
-Only ff with pattern 0 and ss with pattern 2 were run before and after the
-change. The mean of the held cycle against its level window stays near 0.03 LSB
+Only tt and ff with pattern 0 and ss with pattern 2 were run before and after
+the change. The mean of the held cycle against its level window stays near 0.03 LSB
 and no row holds it. The row plates are not part of the gate_low and
 gate_low_loop benches, so their rows still judge the rail without them.
