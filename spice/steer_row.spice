@@ -58,4 +58,12 @@ CVBN  VBN  DVSS 16f
 COUTP OUTP AVSS 8f
 COUTN OUTN AVSS 8f
 
+* Gate rail decoupling
+* 0.6 pF of MIM over the row, returned to AVSS. Every clock edge puts charge
+* from the slices' DVSS side on the rail, and each on switch's U follows it into
+* the output even with the code held. The plate takes that charge at the row's
+* end of the rail wiring, where it enters (design note "Output move with the
+* code held").
+XCROW VLOWR AVSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
 .ends steer_row
