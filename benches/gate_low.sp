@@ -36,6 +36,74 @@ ISINK  0  vlow  DC 12.8u PWL(0 0 10u 12.8u)
 CSINK  vbn  vlow  7p
 IKICK  0  vlow  PWL(0 0 160u 0 160.0001u 0 160.0006u 3.5m 160.0011u 0 200u 0 200.001u 10u)
 
+* steer_row's plate at each of the 32 rows' end of the rail, 0.6 pF each,
+* behind the four quadrant trunks in parallel and the row's 5 Ohm (RVLOW)
+RTRUNK  vlow  vlowt  1.375
+RROW0   vlowt  vlowr0   5
+XCROW0  vlowr0   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW1   vlowt  vlowr1   5
+XCROW1  vlowr1   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW2   vlowt  vlowr2   5
+XCROW2  vlowr2   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW3   vlowt  vlowr3   5
+XCROW3  vlowr3   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW4   vlowt  vlowr4   5
+XCROW4  vlowr4   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW5   vlowt  vlowr5   5
+XCROW5  vlowr5   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW6   vlowt  vlowr6   5
+XCROW6  vlowr6   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW7   vlowt  vlowr7   5
+XCROW7  vlowr7   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW8   vlowt  vlowr8   5
+XCROW8  vlowr8   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW9   vlowt  vlowr9   5
+XCROW9  vlowr9   0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW10  vlowt  vlowr10  5
+XCROW10 vlowr10  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW11  vlowt  vlowr11  5
+XCROW11 vlowr11  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW12  vlowt  vlowr12  5
+XCROW12 vlowr12  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW13  vlowt  vlowr13  5
+XCROW13 vlowr13  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW14  vlowt  vlowr14  5
+XCROW14 vlowr14  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW15  vlowt  vlowr15  5
+XCROW15 vlowr15  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW16  vlowt  vlowr16  5
+XCROW16 vlowr16  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW17  vlowt  vlowr17  5
+XCROW17 vlowr17  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW18  vlowt  vlowr18  5
+XCROW18 vlowr18  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW19  vlowt  vlowr19  5
+XCROW19 vlowr19  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW20  vlowt  vlowr20  5
+XCROW20 vlowr20  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW21  vlowt  vlowr21  5
+XCROW21 vlowr21  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW22  vlowt  vlowr22  5
+XCROW22 vlowr22  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW23  vlowt  vlowr23  5
+XCROW23 vlowr23  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW24  vlowt  vlowr24  5
+XCROW24 vlowr24  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW25  vlowt  vlowr25  5
+XCROW25 vlowr25  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW26  vlowt  vlowr26  5
+XCROW26 vlowr26  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW27  vlowt  vlowr27  5
+XCROW27 vlowr27  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW28  vlowt  vlowr28  5
+XCROW28 vlowr28  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW29  vlowt  vlowr29  5
+XCROW29 vlowr29  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW30  vlowt  vlowr30  5
+XCROW30 vlowr30  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+RROW31  vlowt  vlowr31  5
+XCROW31 vlowr31  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5
+
 * Time step markers
 * The rail's answer to the kick and the step is a few hundred microvolts to
 * tens of millivolts, so the error control alone takes steps of several

@@ -39,6 +39,12 @@ BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver",
 # each) in parallel, since the stand-in slices share one rail node.
 WIRING_OHM = 5.5 / 4
 
+# steer_row's plate (XCROW) at each of the 32 rows' end of the rail, behind
+# the row's 5 Ohm of rail wiring (RVLOW)
+ROW_PLATES = [line for row in range(32) for line in (
+    f"RROW{row}  vlow  vlowr{row}  5",
+    f"XCROW{row}  vlowr{row}  0  sky130_fd_pr__cap_mim_m3_1  w=17.5  l=17.5")]
+
 
 # Servo draws of one sample, its own seed first. signoff numbers the samples of
 # one draw N * 10,000 + 1 upwards, so a step of 100 keeps the added seeds of
@@ -126,6 +132,7 @@ def deck(name, netlist, sub_name, sub_lines, internal, seed=None):
         "",
         f"Xlow  {ports}  {sub_name}",
         f"RWIRE  vlow_gen  vlow  {WIRING_OHM}",
+        *ROW_PLATES,
         "",
         "* loop break",
         f"LBREAK   {drive}  brk  1g",

@@ -29,6 +29,11 @@ SCHEMATIC = [array_deck.ROOT / "spice" / f"{block}.spice"
 # full scale on each output, and the middle code
 CODES = (255, 128, 0)
 
+# At ff one sample's sweep left Newton's 50 steps at code 169 and fell back on
+# a transient start there, which stopped with "Timestep too small"; 200 steps
+# carry it through.
+OPTIONS = ".options klu itl2=200"
+
 # mode: (kinds, blocks that signoff supplies)
 MODES = {
     "array": ("source,cascode", ()),
@@ -62,7 +67,7 @@ def main():
         sys.exit(f"headroom: {error}")
 
     pattern = array_deck.sample_pattern()
-    deck = array_deck.array_deck(control(folder), TITLE, pattern=pattern, options=".options klu",
+    deck = array_deck.array_deck(control(folder), TITLE, pattern=pattern, options=OPTIONS,
                                  saves=headroom.saved_vectors(devices), array=array, supplied=supplied)
     try:
         array_deck.run(folder, "headroom", deck)

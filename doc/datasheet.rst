@@ -502,42 +502,43 @@ that run. The model turns the density into a median SNR of 49.8 dB (section 8).
 4.5 Internal levels and margins
 -------------------------------
 
-The margins of the stack at full scale are given below, each the worst over five mismatch samples a
-corner. The margins are read on one probe unit a sample, not on the least of the 256 units
-(section 11).
+The margins of the unit stack are given below. Each is the least over the 256 units at codes 0, 128
+and 255 in each of five mismatch samples a corner, with the samples' range of that least (R14). The
+source and cascode are read on the extracted array's own devices, the switches on the schematic
+array, because they belong to another cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 9 9 9 7 14
+   :widths: 34 22 14 14 14 7 14
 
    * - Parameter
      - Conditions
-     - Min
-     - Typ
-     - Max
+     - ss
+     - tt
+     - ff
      - Unit
      - Source
-   * - Source or cascode above saturation, the lesser
-     - code 255, 5 seeds a corner
-     - 59.9
-     - 103.7
-     - 161.1
+   * - Least source above saturation
+     - 5 seeds a corner
+     - 45.0 to 61.5
+     - 78.9 to 95.2
+     - 129.7 to 145.8
      - mV
-     - R1, extracted
-   * - On switch above saturation at the top of the swing
-     - code 255, 5 seeds a corner
-     - 83.7
-     - 194.8
-     - 258.0
+     - R14, extracted
+   * - Least cascode above saturation
+     - 5 seeds a corner
+     - 149.4 to 201.7
+     - 277.1 to 336.3
+     - 375.7 to 439.0
      - mV
-     - R1, extracted
-   * - U above the full-scale output
-     - code 255, 5 seeds a corner
-     - 328
-     - 400
-     - 444
+     - R14, extracted
+   * - Least on switch above saturation
+     - 5 seeds a corner
+     - 198.3 to 240.9
+     - 160.5 to 195.6
+     - 60.6 to 77.8
      - mV
-     - R1, extracted
+     - R14, schematic
    * - Gate high level at DC
      - 5 seeds a corner
      - 0.926
@@ -546,8 +547,12 @@ corner. The margins are read on one probe unit a sample, not on the least of the
      - V
      - R1, extracted
 
-The source margin is the lesser of the two at every corner, least at ss, and the switch margin is
-least at ff. The rail VLOW is given in section 7.
+The source is the least of the three at ss, and the project's 50 mV row misses there on one sample
+(section 11). The source's room does not depend on U: it is the VBC diode's V_SG less the unit
+cascode's and the source's V_DSAT, so the diode's spread and each cascode's threshold set it. At ss,
+100 C and AVDD 1.7 V the servo closes and lifts U with the full-scale output, and the least cascode
+margin fell to 39.8 mV over five samples (schematic). The switch is least at ff, and 43.3 mV at ff,
+100 C and AVDD 1.7 V (design note "Least-unit headroom"). The rail VLOW is given in section 7.
 
 4.6 Power
 ---------
@@ -767,23 +772,36 @@ with mismatch"). The margins are given below, nominal and over three mismatch sa
      - -2.0
      - dB
      - R1, schematic
-   * - Servo closed, seeds of 3
-     - 0
-     - 0
-     - 2
+   * - Servo closed, draws
+     - 0 of 60
+     - 0 of 60
+     - 3 of 5
      -
-     - R1, schematic
+     - R13, schematic
+   * - Servo phase margin where closed, 3 samples
+     -
+     -
+     - 119.0 to 128.3
+     - deg
+     - R13, schematic
+   * - Servo gain margin where closed, 3 samples
+     -
+     -
+     - 42.8 to 43.3
+     - dB
+     - R13, schematic
 
 In the CI run the follower's least phase margin was 52.6 degrees at ss (seed 3) and its least gain
 margin 45.2 dB at ss (seed 2), against rows of 45 degrees and 10 dB. The servo rests on its clamp
-at every corner in the nominal circuit, which the row gate_low_servo_clamped holds, and closes only
-at some crossings and at ff in some mismatch samples. At ff it closed in seeds 1 and 2 of R1, with
-a unity-gain frequency of 0.81 and 0.84 MHz, a phase margin of 124.5 and 119.0 degrees and a gain
-margin of 43.1 and 42.8 dB. The servo closes nominally at three crossings (ss and ff at 100 C and AVDD
-1.7 V, and ff with resistors and capacitors high), where its phase margin was 87.2 to 139.5 degrees
-and its gain margin 40.9 to 43.7 dB, and the follower's least phase margin
-over the crossings was 51.5 degrees at ss with low resistors and capacitors (design note "Record of
-runs", section 5). No row holds the servo's margins at ff (section 11).
+at every corner in the nominal circuit and closes at some crossings and, with mismatch, at ff. Its
+bench draws fixed seeds in each sample until the servo closes, up to 20, and the rows
+gate_low_servo_phase and gate_low_servo_gain hold the closed draw's margins in three samples at ff.
+At tt and ss none of the 60 draws closed, so no row holds a servo margin there. The servo closes
+nominally at three crossings (ss and ff at 100 C and AVDD 1.7 V, and ff with resistors and
+capacitors high), where over three samples its phase margin was 87.0 to 126.2 degrees and its gain
+margin 40.5 to 43.3 dB (design note "Gate rail loops and margins with mismatch", section 3). The
+follower's least phase margin over the crossings was 51.5 degrees at ss with low resistors and
+capacitors (design note "Record of runs", section 5).
 
 8. Linearity yield and the behavioural model
 ============================================
@@ -1005,6 +1023,16 @@ on the schematic" (section 11), and the netlists named in section 4 are those th
      - ``signoff sim signoff/hohen_steer.toml reset``
      - 1810cae
      - RTL in Icarus
+   * - R13
+     - ``signoff sim signoff/hohen_steer.toml gate_low_servo --corner tt,ss,ff --samples 3``
+       (design note "Gate rail loops and margins with mismatch", section 3)
+     - a5e060f, 2633e58
+     - schematic
+   * - R14
+     - ``signoff sim signoff/hohen_steer.toml headroom switch_headroom --corner tt,ss,ff
+       --samples 5 -j 2``
+     - 0d91f94
+     - extracted array, switches on the schematic array
 
 ``make plots`` makes R2, R3, R4, R6 and R8 and the plots, and ``python3 -m measure.datasheet_plots`` draws the
 plots again from those runs. The runs' times are recorded in the design note "Record of runs".
@@ -1022,7 +1050,7 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
      - Limit
    * - ``unit_array-netlist-label``
      - The tables that ``signoff`` writes call the rows of deck benches whose cell is unit_array
-       (unit_sigma, settling, headroom) "met on the schematic", while unit_array was simulated
+       (unit_sigma, settling) "met on the schematic", while unit_array was simulated
        extracted. This is a fault of the tool, and the run's own note lists only the other blocks
        as schematic.
    * - ``ci-time``
@@ -1030,16 +1058,12 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
        plan's 45 min bound. Its twelve whole runs ran three at a time as memory allows. Five attempts on the run time of a whole run are recorded, and none
        reaches what 30 min would need (design note "Run time under the stated supply
        environment", section 10).
-   * - ``least-unit-margins``
-     - The headroom and switch margin rows read one probe unit a sample, not the least of the 256
-       units of a mismatched array. A deck that read every unit found the source 44.0 mV above
-       saturation at ss, 0 C, 1.7 V, against the 50 mV row (design review row 25).
-   * - ``held-code-move``
-     - No row holds the differential move over a whole cycle with code 0 or 255 held. It was 0.28
-       LSB at ff in the CI run at b009af0 (design review row 29).
-   * - ``servo-margins``
-     - The servo's phase and gain margins are held only at the crossings, while at ff it closes in
-       some mismatch samples (section 7, design review row 30).
+   * - ``headroom``
+     - The least of the 256 units sits about 45 mV above saturation at ss (source, extracted
+       array) and about 40 mV at ss, 100 C, AVDD 1.7 V (cascode, schematic), against the project's
+       50 mV row. Every device stays saturated. The VBC diode trades the two corners, and the
+       reference's mismatch moves the rail where the servo closes (section 4.5, design note
+       "Least-unit headroom").
    * - ``rail-false-state``
      - A cold operating point of a mismatched array can settle in a second DC state (section 6),
        in 4 of 10 agreement arrays rising from code 0 and 3 of 10 falling from 255. The model and

@@ -245,9 +245,8 @@ case and the run or test that now covers it.
        32 rows of ``row_step`` put on the rail at ff.
      - Project rows gate_low_follower_phase (at least 45 degrees) and
        gate_low_follower_gain (at least 10 dB) over three samples a corner,
-       and gate_low_servo_clamped at tt, ss and ff. The servo's margin rows
-       hold at the three crossings where it closes (crossing table in the
-       design note "Record of runs"). Design note "Gate rail loops and margins with mismatch": a
+       and the servo's margin rows at ff and at the three crossings where it
+       closes (row 30). Design note "Gate rail loops and margins with mismatch": a
        rail of 2 pF drops the follower to 30.6 degrees, and the servo without
        its 2 pF goes to -19.7 degrees.
    * - 20
@@ -348,10 +347,17 @@ in ``signoff/pending`` under the key named.
        source margin of 44.0 mV at ss, 0 C, 1.7 V against the probe's 78.5 mV
        and the 50 mV row.
      - serious
-     - The headroom bench reads every unit of a mismatched schematic array,
-       and the rows hold the least margin. Where a row then misses, the stack
-       is resized and settling, rejection and sigma are run again.
-     - Not built yet (``least-unit-margins``).
+     - The headroom benches read every unit of the array, and the rows hold
+       the least margin. Where a row then misses, the stack is resized and
+       settling, rejection and sigma are run again.
+     - Rows headroom and switch_margin on benches headroom (the extracted
+       array's devices found by their nets) and switch_headroom, the least of
+       256 units at codes 0, 128 and 255, five samples a corner, and at the
+       crossings. A column of narrow cascodes took the least source margin at
+       tt from 74.2 to -0.9 mV (``tests/faults/narrow_cascode_column.patch``).
+       The VBC diode at 1.48/7.5 leaves about 40 mV at ss and at ss, 100 C,
+       1.7 V, so the headroom row stands in ``signoff/pending`` (design note
+       "Least-unit headroom").
    * - 26
      - ``unit_mc.sp`` places its instances in another order than the static
        deck, and ngspice draws mismatch in instance order, so the agreement
@@ -398,7 +404,13 @@ in ``signoff/pending`` under the key named.
      - moderate
      - A row on the differential held-code move over a whole cycle at codes
        0 and 255, and a shorter path from the clock edge to VLOW.
-     - Not built yet (``held-code-move``).
+     - Row held_move (at most 0.5 LSB) at every corner and pattern, on the
+       whole bench's last whole cycle of each code held for three edges. The
+       charge enters the rail at the rows from DVSS, so each steering row
+       carries 0.6 pF of MIM to AVSS at its end of the rail: 0.243 to
+       0.175 LSB at tt and 0.243 to 0.166 LSB at ss, pattern 2. With the rail
+       plates on DVSS a copy moved 0.90 LSB (design note "Output move with
+       the code held").
    * - 30
      - At ff the servo closes in 2 of 5 mismatch samples, but its margin rows
        hold only at the crossings, and gate_low_servo_clamped holds a state
@@ -406,7 +418,12 @@ in ``signoff/pending`` under the key named.
      - moderate
      - The loop bench prints the servo's margins in every sample where it
        closes, and rows hold them at every corner.
-     - Not built yet (``servo-margins``).
+     - Rows gate_low_servo_phase and gate_low_servo_gain at ff, three samples,
+       on bench gate_low_servo, which draws fixed seeds until the servo closes
+       (up to 20 a sample); at tt and ss it rested on its clamp in all 60
+       draws. gate_low_servo_clamped is dropped. The planted fault
+       servo_compensation (XCVIN cut to 1 x 1 um) fails the gain row (design
+       note "Gate rail loops and margins with mismatch", section 3).
    * - 31
      - d_cosim draws no supply current, so the decoder's switching charge,
        which lands 10 ns into every settling window, is absent from every

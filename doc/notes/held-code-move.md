@@ -162,5 +162,8 @@ whose pull-down gate is kept quiet at the clock edge was not tried.
 
 Only tt and ff with pattern 0 and ss with pattern 2 were run before and after
 the change. The mean of the held cycle against its level window stays near 0.03 LSB
-and no row holds it. The row plates are not part of the gate_low and
-gate_low_loop benches, so their rows still judge the rail without them.
+and no row holds it.
+
+The gate_low and gate_low_loop benches (and the servo's bench) now carry the
+32 row plates, each behind its row's 5 Ohm of rail wiring, and gate_low behind
+the trunks as well, so their rows judge the rail with them.

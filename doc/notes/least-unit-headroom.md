@@ -65,10 +65,20 @@ diode of 1.48 um moves them by about 15 mV down), and the switch margin
 43.3 mV at ff, 100 C, 1.7 V (switch_headroom, as built; the diode does not
 move U).
 
-Neither lever reaches 50 mV at both corners. The stack needs either a VBC that
-falls with temperature less than the source's V_DSAT rises, or a smaller spread
-of the rail where the servo closes (its reference copies and replica switches),
-or a larger cascode to cut its 8 mV threshold sigma. Each changes the array or
+The rail's spread at ss, 100 C comes mostly from the full-scale current. Over
+the five samples of attempt 4 (same bench with the rail generator's nodes
+saved), VBP ran from 499 to 513 mV, and as VBP fell TOP rose from 559 to
+616 mV and REF from 924 to 1015 mV, so the servo lifted U with the output's
+true top. The reference diode is one unit-sized device, so its threshold
+sets every unit's current at 2.8 % sigma (the pending item fs-mismatch). A
+reference of four unit devices, two in series and two in parallel, halves
+that sigma, but in a DC run of the reference stack and one unit at ss, tt
+and ff, 0 C and 100 C, it drew 4.3 to 6.6 % more unit current than the
+single device, so it was not taken.
+
+Neither lever reaches 50 mV at both corners. The stack needs a VBC that follows the source's V_DSAT
+over temperature, a reference whose mismatch moves the full scale less, or a
+larger cascode to cut its 8 mV threshold sigma. Each changes the array or
 the rail and must be run again through settling, rejection and the whole
 circuit. The headroom row stays in `signoff/pending` with its best figure.
 
