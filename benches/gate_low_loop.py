@@ -39,6 +39,11 @@ BLOCKS = ["bias_gen", "switch_pair", "out_load", "rs_driver",
 # each) in parallel, since the stand-in slices share one rail node.
 WIRING_OHM = 5.5 / 4
 
+# With the row plates on the rail the follower's phase reaches -180 degrees
+# only near 10 GHz, 70 dB under unity at ff, so the sweep runs to 100 GHz to
+# find its gain margin.
+SWEEP = "ac dec 20 10 100g"
+
 # steer_row's plate (XCROW) at each of the 32 rows' end of the rail, behind
 # the row's 5 Ohm of rail wiring (RVLOW)
 ROW_PLATES = [line for row in range(32) for line in (
@@ -153,7 +158,7 @@ def deck(name, netlist, sub_name, sub_lines, internal, seed=None):
         "let clamp_na = 1e9 * @m.xlow.xmc.msky130_fd_pr__nfet_01v8_lvt[id]",
         "let tail_na = 1e9 * @m.xlow.xtail.msky130_fd_pr__nfet_01v8[id]",
         "print vlow_op servo_error_mv clamp_na tail_na",
-        "ac dec 20 10 10g",
+        SWEEP,
         "let hz = real(frequency)",
         "let inj_re = real(v(brk))",
         "let inj_im = imag(v(brk))",

@@ -97,9 +97,9 @@ passed 706 tests. The power bench printed 1.131 mW from AVDD, 0.480 mW from the 
 of 36.9 mV and a DVSS bounce of 18.5 mV.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
-test` prints it: the least-unit margins, the held-code move and the servo's margins at ff are not
-built yet, two findings of the model benches are open, and CI takes longer than the
-specification's 30 min aim. The datasheet's section 11 lists each of them.
+test` prints it: the least unit's headroom misses the project's 50 mV row at ss (and at ss, 100 C,
+AVDD 1.7 V among the crossings), two findings of the model benches are open, and CI takes longer
+than the specification's 30 min aim. The datasheet's section 11 lists each of them.
 
 ## 2. Sign-off
 

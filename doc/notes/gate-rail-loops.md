@@ -133,6 +133,21 @@ The count of 20 comes from a first cut of the bench (commit f25d1db), whose 8
 draws a sample with a step of 1000 found no closing draw for sample 3 at ff
 (seeds 3 to 7003, -5.7 to -0.45 dB). Of those ten draws at ff, two closed.
 
+### Row plates
+
+Each steering row now carries 0.6 pF of MIM at its end of the rail (design note
+"Output move with the code held"), and the loop benches carry those 32 plates,
+each behind its row's 5 Ohm of rail wiring. With them the follower's unity-gain
+frequency fell to 55 to 85 MHz, its phase margin over three samples was 65.1 to
+65.9 degrees at ss, 72.5 degrees and up at tt and 81.3 to 81.4 degrees at ff,
+and its gain margin 68.8 to 70.4 dB. The phase reaches -180 degrees only near
+10 GHz, 70 dB under unity, so the sweep runs to 100 GHz. The servo's least
+margins at ff were 118.4 degrees and 41.0 dB, and the planted fault
+servo_compensation still failed the gain row in all three samples (7.7 to
+9.6 dB). All runs are `signoff sim` at commit 7094419 with the sweep to
+100 GHz, schematic, three samples (gate_low_loop at tt, ss and ff; gate_low_servo
+at ff, with and without the patch).
+
 ## 4. Wrong circuits
 
 Each figure was run once on a copy of the circuit with one fault (schematic,
