@@ -144,9 +144,10 @@ and its gain margin 68.8 to 70.4 dB. The phase reaches -180 degrees only near
 10 GHz, 70 dB under unity, so the sweep runs to 100 GHz. The servo's least
 margins at ff were 118.4 degrees and 41.0 dB, and the planted fault
 servo_compensation still failed the gain row in all three samples (7.7 to
-9.6 dB). All runs are `signoff sim` at commit 7094419 with the sweep to
-100 GHz, schematic, three samples (gate_low_loop at tt, ss and ff; gate_low_servo
-at ff, with and without the patch).
+9.6 dB). All runs are `signoff sim` at commit 7094419, schematic, three samples:
+gate_low_loop at tt, ss and ff with the sweep to 100 GHz, and gate_low_servo
+at ff with and without the patch and the sweep to 10 GHz, below which the
+servo's phase crosses -180 degrees.
 
 ## 4. Wrong circuits
 
