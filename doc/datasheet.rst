@@ -309,9 +309,9 @@ The static characteristics are given below.
      - R1, extracted
    * - Level error of each output against its line through zero
      - whole circuit, pattern 0, 11 codes
-     - 0.075
-     - 0.075
-     - 0.088
+     - 0.100
+     - 0.103
+     - 0.116
      - LSB
      - CI, extracted
    * - Unit current sigma
@@ -344,8 +344,10 @@ shows the transfer and its INL and DNL under each pattern (R6). The curves lie o
 
    Static transfer, INL and DNL at tt under each pattern, extracted array, no mismatch (R6).
 
-Over the CI run the worst level error was 0.077 LSB at tt (pattern 1) and 0.090 LSB at ff
-(pattern 2), and the worst full-scale error 0.117 % at ff (pattern 0). The full-scale error is held
+Over the CI run the worst level error was 0.102 LSB at tt (pattern 2) and 0.118 LSB at ff
+(pattern 2), and the worst full-scale error 0.124 % at ff (pattern 0). The steering rows' rail plates
+raised the level error by about 0.03 LSB, because the rail with its larger capacitance returns more
+slowly after the full-scale steps (design note "Output move with the code held"). The full-scale error is held
 without mismatch. With mismatch the mean unit current runs about 5 % over 2 uA, so the full scale
 under mismatch is held by no row (section 11).
 
@@ -375,70 +377,79 @@ that moves the switches, and is judged against the static level of the code.
      - ss, settling bench, static reference
      -
      -
-     - 11.64
+     - 11.28
      - ns
      - CI, extracted
    * - Full-scale settling to 0.5 LSB, 255 to 0
      - ss, settling bench, static reference
      -
      -
-     - 12.44
+     - 12.43
      - ns
      - CI, extracted
    * - Full-scale settling to 0.5 LSB, 0 to 255, running code stream
      - whole circuit, pattern 0, code 63 loaded 10 ns in
-     - 9.08
-     - 10.79
-     - 11.65
+     - 7.97
+     - 9.58
+     - 11.33
      - ns
      - CI, extracted
    * - Differential move at a falling edge that latches an unchanged code
      - whole circuit, pattern 0, codes 0 and 255
-     - 0.080
-     - 0.082
-     - 0.087
+     - 0.068
+     - 0.069
+     - 0.072
+     - LSB
+     - CI, extracted
+   * - Differential peak-to-peak move over a whole cycle with the code held
+     - whole circuit, pattern 0, codes 0 and 255, three edges each
+     - 0.167
+     - 0.171
+     - 0.173
      - LSB
      - CI, extracted
    * - Move of one output at a falling edge that latches an unchanged code
      - whole circuit, pattern 0, codes 0 and 255, LSB of one output
-     - 0.50
-     - 0.98
-     - 1.29
+     - 0.54
+     - 1.03
+     - 1.24
      - LSB
      - CI, extracted
    * - Bias line kick 18 ns after a full-scale step, as output error
-     - ss, VBP (VBC 0.0009 LSB)
+     - ss, VBP (VBC 0.0006 LSB)
      -
      -
-     - 0.0132
+     - 0.0068
      - LSB
      - CI, extracted
    * - AVSS bounce, peak
      - whole circuit, pattern 0
-     - 44.2
-     - 57.0
-     - 76.6
+     - 48.9
+     - 63.1
+     - 85.3
      - mV
      - CI, extracted
    * - DVSS bounce, peak
      - whole circuit, pattern 0
-     - 22.8
-     - 33.7
-     - 40.5
+     - 24.8
+     - 33.5
+     - 41.0
      - mV
      - CI, extracted
 
-Over the CI run the worst full-scale settling of the whole circuit was 11.65 ns at ss (pattern 2)
-and the worst capture move 0.089 LSB at ff (pattern 1). In that run the whole bench printed an AVSS
-bounce of 44 to 77 mV and a DVSS bounce of 23 to 41 mV from ss to ff, and the settling bench 44 mV
-and 23 mV. Against R5 and R3 at 6dd5fda, the circuit before the decoder's supply load and the
-routed output cells, the level error under pattern 0 moved by at most 0.014 LSB and the capture
-move by at most 0.013 LSB, each under 0.05 LSB; the DVSS bounce rose by about 5 mV at tt and ff,
-where the load's 14.5 mA peak at each rising edge of CLK returns through DVSS, and the settling
-bench's 255 to 0 step took 0.44 ns longer. No row holds the
+Over the CI run the worst full-scale settling of the whole circuit was 11.34 ns at ss (pattern 2),
+the worst capture move 0.072 LSB at ss (pattern 0), and the worst held-code move 0.177 LSB at tt
+(pattern 3), against a row of 0.5 LSB. The held-code move is the differential peak-to-peak over the
+last whole cycle of code 0 or 255 held for three edges. Each clock edge moves DVSS against AVSS, the
+rail follows through the slices' capacitance to DVSS, and every U follows the rail. The 0.6 pF plate
+of each steering row to AVSS took the move from 0.243 to about 0.17 LSB (design note "Output move
+with the code held"). In that run the whole bench printed an AVSS bounce of 49 to 85 mV and a DVSS
+bounce of 25 to 41 mV from ss to ff, and the settling bench 49 mV and 25 mV. The plates raise the
+AVSS bounce at the large steps by 5 to 9 mV, because more of the gate charge closes its loop through
+them. No row holds the
 bounce or the move of one output, which the differential output cancels. The figure below, from R3
 at 6dd5fda before the decoder's supply load, shows both steps
-of the settling bench against the 0.5 LSB band.
+of the settling bench against the 0.5 LSB band, before the row plates.
 
 .. figure:: plots/settling_ss.png
 
@@ -704,17 +715,18 @@ node at AVDD, VLOW at DVSS, both outputs near 1.79 V and 13.9 mA from AVDD (sect
 7. Gate rail
 ============
 
-The rail's level and its answer to load are given below, on the rail generator with its bias alone
-and the gate drivers' charge, sink and load step as bench sources (R1, schematic, no mismatch).
+The rail's level and its answer to load are given below, on the rail generator with its bias alone,
+the steering rows' 32 plates behind their wiring, and the gate drivers' charge, sink and load step as
+bench sources (CI, schematic, no mismatch).
 
 =================================================  ======  ======  ======  ======
 Parameter                                          ss      tt      ff      Unit
 =================================================  ======  ======  ======  ======
-VLOW above DVSS at the operating point             87.1    98.5    141.9   mV
-Peak of the 1.75 pC kick of a full-scale step      64.6    70.8    80.2    mV
-Back within 2 mV after the kick                    6.6     6.1     5.8     ns
-Deviation for a 10 uA load step                    0.47    0.55    0.75    mV
-Ring-back after the load step                      1.0     1.5     2.6     %
+VLOW above DVSS at the operating point             87.1    98.5    141.8   mV
+Peak of the 1.75 pC kick of a full-scale step      35.2    39.1    44.4    mV
+Back within 2 mV after the kick                    6.9     5.8     3.7     ns
+Deviation for a 10 uA load step                    0.39    0.47    0.72    mV
+Ring-back after the load step                      1.3     1.8     2.8     %
 =================================================  ======  ======  ======  ======
 
 With mismatch the rail moves with the replica and the servo's offset. Over the five samples of the
@@ -736,36 +748,24 @@ with mismatch"). The margins are given below, nominal and over three mismatch sa
      - ff
      - Unit
      - Source
-   * - Follower unity-gain frequency, nominal
-     - 130
-     - 123
-     - 97
+   * - Follower unity-gain frequency, 3 seeds
+     - 82.5 to 85.1
+     - 74.9 to 76.3
+     - 55.2 to 56.2
      - MHz
-     - R1, schematic
-   * - Follower phase margin, nominal
-     - 53.2
-     - 61.5
-     - 73.4
-     - deg
-     - R1, schematic
+     - CI, schematic
    * - Follower phase margin, 3 seeds
-     - 52.6 to 53.6
-     - 61.3 to 61.7
-     - 73.6 to 73.9
+     - 65.1 to 65.9
+     - 72.5 to 72.9
+     - 81.3 to 81.4
      - deg
-     - R1, schematic
-   * - Follower gain margin, nominal
-     - 45.1
-     - 46.6
-     - 49.6
-     - dB
-     - R1, schematic
+     - CI, schematic
    * - Follower gain margin, 3 seeds
-     - 45.2 to 45.7
-     - 46.7 to 47.2
-     - 50.0 to 50.2
+     - 68.8 to 69.2
+     - 69.1 to 69.5
+     - 70.2 to 70.4
      - dB
-     - R1, schematic
+     - CI, schematic
    * - Servo loop gain at DC, nominal
      - -17.7
      - -14.2
@@ -781,18 +781,20 @@ with mismatch"). The margins are given below, nominal and over three mismatch sa
    * - Servo phase margin where closed, 3 samples
      -
      -
-     - 119.0 to 128.3
+     - 118.4 to 127.8
      - deg
-     - R13, schematic
+     - CI, schematic
    * - Servo gain margin where closed, 3 samples
      -
      -
-     - 42.8 to 43.3
+     - 41.0 to 41.9
      - dB
-     - R13, schematic
+     - CI, schematic
 
-In the CI run the follower's least phase margin was 52.6 degrees at ss (seed 3) and its least gain
-margin 45.2 dB at ss (seed 2), against rows of 45 degrees and 10 dB. The servo rests on its clamp
+The loop benches carry the steering rows' 32 plates behind their wiring, which lower the follower's
+crossover and damp it. In the CI run the follower's least phase margin was 65.1 degrees at ss
+(seed 3) and its least gain margin 68.8 dB at ss (seed 2), against rows of 45 degrees and 10 dB. Its
+phase reaches -180 degrees only near 10 GHz, so the bench sweeps to 100 GHz. The servo rests on its clamp
 at every corner in the nominal circuit and closes at some crossings and, with mismatch, at ff. Its
 bench draws fixed seeds in each sample until the servo closes, up to 20, and the rows
 gate_low_servo_phase and gate_low_servo_gain hold the closed draw's margins in three samples at ff.
@@ -948,11 +950,12 @@ sequence, and both lines are anchored in cycles after that start-up ring (design
 reference and start-up of the whole bench"). Its stimulus is written by
 ``benches/make_whole_stimulus.py`` from the sequence in ``measure/figures.py``.
 
-The figures of this datasheet come from the runs below. The CI run at ae62f09 simulates the
-committed circuit. The runs at 6dd5fda simulate the circuit before the decoder's supply load and the
-routed decoder's output cells were added to the transient benches; their figures of the static,
-rejection, gate rail and model benches do not depend on those, and the transient figures that do
-are taken from the CI run, except the plots and where the text names R3 or R5. The ``signoff`` tables label rows of the extracted array "met
+The figures of this datasheet come from the runs below. The CI run at 20cc6fb simulates the
+committed circuit. The runs at 6dd5fda simulate the circuit before the decoder's supply load, the
+routed decoder's output cells, the steering rows' rail plates and the VBC diode of 1.48/7.5; their
+figures of the static, rejection and model benches move little with those, and the transient, gate
+rail and margin figures that do are taken from the CI run or R14, except the plots and where the
+text names R1, R3 or R5. The ``signoff`` tables label rows of the extracted array "met
 on the schematic" (section 11), and the netlists named in section 4 are those that the runs held.
 
 .. list-table::
@@ -966,7 +969,7 @@ on the schematic" (section 11), and the netlists named in section 4 are those th
    * - CI
      - ``.ci/run`` on a fresh clone, every row at its corners, patterns and samples (design note
        "Record of runs", section 1)
-     - ae62f09
+     - 20cc6fb
      - extracted, schematic and model as each row
    * - R1
      - ``signoff sim signoff/hohen_steer.toml headroom gate_low gate_low_loop unit_mc static
@@ -1054,7 +1057,7 @@ The open items of ``signoff/pending`` are listed below. Each is printed by ``mak
        extracted. This is a fault of the tool, and the run's own note lists only the other blocks
        as schematic.
    * - ``ci-time``
-     - CI took 69.3 min on 8 cores at ae62f09, against the specification's 30 min aim and the
+     - CI took 79.3 min on 8 cores at 20cc6fb, against the specification's 30 min aim and the
        plan's 45 min bound. Its twelve whole runs ran three at a time as memory allows. Five attempts on the run time of a whole run are recorded, and none
        reaches what 30 min would need (design note "Run time under the stated supply
        environment", section 10).

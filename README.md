@@ -43,39 +43,42 @@ keeps the earlier runs and their times.
 The table below gives each row's worst figure over the corners, patterns and mismatch samples that
 the row names, with the unit array extracted (capacitance only) and every other block on the
 schematic, and the model rows marked as model figures. The figures come from one run of `.ci/run` on
-a fresh clone at commit ae62f09, which ended SIGNOFF PASS with all 36 rows met.
+a fresh clone at commit 20cc6fb, which ended SIGNOFF OPEN with 37 of 38 rows met: the headroom row
+misses and stands in `signoff/pending`.
 Every transient bench (whole, settling, power) ran under the stated supplies with the tile's signals
 on the chip (datasheet, section 3.3). Each run of `signoff` writes its full table to
 `build/signoff/hohen_steer/spec/table.md` and `values.csv`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt: level error against lines through zero, read against AVSS | at most 0.5 LSB | 0.077 LSB | tt, pattern 1 |
-| function: the same at every corner | at most 0.5 LSB | 0.090 LSB | ff, pattern 2 |
-| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.117 % | ff, pattern 0 |
-| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.65 ns | ss, pattern 2 |
+| function_tt: level error against lines through zero, read against AVSS | at most 0.5 LSB | 0.102 LSB | tt, pattern 2 |
+| function: the same at every corner | at most 0.5 LSB | 0.118 LSB | ff, pattern 2 |
+| fs_error: full scale against 510 uA, on a resistor ruler | within 3 % | 0.124 % | ff, pattern 0 |
+| fs_settle: whole circuit, 0 to 255 step within 0.5 LSB, code 63 loaded inside the window | at most 18 ns | 11.34 ns | ss, pattern 2 |
 | position_errors: latched units against the order table | 0 | 0 | every corner and pattern |
-| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.089 LSB | ff, pattern 1 |
-| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.44 ns | ss |
-| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.013 LSB | ss |
+| capture_diff: differential move at an unchanged capture edge | at most 2 LSB | 0.072 LSB | ss, pattern 0 |
+| held_move: differential move over a whole cycle with code 0 or 255 held | at most 0.5 LSB | 0.177 LSB | tt, pattern 3 |
+| settling: full-scale steps against the static level, stated supplies | at most 18 ns | 12.43 ns | ss |
+| bias_kick: VBP or VBC excursion 18 ns after a step, against AVDD | at most 0.05 LSB | 0.0068 LSB | ss |
 | inl: systematic differential INL, pattern 0 | at most 0.25 LSB | 0.00024 LSB | ss |
 | dnl: systematic differential DNL, pattern 0 | at most 0.25 LSB | 1.2e-5 LSB | ss |
-| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.83 % | tt, seed 1 |
-| yield: model INL yield, best of four, 1000 arrays at the measured sigma (model) | at least 85 % | 98.7 % | tt, sample 1 |
-| sfdr: median model SFDR, best of four (model, stretch) | at least 60 dB | 64.77 dB | tt, sample 1 |
+| unit_sigma: unit current mismatch, 4 seeds | at most 3.5 % | 2.85 % | tt, seed 1 |
+| yield: model INL yield, best of four, 1000 arrays at the measured sigma (model) | at least 85 % | 98.5 % | tt, sample 1 |
+| sfdr: median model SFDR, best of four (model, stretch) | at least 60 dB | 64.71 dB | tt, sample 1 |
 | load_noise: loads' noise density in the model's noise run over 4kTR | 0.9 to 1.1 | 0.9999 | tt, both samples |
-| agreement: model against transistors on maximum INL, 10 arrays | at most 0.1 LSB | 0.00024 LSB | tt, sample 9 |
-| step_check: code steps of the swept array against the currents fed to the model | at most 0.5 % | 0.0036 % | tt, sample 8 |
+| agreement: model against transistors on maximum INL, 10 arrays | at most 0.1 LSB | 0.00022 LSB | tt, sample 9 |
+| step_check: code steps of the swept array against the currents fed to the model | at most 0.5 % | 0.0034 % | tt, sample 8 |
 | psrr: differential rejection at code 128, 3 seeds a corner | at least 40 dB | 50.3 dB | ss, seed 2 |
 | psrr_se: single-ended rejection at code 128 | at least 20 dB | 22.5 dB | ss, seed 2 |
-| headroom: source and cascode above saturation, 5 seeds a corner | at least 50 mV | 59.9 mV | ss, seed 1 |
-| switch_margin: on switch at the top of the swing, 5 seeds a corner | at least 25 mV | 83.7 mV | ff, seed 4 |
-| gate_low_startup: rail after power-up | at most 5 mV | 0.013 mV | tt |
-| gate_low_stability: ring-back after a 10 uA load step | at most 20 % | 2.6 % | ff |
-| gate_low_kick: rail back within 2 mV after the 1.75 pC kick | at most 10 ns | 6.6 ns | ss |
-| gate_low_follower_phase: follower's phase margin, 3 seeds a corner | at least 45 degrees | 52.6 degrees | ss, seed 3 |
-| gate_low_follower_gain: follower's gain margin, 3 seeds a corner | at least 10 dB | 45.2 dB | ss, seed 2 |
-| gate_low_servo_clamped: servo on its clamp where no margin row holds it | 0 | 0 | tt, ss, ff |
+| headroom: least of 256 sources and cascodes, codes 0, 128 and 255, 5 seeds a corner | at least 50 mV | 45.0 mV, missed | ss, seed 1 |
+| switch_margin: least of 256 on switches, the same codes and seeds | at least 25 mV | 60.6 mV | ff, seed 4 |
+| gate_low_startup: rail after power-up | at most 5 mV | 0.0054 mV | ss |
+| gate_low_stability: ring-back after a 10 uA load step | at most 20 % | 2.75 % | ff |
+| gate_low_kick: rail back within 2 mV after the 1.75 pC kick | at most 10 ns | 6.9 ns | ss |
+| gate_low_follower_phase: follower's phase margin, 3 seeds a corner | at least 45 degrees | 65.1 degrees | ss, seed 3 |
+| gate_low_follower_gain: follower's gain margin, 3 seeds a corner | at least 10 dB | 68.8 dB | ss, seed 2 |
+| gate_low_servo_phase: servo's phase margin in the first closed draw, 3 samples at ff | at least 45 degrees | 118.4 degrees | ff, sample 2 |
+| gate_low_servo_gain: servo's gain margin from the same draws | at least 10 dB | 41.0 dB | ff, sample 2 |
 | avdd_drop: AVDD drop across the drawn straps | at most 1 mV | 0.014 mV | |
 | decoder_bench: mismatches over 1024 code and pattern pairs | 0 | 0 | |
 | decoder_reset: decoder outputs unknown after reset, Icarus | 0 | 0 | |
@@ -88,13 +91,14 @@ on the chip (datasheet, section 3.3). Each run of `signoff` writes its full tabl
 | row_clock_buffer: row clock buffer delay with its eight latches | at most 0.25 ns | 0.219 ns | ss |
 | latch_load: charge into a transparent latch's input over DVDD | at most 3.5 fF | 3.38 fF | ss |
 
-In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS. All five planted fault
+In the same run `signoff run signoff/unit_array.toml` ended SIGNOFF PASS. All six planted fault
 entries of the DAC configuration were caught: the reversed rotation by the decoder bench, the reset
 that leaves the pattern register unassigned by the reset test, the VBP decoupling on AVSS by
-psrr_se, and the unit source at a quarter of its area by unit_sigma and by the model's yield. pytest
-passed 706 tests. The power bench printed 1.131 mW from AVDD, 0.480 mW from the IP's DVDD and
-0.751 mW for the decoder from OpenSTA (0.339 mW logic, 0.413 mW output cells), with an AVSS bounce
-of 36.9 mV and a DVSS bounce of 18.5 mV.
+psrr_se, the unit source at a quarter of its area by unit_sigma and by the model's yield, and the
+servo's compensation cut to 1 x 1 um by gate_low_servo_gain. pytest passed 752 tests. The power
+bench printed 1.131 mW from AVDD, 0.480 mW from the IP's DVDD and 0.751 mW for the decoder from
+OpenSTA (0.339 mW logic, 0.413 mW output cells), with an AVSS bounce of 40.9 mV and a DVSS bounce
+of 20.2 mV.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
 test` prints it: the least unit's headroom misses the project's 50 mV row at ss (and at ss, 100 C,
@@ -135,7 +139,7 @@ for d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-f
 
 ## 4. CI time
 
-The CI run at ae62f09 took 69.3 min (4155 s) on 8 cores with an empty HOME and nothing else
+The CI run at 20cc6fb took 79.3 min (4758 s) on 8 cores with an empty HOME and nothing else
 running, and exited 0. That is over the specification's 30 min aim and the plan's 45 min bound, and
 it is listed as `ci-time` in `signoff/pending`. The twelve whole-circuit runs take most of it, three
 at a time as memory allows (design note "Record of runs", section 1, and design note "Run time under

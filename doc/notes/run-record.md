@@ -4,7 +4,19 @@ The README gives the figures of the last full CI run and the datasheet gives
 the IP's characteristics. This note keeps the runs behind them, their times and
 the earlier records that the README used to hold.
 
-## 1. CI run at ae62f09
+## 1. CI run at 20cc6fb
+
+The run was `.ci/run` on a fresh clone at commit 20cc6fb, with the locked limits
+beside it, an empty HOME and nothing else running. It took 79.3 min (4758 s) on
+8 cores, exited 0 and ended SIGNOFF OPEN: 37 of 38 rows met, the headroom row
+missed at ss (45.0 mV against 50 mV, on `signoff/pending`), and all 6 planted
+faults caught; the unit array's configuration ended SIGNOFF PASS. pytest passed
+752 tests. The rows took 69.4 min and the faults 221 s. The twelve whole runs,
+390 ns each, ran three at a time from about 14:05 to 14:51 on the machine's
+clock, 10 to 12 min each. The headroom benches, 30 runs of about 80 s and
+1.7 GB each, ran at the end of the rows.
+
+## 1a. CI run at ae62f09
 
 The run was `.ci/run` on a fresh clone at commit ae62f09, with the locked limits
 beside it, an empty HOME and nothing else running. It took 69.3 min (4155 s) on
@@ -26,7 +38,7 @@ three at a time as memory allows (6.3 GB each), 10 to 12 min each and 44 min
 in all, and settling and power took about 7 min each after them. The bench
 row_step was not run, because no row reads it.
 
-## 1a. CI run at e427406
+## 1b. CI run at e427406
 
 The CI run at e427406, before the decoder's sign-off, took 45.9 min, exited 0
 and ended SIGNOFF OPEN on the power, reset and flow rows alone: build about
@@ -83,6 +95,12 @@ systematic transfer.
 | 6dd5fda | 1.27e-4 LSB | 6.2e-6 LSB |
 
 ## 5. Crossings
+
+The headroom figures of this section read one probe unit a sample, before the
+headroom benches read every unit, and the servo figures come from the loop
+bench before it drew seeds until the servo closes. The least-unit figures at
+the crossings are in the design note "Least-unit headroom", and the servo's in
+the design note "Gate rail loops and margins with mismatch", section 3.
 
 The short bench of each block was run once on the schematic at the crossings of
 the specification's ranges, from `crossings/hohen_steer_crossings.toml`. That
