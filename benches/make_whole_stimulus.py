@@ -12,22 +12,17 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.figures import EDGE_SEQUENCE, START_EDGES  # noqa: E402
+from measure.figures import EDGE_SEQUENCE, START_EDGES, latched_codes  # noqa: E402
 
 RULE = "-" * 78
 PERIOD_NS = 20
 BITS = 8
 
 
-def codes():
-    """Code latched at each falling edge, the first one included."""
-    return [0] * START_EDGES + [code for _, code in EDGE_SEQUENCE]
-
-
 def bit_source(bit):
     # a code latched at falling edge n is put on the pins at edge n - 1
     points, level = ["0 0"], 0
-    for index, code in enumerate(codes()):
+    for index, code in enumerate(latched_codes()):
         new = (code >> bit) & 1
         if index and new != level:
             moment = PERIOD_NS * index

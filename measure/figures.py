@@ -457,6 +457,11 @@ EDGE_SEQUENCE = (("latch_c0", 0), ("repeat_c0", 0), ("latch_c255", 255)) + tuple
 LEVEL_EDGES = {code: "hold_c255" if code == CODES - 1 else f"latch_c{code}" for code in WHOLE_CODES}
 
 
+def latched_codes():
+    """Code latched at each falling edge of the whole bench, the start-up edges included."""
+    return [0] * START_EDGES + [code for _, code in EDGE_SEQUENCE]
+
+
 # A held code is read over the last whole cycle of its last hold, from one
 # falling edge that latches it to the next, after at least HELD_EDGES edges that
 # latch it, so the cycle starts at least one edge after the step into the code.
@@ -557,7 +562,7 @@ def _whole(arguments):
     print(f"capture_diff_lsb = {double[0]:.6g}")
 
     # held codes
-    codes = [0] * START_EDGES + [code for _, code in EDGE_SEQUENCE]
+    codes = latched_codes()
     moves, means = {}, {}
     for code in REPEAT_CODES:
         index = held_cycle(codes, code) - START_EDGES
