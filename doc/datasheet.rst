@@ -674,8 +674,9 @@ cycle of latency and 12.44 ns of settling.
 =====================
 
 The gate rail starts by itself. With AVDD and IREF ramped from zero in 10 us, VLOW stands within
-0.013 mV of its operating point at 150 us at every corner (R1, schematic, row gate_low_startup at
-most 5 mV). The rail's start-up is shown below (R8, schematic). During the ramp the rail rises to
+0.0054 mV of its operating point at 150 us at every corner, with the steering rows' plates on the
+rail (CI, schematic, row gate_low_startup at most 5 mV). The rail's start-up is shown below (R8,
+schematic, before the row plates). During the ramp the rail rises to
 several hundred millivolts before the clamp and the follower take hold, and it comes within 2 mV of
 its operating point 53.0 us after the start of the ramp at tt, 60.7 us at ss and 44.6 us at ff. The
 bench takes time steps of up to 5 us there, so these times are good to a few microseconds.
