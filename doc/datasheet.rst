@@ -514,7 +514,7 @@ that run. The model turns the density into a median SNR of 49.8 dB (section 8).
 -------------------------------
 
 The margins of the unit stack are given below. Each is the least over the 256 units at codes 0, 128
-and 255 in each of five mismatch samples a corner, with the samples' range of that least (R14). The
+and 255 in each of five mismatch samples a corner, with the samples' range of that least (CI). The
 source and cascode are read on the extracted array's own devices, the switches on the schematic
 array, because they belong to another cell.
 
@@ -535,21 +535,21 @@ array, because they belong to another cell.
      - 78.9 to 95.2
      - 129.7 to 145.8
      - mV
-     - R14, extracted
+     - CI, extracted
    * - Least cascode above saturation
      - 5 seeds a corner
      - 149.4 to 201.7
      - 277.1 to 336.3
      - 375.7 to 439.0
      - mV
-     - R14, extracted
+     - CI, extracted
    * - Least on switch above saturation
      - 5 seeds a corner
      - 198.3 to 240.9
      - 160.5 to 195.6
      - 60.6 to 77.8
      - mV
-     - R14, schematic
+     - CI, schematic
    * - Gate high level at DC
      - 5 seeds a corner
      - 0.926
@@ -955,7 +955,7 @@ The figures of this datasheet come from the runs below. The CI run at 20cc6fb si
 committed circuit. The runs at 6dd5fda simulate the circuit before the decoder's supply load, the
 routed decoder's output cells, the steering rows' rail plates and the VBC diode of 1.48/7.5; their
 figures of the static, rejection and model benches move little with those, and the transient, gate
-rail and margin figures that do are taken from the CI run or R14, except the plots and where the
+rail and margin figures that do are taken from the CI run, except the plots and where the
 text names R1, R3 or R5. The ``signoff`` tables label rows of the extracted array "met
 on the schematic" (section 11), and the netlists named in section 4 are those that the runs held.
 
@@ -1032,11 +1032,6 @@ on the schematic" (section 11), and the netlists named in section 4 are those th
        (design note "Gate rail loops and margins with mismatch", section 3)
      - a5e060f, 2633e58
      - schematic
-   * - R14
-     - ``signoff sim signoff/hohen_steer.toml headroom switch_headroom --corner tt,ss,ff
-       --samples 5 -j 2``
-     - 0d91f94
-     - extracted array, switches on the schematic array
 
 ``make plots`` makes R2, R3, R4, R6 and R8 and the plots, and ``python3 -m measure.datasheet_plots`` draws the
 plots again from those runs. The runs' times are recorded in the design note "Record of runs".

@@ -25,7 +25,12 @@ A sample takes about 80 s of one core and 1.7 GB.
 
 A first version solved each code from its own power-up transient. In one
 sample at ss the third transient stopped with "Timestep too small", so the
-codes are now read from one sweep.
+codes are now read from one sweep. In one sample at ff that sweep then left
+Newton's default 50 steps at code 169, fell back on a transient start there,
+and stopped the same way; with 200 steps (itl2) it runs through. Several
+samples at once at 1.7 GB each, beside two whole runs, ran the machine out of
+memory, so the benches are run with one or two jobs while whole runs are
+going.
 
 ## 2. Results and attempts
 
@@ -82,7 +87,7 @@ larger cascode to cut its 8 mV threshold sigma. Each changes the array or
 the rail and must be run again through settling, rejection and the whole
 circuit. The headroom row stays in `signoff/pending` with its best figure.
 
-## 3. Wrong circuit
+## 3. Wrong circuits
 
 The patch `tests/faults/narrow_cascode_column.patch` (a deliberate test bug)
 gives column 3 of every row a cascode of 1.0 um. A probe unit beside the array
@@ -93,3 +98,12 @@ and with the patch), and the row failed. The
 patch is not a planted fault of the configuration, because CI reads the
 extracted array, which the schematic patch does not change, and because the
 row already stands in `signoff/pending` at ss.
+
+The patch `tests/faults/short_switch.patch` (a deliberate test bug) draws
+every steering switch 0.42/0.35 while the rail's replica keeps 1.5/1.0. At ff
+the least switch margin of samples 1 and 2 fell from 77.1 and 69.1 mV (CI run
+at 20cc6fb) to -173.2 and -171.2 mV (`signoff sim` of switch_headroom at ff,
+two samples, commit 2669fd5 with the patch), and the row failed. It is not a
+planted fault of the configuration either, because the fault would run the
+switch bench's 15 samples again in a CI that already runs over its time aim.
+The choice of the least unit over 256 is held by `tests/test_headroom.py`.
